@@ -1,0 +1,43 @@
+.subckt sasilo_core vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0
+
+* PIERCE DEVICE
+* gm/ID 10 at 1.6 mA, gm about 16 mS, three times the start-up gm at ss_hot with code 11
+xm1 v2 v1 s1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+
+* PUSH-PUSH PAIR
+* near weak inversion (6 uA/um) so the 2f current is close to the DC current
+xm2a pd gp s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
+* CASCODE
+* gate at vdd keeps every device under 1.95 V and the pair drains off the tank
+xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* RESONATOR CAPACITORS
+* C2 is larger than C1 by the cascode drain and pair parasitics that sit on v1 only
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=17.3
+
+* COMMON-MODE CAPACITOR
+* 2C plus 1/(w0^2 Lck) for the choke in parallel
+xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
+* BAND BANK, BIT 0
+* unit about 60 fF, 8 % of the node capacitance; switch Q above 40 at 2.4 GHz
+xcb0a v1 b0a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcb0b v2 b0b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcb0c ct b0c sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xsb0a b0a bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsb0b b0b bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsb0c b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* BAND BANK, BIT 1
+xcb1a v1 b1a sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcb1b v2 b1b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcb1c ct b1c sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsb1a b1a bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xsb1b b1b bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xsb1c b1c bit1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+
+.ends sasilo_core

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. Every fix below is in the circuits, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR1
+     - A 50 um pair at 2 mA gives 0.6 to 0.9 mA at 2f_in against an I_osc of 2.7 mA, so the single-sided range is 2.3 to 3.2 % where 4.8 % is needed.
+     - high
+     - The pair runs near weak inversion (200 um each, 2.5 mA together, 6 uA/um), and M1's tail was lowered to 1.0 mA so that I_osc falls. I_inj/I_osc is measured in the circuit at every corner.
+     - lock bench at every corner; inject bench prints i_inj_ma, i_osc_ma and inj_ratio at every corner
+   * - DR2
+     - With code 01 centred at typical, the cap-high corners leave 2.50 GHz 4.8 % above code 00.
+     - high
+     - The codes sit near +6, +2, -2 and -6 % of 2.44 GHz at typical, so typical falls between codes 01 and 10.
+     - freerun bench prints the frequency of every code at every corner; lock rows at every corner
+   * - DR3
+     - A fixed C_CM puts its common-mode null at 2.28 to 2.58 GHz over the MIM corners, and at ss with code 00 the outputs differ by about 1 dB.
+     - high
+     - The bank is split equally between v1 and v2, and each bit switches a MIM of twice the size on ct, so C_CM stays 2C plus the choke term at every code.
+     - imbalance and phase rows at every corner and under mismatch
+   * - DR4
+     - Free runs of 100 ns from the enable edge end while the bias and the amplitude still move.
+     - medium
+     - Free runs last 300 ns from the enable edge and are read over the last 50 ns, with the amplitude steady within 1 dB. Trims start from the operating point with en high and a current kick on v1.
+     - freerun bench; pytest cases of a growing and a steady sine
+   * - DR5
+     - Pulling every mirror line to vss in power-down turns the pfet mirrors fully on, and followers held on leak into the DC-coupled loads.
+     - high
+     - Each gate line has its own switch to its own off rail. The followers are AC-coupled and their gate bias is pulled to vss.
+     - idle bench at every corner, from a transient after an active spell, with the core branch printed apart; a planted fault pulls a pfet line to the wrong rail
+   * - DR6
+     - The swing budget left out the reference's spread and the droop at the lock edge, so ss_hot at 2.50 GHz fell to 220 to 264 mV.
+     - high
+     - The swing is checked at every corner over the three channels, with the real reference.
+     - locked bench swing row at every corner
+   * - DR7
+     - M1 at 40 um had only 1.5 times the start-up gm at ss_hot with code 11.
+     - medium
+     - M1 is 70 um at gm/ID 10 to 15, sized at ss_hot with code 11 and the switch resistance.
+     - startup row, all four codes at every corner
+   * - DR8
+     - The CPU budget left out the planted faults, so the 2-core time could not hold.
+     - medium
+     - Faults sit on the idle bench, one short run per corner, never on a mismatch row.
+     - CI time recorded in the README
+   * - DR9
+     - The pair's drains on v1 reach 2.34 V at ff_hot, beyond the 1.95 V that nfet_01v8 covers.
+     - low
+     - A common-gate nfet with its gate at vdd sits between the pair and v1.
+     - locked bench prints vds_max_v at every corner, held to 1.95 V by the project's row vds_max
+   * - DR10
+     - At wake-up, the pair's gates (about 6.6 pF each) need 13 pC to reach their bias. A 50 uA replica slews that in 260 ns, more than the whole 250 ns limit.
+     - high
+     - The replica stack in sasilo_inbias runs at 0.5 mA, so slewing takes about 26 ns, and the gate-bias settling is budgeted apart from the reference.
+     - wake bench prints gate_settle_ns, held to 100 ns by the project's row gate_settle, and time_ns at every corner

@@ -1,0 +1,19 @@
+* LUMPED INDUCTORS
+* The kit has no inductor model. Each inductor is an ideal L with the series R that gives
+* Q = 8 at 2.44 GHz (R = 2 pi f L / 8), placed outside the drawn core.
+
+* TANK, TWO UNCOUPLED HALVES ABOUT THE CENTRE TAP
+.subckt sasilo_tank v1 ct v2 lhalf=6n
+l1 v1 n1 {lhalf}
+r1 n1 ct {2*3.14159265*2.44e9*lhalf/8}
+l2 v2 n2 {lhalf}
+r2 n2 ct {2*3.14159265*2.44e9*lhalf/8}
+.ends sasilo_tank
+
+* SUPPLY CHOKE
+* vsense reads the current of the core branch in the benches.
+.subckt sasilo_choke vdd ct lchoke=10n
+vsense vdd n0 0
+l1 n0 n1 {lchoke}
+r1 n1 ct {2*3.14159265*2.44e9*lchoke/8}
+.ends sasilo_choke

@@ -1,0 +1,1 @@
+"""Measurements and tables for the sasilo injection-locked frequency doubler."""

@@ -1,0 +1,263 @@
+"""Figures of the sasilo benches, taken from ngspice wrdata waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+POINTS_PER_NS = 200
+MIN_ROWS = 10
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    names = lines[0][1]
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: the header must start with time, not {names[0]!r}")
+    if len(names) < 2 or len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: the header needs distinct vector names after time: {names}")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number}: {error}") from error
+    if len(rows) < MIN_ROWS:
+        raise MeasurementError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} are needed")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        row = int(np.argwhere(~np.isfinite(table))[0][0])
+        raise MeasurementError(f"{path}: a value that is not finite in data row {row + 1}")
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0))
+        raise MeasurementError(f"{path}: time does not increase after data row {row + 1}")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# CHECKS
+
+def _signal(t, x):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or len(t) < 2:
+        raise MeasurementError(f"time and signal must be 1-D of equal length, got {t.shape} and {x.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasurementError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time must increase strictly")
+    return t, x
+
+
+def _window(t, t0, t1):
+    if not t0 < t1:
+        raise MeasurementError(f"empty window {t0:g} to {t1:g} s")
+
+    # Allow for the rounding of time to nine digits in wrdata, so a window may end exactly at tstop.
+    slack = 1e-8 * abs(t[-1])
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasurementError(f"window {t0:g} to {t1:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+
+
+def _positive(f):
+    if not (math.isfinite(f) and f > 0):
+        raise MeasurementError(f"frequency must be positive, got {f}")
+
+
+# RESAMPLING
+
+def uniform(t, x, t0, t1, points_per_ns=POINTS_PER_NS):
+    """Linear resampling on a uniform grid from t0 to t1, both ends included."""
+    t, x = _signal(t, x)
+    _window(t, t0, t1)
+    count = max(2, round((t1 - t0) * 1e9 * points_per_ns) + 1)
+    grid = np.linspace(t0, t1, count)
+    return grid, np.interp(grid, t, x)
+
+
+def _period_grid(t, x, f, t0, periods):
+    # Sample a whole number of periods with the end point left out, so the plain sum is an exact DFT bin.
+    per_period = max(16, math.ceil(POINTS_PER_NS * 1e9 / f))
+    grid = t0 + np.arange(periods * per_period) / (per_period * f)
+    return grid, np.interp(grid, t, x)
+
+
+# SPECTRAL
+
+def phasor(t, x, f, t0, t1):
+    """Peak phasor A of the tone at f, with x = |A| cos(2 pi f t + angle(A)) in absolute time."""
+    t, x = _signal(t, x)
+    _positive(f)
+    _window(t, t0, t1)
+    periods = math.floor((t1 - t0) * f + 1e-9)
+    if periods < 2:
+        raise MeasurementError(f"window of {t1 - t0:g} s holds {periods} periods at {f:g} Hz, at least 2 are needed")
+    grid, samples = _period_grid(t, x, f, t0, periods)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * f * grid)))
+
+
+def _rising(samples):
+    """Indices just before each rising crossing of the mean."""
+    samples = samples - samples.mean()
+    return samples, np.flatnonzero((samples[:-1] < 0) & (samples[1:] >= 0))
+
+
+def frequency(t, x, t0, t1):
+    """Frequency from the interpolated rising crossings of x about its mean."""
+    grid, samples = uniform(t, x, t0, t1)
+    samples, rising = _rising(samples)
+    if len(rising) < 3:
+        raise MeasurementError(f"{len(rising)} rising crossings from {t0:g} to {t1:g} s, at least 3 are needed")
+    before, after = samples[rising], samples[rising + 1]
+    step = grid[1] - grid[0]
+    crossings = grid[rising] - before * step / (after - before)
+    return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
+
+
+def _degrees(value):
+    """Wrap an angle in degrees into (-180, 180]."""
+    wrapped = math.fmod(value, 360.0)
+    if wrapped <= -180:
+        wrapped += 360
+    elif wrapped > 180:
+        wrapped -= 360
+    return wrapped
+
+
+# FIGURES
+
+def lock(t, outp, outn, f_in, t_end, window=20e-9, drift_max_deg=5, floor_v=0.05):
+    """Lock of outp - outn to 2 f_in over the last window before t_end, amplitude in differential peak volts."""
+    t, outp = _signal(t, outp)
+    t, outn = _signal(t, outn)
+    _positive(f_in)
+    differential = outp - outn
+    carrier = 2 * f_in
+    t0 = t_end - window
+
+    f_out = frequency(t, differential, t0, t_end)
+    amplitude = abs(phasor(t, differential, carrier, t0, t_end))
+
+    # Four sub-windows in absolute time, so the phase is against the input's second harmonic.
+    edges = np.linspace(t0, t_end, 5)
+    phases = [np.angle(phasor(t, differential, carrier, start, stop)) for start, stop in zip(edges[:-1], edges[1:])]
+    drift_deg = float(np.degrees(np.ptp(np.unwrap(phases))))
+
+    locked = abs(f_out / carrier - 1) <= 0.002 and drift_deg < drift_max_deg and amplitude > floor_v
+    return {"locked": bool(locked), "f_out": f_out, "drift_deg": drift_deg, "amplitude": amplitude}
+
+
+def swing(t, x, f, t0, t1):
+    """Peak volts of the tone at f."""
+    return abs(phasor(t, x, f, t0, t1))
+
+
+def balance(t, outp, outn, f, t0, t1):
+    """Amplitude ratio outp/outn in dB and the departure of their phase difference from 180 degrees."""
+    positive = phasor(t, outp, f, t0, t1)
+    negative = phasor(t, outn, f, t0, t1)
+    if positive == 0 or negative == 0:
+        raise MeasurementError(f"no tone at {f:g} Hz on one side")
+    imbalance_db = 20 * math.log10(abs(positive) / abs(negative))
+    phase_error_deg = _degrees(math.degrees(np.angle(positive / negative)) - 180)
+    return imbalance_db, phase_error_deg
+
+
+def spur(t, outp, outn, f_in, t0, t1):
+    """The f_in tone against the 2 f_in carrier in dBc, on the worse side."""
+    levels = []
+    for side in (outp, outn):
+        carrier = abs(phasor(t, side, 2 * f_in, t0, t1))
+        if carrier == 0:
+            raise MeasurementError(f"no carrier at {2 * f_in:g} Hz")
+        levels.append(20 * math.log10(max(abs(phasor(t, side, f_in, t0, t1)), 1e-300) / carrier))
+    return max(levels)
+
+
+def settle_time(t, x, f, t_start, t_end, amp_db=1.0, phase_deg=10.0, cycles=4):
+    """Time from t_start until the tone at f stays within amp_db and phase_deg of its final value (0 if always inside)."""
+    t, x = _signal(t, x)
+    _positive(f)
+    _window(t, t_start, t_end)
+    final = phasor(t, x, f, t_end - 10e-9, t_end)
+    if abs(final) < 0.01:
+        raise MeasurementError(f"final amplitude of {abs(final) * 1e3:.3g} mV is below 10 mV")
+
+    periods = math.floor((t_end - t_start) * f + 1e-9)
+    if periods < cycles:
+        raise MeasurementError(f"{periods} periods from t_start to t_end, at least {cycles} are needed")
+    grid, samples = _period_grid(t, x, f, t_start, periods)
+    length = cycles * (len(grid) // periods)
+
+    # Sliding phasor by a running sum, stamped at the middle of its window.
+    products = np.concatenate(([0], np.cumsum(samples * np.exp(-2j * np.pi * f * grid))))
+    running = 2 * (products[length:] - products[:-length]) / length
+    middle = grid[: len(running)] + 0.5 * length * (grid[1] - grid[0])
+
+    ratio = running / final
+    with np.errstate(divide="ignore"):
+        amplitude_error = np.abs(20 * np.log10(np.abs(ratio)))
+    phase_error = np.abs(np.degrees(np.angle(ratio)))
+    outside = np.flatnonzero(~((amplitude_error <= amp_db) & (phase_error <= phase_deg)))
+    if len(outside) and outside[-1] == len(running) - 1:
+        raise MeasurementError(f"the tone at {f:g} Hz is not inside {amp_db} dB and {phase_deg} degrees by {t_end:g} s")
+    if not len(outside):
+        return 0.0
+    return float(middle[outside[-1]] - t_start)
+
+
+def steady(t, x, t_end, window=50e-9, tol_db=1.0, floor_v=0.02):
+    """Whether the cycle-by-cycle amplitude over the last window is steady, and its mean."""
+    grid, samples = uniform(t, x, t_end - window, t_end)
+    samples, rising = _rising(samples)
+    if len(rising) < 3:
+        return False, float(np.ptp(samples) / 2)
+
+    amplitudes = np.array([np.ptp(samples[start:stop + 1]) / 2 for start, stop in zip(rising[:-1], rising[1:])])
+    mean = float(amplitudes.mean())
+    if mean <= floor_v or np.any(amplitudes <= 0):
+        return False, mean
+    spread = np.abs(20 * np.log10(amplitudes / mean))
+    return bool(np.all(spread <= tol_db)), mean
+
+
+# WORST CASE
+
+def _values(values):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"a value that is not a number: {error}") from error
+    if not values:
+        raise MeasurementError("no values to pick from")
+    if any(math.isnan(value) for value in values):
+        raise MeasurementError(f"NaN among the values {values}")
+    return values
+
+
+def worst_magnitude(values):
+    """The signed value of largest magnitude."""
+    return max(_values(values), key=abs)
+
+
+def smallest(values):
+    return min(_values(values))
