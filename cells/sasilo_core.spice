@@ -1,11 +1,11 @@
 .subckt sasilo_core vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0
 
 * PIERCE DEVICE
-* gm/ID 10 at 1.6 mA, gm about 16 mS, three times the start-up gm at ss_hot with code 11
+* gm/ID about 14 at 0.8 mA (11 uA/um), gm about 11 mS, sized for start-up at ss_hot with code 11 and the switch loss
 xm1 v2 v1 s1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
 * PUSH-PUSH PAIR
-* near weak inversion (6 uA/um) so the 2f current is close to the DC current
+* near weak inversion (6 uA/um, gm/ID 15) so the 2f current stays close to the DC current
 xm2a pd gp s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
@@ -14,14 +14,15 @@ xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=20
 xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * RESONATOR CAPACITORS
-* C2 is larger than C1 by the cascode drain and pair parasitics that sit on v1 only
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=17.3
+* C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
+* Sized with the bank so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=15.9
 
 * COMMON-MODE CAPACITOR
-* 2C plus 1/(w0^2 Lck) for the choke in parallel
-xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* 2C plus 1/(w0^2 Lck) for the choke in parallel, so the common-mode null sits at the oscillation frequency
+xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
+xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
 
 * BAND BANK, BIT 0
 * unit about 60 fF, 8 % of the node capacitance; switch Q above 40 at 2.4 GHz

@@ -1,15 +1,14 @@
 .subckt sasilo_inbias vss inp inn gp gn irep enb
 
 * INPUT COUPLING
-* About 6 pF a side, bottom plates on the 50 ohm source side.
+* About 4.3 pF a side, bottom plates on the 50 ohm source side. A fourth MIM a side (5.8 pF)
+* kept 92 % of the drive but held the gate bias past 100 ns after enable at ss_hot.
 xccp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 xccp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 xccp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xccp4 gp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 xccn1 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 xccn2 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 xccn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xccn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 
 * GATE BIAS
 * The gate resistors hang on the replica node itself (vgb on irep), with no buffer between.

@@ -15,12 +15,12 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR1
      - A 50 um pair at 2 mA gives 0.6 to 0.9 mA at 2f_in against an I_osc of 2.7 mA, so the single-sided range is 2.3 to 3.2 % where 4.8 % is needed.
      - high
-     - The pair runs near weak inversion (200 um each, 2.5 mA together, 6 uA/um), and M1's tail was lowered to 1.0 mA so that I_osc falls. I_inj/I_osc is measured in the circuit at every corner.
-     - lock bench at every corner; inject bench prints i_inj_ma, i_osc_ma and inj_ratio at every corner
+     - The pair runs near weak inversion (200 um each, 2.5 mA together, 6 uA/um), and M1's tail was lowered to 0.8 mA so that I_osc falls. I_inj/I_osc is measured in the locked circuit at every corner, from the drain currents of the cascode and of M1 at 2f_in.
+     - lock bench at every corner; locked bench prints i_inj_ma, i_osc_ma and inj_ratio at every corner (the whole macro, not a block bench)
    * - DR2
      - With code 01 centred at typical, the cap-high corners leave 2.50 GHz 4.8 % above code 00.
      - high
-     - The codes sit near +6, +2, -2 and -6 % of 2.44 GHz at typical, so typical falls between codes 01 and 10.
+     - The measured spread from ss to ff is 7.5 %, about two code steps of 3.6 %, so the codes sit near +7, +3, 0 and -4 % at typical. The slow corners land on code 01, typical on 10 and fast on 11, each within about 1 %.
      - freerun bench prints the frequency of every code at every corner; lock rows at every corner
    * - DR3
      - A fixed C_CM puts its common-mode null at 2.28 to 2.58 GHz over the MIM corners, and at ss with code 00 the outputs differ by about 1 dB.
@@ -45,7 +45,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR7
      - M1 at 40 um had only 1.5 times the start-up gm at ss_hot with code 11.
      - medium
-     - M1 is 70 um at gm/ID 10 to 15, sized at ss_hot with code 11 and the switch resistance.
+     - M1 is 70 um at about 11 uA/um (gm/ID near 14), sized for start-up at ss_hot with code 11 and the switch resistance.
      - startup row, all four codes at every corner
    * - DR8
      - The CPU budget left out the planted faults, so the 2-core time could not hold.
@@ -60,5 +60,5 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR10
      - At wake-up, the pair's gates (about 6.6 pF each) need 13 pC to reach their bias. A 50 uA replica slews that in 260 ns, more than the whole 250 ns limit.
      - high
-     - The replica stack in sasilo_inbias runs at 0.5 mA, so slewing takes about 26 ns, and the gate-bias settling is budgeted apart from the reference.
+     - The replica stack in sasilo_inbias runs at 0.5 mA, so slewing takes about 26 ns, and the gate-bias settling is budgeted apart from the reference. The case held: a wake run at tt (1.22 GHz in) with the plan's 50 uA replica settled the gate bias in 409 ns and the output in 136 ns, against 85 ns and 41 ns at 0.5 mA.
      - wake bench prints gate_settle_ns, held to 100 ns by the project's row gate_settle, and time_ns at every corner

@@ -1,1 +1,0 @@
-"""Measurements and tables for the sasilo injection-locked frequency doubler."""

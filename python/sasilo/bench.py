@@ -1,10 +1,3 @@
-"""Benches of the whole macro in ngspice: band trim, free run, lock search, locked channels and wake-up.
-
-signoff runs each as a command at one corner (and mismatch sample). The circuit comes from
-$SIGNOFF_HEADER (models, temperature, vdd, inductors) and $SIGNOFF_NETLIST (the blocks); the
-application around the macro is benches/macro.sp. Figures are printed as "name = number".
-"""
-
 import argparse
 import math
 import os
@@ -109,11 +102,23 @@ def trim(verbose):
             continue
         if verbose:
             show(f"trim_f_code{code}_ghz", found[code] / 1e9)
-    if not found:
-        raise BenchError("no band code oscillates in the trim runs")
-    code = min(found, key=lambda one: abs(found[one] - CENTRE))
+    code = nearest_code(found)
     show("band_code", code)
     return code, found[code]
+
+
+def nearest_code(found):
+    """The band code whose free-running frequency is nearest the centre of the band."""
+    if not found:
+        raise BenchError("no band code oscillates")
+    return min(found, key=lambda one: abs(found[one] - CENTRE))
+
+
+def single_sided(low, high):
+    """Half the locking range as a percentage of its middle."""
+    if not 0 < low < high:
+        raise BenchError(f"the locking edges {low:g} and {high:g} Hz are not in order")
+    return (high - low) / (high + low) * 100
 
 
 # BENCHES
@@ -137,7 +142,7 @@ def freerun(arguments):
     if swings:
         show("swing_mv", min(swings) * 1e3)
     if found:
-        show("band_code", min(found, key=lambda one: abs(found[one] - CENTRE)))
+        show("band_code", nearest_code(found))
 
 
 def locked_at(name, code, f_in, stop, probes=OUTPUTS):
@@ -223,7 +228,7 @@ def lock(arguments):
     low, high = edges
     show("low_ghz", low / 1e9)
     show("high_ghz", high / 1e9)
-    show("single_sided_pct", (high - low) / (high + low) * 100)
+    show("single_sided_pct", single_sided(low, high))
 
 
 def wake(arguments):
@@ -258,7 +263,7 @@ BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Runs one bench of the whole macro in ngspice and prints its figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("-v", "--verbose", action="store_true", help="print each run's figures too")
     arguments = parser.parse_args()

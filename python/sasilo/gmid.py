@@ -1,5 +1,3 @@
-"""gm/ID tables of the kit's 1.8 V devices, swept in ngspice at the sign-off corners."""
-
 import argparse
 import concurrent.futures
 import csv
@@ -71,7 +69,7 @@ def sweep(device, corner, length, vds, library):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes gm/ID tables of the kit's 1.8 V devices, swept in ngspice at the sign-off corners.")
     parser.add_argument("--out", default="build/gmid")
     parser.add_argument("--vds", type=float, default=0.9)
     parser.add_argument("--jobs", type=int, default=4)

@@ -1,5 +1,3 @@
-"""Figures of the sasilo benches, taken from ngspice wrdata waveforms."""
-
 import math
 from pathlib import Path
 

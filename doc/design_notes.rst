@@ -1,0 +1,40 @@
+Design notes
+============
+
+Each entry is a design failure met while building the macro, with its cause and the fix. Figures name the run that showed them.
+
+Core
+----
+
+- **Code 00 free-ran at 2.36 GHz instead of about 2.59 GHz.** The first C1 and C2 (15 x 15 um) were sized from the budget's 0.71 pF per node without the gate, drain and bank parasitics, which came to about 0.2 pF more. We cut C1 and C2 to about 12 um sides after a free run of each code at tt (core with ideal bias, scratch run).
+- **The tank swung 0.95 V peak per node with drive at 1.6 mA in M1.** The tank impedance with Q = 8 inductors is higher than the budget's loaded 250 ohm, and the pair's DC current through the cascode adds to the swing. v2 then reached 2.7 V. We lowered M1's tail to 1.0 mA, which gives about 520 mV on the core and also raises I_inj/I_osc (locked bench at tt, i_inj_ma and i_osc_ma).
+- **Each bank bit moved the frequency by 3.3 % instead of 4 %.** The off-state drain capacitance of each switch sits in series with its MIM and shrinks the step. The bank MIMs were enlarged by about 20 % in area (unit 6 x 6 um on v1 and v2).
+- **With the real buffer in place, typical fell on code 01 instead of between 01 and 10.** The buffer adds 57 fF per node where the core runs had assumed 100 fF. C1 and C2 were trimmed down by 10 fF each (locked bench trim at tt).
+- **At ss_hot the macro did not lock at 1.19 GHz in.** The MIM high corner and the slow devices put code 00 at 2.479 GHz, 3.6 % below typical, so the highest code was still 1.6 % above the centre and 2.38 GHz needed 4.1 % of pull (locked bench at ss_hot, trim frequencies 2.479, 2.379, 2.290 and 2.202 GHz). The measured spread from ss to ff is 7.5 %, about two code steps, so the band plan was moved up by 1.5 %: ss now lands on code 01, typical on code 10 and ff on code 11, each within about 1 % of 2.44 GHz. The plan's placement of typical midway between 01 and 10 was dropped for this reason.
+- **M1 saw 2.05 V drain to source at ss_cold.** With drive, the injected current adds to the oscillator's, and v1 and v2 swung about 1 V peak about 1.6 V. M1's tail was lowered from 1.0 to 0.8 mA, which cut the worst drain-source voltage to 1.82 V and raised I_inj/I_osc to 0.54 to 0.80 over the corners (locked bench at each corner).
+- **At ss_cold and ss_hot, code 11 free-ran with 18 % amplitude modulation at 90 MHz.** The 10 pF bypass on M1's source made the oscillator squeg: the self-bias on s1 and the amplitude chased each other through that capacitor. The free run's steadiness test caught it (freerun bench at ss_hot, started = 0 with a steady 25 ns peak-to-peak but 1.1 dB cycle to cycle). The bypass is now 3.4 pF, still 20 ohm at 2.3 GHz, and the same run is steady with no tone below 300 MHz.
+
+Bias
+----
+
+- **A classic Vgs/R reference with a pfet diode on the output leg did not fit at ss_cold.** The stack needed about 2 V from 1.62 V. The resistor current is now fed back through an nfet into the pfet mirror.
+- **The reference loop oscillated with a 75 ns period.** Its loop gain is about 200 with only 0.8 pF on the sense node. A 1.8 pF Miller MIM with a poly nulling resistor across the sensing nfet makes the reference node the dominant pole.
+- **The start-up kick either took 60 ns or let the loop fall back to zero current.** A 53 fF MIM on the start-up node now makes the kick fade over about 50 ns, and the loop starts every time.
+- **The s2 gate line (about 6.5 pF) slewed for 70 ns from one 50 uA unit.** It is fed by two units.
+- **Mirror outputs were 7 % low.** The diodes' drain voltages differed from those of the outputs. Poly drops in series with each diode now set its drain near the output's voltage.
+- **Buffer pfets at L = 0.15 leaked 260 nA at ff_hot in power-down.** They are L = 0.25, which leaks 0.3 nA.
+
+Input bias and output buffer
+----------------------------
+
+- **The pair's gates settled in 126 ns at ss_cold.** The replica node's 760 ohm counted twice in series with a 1.8 kohm Rg while charging 13 pF. Rg is now 1.2 kohm, Cc about 5.8 pF, and the replica's tail stand-in is a triode nfet gated from the replica node.
+- **The follower gate could not stay below vdd - 0.15 V at ss with its body on vss.** A 0.65 to 0.8 V output needed 1.55 to 1.79 V on the gate. Each follower now sits in its own p-well over deep n-well with the body on its source.
+- **The follower gate bias settled in 215 to 307 ns.** A 50 uA replica with 11 kohm of source resistance charged both coupling MIMs. A flipped voltage follower now drives the bias node, which settles in 30 to 70 ns.
+- **That follower buffer first left a 150 mV offset at ff and overshot to 1.9 V at wake-up.** Its current sinks were gated from the wrong node, and nodes floated high in power-down. The sinks are gated from ifb with L = 16 um, and two more pull-downs act in power-down.
+- **With the real reference in front, the pair's gate bias took 111 ns to settle within 1 % at ss_hot.** The reference and its mirrors take about 40 ns to start before irep flows, and the gates then charge through the replica and Rg. The coupling MIMs were cut from 5.8 to 4.3 pF a side, which brings the same run to 88 ns (wake bench at ss_hot, 1.22 GHz in).
+
+Benches
+-------
+
+- **Each locked run took about 2 minutes instead of 20 s.** The kit's pw2dn diode, modelling each follower's p-well junction to deep n-well, is a level-3 model with a near-zero series resistance and tripled ngspice's Newton iterations (8.4 per time point). The junction is represented by its capacitance at 1 V reverse bias (67 fF, read from the kit's diode in an AC run) among the estimated parasitics of the top level, until the buffer is drawn.
+- **The idle bench could not read the choke current.** ngspice does not accept an inductor inside a subcircuit as a current reference in a measure. The choke model carries a 0 V sense source.
