@@ -22,7 +22,7 @@ build/gmid/nfet_01v8_tt_l0.15.csv: python/sasilo/gmid.py
 
 # THE MACRO LOCKED AT 1.22 GHZ IN, TYPICAL CORNER
 main: all
-	signoff sim signoff/sasilo.toml locked --corner tt
+	signoff sim signoff/sasilo.toml locked --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

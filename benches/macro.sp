@@ -1,5 +1,3 @@
-* sasilo in its application: drive, enable, band code and loads
-
 * DEFAULTS
 .param fin=1.22e9 ain=0.15 code=2 en0=1 ton=1 toff=2 kick=0
 

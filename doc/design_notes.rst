@@ -10,7 +10,7 @@ Core
 - **The tank swung 0.95 V peak per node with drive at 1.6 mA in M1.** The tank impedance with Q = 8 inductors is higher than the budget's loaded 250 ohm, and the pair's DC current through the cascode adds to the swing. v2 then reached 2.7 V. We lowered M1's tail to 1.0 mA, which gives about 520 mV on the core and also raises I_inj/I_osc (locked bench at tt, i_inj_ma and i_osc_ma).
 - **Each bank bit moved the frequency by 3.3 % instead of 4 %.** The off-state drain capacitance of each switch sits in series with its MIM and shrinks the step. The bank MIMs were enlarged by about 20 % in area (unit 6 x 6 um on v1 and v2).
 - **With the real buffer in place, typical fell on code 01 instead of between 01 and 10.** The buffer adds 57 fF per node where the core runs had assumed 100 fF. C1 and C2 were trimmed down by 10 fF each (locked bench trim at tt).
-- **At ss_hot the macro did not lock at 1.19 GHz in.** The MIM high corner and the slow devices put code 00 at 2.479 GHz, 3.6 % below typical, so the highest code was still 1.6 % above the centre and 2.38 GHz needed 4.1 % of pull (locked bench at ss_hot, trim frequencies 2.479, 2.379, 2.290 and 2.202 GHz). The measured spread from ss to ff is 7.5 %, about two code steps, so the band plan was moved up by 1.5 %: ss now lands on code 01, typical on code 10 and ff on code 11, each within about 1 % of 2.44 GHz. The plan's placement of typical midway between 01 and 10 was dropped for this reason.
+- **At ss_hot the macro did not lock at 1.19 GHz in.** The MIM high corner and the slow devices put code 00 at 2.479 GHz, 3.6 % below typical, so the highest code was still 1.6 % above the centre and 2.38 GHz needed 4.1 % of pull (locked bench at ss_hot, trim frequencies 2.479, 2.379, 2.290 and 2.202 GHz). The measured spread from ss to ff is 7.5 %, about two code steps, so the band plan was moved up by 1.5 %. The slow corners now land on code 01, typical on code 10 and ff on code 11, each within about 1 % of 2.44 GHz. The plan's placement of typical midway between 01 and 10 was dropped for this reason.
 - **M1 saw 2.05 V drain to source at ss_cold.** With drive, the injected current adds to the oscillator's, and v1 and v2 swung about 1 V peak about 1.6 V. M1's tail was lowered from 1.0 to 0.8 mA, which cut the worst drain-source voltage to 1.82 V and raised I_inj/I_osc to 0.54 to 0.80 over the corners (locked bench at each corner).
 - **At ss_cold and ss_hot, code 11 free-ran with 18 % amplitude modulation at 90 MHz.** The 10 pF bypass on M1's source made the oscillator squeg: the self-bias on s1 and the amplitude chased each other through that capacitor. The free run's steadiness test caught it (freerun bench at ss_hot, started = 0 with a steady 25 ns peak-to-peak but 1.1 dB cycle to cycle). The bypass is now 3.4 pF, still 20 ohm at 2.3 GHz, and the same run is steady with no tone below 300 MHz.
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -19,23 +20,33 @@ def limit(row):
     return " and ".join(parts)
 
 
-def table(values_path, limits_path, run):
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits_path).read_text())["spec"]}
+def margin(row, number):
+    """Distance inside the nearer limit; negative when the limit is missed."""
+    return min(number - row.get("min", -math.inf), row.get("max", math.inf) - number)
+
+
+def table(values_path, limits_paths, run):
+    rows = {row["name"]: row for path in limits_paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
     with open(values_path, newline="") as handle:
         values = list(csv.DictReader(handle))
     if not values:
         raise SystemExit(f"{values_path} holds no figures")
-    lines = [f"Figures of `{run}`. Each is the worst over the corners or samples named, on the netlist named.", "",
-             "| row | limit | worst | unit | where | netlist | status |", "|---|---|---|---|---|---|---|"]
+    found = {}
     for value in values:
-        row = rows.get(value["row"])
-        if row is None:
-            raise SystemExit(f"{value['row']} is not a row of {limits_path}")
-        number = float(value["value"])
-        met = ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
-        status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {value['row']} | {limit(row)} | {number:.4g} | {value['unit']} | {value['where']} | {value['netlist']} | {status} |")
-    missing = [name for name in rows if name not in {value["row"] for value in values}]
+        if value["row"] not in rows:
+            raise SystemExit(f"{value['row']} is not a row of {' or '.join(limits_paths)}")
+        found.setdefault(value["row"], []).append(value)
+    lines = [f"Figures of `{run}`. Each is the worst of the corners or mismatch statistics that the row names.", "",
+             "| row | limit | worst | unit | where | netlist | status |", "|---|---|---|---|---|---|---|"]
+    for name, group in found.items():
+        row = rows[name]
+        worst = min(group, key=lambda value: margin(row, float(value["value"])))
+        number = float(worst["value"])
+        status = ("met" if margin(row, number) >= 0 else "missed") + (" (stretch)" if row.get("stretch") else "")
+        places = sorted({value["where"] for value in group}, key=[value["where"] for value in group].index)
+        lines.append(f"| {name} | {limit(row)} | {number:.4g} | {worst['unit']} | {worst['where']}"
+                     f"{f' (of {len(places)} corners)' if len(places) > 1 else ''} | {worst['netlist']} | {status} |")
+    missing = [name for name in rows if name not in found]
     if missing:
         lines += ["", "Rows with no figure in that run: " + ", ".join(missing) + "."]
     return "\n".join(lines)
@@ -45,7 +56,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write the table of sign-off figures into the README.")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("readme")
-    parser.add_argument("--limits", default="signoff/sasilo.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/sasilo.limits.toml", "signoff/sasilo.toml"])
     parser.add_argument("--run", default=f"signoff run signoff/sasilo.toml, {date.today().isoformat()}")
     arguments = parser.parse_args()
     text = Path(arguments.readme).read_text()
