@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. Every fix below is in the circuits, and no limit was eased.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. Every fix below is in the circuits or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
