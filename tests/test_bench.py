@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from sasilo import bench
 
 F_IN = 1.22e9
+CASES = Path(__file__).parent / "cases"
 
 
 def gate(tau, start=20e-9, stop=500e-9, final=1.0, ripple=0.15):
@@ -57,3 +59,89 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+# BAND TRIM
+
+def free_run(f, stop=200e-9, growth=0.0, modulation=0.0):
+    time = np.linspace(100e-9, stop, 20_001)
+    envelope = 0.4 * np.exp(growth * (time - stop)) * (1 + modulation * np.sin(2 * math.pi * 90e6 * time))
+    return time, envelope * np.sin(2 * math.pi * f * time)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_trim_passes_over_a_growing_code(order):
+    runs = {0: free_run(2.62e9), 1: free_run(2.50e9), 2: free_run(2.44e9, growth=2e7), 3: free_run(2.35e9)}
+    found = bench.steady_frequencies({code: runs[code] for code in order}, 200e-9)
+    assert sorted(found) == [0, 1, 3]
+    assert found[1] == pytest.approx(2.50e9, rel=1e-4)
+    assert bench.nearest_code(found) == 1
+
+
+def test_trim_passes_over_a_squegging_code():
+    # Amplitude modulated by 18 % at 90 MHz, as code 11 ran at ss with a 10 pF source bypass.
+    runs = {2: free_run(2.45e9, modulation=0.18), 3: free_run(2.37e9)}
+    found = bench.steady_frequencies(runs, 200e-9)
+    assert list(found) == [3]
+
+
+def test_trim_with_no_steady_code_fails():
+    found = bench.steady_frequencies({0: free_run(2.44e9, growth=2e7)}, 200e-9)
+    with pytest.raises(bench.BenchError):
+        bench.nearest_code(found)
+
+
+# CORE DEVICES
+
+def test_core_devices_of_the_schematic():
+    netlist = CASES / "core_schematic.spice"
+    assert [(name, sign) for name, sign, _ in bench.core_devices(netlist, "v1", ("v2", "s1"))] == [("xm1", 1)]
+    assert [(name, sign) for name, sign, _ in bench.core_devices(netlist, "vdd", ("v1", "pd"))] == [("xm3", 1)]
+
+
+def test_core_devices_of_an_extraction_with_a_reversed_finger():
+    netlist = CASES / "core_extracted.spice"
+    fingers = bench.core_devices(netlist, "v1", ("v2", "s1"))
+    assert [(name, sign) for name, sign, _ in fingers] == [("x0", 1), ("x1", -1), ("x7", 1)]
+
+
+def test_core_device_missing_fails():
+    with pytest.raises(bench.BenchError):
+        bench.core_devices(CASES / "core_schematic.spice", "gp", ("v2", "s1"))
+
+
+def test_channel_current_signs():
+    devices = [("x0", 1, "sky130_fd_pr__nfet_01v8"), ("x1", -1, "sky130_fd_pr__nfet_01v8")]
+    probes = bench.current_probes(devices)
+    assert probes[0] == "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[id]"
+    waves = {probes[0]: np.array([1e-3, 2e-3]), probes[1]: np.array([-0.5e-3, -1e-3])}
+    assert bench.channel_current(waves, devices) == pytest.approx([1.5e-3, 3e-3])
+
+
+# DEVICE VOLTAGES
+
+def stressed_waves(gate_drain_peak):
+    """Every probed node at a quiet level, with M1's gate and drain in antiphase about 1.7 V."""
+    time = np.linspace(0, 10e-9, 2001)
+    waves = {probe: np.full_like(time, 0.6) for probe in bench.STRESS_NODES}
+    swing = gate_drain_peak / 2 * np.sin(2 * math.pi * 2.44e9 * time)
+    waves["v(xdut.v1)"] = 1.7 + swing
+    waves["v(xdut.v2)"] = 1.7 - swing
+    waves["v(vdd)"] = np.full_like(time, 1.8)
+    return waves
+
+
+@pytest.mark.parametrize("peak", [1.0, 2.1])
+def test_terminal_stress_finds_m1_gate_drain(peak):
+    stress, device = bench.terminal_stress(stressed_waves(peak))
+    assert device == "M1"
+    assert stress == pytest.approx(max(peak, 1.7 + peak / 2 - 0.6), rel=1e-3)
+
+
+def test_terminal_stress_takes_magnitudes():
+    waves = stressed_waves(0.2)
+    waves["v(xdut.xcore.b1c)"] = np.full_like(waves["v(vdd)"], -1.96)
+    waves["v(xdut.bit1)"] = np.zeros_like(waves["v(vdd)"])
+    stress, device = bench.terminal_stress(waves)
+    assert device == "bank switch 1c"
+    assert stress == pytest.approx(1.96)

@@ -16,6 +16,7 @@ from sasilo.measure import (
     spur,
     steady,
     swing,
+    tones,
     uniform,
     worst_magnitude,
 )
@@ -130,11 +131,19 @@ def test_lock_at_twice_input():
 
 
 def test_lock_offset_by_one_megahertz():
-    # The sub-window centres span 15 ns of the 20 ns window, so 1 MHz shows as 5.4 degrees.
+    # The sub-window centres span 75 ns of the 100 ns window, so 1 MHz shows as 27 degrees.
     t = times(100e-9)
     result = lock(t, *outputs(t, F_OUT + 1e6), F_IN, 100e-9)
     assert not result["locked"]
     assert result["f_out"] == pytest.approx(F_OUT + 1e6, rel=1e-4)
+    assert result["drift_deg"] == pytest.approx(27, abs=1)
+
+
+def test_lock_offset_by_one_megahertz_in_a_short_window():
+    # The sub-window centres span 15 ns of a 20 ns window, so 1 MHz shows as 5.4 degrees.
+    t = times(100e-9)
+    result = lock(t, *outputs(t, F_OUT + 1e6), F_IN, 100e-9, window=20e-9)
+    assert not result["locked"]
     assert result["drift_deg"] == pytest.approx(5.4, abs=0.3)
 
 
@@ -155,6 +164,86 @@ def test_lock_below_floor():
     result = lock(t, *outputs(t, F_OUT, amplitude=0.02), F_IN, 100e-9)
     assert not result["locked"]
     assert result["amplitude"] == pytest.approx(0.04, rel=1e-3)
+
+
+def forced(t, f_in, offset, dbc, amplitude=0.3):
+    """A carrier at 2 f_in with a free-running tone offset from it, as the oscillator gives near a lock edge."""
+    carrier = tone(t, amplitude, 30, 2 * f_in)
+    free = tone(t, amplitude * 10 ** (dbc / 20), -70, 2 * f_in + offset)
+    return 0.9 + carrier + free, 0.9 - carrier - free
+
+
+@pytest.mark.parametrize("f_out, f_free, dbc", [
+    (2.31e9, 2.525e9, -17.6),
+    (2.28e9, 2.475e9, -5.5),
+    (2.32e9, 2.53e9, -8.6),
+])
+def test_lock_sees_a_free_tone_beside_the_forced_carrier(f_out, f_free, dbc):
+    # Transistor runs near the lower lock edge gave these: the crossings and the phase follow the
+    # forced carrier, so only the spectrum tells that the oscillator still runs free.
+    t = times(250e-9)
+    f_in = f_out / 2
+    result = lock(t, *forced(t, f_in, f_free - f_out, dbc), f_in, 250e-9)
+    assert not result["locked"]
+    assert result["tone_dbc"] == pytest.approx(dbc, abs=1.5)
+    assert result["tone_hz"] == pytest.approx(f_free, abs=10e6)
+
+
+def test_lock_beat_equal_to_the_old_sub_window():
+    # 200 MHz away the beat lasts 5 ns, one sub-window of the old 20 ns test, which it passed.
+    t = times(250e-9)
+    outp, outn = forced(t, F_IN, 200e6, -20)
+    short = lock(t, outp, outn, F_IN, 250e-9, window=20e-9, tone_max_dbc=np.inf)
+    assert short["locked"]
+    result = lock(t, outp, outn, F_IN, 250e-9)
+    assert not result["locked"]
+    assert result["tone_dbc"] == pytest.approx(-20, abs=1.5)
+    assert result["drift_deg"] < 5
+
+
+def test_lock_tone_at_another_offset():
+    t = times(250e-9)
+    result = lock(t, *forced(t, F_IN, -85e6, -25), F_IN, 250e-9)
+    assert not result["locked"]
+    assert result["tone_hz"] == pytest.approx(F_OUT - 85e6, abs=10e6)
+
+
+@pytest.mark.parametrize("dbc, locked", [(-34, False), (-46, True)])
+def test_lock_tone_either_side_of_forty_db(dbc, locked):
+    # Twice and half the amplitude of a tone at -40 dBc.
+    t = times(250e-9)
+    result = lock(t, *forced(t, F_IN, 130e6, dbc), F_IN, 250e-9)
+    assert result["locked"] is locked
+    assert result["tone_dbc"] == pytest.approx(dbc, abs=1.5)
+
+
+def test_lock_allows_harmonics_of_the_input():
+    t = times(250e-9)
+    outp, outn = outputs(t, F_OUT)
+    input_tone, third = tone(t, 0.03, 10, F_IN), tone(t, 0.03, 50, 3 * F_IN)
+    result = lock(t, outp + input_tone + third, outn + input_tone - third, F_IN, 250e-9)
+    assert result["locked"]
+    assert result["tone_dbc"] < -60
+
+
+def test_tones_known_level_and_frequency():
+    t = times(250e-9)
+    x = tone(t, 0.5, 0) + tone(t, 0.005, 0, F_OUT + 300e6)
+    level, where = tones(t, x, F_IN, 150e-9, 250e-9)
+    assert level == pytest.approx(-40, abs=1.5)
+    assert where == pytest.approx(F_OUT + 300e6, abs=10e6)
+
+
+def test_tones_short_window_fails():
+    t = times(100e-9)
+    with pytest.raises(MeasurementError):
+        tones(t, tone(t, 0.5, 0), F_IN, 95e-9, 100e-9)
+
+
+def test_tones_without_carrier_fails():
+    t = times(100e-9)
+    with pytest.raises(MeasurementError):
+        tones(t, np.zeros_like(t), F_IN, 0, 100e-9)
 
 
 # SWING AND BALANCE

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -17,17 +18,40 @@ SEARCH = (2.20e9, 2.70e9)
 BISECTIONS = 7
 OUTPUTS = ["v(outp)", "v(outn)"]
 GATES = ["v(xdut.gp)", "v(xdut.gn)"]
-# Drain and source of every core device whose drain-source voltage is held to the kit's 1.95 V.
-CORE_NODES = ["v(xdut.v1)", "v(xdut.v2)", "v(xdut.s1)", "v(xdut.s2)", "v(xdut.xcore.pd)"]
-# Drain currents of the cascode (the injected current) and of M1 (the oscillator's current).
-INJECTED = "@m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id]"
-OSCILLATOR = "@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"
+LOCK_WINDOW = 100e-9
+
+# Gate, drain and source of every device whose terminal voltages are held to the kit's 1.95 V.
+# The bank switches count when off, where the bank MIM couples the resonator swing onto the drain.
+STRESSED = {
+    "M1": ("xdut.v1", "xdut.v2", "xdut.s1"),
+    "cascode": ("vdd", "xdut.v1", "xdut.xcore.pd"),
+    "M2": ("xdut.gp", "xdut.xcore.pd", "xdut.s2"),
+    "M2'": ("xdut.gn", "xdut.xcore.pd", "xdut.s2"),
+    "follower p": ("xdut.xbuf.gatep", "vdd", "outp"),
+    "follower n": ("xdut.xbuf.gaten", "vdd", "outn"),
+    **{f"bank switch {bit}{side}": (f"xdut.bit{bit}", f"xdut.xcore.b{bit}{side}", "0")
+       for bit in "01" for side in "abc"},
+}
+STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node in terminals if node != "0"})
+
+# M1's channel (the oscillator's current) and the cascode's (the injected current), by their nets in the core.
+OSCILLATOR = ("v1", ("v2", "s1"))
+INJECTED = ("vdd", ("v1", "pd"))
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Fixture:
+    files: tuple     # included after the cells, from the project's root
+    outputs: tuple   # the two nodes whose difference is the LO
+
+
+MACRO = Fixture(("cells/sasilo.spice", "benches/macro.sp"), ("v(outp)", "v(outn)"))
 
 
 # NGSPICE
@@ -39,8 +63,8 @@ def environment():
         raise BenchError(f"{missing} is not set: run the bench through signoff") from None
 
 
-def simulate(name, stop, params, probes, save_from=0.0, step=4e-12):
-    """One transient of the macro in its application; returns the saved waveforms."""
+def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACRO):
+    """One transient of the fixture; returns the saved waveforms."""
     header, netlist, folder = environment()
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
@@ -48,8 +72,7 @@ def simulate(name, stop, params, probes, save_from=0.0, step=4e-12):
         f"* sasilo bench run {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "cells/sasilo.spice"}"',
-        f'.include "{ROOT / "benches/macro.sp"}"',
+        *(f'.include "{ROOT / file}"' for file in fixture.files),
         *(f".param {key}={value:.9g}" for key, value in params.items()),
         ".control",
         "set num_threads=1",
@@ -77,8 +100,54 @@ def simulate(name, stop, params, probes, save_from=0.0, step=4e-12):
     return waves
 
 
-def differential(waves):
-    return waves["time"], waves["v(outp)"] - waves["v(outn)"]
+def core_devices(netlist, gate, channel, cell="sasilo_core"):
+    """Transistors of the cell with this gate and this channel, each with +1 where its drain is channel[0].
+
+    The extracted core holds one device a finger under names of its own, so the devices are found
+    by their nets, and a finger drawn with drain and source the other way round counts negative.
+    """
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found, inside = [], False
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            inside = fields[1] == cell
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and len(fields) > 5 and "fet" in fields[5]:
+            drain, gate_net, source = fields[1:4]
+            if gate_net == gate and {drain, source} == set(channel):
+                found.append((fields[0], 1 if drain == channel[0] else -1, fields[5]))
+    if not found:
+        raise BenchError(f"no transistor of {cell} has gate {gate} and channel {channel[0]}-{channel[1]}")
+    return found
+
+
+def current_probes(devices):
+    return [f"@m.xdut.xcore.{name}.m{model}[id]" for name, _, model in devices]
+
+
+def channel_current(waves, devices):
+    return sum(sign * waves[probe] for (_, sign, _), probe in zip(devices, current_probes(devices)))
+
+
+def terminal_stress(waves):
+    """Largest magnitude of gate-source, gate-drain and drain-source voltage over STRESSED, and its device."""
+    def node(name):
+        return waves[f"v({name})"] if name != "0" else 0.0
+    worst = {}
+    for device, (gate, drain, source) in STRESSED.items():
+        g, d, s = node(gate), node(drain), node(source)
+        worst[device] = float(max(np.max(np.abs(g - s)), np.max(np.abs(g - d)), np.max(np.abs(d - s))))
+    device = max(worst, key=worst.get)
+    return worst[device], device
+
+
+def differential(waves, fixture=MACRO):
+    positive, negative = fixture.outputs
+    return waves["time"], waves[positive] - waves[negative]
 
 
 def show(name, value, digits=6):
@@ -89,22 +158,33 @@ def show(name, value, digits=6):
 
 # BAND TRIM
 
-def trim(verbose):
-    """Free-run every code from the operating point with en high and a kick, and keep the one nearest 2.44 GHz."""
+def trim(verbose, fixture=MACRO):
+    """Free-run every code from the operating point with en high and a kick, and keep the steady one nearest 2.44 GHz."""
     stop = 200e-9
-    found = {}
+    runs = {}
     for code in range(4):
-        waves = simulate(f"trim{code}", stop, dict(code=code, ain=0, kick=1e-3), OUTPUTS, save_from=100e-9)
-        time, out = differential(waves)
-        try:
-            found[code] = measure.frequency(time, out, stop - 40e-9, stop)
-        except measure.MeasurementError:
-            continue
-        if verbose:
-            show(f"trim_f_code{code}_ghz", found[code] / 1e9)
+        waves = simulate(f"trim{code}", stop, dict(code=code, ain=0, kick=1e-3), list(fixture.outputs),
+                         save_from=100e-9, fixture=fixture)
+        runs[code] = differential(waves, fixture)
+    found = steady_frequencies(runs, stop)
+    if verbose:
+        for code, frequency in found.items():
+            show(f"trim_f_code{code}_ghz", frequency / 1e9)
     code = nearest_code(found)
     show("band_code", code)
     return code, found[code]
+
+
+def steady_frequencies(runs, stop):
+    """Frequency over the last 40 ns of each code whose amplitude is steady over the last 50 ns."""
+    found = {}
+    for code, (time, out) in runs.items():
+        steady, _ = measure.steady(time, out, stop)
+        if not steady:
+            print(f"code {code} is not steady by the end of its trim run, so it cannot be chosen", flush=True)
+            continue
+        found[code] = measure.frequency(time, out, stop - 40e-9, stop)
+    return found
 
 
 def nearest_code(found):
@@ -145,11 +225,12 @@ def freerun(arguments):
         show("band_code", nearest_code(found))
 
 
-def locked_at(name, code, f_in, stop, probes=OUTPUTS):
-    waves = simulate(name, stop, dict(code=code, fin=f_in), probes, save_from=stop - 60e-9)
+def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO):
+    waves = simulate(name, stop, dict(code=code, fin=f_in), probes, save_from=stop - LOCK_WINDOW - 10e-9, fixture=fixture)
     time = waves["time"]
+    positive, negative = fixture.outputs
     try:
-        state = measure.lock(time, waves["v(outp)"], waves["v(outn)"], f_in, stop)
+        state = measure.lock(time, waves[positive], waves[negative], f_in, stop, window=LOCK_WINDOW)
     except measure.MeasurementError as error:
         print(f"{name}: {error}", flush=True)
         return waves, False
@@ -160,17 +241,18 @@ def locked(arguments):
     """Trim, then 1.19, 1.22 and 1.25 GHz in; every figure is the worst of the three channels."""
     code, _ = trim(arguments.verbose)
     stop = 200e-9
-    probes = OUTPUTS + CORE_NODES + ["i(vsupply)", INJECTED, OSCILLATOR]
+    _, netlist, _ = environment()
+    injected = core_devices(netlist, INJECTED[0], INJECTED[1])
+    oscillator = core_devices(netlist, OSCILLATOR[0], OSCILLATOR[1])
+    probes = OUTPUTS + STRESS_NODES + ["i(vsupply)"] + current_probes(injected) + current_probes(oscillator)
+    probes = list(dict.fromkeys(probes))
     results = []
     for f_in in CHANNELS:
         waves, is_locked = locked_at(f"locked{f_in / 1e9:.2f}", code, f_in, stop, probes)
         time, start = waves["time"], stop - 40e-9
         carrier = 2 * f_in
         imbalance, phase = measure.balance(time, waves["v(outp)"], waves["v(outn)"], carrier, start, stop)
-        core = {probe: waves[probe] for probe in CORE_NODES}
-        stress = max(np.max(core["v(xdut.v2)"] - core["v(xdut.s1)"]),       # M1
-                     np.max(core["v(xdut.v1)"] - core["v(xdut.xcore.pd)"]),  # cascode
-                     np.max(core["v(xdut.xcore.pd)"] - core["v(xdut.s2)"]))   # pair
+        stress, stressed = terminal_stress(waves)
         window = measure.uniform(time, -waves["i(vsupply)"], start, stop)
         results.append(dict(
             f_in=f_in, locked=int(is_locked),
@@ -178,18 +260,19 @@ def locked(arguments):
             imbalance=imbalance, phase=phase,
             spur=measure.spur(time, waves["v(outp)"], waves["v(outn)"], f_in, start, stop),
             power=float(np.mean(window[1])) * float(os.environ.get("SIGNOFF_VDD", "nan")),
-            stress=float(stress),
-            injected=abs(measure.phasor(time, waves[INJECTED], carrier, start, stop)),
-            oscillator=abs(measure.phasor(time, waves[OSCILLATOR], carrier, start, stop))))
+            stress=stress,
+            injected=abs(measure.phasor(time, channel_current(waves, injected), carrier, start, stop)),
+            oscillator=abs(measure.phasor(time, channel_current(waves, oscillator), carrier, start, stop))))
         if arguments.verbose:
-            print(f"channel {f_in / 1e9:.2f} GHz in: " + ", ".join(f"{key} {value:.4g}" for key, value in results[-1].items()), flush=True)
+            print(f"channel {f_in / 1e9:.2f} GHz in: " + ", ".join(f"{key} {value:.4g}" for key, value in results[-1].items())
+                  + f", most stressed {stressed}", flush=True)
     show("locked", min(one["locked"] for one in results))
     show("swing_mv", min(one["swing"] for one in results) * 1e3)
     show("imbalance_db", measure.worst_magnitude([one["imbalance"] for one in results]))
     show("phase_error_deg", measure.worst_magnitude([one["phase"] for one in results]))
     show("spur_dbc", max(one["spur"] for one in results))
     show("power_mw", next(one["power"] for one in results if one["f_in"] == 1.22e9) * 1e3)
-    show("vds_max_v", max(one["stress"] for one in results))
+    show("terminal_max_v", max(one["stress"] for one in results))
     middle = next(one for one in results if one["f_in"] == 1.22e9)
     show("i_inj_ma", middle["injected"] * 1e3)
     show("i_osc_ma", middle["oscillator"] * 1e3)

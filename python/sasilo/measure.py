@@ -143,25 +143,68 @@ def _degrees(value):
 
 # FIGURES
 
-def lock(t, outp, outn, f_in, t_end, window=20e-9, drift_max_deg=5, floor_v=0.05):
-    """Lock of outp - outn to 2 f_in over the last window before t_end, amplitude in differential peak volts."""
+def tones(t, x, f_in, t0, t1, span=4):
+    """Largest tone of x that is no harmonic of f_in, in dB against the tone at 2 f_in, and its frequency.
+
+    The window holds a whole number of input periods and is shaped by a periodic Hann window, so
+    each harmonic of f_in falls on a bin and spreads only into its two neighbours. Those three bins
+    are left out about every harmonic, and the rest are searched up to span times the carrier.
+    """
+    t, x = _signal(t, x)
+    _positive(f_in)
+    _window(t, t0, t1)
+    periods = math.floor((t1 - t0) * f_in + 1e-9)
+    if periods < 8:
+        raise MeasurementError(f"window of {t1 - t0:g} s holds {periods} input periods, at least 8 are needed")
+    grid, samples = _period_grid(t, x, f_in, t1 - periods / f_in, periods)
+    shaped = (samples - samples.mean()) * (0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(grid)) / len(grid)))
+    spectrum = np.abs(np.fft.rfft(shaped))
+
+    carrier = spectrum[2 * periods]
+    if carrier == 0:
+        raise MeasurementError(f"no carrier at {2 * f_in:g} Hz")
+    bins = np.arange(min(len(spectrum), 2 * span * periods + 1))
+    distance = np.abs((bins + periods // 2) % periods - periods // 2)
+    others = bins[distance > 1]
+    worst = others[np.argmax(spectrum[others])]
+    level = max(spectrum[worst], 1e-300 * carrier)
+    return 20 * math.log10(level / carrier), worst * f_in / periods
+
+
+def lock(t, outp, outn, f_in, t_end, window=100e-9, drift_max_deg=5, floor_v=0.05, tone_max_dbc=-40):
+    """Lock of outp - outn to 2 f_in over the last window before t_end, amplitude in differential peak volts.
+
+    Locked means the crossings count 2 f_in, the phase against the input's second harmonic holds
+    still over four sub-windows, and no tone other than a harmonic of f_in comes within 40 dB of the
+    carrier. Near the lower edge the oscillator can keep its own tone beside a strong forced carrier:
+    the crossings then follow the carrier, and a sub-window as long as the beat period hides the
+    beat from the phase test, so only the spectrum shows it.
+    """
     t, outp = _signal(t, outp)
     t, outn = _signal(t, outn)
     _positive(f_in)
     differential = outp - outn
     carrier = 2 * f_in
-    t0 = t_end - window
+
+    # Whole input periods in every window, so no harmonic of f_in leaks into the carrier's phasor.
+    quarter = math.floor(window * f_in / 4 + 1e-9)
+    if quarter < 1:
+        raise MeasurementError(f"window of {window:g} s is shorter than four input periods")
+    t0 = t_end - 4 * quarter / f_in
 
     f_out = frequency(t, differential, t0, t_end)
     amplitude = abs(phasor(t, differential, carrier, t0, t_end))
+    tone_dbc, tone_hz = tones(t, differential, f_in, t0, t_end)
 
-    # Four sub-windows in absolute time, so the phase is against the input's second harmonic.
-    edges = np.linspace(t0, t_end, 5)
+    # Sub-windows in absolute time, so the phase is against the input's second harmonic.
+    edges = t_end - quarter / f_in * np.arange(4, -1, -1)
     phases = [np.angle(phasor(t, differential, carrier, start, stop)) for start, stop in zip(edges[:-1], edges[1:])]
     drift_deg = float(np.degrees(np.ptp(np.unwrap(phases))))
 
-    locked = abs(f_out / carrier - 1) <= 0.002 and drift_deg < drift_max_deg and amplitude > floor_v
-    return {"locked": bool(locked), "f_out": f_out, "drift_deg": drift_deg, "amplitude": amplitude}
+    locked = (abs(f_out / carrier - 1) <= 0.002 and drift_deg < drift_max_deg and amplitude > floor_v
+              and tone_dbc < tone_max_dbc)
+    return {"locked": bool(locked), "f_out": f_out, "drift_deg": drift_deg, "amplitude": amplitude,
+            "tone_dbc": tone_dbc, "tone_hz": tone_hz}
 
 
 def swing(t, x, f, t0, t1):
