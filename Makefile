@@ -2,9 +2,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables main test pytest signoff readme clean
+.PHONY: all deps tables layout layout-plot main test pytest signoff readme clean
 
-all: deps tables
+all: deps tables layout
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -19,6 +19,17 @@ tables: build/gmid/nfet_01v8_tt_l0.15.csv
 
 build/gmid/nfet_01v8_tt_l0.15.csv: python/sasilo/gmid.py
 	$(PYTHON) -m sasilo.gmid --out build/gmid --jobs 4
+
+# CORE LAYOUT
+layout: build/layout/sasilo_core.gds
+
+build/layout/sasilo_core.gds: layout/core.py cells/sasilo_core.spice build/deps.stamp
+	$(PYTHON) layout/core.py --netlist cells/sasilo_core.spice --out $@
+
+layout-plot: doc/sasilo_core_layout.png
+
+doc/sasilo_core_layout.png: layout/plot.py build/layout/sasilo_core.gds
+	$(PYTHON) layout/plot.py build/layout/sasilo_core.gds $@
 
 # THE MACRO LOCKED AT 1.22 GHZ IN, TYPICAL CORNER
 main: all

@@ -6,8 +6,9 @@ xm1 v2 v1 s1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=
 
 * PUSH-PUSH PAIR
 * near weak inversion (6 uA/um, gm/ID 15) so the 2f current stays close to the DC current
-xm2a pd gp s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+* Drawn as one interdigitated row that shares its 21 source and 20 drain strips between the two
+xm2a pd gp s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
+xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
 
 * CASCODE
 * gate at vdd keeps every device under 1.95 V and the pair drains off the tank
@@ -17,7 +18,7 @@ xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=
 * C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
 * Sized with the bank so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=15.9
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 ; square of the same 359 fF as 11 x 15.9, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
 * 2C plus 1/(w0^2 Lck) for the choke in parallel, so the common-mode null sits at the oscillation frequency
@@ -31,7 +32,8 @@ xcb0b v2 b0b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcb0c ct b0c sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xsb0a b0a bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xsb0b b0b bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xsb0c b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xsb0c1 b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; twice the side switch, in two halves about the axis
+xsb0c2 b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * BAND BANK, BIT 1
 xcb1a v1 b1a sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -39,6 +41,7 @@ xcb1b v2 b1b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcb1c ct b1c sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xsb1a b1a bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xsb1b b1b bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xsb1c b1c bit1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+xsb1c1 b1c bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; as xsb0c1
+xsb1c2 b1c bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 .ends sasilo_core

@@ -1,0 +1,529 @@
+#!/usr/bin/env python3
+import argparse
+import re
+from pathlib import Path
+
+import gdstk
+
+# LAYERS (GDS layer, datatype)
+LAYER = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# CUTS: size, space, enclosure by the metal below and above (x, y)
+CUT = {
+    "mcon": (0.17, 0.19, (0.06, 0.06)),
+    "via1": (0.15, 0.17, (0.085, 0.085)),
+    "via2": (0.20, 0.20, (0.085, 0.085)),
+    "via3": (0.20, 0.20, (0.09, 0.09)),
+}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+CUT_ABOVE = {"li": "mcon", "m1": "via1", "m2": "via2", "m3": "via3"}
+
+# DEVICE RULES
+GRID = 0.005
+STRIP = 0.29        # source and drain strip, licon 0.17 with 0.06 to each gate
+GATE_GAP = 0.36     # diffusion edge to gate comb, keeps uncombed end caps 0.21 from the comb
+COMB = 0.33         # licon 0.17 with 0.08 of poly above and below
+RING = 0.41         # tap ring width, licon 0.17 with 0.12 of tap each side
+RING_GAP = 0.30     # device to tap ring
+MIM_EDGE = 0.20     # bottom plate beyond capm
+MIM_VIA = (0.20, 0.40, 0.20)    # via3 size, space, capm enclosure
+PLATE_GAP = 1.40    # bottom plate to any other met3, covers capm.2b and Magic's 1.34 um from capm
+TRACK = 0.50        # met3 track width
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def read_sizes(netlist):
+    """Instance name -> dict of w, l, nf and the nodes, from the subcircuit's device lines."""
+    sizes = {}
+    for line in Path(netlist).read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        params = dict(re.findall(r"(\w+)=([-+\d.eE]+)", line))
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        sizes[words[0].lower()] = {key: float(value) for key, value in params.items()} | {"nodes": nodes}
+    return sizes
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, datatype = LAYER[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        number, datatype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin=(0.0, 0.0)):
+        """An array of square cuts centred in the box less the margin."""
+        count = []
+        start = []
+        for low, high, edge in ((x0, x1, margin[0]), (y0, y1, margin[1])):
+            span = high - low - 2 * edge
+            number = max(int((span + space) / (size + space) + 1e-6), 0)
+            used = number * size + (number - 1) * space
+            count.append(number)
+            start.append(snap(low + edge + (span - used) / 2 - GRID / 2 + 1e-9) if number else 0)
+        for i in range(count[0]):
+            for j in range(count[1]):
+                x = start[0] + i * (size + space)
+                y = start[1] + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+        return count[0] * count[1]
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal pads from low to high over the box, with every cut between them."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for level in levels:
+            self.box(level, x0, y0, x1, y1)
+        for level in levels[:-1]:
+            size, space, margin = CUT[CUT_ABOVE[level]]
+            if not self.cuts(CUT_ABOVE[level], x0, y0, x1, y1, size, space, margin):
+                raise ValueError(f"no room for {CUT_ABOVE[level]} in {x0, y0, x1, y1}")
+
+    def rings(self, x0, y0, x1, y1, sides="lrbt"):
+        """Substrate tap ring (p+ tap on vss) whose inner edge is the box; sides chooses the segments drawn."""
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        segments = {
+            "b": (outer[0], outer[1], outer[2], y0),
+            "t": (outer[0], y1, outer[2], outer[3]),
+            "l": (outer[0], outer[1], x0, outer[3]),
+            "r": (x1, outer[1], outer[2], outer[3]),
+        }
+        for side in sides:
+            sx0, sy0, sx1, sy1 = segments[side]
+            for layer in ("tap", "li", "m1"):
+                self.box(layer, sx0, sy0, sx1, sy1)
+            self.box("psdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+
+            # Cuts keep 0.5 um off the corners, so that rings which share a side draw the same ones.
+            if side in "bt":
+                box = (sx0 + 0.5, sy0, sx1 - 0.5, sy1)
+            else:
+                box = (sx0, sy0 + 0.5, sx1, sy1 - 0.5)
+            self.cuts("licon", *box, 0.17, 0.19, (0.12, 0.12))
+            self.cuts("mcon", *box, 0.17, 0.19, (0.12, 0.12))
+        return outer
+
+
+# DEVICES
+def mosfet(d, x, y, width, length, gates, bands):
+    """nfet row with its lower left diffusion corner at (x, y).
+
+    gates holds one entry per finger: "top", "bottom" or "both", the comb that contacts it.
+    bands holds (parity, y0, y1): a met2 strap over the row, tied to the even (0) or odd (1) strips.
+    Returns the named boxes of the device."""
+    fingers = len(gates)
+    pitch = STRIP + length
+    right = x + fingers * pitch + STRIP
+    out = {"diff": d.box("diff", x, y, right, y + width)}
+    d.box("nsdm", x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+
+    # STRIPS
+    rows = int((width - 0.12 + 0.19) / 0.36)
+    used = rows * 0.36 - 0.19
+    first = snap(y + 0.06 + (width - 0.12 - used) / 2)
+    out["strips"] = []
+    for k in range(fingers + 1):
+        sx = x + k * pitch
+        for j in range(rows):
+            cy = first + j * 0.36
+            d.box("licon", sx + 0.06, cy, sx + 0.23, cy + 0.17)
+            d.box("mcon", sx + 0.06, cy, sx + 0.23, cy + 0.17)
+        d.box("li", sx + 0.06, first - 0.08, sx + 0.23, first + used + 0.08)
+        out["strips"].append(d.box("m1", sx + 0.015, first - 0.06, sx + 0.275, first + used + 0.06))
+
+    # GATES AND COMBS
+    top = (y + width + GATE_GAP, y + width + GATE_GAP + COMB)
+    bottom = (y - GATE_GAP - COMB, y - GATE_GAP)
+    centres = {"top": [], "bottom": []}
+    for j, side in enumerate(gates):
+        gx = x + STRIP + j * pitch
+        low = bottom[0] if side in ("bottom", "both") else y - 0.13
+        high = top[1] if side in ("top", "both") else y + width + 0.13
+        d.box("poly", gx, low, gx + length, high)
+        for comb in ("top", "bottom"):
+            if side in (comb, "both"):
+                centres[comb].append(gx + length / 2)
+    first_gate = x + STRIP - 0.06
+    last_gate = right - STRIP + 0.06
+    for comb, (cy0, cy1) in (("top", top), ("bottom", bottom)):
+        if not centres[comb]:
+            continue
+        d.box("poly", first_gate, cy0, last_gate, cy1)
+        for cx in centres[comb]:
+            d.box("licon", cx - 0.085, cy0 + 0.08, cx + 0.085, cy0 + 0.25)
+            d.box("mcon", cx - 0.085, cy0 + 0.08, cx + 0.085, cy0 + 0.25)
+        left_cut, right_cut = centres[comb][0] - 0.085, centres[comb][-1] + 0.085
+        d.box("npc", first_gate - 0.05, cy0 - 0.02, last_gate + 0.05, cy1 + 0.02)
+        d.box("li", left_cut - 0.08, cy0, right_cut + 0.08, cy1)
+        bar = (left_cut - 0.06, cy0 + 0.02, right_cut + 0.06, cy1 - 0.02)
+        d.box("m1", *bar)
+        d.cuts("via1", *bar, 0.15, 0.17, (0.085, 0.055))
+        out[comb] = d.box("m2", *bar)
+
+    # STRAPS
+    out["bands"] = []
+    for parity, by0, by1 in bands:
+        for k in range(parity, fingers + 1, 2):
+            sx = x + k * pitch
+            d.cuts("via1", sx + 0.015, y + by0, sx + 0.275, y + by1, 0.15, 0.17, (0.055, 0.085))
+        out["bands"].append(d.box("m2", x, y + by0, right, y + by1))
+
+    low = bottom[0] if centres["bottom"] else y - 0.13
+    high = top[1] if centres["top"] else y + width + 0.13
+    out["box"] = (x, low, right, high)
+    return out
+
+
+def dummy(d, x, y, width, length):
+    """Dummy finger on its own diffusion, gate, source and drain all on its m1 bar."""
+    out = mosfet(d, x, y, width, length, ["none"], [])
+    gx = x + STRIP + length / 2
+    cy0 = y + width + GATE_GAP
+    d.box("poly", gx - length / 2, y + width, gx + length / 2, cy0 + COMB)
+    d.box("poly", gx - 0.135, cy0, gx + 0.135, cy0 + COMB)
+    d.box("licon", gx - 0.085, cy0 + 0.08, gx + 0.085, cy0 + 0.25)
+    d.box("mcon", gx - 0.085, cy0 + 0.08, gx + 0.085, cy0 + 0.25)
+    d.box("npc", gx - 0.185, cy0 - 0.02, gx + 0.185, cy0 + COMB + 0.02)
+    d.box("li", gx - 0.165, cy0, gx + 0.165, cy0 + COMB)
+    strips = out["strips"]
+    for strip in strips:
+        d.box("m1", strip[0], strip[1], strip[2], cy0 + COMB - 0.02)
+    out["bar"] = d.box("m1", strips[0][0], cy0 + 0.02, strips[1][2], cy0 + COMB - 0.02)
+    out["box"] = (x, y - 0.13, x + 2 * STRIP + length, cy0 + COMB)
+    return out
+
+
+def mim(d, x, y, side):
+    """cap_mim_m3_1 of the given side with its lower left capm corner at (x, y); top plate on met4."""
+    size, space, edge = MIM_VIA
+    d.box("capm", x, y, x + side, y + side)
+    d.cuts("via3", x, y, x + side, y + side, size, space, (edge, edge))
+    return d.box("m4", x, y, x + side, y + side)
+
+
+def plate(d, capm, grow=MIM_EDGE, **extra):
+    """Bottom plate on met3 round a capm box, grown further on the sides named in extra (l, r, b, t)."""
+    x0, y0, x1, y1 = capm
+    return d.box("m3", x0 - grow - extra.get("l", 0), y0 - grow - extra.get("b", 0),
+                 x1 + grow + extra.get("r", 0), y1 + grow + extra.get("t", 0))
+
+
+def track(d, x, y0, y1, width=TRACK):
+    return d.box("m3", x - width / 2, y0, x + width / 2, y1)
+
+
+def via_m2_m3(d, x, y, width=0.6, height=0.6):
+    d.stack(x - width / 2, y - height / 2, x + width / 2, y + height / 2, "m2", "m3")
+
+
+def bands_for(width, split=0.4):
+    """Upper (odd strips) and lower (even strips) straps over a row of the given finger width."""
+    rows = int((width - 0.12 + 0.19) / 0.36)
+    used = rows * 0.36 - 0.19
+    first = 0.06 + (width - 0.12 - used) / 2
+    low, high = first + 0.03, first + used - 0.03
+    middle = width / 2
+    return [(1, snap(middle + split / 2), snap(high)), (0, snap(low), snap(middle - split / 2))]
+
+
+def row_width(fingers, length):
+    return fingers * (STRIP + length) + STRIP
+
+
+# CORE
+def draw(netlist, name="sasilo_core"):
+    sizes = read_sizes(netlist)
+    d = Drawing(name)
+
+    def fet(instance):
+        size = sizes[instance]
+        fingers = int(size.get("nf", 1))
+        return size["w"] / fingers, size["l"], fingers
+
+    # PAIR, INTERDIGITATED ABBA WITH A DUMMY AT EACH END
+    width, length, fingers = fet("xm2a")
+    if fet("xm2b") != (width, length, fingers) or fingers % 2:
+        raise ValueError("xm2a and xm2b must be equal with an even finger count")
+    pattern = "ABBA" * (fingers // 2)
+    gates = ["top" if unit == "A" else "bottom" for unit in pattern]
+    pair_width = row_width(len(gates), length)
+    dummy_width = row_width(1, length)
+    span = pair_width + 2 * (0.27 + dummy_width)
+    y = 0.0
+    x = -pair_width / 2
+    pair = mosfet(d, x, y, width, length, gates, bands_for(width))
+    d.box("nsdm", -span / 2 - 0.125, y - 0.125, span / 2 + 0.125, y + width + 0.125)
+    dummies = [dummy(d, -span / 2, y, width, length), dummy(d, span / 2 - dummy_width, y, width, length)]
+    box = (-span / 2, pair["box"][1], span / 2, pair["box"][3])
+    pair_ring = d.rings(box[0] - RING_GAP, box[1] - RING_GAP, box[2] + RING_GAP, box[3] + RING_GAP)
+    for item, edge in ((dummies[0], pair_ring[0]), (dummies[1], pair_ring[2])):
+        bar = item["bar"]
+        d.box("m1", min(bar[0], edge), bar[1], max(bar[2], edge), bar[3])
+
+    # CASCODE ABOVE THE PAIR, GATE COMB BELOW
+    width3, length3, fingers3 = fet("xm3")
+    cas_width = row_width(fingers3, length3)
+    base = pair_ring[3] + RING_GAP + GATE_GAP + COMB
+    cascode = mosfet(d, -cas_width / 2, base, width3, length3, ["bottom"] * fingers3, bands_for(width3))
+    box = cascode["box"]
+    cas_ring = d.rings(box[0] - RING_GAP, pair_ring[3], box[2] + RING_GAP, box[3] + RING_GAP, sides="lrt")
+
+    # M1 ABOVE THE CASCODE, GATE COMBED AT BOTH ENDS
+    width1, length1, fingers1 = fet("xm1")
+    m1_width = row_width(fingers1, length1)
+    base = cas_ring[3] + RING_GAP + GATE_GAP + COMB
+    osc = mosfet(d, -m1_width / 2, base, width1, length1, ["both"] * fingers1, bands_for(width1))
+    box = osc["box"]
+    osc_ring = d.rings(box[0] - RING_GAP, cas_ring[3], box[2] + RING_GAP, box[3] + RING_GAP, sides="lrt")
+
+    # CENTRE TRACKS ON MET3
+    bottom_edge = pair_ring[1]
+    x_s1, x_pd, x_gp, x_s2 = -4.5, -3.0, -1.5, 0.0
+
+    # s1: M1 lower strap to the bottom edge
+    band = osc["bands"][1]
+    d.box("m2", x_s1 - 0.3, band[1], band[2], band[3])
+    via_m2_m3(d, x_s1, (band[1] + band[3]) / 2, height=band[3] - band[1])
+    track(d, x_s1, bottom_edge, band[3])
+
+    # vdd: cascode gate comb to the bottom edge
+    comb = cascode["bottom"]
+    d.box("m2", comb[0], comb[1], -x_s1 + 0.3, comb[3])
+    d.box("m2", -x_s1 - 0.3, comb[1] - 0.155, -x_s1 + 0.3, comb[3] + 0.155)
+    via_m2_m3(d, -x_s1, (comb[1] + comb[3]) / 2)
+    track(d, -x_s1, bottom_edge, comb[3] + 0.155)
+
+    # pd: cascode lower strap down to the pair upper strap, both sides
+    band = cascode["bands"][1]
+    target = pair["bands"][0]
+    d.box("m2", x_pd - 0.3, band[1], -x_pd + 0.3, band[3])
+    for side in (-1, 1):
+        via_m2_m3(d, side * -x_pd, (band[1] + band[3]) / 2, height=band[3] - band[1])
+        via_m2_m3(d, side * -x_pd, (target[1] + target[3]) / 2, height=target[3] - target[1])
+        track(d, side * -x_pd, target[1], band[3])
+
+    # gp: upper comb to the bottom edge; gn: lower comb; s2: lower strap
+    comb = pair["top"]
+    via_m2_m3(d, x_gp, (comb[1] + comb[3]) / 2)
+    d.box("m2", x_gp - 0.3, comb[1] - 0.155, x_gp + 0.3, comb[3] + 0.155)
+    track(d, x_gp, bottom_edge, comb[3] + 0.155)
+    comb = pair["bottom"]
+    via_m2_m3(d, -x_gp, (comb[1] + comb[3]) / 2)
+    d.box("m2", -x_gp - 0.3, comb[1] - 0.155, -x_gp + 0.3, comb[3] + 0.155)
+    track(d, -x_gp, bottom_edge, comb[3] + 0.155)
+    band = pair["bands"][1]
+    via_m2_m3(d, x_s2, (band[1] + band[3]) / 2, height=band[3] - band[1])
+    track(d, x_s2, bottom_edge, band[3])
+
+    # v1 AND v2 ARMS TO THE SIDE STACKS
+    x_arm = 6.3
+    arms = {"v1": [osc["top"], osc["bottom"], cascode["bands"][0]], "v2": [osc["bands"][0]]}
+    levels = sorted({(round((arm[1] + arm[3]) / 2, 3), round(arm[3] - arm[1], 3)) for arm in sum(arms.values(), [])})
+    for net, side in (("v1", -1), ("v2", 1)):
+        for arm in arms[net]:
+            if side < 0:
+                d.box("m2", -x_arm - 0.3, arm[1], arm[2], arm[3])
+            else:
+                d.box("m2", arm[0], arm[1], x_arm + 0.3, arm[3])
+        for centre, height in levels:
+            height = max(height, 0.6)
+            d.stack(side * x_arm - 0.3, centre - height / 2, side * x_arm + 0.3, centre + height / 2, "m2", "m4")
+
+    # SIDE COLUMNS: C1, BANK v1 ON THE LEFT, MIRRORED ON THE RIGHT
+    c1 = sizes["xc1"]["w"]
+    c2 = sizes["xc2"]["w"]
+    b0 = sizes["xcb0a"]["w"]
+    b1 = sizes["xcb1a"]["w"]
+    if sizes["xcb0b"]["w"] != b0 or sizes["xcb1b"]["w"] != b1:
+        raise ValueError("the bank's v1 and v2 sections must be equal")
+    inner = 11.6
+    column = max(c1, c2) + 2 * MIM_EDGE
+    outer = inner + column
+    y_cap = bottom_edge + RING + 0.5
+    tops = {}
+    for net, side, c in (("v1", -1, c1), ("v2", 1, c2)):
+        x0 = side * (inner + MIM_EDGE + (max(c1, c2) - c) / 2)
+        capm = mim(d, min(x0, x0 + side * c), y_cap, c)
+        plate(d, capm)
+        tops[net] = [capm]
+    y_b0 = y_cap + max(c1, c2) + 2 * MIM_EDGE + PLATE_GAP + MIM_EDGE
+    y_b1 = y_b0 + b0 + 2 * MIM_EDGE + PLATE_GAP + MIM_EDGE
+    bank_plates = {}
+    for net, side, nodes in (("v1", -1, ("b0a", "b1a")), ("v2", 1, ("b0b", "b1b"))):
+        x0 = side * (inner + MIM_EDGE)
+        capm = mim(d, min(x0, x0 + side * b0), y_b0, b0)
+        bank_plates[nodes[0]] = plate(d, capm)
+        tops[net].append(capm)
+        x0 = side * (outer - MIM_EDGE)
+        capm = mim(d, min(x0, x0 - side * b1), y_b1, b1)
+        bank_plates[nodes[1]] = plate(d, capm)
+        tops[net].append(capm)
+    column_top = y_b1 + b1 + MIM_EDGE
+
+    # v1 and v2 on met4: the whole column and the stacks, mirror images of each other
+    for net, side in (("v1", -1), ("v2", 1)):
+        x_near = side * (x_arm - 0.3)
+        d.box("m4", x_near, osc["top"][3] + 0.3, side * outer, bottom_edge + RING + 0.3)
+        d.box("m4", side * inner, bottom_edge + RING + 0.3, side * outer, column_top)
+        d.label("m4", net, side * (outer - 0.5), (y_cap + column_top) / 2)
+
+    # BAND SWITCHES IN ONE ROW ABOVE M1, MIRRORED ABOUT THE AXIS
+    x_ring = RING / 2
+    y_lines = (osc_ring[3] + 0.5, osc_ring[3] + 1.3)
+    line_height = 0.4
+    ring_bottom = osc_ring[3] + 2.2
+    half = [("xsb0c1", "bit0", "b0c"), ("xsb1c1", "bit1", "b1c"), ("xsb0a", "bit0", "b0a"), ("xsb1a", "bit1", "b1a")]
+    mirror = {"xsb0c1": "xsb0c2", "xsb1c1": "xsb1c2", "xsb0a": "xsb0b", "xsb1a": "xsb1b"}
+    widths = [fet(instance)[0] for instance, _, _ in half]
+    switch_width = widths[0]
+    if any(abs(width - switch_width) > 1e-6 for width in widths):
+        raise ValueError("every band switch must have the same finger width")
+    base = ring_bottom + RING + RING_GAP + GATE_GAP + COMB
+    switches = {}
+    edge = x_ring
+    for instance, bit, node in half:
+        width, length, fingers = fet(instance)
+        if fet(mirror[instance]) != (width, length, fingers):
+            raise ValueError(f"{instance} and {mirror[instance]} must be equal")
+        size = row_width(fingers, length)
+        for side, name in ((-1, instance), (1, mirror[instance])):
+            x0 = side * (edge + RING_GAP) - (size if side < 0 else 0)
+            device = mosfet(d, x0, base, width, length, ["bottom"] * fingers, bands_for(width))
+            box = device["box"]
+            sides = "btl" if side < 0 else "btr"
+            if side < 0 and edge == x_ring:
+                sides += "r"
+            ring = d.rings(box[0] - RING_GAP, ring_bottom + RING, box[2] + RING_GAP,
+                           base + width + 0.13 + RING_GAP, sides=sides)
+            switches[name] = (device, ring, bit, node.replace("a", "b") if side > 0 and node.endswith("a") else node)
+
+            # source strap onto the ring on both sides
+            band = device["bands"][1]
+            for rx in (ring[0], ring[2] - RING):
+                d.box("m2", min(rx, band[0]), band[1], max(rx + RING, band[2]), band[3])
+                d.cuts("via1", rx, band[1], rx + RING, band[3], 0.15, 0.17, (0.085, 0.085))
+        edge += size + 2 * RING_GAP + RING
+    row_ring_top = base + switch_width + 0.13 + RING_GAP + RING
+
+    # bit lines under the row, reached by a met3 drop at the outer end of each gate comb
+    lines = {"bit0": y_lines[0], "bit1": y_lines[1]}
+    x_left = -outer
+    x_right = max(switch[1][2] for switch in switches.values())
+    for bit, y_line in lines.items():
+        d.box("m2", x_left, y_line, x_right, y_line + line_height)
+        d.label("m2", bit, x_left + 0.3, y_line + line_height / 2)
+    for name, (device, ring, bit, node) in switches.items():
+        comb = device["bottom"]
+        x = comb[0] + 0.3 if ring[0] < 0 else comb[2] - 0.3
+        y_line = lines[bit]
+        via_m2_m3(d, x, (comb[1] + comb[3]) / 2)
+        via_m2_m3(d, x, y_line + line_height / 2, height=line_height)
+        track(d, x, y_line, comb[3] + 0.155)
+
+    # side bank nodes: met3 drop from the drain strap to the plate below
+    for name, (device, ring, bit, node) in switches.items():
+        if node not in bank_plates:
+            continue
+        band = device["bands"][0]
+        x = (band[0] + band[2]) / 2
+        target = bank_plates[node]
+        if not target[0] + 0.3 <= x <= target[2] - 0.3:
+            raise ValueError(f"{name} does not sit over the plate of {node}")
+        via_m2_m3(d, x, (band[1] + band[3]) / 2, height=band[3] - band[1])
+        track(d, x, target[3] - 0.5, band[3])
+
+    # vss from the switch row down to the M1 ring, under the bit lines
+    d.box("m1", -0.205, osc_ring[3] - RING, 0.205, ring_bottom + RING)
+
+    # C_CM AND THE ct BANK ABOVE THE SWITCHES
+    ccm = sizes["xccm1"]["w"]
+    if sizes["xccm2"]["w"] != ccm:
+        raise ValueError("the two C_CM units must be equal")
+    c0c = sizes["xcb0c"]["w"]
+    c1c = sizes["xcb1c"]["w"]
+    tab = 0.6
+    y_a = row_ring_top + tab + MIM_EDGE + 0.3
+    ct_tops = []
+    capm = mim(d, -c1c / 2, y_a, c1c)
+    plate_1c = plate(d, capm, b=tab)
+    ct_tops.append(capm)
+    y_0c = y_a + c1c + MIM_EDGE + PLATE_GAP + tab + MIM_EDGE
+    capm = mim(d, -c0c / 2, y_0c, c0c)
+    plate_0c = plate(d, capm, b=tab)
+    ct_tops.append(capm)
+    x_ccm = c1c / 2 + 2 * MIM_EDGE + PLATE_GAP
+    for side in (-1, 1):
+        x0 = side * x_ccm - (ccm if side < 0 else 0)
+        capm = mim(d, x0, y_a, ccm)
+        ct_tops.append(capm)
+        grow = y_a - MIM_EDGE - (row_ring_top - RING)
+        ccm_plate = plate(d, capm, b=grow)
+        for k in range(3):
+            x = side * (x_ccm + 1.5 + 5 * k)
+            d.stack(x - 1.0, row_ring_top - RING, x + 1.0, row_ring_top, "m1", "m3")
+
+    # ct bank nodes: met2 from the plate tabs down to the drain straps
+    for node, target, half_name in (("b1c", plate_1c, "xsb1c1"), ("b0c", plate_0c, "xsb0c1")):
+        for side, name in ((-1, half_name), (1, half_name[:-1] + "2")):
+            band = switches[name][0]["bands"][0]
+            x = (band[0] + band[2]) / 2
+            x = min(max(x, max(band[0], target[0]) + 0.4), min(band[2], target[2]) - 0.4)
+            y_tab = target[1] + tab / 2 + 0.05
+            d.stack(x - 0.3, target[1] + 0.05, x + 0.3, target[1] + tab, "m2", "m3")
+            d.box("m2", x - 0.3, band[1], x + 0.3, y_tab)
+
+    # ct on met4 over the whole row
+    top = max(box[3] for box in ct_tops)
+    d.box("m4", -x_ccm - ccm, y_a, x_ccm + ccm, top)
+    d.label("m4", "ct", 0, top - 0.5)
+
+    # vss FROM C1 AND C2 TO THE PAIR RING
+    for capm_list, side in ((tops["v1"], -1), (tops["v2"], 1)):
+        capm = capm_list[0]
+        ring_x = pair_ring[0] if side < 0 else pair_ring[2] - RING
+        inner_edge = capm[2] + MIM_EDGE if side < 0 else capm[0] - MIM_EDGE
+        reach = (ring_x + RING) - inner_edge if side < 0 else inner_edge - ring_x
+        plate(d, capm, **{("r" if side < 0 else "l"): max(reach, 0)})
+        d.stack(ring_x, capm[1], ring_x + RING, capm[1] + 4.0, "m1", "m3")
+
+    # PORTS AT THE BOTTOM EDGE
+    for net, x in (("s1", x_s1), ("gp", x_gp), ("s2", x_s2), ("gn", -x_gp), ("vdd", -x_s1)):
+        d.label("m3", net, x, bottom_edge + 0.3)
+    d.label("m1", "vss", 0, bottom_edge + RING / 2)
+    return d
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default="cells/sasilo_core.spice")
+    parser.add_argument("--out", default="build/layout/sasilo_core.gds")
+    args = parser.parse_args()
+    d = draw(args.netlist)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+
+
+if __name__ == "__main__":
+    main()
