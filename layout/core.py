@@ -11,11 +11,11 @@ LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-    "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "m4": (71, 20), "capm": (89, 44),
 }
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
-# CUTS: size, space, enclosure by the metal below and above (x, y)
+# CUTS: size, space, margin to the pad edges (x, y)
 CUT = {
     "mcon": (0.17, 0.19, (0.06, 0.06)),
     "via1": (0.15, 0.17, (0.085, 0.085)),
@@ -43,16 +43,15 @@ def snap(value):
 
 
 def read_sizes(netlist):
-    """Instance name -> dict of w, l, nf and the nodes, from the subcircuit's device lines."""
+    """Instance name -> its w, l and nf, from the device lines of the subcircuit."""
     sizes = {}
     for line in Path(netlist).read_text().splitlines():
         line = line.split(";")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        words = line.split()
-        params = dict(re.findall(r"(\w+)=([-+\d.eE]+)", line))
-        nodes = [word for word in words[1:] if "=" not in word][:-1]
-        sizes[words[0].lower()] = {key: float(value) for key, value in params.items()} | {"nodes": nodes}
+        if line.lower().startswith("x"):
+            params = re.findall(r"(\w+)=([-+\d.eE]+)", line)
+            sizes[line.split()[0].lower()] = {key: float(value) for key, value in params}
+    if not sizes:
+        raise ValueError(f"no devices in {netlist}")
     return sizes
 
 
@@ -236,14 +235,16 @@ def via_m2_m3(d, x, y, width=0.6, height=0.6):
     d.stack(x - width / 2, y - height / 2, x + width / 2, y + height / 2, "m2", "m3")
 
 
-def bands_for(width, split=0.4):
-    """Upper (odd strips) and lower (even strips) straps over a row of the given finger width."""
+def bands_for(width, depth=1.0):
+    """Drain (odd strips) strap along the upper end of a row, source (even strips) strap along the lower end.
+
+    Each strap crosses the other terminal's strips, which adds drain to source capacitance, so both stay narrow."""
     rows = int((width - 0.12 + 0.19) / 0.36)
     used = rows * 0.36 - 0.19
     first = 0.06 + (width - 0.12 - used) / 2
     low, high = first + 0.03, first + used - 0.03
-    middle = width / 2
-    return [(1, snap(middle + split / 2), snap(high)), (0, snap(low), snap(middle - split / 2))]
+    depth = min(depth, (high - low) / 2 - 0.2)
+    return [(1, snap(high - depth), snap(high)), (0, snap(low), snap(low + depth))]
 
 
 def row_width(fingers, length):
@@ -259,6 +260,13 @@ def draw(netlist, name="sasilo_core"):
         size = sizes[instance]
         fingers = int(size.get("nf", 1))
         return size["w"] / fingers, size["l"], fingers
+
+    # Magic's w and l of a rectangular MIM need not follow the netlist's, so every MIM is square.
+    def square(instance):
+        size = sizes[instance]
+        if abs(size["w"] - size["l"]) > 1e-9:
+            raise ValueError(f"{instance} must be square, not {size['w']} x {size['l']}")
+        return size["w"]
 
     # PAIR, INTERDIGITATED ABBA WITH A DUMMY AT EACH END
     width, length, fingers = fet("xm2a")
@@ -335,26 +343,12 @@ def draw(netlist, name="sasilo_core"):
     via_m2_m3(d, x_s2, (band[1] + band[3]) / 2, height=band[3] - band[1])
     track(d, x_s2, bottom_edge, band[3])
 
-    # v1 AND v2 ARMS TO THE SIDE STACKS
-    x_arm = 6.3
-    arms = {"v1": [osc["top"], osc["bottom"], cascode["bands"][0]], "v2": [osc["bands"][0]]}
-    levels = sorted({(round((arm[1] + arm[3]) / 2, 3), round(arm[3] - arm[1], 3)) for arm in sum(arms.values(), [])})
-    for net, side in (("v1", -1), ("v2", 1)):
-        for arm in arms[net]:
-            if side < 0:
-                d.box("m2", -x_arm - 0.3, arm[1], arm[2], arm[3])
-            else:
-                d.box("m2", arm[0], arm[1], x_arm + 0.3, arm[3])
-        for centre, height in levels:
-            height = max(height, 0.6)
-            d.stack(side * x_arm - 0.3, centre - height / 2, side * x_arm + 0.3, centre + height / 2, "m2", "m4")
-
     # SIDE COLUMNS: C1, BANK v1 ON THE LEFT, MIRRORED ON THE RIGHT
-    c1 = sizes["xc1"]["w"]
-    c2 = sizes["xc2"]["w"]
-    b0 = sizes["xcb0a"]["w"]
-    b1 = sizes["xcb1a"]["w"]
-    if sizes["xcb0b"]["w"] != b0 or sizes["xcb1b"]["w"] != b1:
+    c1 = square("xc1")
+    c2 = square("xc2")
+    b0 = square("xcb0a")
+    b1 = square("xcb1a")
+    if square("xcb0b") != b0 or square("xcb1b") != b1:
         raise ValueError("the bank's v1 and v2 sections must be equal")
     inner = 11.6
     column = max(c1, c2) + 2 * MIM_EDGE
@@ -380,12 +374,33 @@ def draw(netlist, name="sasilo_core"):
         tops[net].append(capm)
     column_top = y_b1 + b1 + MIM_EDGE
 
-    # v1 and v2 on met4: the whole column and the stacks, mirror images of each other
+    # v1 AND v2 ARMS TO A MET3 AND MET4 RISER ON EACH SIDE
+    # Both risers carry a met2 landing at every arm height, so the two halves stay mirror images.
+    x_riser = 6.3
+    arms = {"v1": [osc["top"], osc["bottom"], cascode["bands"][0]], "v2": [osc["bands"][0]]}
+    heights = sorted({(arm[1], arm[3]) for arm in sum(arms.values(), [])})
+    strap = 1.2
+    y_strap = y_b0 + b0 / 2
+    riser_low = min(heights[0][0] - 0.15, y_strap - strap / 2)
+    riser_high = max(heights[-1][1] + 0.15, y_strap + strap / 2)
+    risers = {}
     for net, side in (("v1", -1), ("v2", 1)):
-        x_near = side * (x_arm - 0.3)
-        d.box("m4", x_near, osc["top"][3] + 0.3, side * outer, bottom_edge + RING + 0.3)
-        d.box("m4", side * inner, bottom_edge + RING + 0.3, side * outer, column_top)
-        d.label("m4", net, side * (outer - 0.5), (y_cap + column_top) / 2)
+        for arm in arms[net]:
+            if side < 0:
+                d.box("m2", -x_riser - 0.3, arm[1], arm[2], arm[3])
+            else:
+                d.box("m2", arm[0], arm[1], x_riser + 0.3, arm[3])
+        for low, high in heights:
+            d.stack(side * x_riser - 0.3, low - 0.15, side * x_riser + 0.3, high + 0.15, "m2", "m3")
+        risers[net] = (side * x_riser - 0.3, riser_low, side * x_riser + 0.3, riser_high)
+        d.stack(*risers[net], "m3", "m4")
+
+    # v1 and v2 on met4: top plates, a spine down the column and one strap from the riser to the edge
+    for net, side in (("v1", -1), ("v2", 1)):
+        spine = side * (inner + max(c1, c2) / 2)
+        d.box("m4", spine - strap / 2, y_cap, spine + strap / 2, column_top - MIM_EDGE)
+        d.box("m4", side * outer, y_strap - strap / 2, side * (x_riser - 0.3), y_strap + strap / 2)
+        d.label("m4", net, side * (outer - 0.5), y_strap)
 
     # BAND SWITCHES IN ONE ROW ABOVE M1, MIRRORED ABOUT THE AXIS
     x_ring = RING / 2
@@ -456,11 +471,11 @@ def draw(netlist, name="sasilo_core"):
     d.box("m1", -0.205, osc_ring[3] - RING, 0.205, ring_bottom + RING)
 
     # C_CM AND THE ct BANK ABOVE THE SWITCHES
-    ccm = sizes["xccm1"]["w"]
-    if sizes["xccm2"]["w"] != ccm:
+    ccm = square("xccm1")
+    if square("xccm2") != ccm:
         raise ValueError("the two C_CM units must be equal")
-    c0c = sizes["xcb0c"]["w"]
-    c1c = sizes["xcb1c"]["w"]
+    c0c = square("xcb0c")
+    c1c = square("xcb1c")
     tab = 0.6
     y_a = row_ring_top + tab + MIM_EDGE + 0.3
     ct_tops = []
@@ -494,7 +509,8 @@ def draw(netlist, name="sasilo_core"):
 
     # ct on met4 over the whole row
     top = max(box[3] for box in ct_tops)
-    d.box("m4", -x_ccm - ccm, y_a, x_ccm + ccm, top)
+    d.box("m4", -x_ccm - ccm, y_a + c1c / 2 - strap, x_ccm + ccm, y_a + c1c / 2 + strap)
+    d.box("m4", -strap, y_a, strap, top)
     d.label("m4", "ct", 0, top - 0.5)
 
     # vss FROM C1 AND C2 TO THE PAIR RING
@@ -509,7 +525,7 @@ def draw(netlist, name="sasilo_core"):
     # PORTS AT THE BOTTOM EDGE
     for net, x in (("s1", x_s1), ("gp", x_gp), ("s2", x_s2), ("gn", -x_gp), ("vdd", -x_s1)):
         d.label("m3", net, x, bottom_edge + 0.3)
-    d.label("m1", "vss", 0, bottom_edge + RING / 2)
+    d.label("m1", "vss", -span / 2, bottom_edge + RING / 2)
     return d
 
 
