@@ -212,12 +212,12 @@ def dummy(d, x, y, width, length):
     return out
 
 
-def mim(d, x, y, side):
-    """cap_mim_m3_1 of the given side with its lower left capm corner at (x, y); top plate on met4."""
+def mim(d, x, y, length):
+    """Square cap_mim_m3_1 with its lower left capm corner at (x, y); top plate on met4."""
     size, space, edge = MIM_VIA
-    d.box("capm", x, y, x + side, y + side)
-    d.cuts("via3", x, y, x + side, y + side, size, space, (edge, edge))
-    return d.box("m4", x, y, x + side, y + side)
+    d.box("capm", x, y, x + length, y + length)
+    d.cuts("via3", x, y, x + length, y + length, size, space, (edge, edge))
+    return d.box("m4", x, y, x + length, y + length)
 
 
 def plate(d, capm, grow=MIM_EDGE, **extra):
@@ -350,7 +350,7 @@ def draw(netlist, name="sasilo_core"):
     b1 = square("xcb1a")
     if square("xcb0b") != b0 or square("xcb1b") != b1:
         raise ValueError("the bank's v1 and v2 sections must be equal")
-    inner = 11.6
+    inner = pair_ring[2] + 1.0
     column = max(c1, c2) + 2 * MIM_EDGE
     outer = inner + column
     y_cap = bottom_edge + RING + 0.5
@@ -383,7 +383,6 @@ def draw(netlist, name="sasilo_core"):
     y_strap = y_b0 + b0 / 2
     riser_low = min(heights[0][0] - 0.15, y_strap - strap / 2)
     riser_high = max(heights[-1][1] + 0.15, y_strap + strap / 2)
-    risers = {}
     for net, side in (("v1", -1), ("v2", 1)):
         for arm in arms[net]:
             if side < 0:
@@ -392,8 +391,7 @@ def draw(netlist, name="sasilo_core"):
                 d.box("m2", arm[0], arm[1], x_riser + 0.3, arm[3])
         for low, high in heights:
             d.stack(side * x_riser - 0.3, low - 0.15, side * x_riser + 0.3, high + 0.15, "m2", "m3")
-        risers[net] = (side * x_riser - 0.3, riser_low, side * x_riser + 0.3, riser_high)
-        d.stack(*risers[net], "m3", "m4")
+        d.stack(side * x_riser - 0.3, riser_low, side * x_riser + 0.3, riser_high, "m3", "m4")
 
     # v1 and v2 on met4: top plates, a spine down the column and one strap from the riser to the edge
     for net, side in (("v1", -1), ("v2", 1)):
@@ -408,7 +406,7 @@ def draw(netlist, name="sasilo_core"):
     line_height = 0.4
     ring_bottom = osc_ring[3] + 2.2
     half = [("xsb0c1", "bit0", "b0c"), ("xsb1c1", "bit1", "b1c"), ("xsb0a", "bit0", "b0a"), ("xsb1a", "bit1", "b1a")]
-    mirror = {"xsb0c1": "xsb0c2", "xsb1c1": "xsb1c2", "xsb0a": "xsb0b", "xsb1a": "xsb1b"}
+    mirror = {"xsb0c1": ("xsb0c2", "b0c"), "xsb1c1": ("xsb1c2", "b1c"), "xsb0a": ("xsb0b", "b0b"), "xsb1a": ("xsb1b", "b1b")}
     widths = [fet(instance)[0] for instance, _, _ in half]
     switch_width = widths[0]
     if any(abs(width - switch_width) > 1e-6 for width in widths):
@@ -418,10 +416,11 @@ def draw(netlist, name="sasilo_core"):
     edge = x_ring
     for instance, bit, node in half:
         width, length, fingers = fet(instance)
-        if fet(mirror[instance]) != (width, length, fingers):
-            raise ValueError(f"{instance} and {mirror[instance]} must be equal")
+        twin, twin_node = mirror[instance]
+        if fet(twin) != (width, length, fingers):
+            raise ValueError(f"{instance} and {twin} must be equal")
         size = row_width(fingers, length)
-        for side, name in ((-1, instance), (1, mirror[instance])):
+        for side, name, net in ((-1, instance, node), (1, twin, twin_node)):
             x0 = side * (edge + RING_GAP) - (size if side < 0 else 0)
             device = mosfet(d, x0, base, width, length, ["bottom"] * fingers, bands_for(width))
             box = device["box"]
@@ -430,7 +429,7 @@ def draw(netlist, name="sasilo_core"):
                 sides += "r"
             ring = d.rings(box[0] - RING_GAP, ring_bottom + RING, box[2] + RING_GAP,
                            base + width + 0.13 + RING_GAP, sides=sides)
-            switches[name] = (device, ring, bit, node.replace("a", "b") if side > 0 and node.endswith("a") else node)
+            switches[name] = (device, ring, bit, net)
 
             # source strap onto the ring on both sides
             band = device["bands"][1]
@@ -491,8 +490,7 @@ def draw(netlist, name="sasilo_core"):
         x0 = side * x_ccm - (ccm if side < 0 else 0)
         capm = mim(d, x0, y_a, ccm)
         ct_tops.append(capm)
-        grow = y_a - MIM_EDGE - (row_ring_top - RING)
-        ccm_plate = plate(d, capm, b=grow)
+        plate(d, capm, b=y_a - MIM_EDGE - (row_ring_top - RING))
         for k in range(3):
             x = side * (x_ccm + 1.5 + 5 * k)
             d.stack(x - 1.0, row_ring_top - RING, x + 1.0, row_ring_top, "m1", "m3")
@@ -507,7 +505,7 @@ def draw(netlist, name="sasilo_core"):
             d.stack(x - 0.3, target[1] + 0.05, x + 0.3, target[1] + tab, "m2", "m3")
             d.box("m2", x - 0.3, band[1], x + 0.3, y_tab)
 
-    # ct on met4 over the whole row
+    # ct on met4: top plates joined by a cross of straps
     top = max(box[3] for box in ct_tops)
     d.box("m4", -x_ccm - ccm, y_a + c1c / 2 - strap, x_ccm + ccm, y_a + c1c / 2 + strap)
     d.box("m4", -strap, y_a, strap, top)
