@@ -227,6 +227,21 @@ def plate(d, capm, grow=MIM_EDGE, **extra):
                  x1 + grow + extra.get("r", 0), y1 + grow + extra.get("t", 0))
 
 
+def join_plates(d, lower, upper, width):
+    """Met4 from the top plate of a MIM up to the one above it, straight where they overlap enough."""
+    low, high = max(lower[0], upper[0]), min(lower[2], upper[2])
+    if high - low >= width:
+        x = (low + high) / 2
+        d.box("m4", x - width / 2, lower[3] - width, x + width / 2, upper[1] + width)
+        return
+    x_low = min(max((upper[0] + upper[2]) / 2, lower[0] + width / 2), lower[2] - width / 2)
+    x_high = min(max(x_low, upper[0] + width / 2), upper[2] - width / 2)
+    y = (lower[3] + upper[1]) / 2
+    d.box("m4", x_low - width / 2, lower[3] - width, x_low + width / 2, y + width / 2)
+    d.box("m4", min(x_low, x_high) - width / 2, y - width / 2, max(x_low, x_high) + width / 2, y + width / 2)
+    d.box("m4", x_high - width / 2, y - width / 2, x_high + width / 2, upper[1] + width)
+
+
 def track(d, x, y0, y1, width=TRACK):
     return d.box("m3", x - width / 2, y0, x + width / 2, y1)
 
@@ -288,21 +303,19 @@ def draw(netlist, name="sasilo_core"):
         bar = item["bar"]
         d.box("m1", min(bar[0], edge), bar[1], max(bar[2], edge), bar[3])
 
-    # CASCODE ABOVE THE PAIR, GATE COMB BELOW
+    # CASCODE ABOVE THE PAIR, GATE COMB BELOW, AND M1 ABOVE IT, GATE COMBED AT BOTH ENDS
+    # Both rings take the wider of the two rows, so that they share their middle side end to end.
     width3, length3, fingers3 = fet("xm3")
+    width1, length1, fingers1 = fet("xm1")
     cas_width = row_width(fingers3, length3)
+    m1_width = row_width(fingers1, length1)
+    half = max(cas_width, m1_width) / 2 + RING_GAP
     base = pair_ring[3] + RING_GAP + GATE_GAP + COMB
     cascode = mosfet(d, -cas_width / 2, base, width3, length3, ["bottom"] * fingers3, bands_for(width3))
-    box = cascode["box"]
-    cas_ring = d.rings(box[0] - RING_GAP, pair_ring[3], box[2] + RING_GAP, box[3] + RING_GAP, sides="lrt")
-
-    # M1 ABOVE THE CASCODE, GATE COMBED AT BOTH ENDS
-    width1, length1, fingers1 = fet("xm1")
-    m1_width = row_width(fingers1, length1)
+    cas_ring = d.rings(-half, pair_ring[3], half, cascode["box"][3] + RING_GAP, sides="lrt")
     base = cas_ring[3] + RING_GAP + GATE_GAP + COMB
     osc = mosfet(d, -m1_width / 2, base, width1, length1, ["both"] * fingers1, bands_for(width1))
-    box = osc["box"]
-    osc_ring = d.rings(box[0] - RING_GAP, cas_ring[3], box[2] + RING_GAP, box[3] + RING_GAP, sides="lrt")
+    osc_ring = d.rings(-half, cas_ring[3], half, osc["box"][3] + RING_GAP, sides="lrt")
 
     # CENTRE TRACKS ON MET3
     bottom_edge = pair_ring[1]
@@ -393,51 +406,66 @@ def draw(netlist, name="sasilo_core"):
             d.stack(side * x_riser - 0.3, low - 0.15, side * x_riser + 0.3, high + 0.15, "m2", "m3")
         d.stack(side * x_riser - 0.3, riser_low, side * x_riser + 0.3, riser_high, "m3", "m4")
 
-    # v1 and v2 on met4: top plates, a spine down the column and one strap from the riser to the edge
+    # v1 and v2 on met4: top plates joined up the column, and one strap from the riser to the edge
     for net, side in (("v1", -1), ("v2", 1)):
-        spine = side * (inner + max(c1, c2) / 2)
-        d.box("m4", spine - strap / 2, y_cap, spine + strap / 2, column_top - MIM_EDGE)
+        for lower, upper in zip(tops[net], tops[net][1:]):
+            join_plates(d, lower, upper, strap)
         d.box("m4", side * outer, y_strap - strap / 2, side * (x_riser - 0.3), y_strap + strap / 2)
         d.label("m4", net, side * (outer - 0.5), y_strap)
 
     # BAND SWITCHES IN ONE ROW ABOVE M1, MIRRORED ABOUT THE AXIS
-    x_ring = RING / 2
-    y_lines = (osc_ring[3] + 0.5, osc_ring[3] + 1.3)
+    # The ct halves sit together on the axis; each side pair sits over its own plates in the column.
+    floor = max(osc_ring[3], column_top + PLATE_GAP - 0.5)
+    y_lines = (floor + 0.5, floor + 1.3)
     line_height = 0.4
-    ring_bottom = osc_ring[3] + 2.2
-    half = [("xsb0c1", "bit0", "b0c"), ("xsb1c1", "bit1", "b1c"), ("xsb0a", "bit0", "b0a"), ("xsb1a", "bit1", "b1a")]
-    mirror = {"xsb0c1": ("xsb0c2", "b0c"), "xsb1c1": ("xsb1c2", "b1c"), "xsb0a": ("xsb0b", "b0b"), "xsb1a": ("xsb1b", "b1b")}
-    widths = [fet(instance)[0] for instance, _, _ in half]
-    switch_width = widths[0]
-    if any(abs(width - switch_width) > 1e-6 for width in widths):
-        raise ValueError("every band switch must have the same finger width")
+    ring_bottom = floor + 2.2
+    groups = [
+        [("xsb0c1", "xsb0c2", "bit0", "b0c", "b0c"), ("xsb1c1", "xsb1c2", "bit1", "b1c", "b1c")],
+        [("xsb0a", "xsb0b", "bit0", "b0a", "b0b"), ("xsb1a", "xsb1b", "bit1", "b1a", "b1b")],
+    ]
+    switch_width = fet("xsb0a")[0]
+    for group in groups:
+        for left, right, _, _, _ in group:
+            if fet(left) != fet(right) or abs(fet(left)[0] - switch_width) > 1e-6:
+                raise ValueError(f"{left} and {right} must be equal, with the finger width of every band switch")
     base = ring_bottom + RING + RING_GAP + GATE_GAP + COMB
-    switches = {}
-    edge = x_ring
-    for instance, bit, node in half:
-        width, length, fingers = fet(instance)
-        twin, twin_node = mirror[instance]
-        if fet(twin) != (width, length, fingers):
-            raise ValueError(f"{instance} and {twin} must be equal")
-        size = row_width(fingers, length)
-        for side, name, net in ((-1, instance, node), (1, twin, twin_node)):
-            x0 = side * (edge + RING_GAP) - (size if side < 0 else 0)
-            device = mosfet(d, x0, base, width, length, ["bottom"] * fingers, bands_for(width))
-            box = device["box"]
-            sides = "btl" if side < 0 else "btr"
-            if side < 0 and edge == x_ring:
-                sides += "r"
-            ring = d.rings(box[0] - RING_GAP, ring_bottom + RING, box[2] + RING_GAP,
-                           base + width + 0.13 + RING_GAP, sides=sides)
-            switches[name] = (device, ring, bit, net)
-
-            # source strap onto the ring on both sides
-            band = device["bands"][1]
-            for rx in (ring[0], ring[2] - RING):
-                d.box("m2", min(rx, band[0]), band[1], max(rx + RING, band[2]), band[3])
-                d.cuts("via1", rx, band[1], rx + RING, band[3], 0.15, 0.17, (0.085, 0.085))
-        edge += size + 2 * RING_GAP + RING
     row_ring_top = base + switch_width + 0.13 + RING_GAP + RING
+    switches = {}
+    edge = RING / 2
+    for number, group in enumerate(groups):
+        separate = False
+        if number:
+            first = row_width(fet(group[0][0])[2], fet(group[0][0])[1])
+            wanted = inner + MIM_EDGE + b0 / 2 - first / 2 - RING_GAP
+            if wanted - RING >= edge + 0.3:
+                edge, separate = wanted, True
+        edge_start = edge - RING
+        for position, (left, right, bit, node, twin_node) in enumerate(group):
+            width, length, fingers = fet(left)
+            size = row_width(fingers, length)
+            for side, name, net in ((-1, left, node), (1, right, twin_node)):
+                x0 = side * (edge + RING_GAP) - (size if side < 0 else 0)
+                device = mosfet(d, x0, base, width, length, ["bottom"] * fingers, bands_for(width))
+                box = device["box"]
+                sides = "bt" + ("l" if side < 0 else "r")
+                if position == 0 and (separate or (number == 0 and side < 0)):
+                    sides += "r" if side < 0 else "l"
+                ring = d.rings(box[0] - RING_GAP, ring_bottom + RING, box[2] + RING_GAP,
+                               base + width + 0.13 + RING_GAP, sides=sides)
+                switches[name] = (device, ring, bit, net)
+
+                # source strap onto the ring on both sides
+                band = device["bands"][1]
+                for rx in (ring[0], ring[2] - RING):
+                    d.box("m2", min(rx, band[0]), band[1], max(rx + RING, band[2]), band[3])
+                    d.cuts("via1", rx, band[1], rx + RING, band[3], 0.15, 0.17, (0.085, 0.085))
+            edge += size + 2 * RING_GAP + RING
+        if number == 0:
+            centre_edge = edge - RING
+        elif separate:
+            for side in (-1, 1):
+                for y in (ring_bottom, row_ring_top - RING):
+                    d.box("m1", side * centre_edge, y, side * (edge_start + RING), y + RING)
 
     # bit lines under the row, reached by a met3 drop at the outer end of each gate comb
     lines = {"bit0": y_lines[0], "bit1": y_lines[1]}
@@ -459,10 +487,15 @@ def draw(netlist, name="sasilo_core"):
         if node not in bank_plates:
             continue
         band = device["bands"][0]
-        x = (band[0] + band[2]) / 2
         target = bank_plates[node]
-        if not target[0] + 0.3 <= x <= target[2] - 0.3:
-            raise ValueError(f"{name} does not sit over the plate of {node}")
+        low, high = max(band[0], target[0]) + 0.3, min(band[2], target[2]) - 0.3
+        keep_out = [(other[0] - PLATE_GAP - TRACK / 2, other[2] + PLATE_GAP + TRACK / 2)
+                    for other in bank_plates.values() if other[3] > target[3]]
+        spots = [x / 100 for x in range(int(low * 100), int(high * 100) + 1)
+                 if not any(start < x / 100 < stop for start, stop in keep_out)]
+        if not spots:
+            raise ValueError(f"{name} has no clear path down to the plate of {node}")
+        x = min(spots, key=lambda spot: abs(spot - (band[0] + band[2]) / 2))
         via_m2_m3(d, x, (band[1] + band[3]) / 2, height=band[3] - band[1])
         track(d, x, target[3] - 0.5, band[3])
 
@@ -491,9 +524,10 @@ def draw(netlist, name="sasilo_core"):
         capm = mim(d, x0, y_a, ccm)
         ct_tops.append(capm)
         plate(d, capm, b=y_a - MIM_EDGE - (row_ring_top - RING))
-        for k in range(3):
-            x = side * (x_ccm + 1.5 + 5 * k)
-            d.stack(x - 1.0, row_ring_top - RING, x + 1.0, row_ring_top, "m1", "m3")
+        for device, ring, _, _ in switches.values():
+            x = (ring[0] + ring[2]) / 2
+            if capm[0] - MIM_EDGE + 1.0 <= x - 1.0 and x + 1.0 <= capm[2] + MIM_EDGE - 1.0:
+                d.stack(x - 1.0, row_ring_top - RING, x + 1.0, row_ring_top, "m1", "m3")
 
     # ct bank nodes: met2 from the plate tabs down to the drain straps
     for node, target, half_name in (("b1c", plate_1c, "xsb1c1"), ("b0c", plate_0c, "xsb0c1")):
