@@ -2,9 +2,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout layout-plot main test pytest signoff readme clean
+.PHONY: all deps tables layout extract layout-plot main test pytest signoff readme clean
 
-all: deps tables layout
+all: deps tables layout extract
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -25,6 +25,17 @@ layout: build/layout/sasilo_core.gds
 
 build/layout/sasilo_core.gds: layout/core.py cells/sasilo_core.spice build/deps.stamp
 	$(PYTHON) layout/core.py --netlist cells/sasilo_core.spice --out $@
+
+# EXTRACTED CORE
+# Magic writes one transistor a finger, which made each transient about 15 times slower, so the
+# fingers of each device are merged back into one multi-finger transistor with every parasitic kept.
+extract: build/extracted/sasilo_core.merged.spice
+
+build/extracted/sasilo_core.spice: build/layout/sasilo_core.gds
+	signoff extract layout/extract.toml sasilo_core
+
+build/extracted/sasilo_core.merged.spice: build/extracted/sasilo_core.spice python/sasilo/merge.py
+	$(PYTHON) -m sasilo.merge $< $@
 
 layout-plot: doc/sasilo_core_layout.png
 

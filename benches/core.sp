@@ -1,6 +1,6 @@
 * DEFAULTS
 .param fin=1.22e9 ain=0.15 code=2 kick=0
-.param itail_osc=0.8m itail_pair=2.5m irep=0.5m
+.param itail_osc=0.35m itail_pair=2m irep=0.5m
 
 * SUPPLY
 vsupply vdd 0 {vdd}

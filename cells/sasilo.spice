@@ -10,12 +10,13 @@ xinbias vss inp inn gp gn irep enb sasilo_inbias
 xbuf vdd vss v1 v2 ifb enb outp outn sasilo_buf
 xbias vdd vss en band1 band0 enb bit1 bit0 s1 s2 outp outn irep ifb sasilo_bias
 
-* ESTIMATED WIRE LOADS
-* Routing to the inductors outside the core and to the pins, from the floorplan's wire lengths.
-* They stay until the core is drawn and extracted.
-cw_v1 v1 vss 25f
-cw_v2 v2 vss 25f
-cw_ct ct vss 20f
+* ESTIMATED ROUTING OUTSIDE THE CORE
+* The core's own wiring comes from its extraction. These are the routes from the core's edge to the
+* inductors, the input bias and the bias block, and from the buffer to the pins, from the floorplan's
+* wire lengths (about 100 um of met4 to each inductor tap).
+cw_v1 v1 vss 15f
+cw_v2 v2 vss 15f
+cw_ct ct vss 10f
 cw_gp gp vss 10f
 cw_gn gn vss 10f
 cw_outp outp vss 30f

@@ -55,15 +55,15 @@ xm14 fb_drain pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 a
 xdrop_fb fb_drain pbias_fb vss sky130_fd_pr__res_high_po w=1 l=52 ; xm14 near 0.2 V like xfb
 
 * TAILS
-xs1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=16 ; 16 units of 50 uA, 0.8 mA keeps the core under 1.95 V drain to source at ss_cold
-xs2 s2 nbias_low vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=50 ; 50 units of 50 uA
+xs1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=7 ; 7 units of 50 uA, 0.35 mA holds M1's gate-drain peak near 1.84 V at the slow cold crossing with low passives
+xs2 s2 nbias_low vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=40 ; 40 units of 50 uA, 2 mA
 xtp tp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=30 ; 30 units of 50 uA
 xtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=30 ; 30 units of 50 uA
 xrep irep pbias_rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=10 ; 10 units of 50 uA
 xfb ifb pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 ; one unit of 50 uA
 
 * BYPASS
-xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=2 ; 3.4 pF, 20 ohm at 2.3 GHz; 10 pF here made the oscillator squeg at 90 MHz at ss with code 11
+xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=1 ; 1.7 pF, 40 ohm at 2.3 GHz; 3.4 pF made code 00 squeg at 110 MHz at ss_hot once M1 ran at 0.35 mA
 xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 ; 10 pF
 
 * POWER-DOWN SWITCHES

@@ -1,11 +1,11 @@
 .subckt sasilo_core vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0
 
 * PIERCE DEVICE
-* gm/ID about 14 at 0.8 mA (11 uA/um), gm about 11 mS, sized for start-up at ss_hot with code 11 and the switch loss
+* gm/ID about 15.6 at 0.35 mA (5 uA/um), gm about 5.5 mS; every code still starts at ss_hot, code 11 with the switch loss
 xm1 v2 v1 s1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
 * PUSH-PUSH PAIR
-* near weak inversion (6 uA/um, gm/ID 15) so the 2f current stays close to the DC current
+* near weak inversion (5 uA/um, gm/ID 16) so the 2f current stays close to the DC current
 * Drawn as one interdigitated row that shares its 21 source and 20 drain strips between the two
 xm2a pd gp s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
 xm2b pd gn s2 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
@@ -16,14 +16,14 @@ xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=
 
 * RESONATOR CAPACITORS
 * C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
-* Sized with the bank so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 ; square of the same 359 fF as 11 x 15.9, so it mirrors C1
+* Sized with the bank on the extracted core, so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 ; about 45 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
 * 2C plus 1/(w0^2 Lck) for the choke in parallel, so the common-mode null sits at the oscillation frequency
-xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
-xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
+xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 
 * BAND BANK, BIT 0
 * unit about 60 fF, 8 % of the node capacitance; switch Q above 40 at 2.4 GHz

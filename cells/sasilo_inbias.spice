@@ -16,7 +16,7 @@ xrgp irep gp vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1.2 kohm, Rg(Cc+Cg) near 
 xrgn irep gn vss sky130_fd_pr__res_high_po w=1 l=2.5
 
 * REPLICA STACK
-xmrep irep irep tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 0.4 of one pair device, 6.25 uA/um as the pair
+xmrep irep irep tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 0.4 of one pair device at 6.25 uA/um, a little denser than the pair's 5 uA/um, so the pair's tail keeps more headroom
 * The tail stand-in is a triode nfet gated from vgb rather than a 600 ohm poly resistor.
 * Its lower small-signal resistance at vgb cuts the gate settling after enable by 13 ns at tt and 23 ns at ss_cold.
 xmtail tail irep vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; about 0.3 V at 0.5 mA

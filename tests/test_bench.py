@@ -141,7 +141,13 @@ def test_terminal_stress_finds_m1_gate_drain(peak):
 def test_terminal_stress_takes_magnitudes():
     waves = stressed_waves(0.2)
     waves["v(xdut.xcore.b1c)"] = np.full_like(waves["v(vdd)"], -1.96)
-    waves["v(xdut.bit1)"] = np.zeros_like(waves["v(vdd)"])
     stress, device = bench.terminal_stress(waves)
     assert device == "bank switch 1c"
     assert stress == pytest.approx(1.96)
+
+
+def test_terminal_stress_leaves_out_a_switch_gate_at_the_supply():
+    waves = stressed_waves(0.2)
+    waves["v(vdd)"] = np.full_like(waves["v(vdd)"], 1.98)
+    stress, device = bench.terminal_stress(waves)
+    assert stress < 1.95

@@ -21,7 +21,8 @@ GATES = ["v(xdut.gp)", "v(xdut.gn)"]
 LOCK_WINDOW = 100e-9
 
 # Gate, drain and source of every device whose terminal voltages are held to the kit's 1.95 V.
-# The bank switches count when off, where the bank MIM couples the resonator swing onto the drain.
+# A bank switch counts by its drain junction alone, which the bank MIM drives from the resonator when the
+# switch is off; its gate sees the supply like any logic gate's.
 STRESSED = {
     "M1": ("xdut.v1", "xdut.v2", "xdut.s1"),
     "cascode": ("vdd", "xdut.v1", "xdut.xcore.pd"),
@@ -29,10 +30,9 @@ STRESSED = {
     "M2'": ("xdut.gn", "xdut.xcore.pd", "xdut.s2"),
     "follower p": ("xdut.xbuf.gatep", "vdd", "outp"),
     "follower n": ("xdut.xbuf.gaten", "vdd", "outn"),
-    **{f"bank switch {bit}{side}": (f"xdut.bit{bit}", f"xdut.xcore.b{bit}{side}", "0")
-       for bit in "01" for side in "abc"},
+    **{f"bank switch {bit}{side}": (None, f"xdut.xcore.b{bit}{side}", "0") for bit in "01" for side in "abc"},
 }
-STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node in terminals if node != "0"})
+STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node in terminals if node not in (None, "0")})
 
 # M1's channel (the oscillator's current) and the cascode's (the injected current), by their nets in the core.
 OSCILLATOR = ("v1", ("v2", "s1"))
@@ -139,8 +139,9 @@ def terminal_stress(waves):
         return waves[f"v({name})"] if name != "0" else 0.0
     worst = {}
     for device, (gate, drain, source) in STRESSED.items():
-        g, d, s = node(gate), node(drain), node(source)
-        worst[device] = float(max(np.max(np.abs(g - s)), np.max(np.abs(g - d)), np.max(np.abs(d - s))))
+        d, s = node(drain), node(source)
+        pairs = [d - s] if gate is None else [node(gate) - s, node(gate) - d, d - s]
+        worst[device] = float(max(np.max(np.abs(pair)) for pair in pairs))
     device = max(worst, key=worst.get)
     return worst[device], device
 
