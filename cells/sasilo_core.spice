@@ -17,8 +17,8 @@ xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=
 * RESONATOR CAPACITORS
 * C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
 * Sized with the bank on the extracted core, so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 ; about 45 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
 * 2C plus 1/(w0^2 Lck) for the choke in parallel, so the common-mode null sits at the oscillation frequency

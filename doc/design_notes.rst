@@ -14,6 +14,10 @@ Core
 - **M1 saw 2.05 V drain to source at ss_cold.** With drive, the injected current adds to the oscillator's, and v1 and v2 swung about 1 V peak about 1.6 V. M1's tail was lowered from 1.0 to 0.8 mA, which cut the worst drain-source voltage to 1.82 V and raised I_inj/I_osc to 0.54 to 0.80 over the corners (locked bench at each corner).
 - **At ss_cold and ss_hot, code 11 free-ran with 18 % amplitude modulation at 90 MHz.** The 10 pF bypass on M1's source made the oscillator squeg: the self-bias on s1 and the amplitude chased each other through that capacitor. The free run's steadiness test caught it (freerun bench at ss_hot, started = 0 with a steady 25 ns peak-to-peak but 1.1 dB cycle to cycle). The bypass is now 3.4 pF, still 20 ohm at 2.3 GHz, and the same run is steady with no tone below 300 MHz.
 
+- **M1's gate-drain voltage reached 2.21 V at the slow cold crossing with low passives and 1.98 V supply.** In lock the amplitude is voltage-limited: the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator DC, and the trough of v1 near the cascode's source. That voltage follows the threshold, so the amplitude grows towards slow and cold, and the reference's current grows the same way (0.58 mA at ss_hot against 0.94 mA at that crossing for a 0.65 mA tail). Lowering the tail lowers the effective gate-source voltage. Locked bench at ss_lowrc_cold_hv, M1's worst terminal voltage: 2.21 V with a 0.65 mA tail, 2.13 V with the pair also at 2 mA, 2.06 V with a 0.5 mA tail, 1.83 V with 0.35 mA and the pair at 2 mA. The swing at ss_hot moved only from 418 to 385 mV over the same range, because the injected current sets most of it. M1 now runs at 0.35 mA and the pair at 2 mA. I_inj/I_osc is now above 1 at every corner, so the drive sets more of the locked swing than before.
+- **With M1 at 0.35 mA, code 00 squegged at 110 MHz at ss_hot.** The spectrum of the free run showed sidebands at 110 MHz of -16.5 and -18 dBc, and the steadiness test failed. The self-bias on s1 charges its bypass through M1, and the lower current slowed that loop. The bypass is now 1.7 pF (40 ohm at 2.3 GHz), and every code starts and holds a steady amplitude at ss_hot and ss_cold (freerun bench).
+- **The extracted core ran about 4 % below the schematic, one code step.** MIM bottom plates, the pair's drain strips (about 18 fF from the cascode source to v1) and Magic's plate-to-plate wiring capacitance over every MIM (about 4 % of each MIM) were not in the schematic. C1, C2 and each C_CM half were cut to 11.5, 12.4 and 20.05 um sides, which put code 10 at 2.443 GHz at tt in the core bench (extracted, 0.35 mA tail).
+
 Bias
 ----
 
@@ -33,8 +37,22 @@ Input bias and output buffer
 - **That follower buffer first left a 150 mV offset at ff and overshot to 1.9 V at wake-up.** Its current sinks were gated from the wrong node, and nodes floated high in power-down. The sinks are gated from ifb with L = 16 um, and two more pull-downs act in power-down.
 - **With the real reference in front, the pair's gate bias took 111 ns to settle within 1 % at ss_hot.** The reference and its mirrors take about 40 ns to start before irep flows, and the gates then charge through the replica and Rg. The coupling MIMs were cut from 5.8 to 4.3 pF a side, which brings the same run to 88 ns (wake bench at ss_hot, 1.22 GHz in).
 
+Layout
+------
+
+- **The first DRC run of the core had 18 failing items (licon and mcon spacing and shape, licon over poly and diffusion).** The cascode and M1 tap rings were placed one ring width too low, so their shared sides were drawn twice with offset cuts. Each upper ring now starts at the outer edge of the one below, and a shared side is drawn once.
+- **capm.2b_a, capm.11 and met3 spacing at the ct bank.** The b1c via stack sat outside its plate, 1.2 um from the C_CM plate. The stack now stays inside both the plate tab and the drain strap, and the ring side between the two ct halves is drawn by the half nearest the axis.
+- **met4 spacing.** The v1 and v2 strap ended 0.15 um from the cb0a top plate. It now crosses the middle of cb0a.
+- **In a resize trial, M1 and the switch row reached vss only through the substrate.** With M1 wider than the cascode, their rings missed each other by 0.03 um. netgen still matched, but the sign-off LVS flagged the devices. Both rings now take the wider row's width.
+- **In a resize trial, bit1 shorted to the b1a plate with DRC clean.** The capacitor column grew above the bit lines. The switch row now sits 1.4 um above the column, side switch pairs are placed over their own plates, and bank drops keep 1.4 um from other plates.
+- **The pair's drain and source straps coupled 21 fF from pd to v1 and 14.5 fF from s1 to v2.** Narrowing them to 1 um at the finger ends cut these to 17.7 and 12.7 fF (signoff extract).
+
 Benches
 -------
 
 - **Each locked run took about 2 minutes instead of 20 s.** The kit's pw2dn diode, modelling each follower's p-well junction to deep n-well, is a level-3 model with a near-zero series resistance and tripled ngspice's Newton iterations (8.4 per time point). The junction is represented by its capacitance at 1 V reverse bias (67 fF, read from the kit's diode in an AC run) among the estimated parasitics of the top level, until the buffer is drawn.
 - **The idle bench could not read the choke current.** ngspice does not accept an inductor inside a subcircuit as a current reference in a measure. The choke model carries a 0 V sense source.
+- **The lock measure called outputs locked that still carried the free-running tone.** Near the lower edge the zero crossings follow the forced carrier, and the phase test's 5 ns sub-windows nulled a 200 MHz beat. Lock now also needs every non-harmonic tone 40 dB below the carrier over the last 100 ns, and the phase test runs over whole input periods of the same window.
+- **The band trim could choose a code whose amplitude had not settled.** It now applies the free run's steadiness test before reading a code's frequency.
+- **Each transient of the extracted core took about 15 times as long as the schematic's.** Magic writes one transistor a finger, 134 devices against 14. The Makefile merges the fingers of each transistor back into one multi-finger device with every extracted capacitor kept (python/sasilo/merge.py), and the sign-off simulates that netlist. A trim run of the core at tt gave 2.4760 GHz merged against 2.4758 GHz unmerged, in 13 s against 3.8 minutes.
+- **The first terminal-voltage figure counted the gates of the bank switches that are on.** Their gate sits at the supply, 1.98 V at the high corners, as any logic gate's does. The row counts each switch by its drain junction, which the bank MIM drives from the resonator while the switch is off.

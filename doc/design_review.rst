@@ -62,3 +62,23 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - The replica stack in sasilo_inbias runs at 0.5 mA, so slewing takes about 26 ns, and the gate-bias settling is budgeted apart from the reference. The case held: a wake run at tt (1.22 GHz in) with the plan's 50 uA replica settled the gate bias in 409 ns and the output in 136 ns, against 85 ns and 41 ns at 0.5 mA.
      - wake bench prints gate_settle_ns, held to 100 ns by the project's row gate_settle, and time_ns at every corner
+   * - DR11
+     - Lock was declared where the oscillator still ran free. At tt with code 10 and 2.31 GHz out, the output kept a tone at 2.525 GHz of -17.6 dBc beside the forced carrier, and at ff_hot with 2.32 GHz out a tone at 2.53 GHz of -8.6 dBc. The crossings followed the forced carrier, and the four 5 ns sub-windows of the phase test nulled the 200 MHz beat, so the lower lock edges were 20 to 30 MHz too low.
+     - high
+     - Lock now also needs every tone of outp - outn that is no harmonic of f_in to lie 40 dB below the carrier over the last 100 ns, from a Hann-windowed spectrum over whole input periods. The phase test runs over the same 100 ns. The lock bench at tt moved the lower edge from 2.284 to 2.315 GHz on the same circuit.
+     - pytest cases with a forced carrier and a free tone 200 MHz away (the beat of the old sub-window), at 85 MHz, and at the three levels seen on the transistors, which read unlocked; a tone at twice and half the amplitude of -40 dBc; lock rows at every corner
+   * - DR12
+     - The device-voltage row held drain to source only, and M1's gate and drain swing in antiphase about the same DC. M1's gate-drain peak reached 1.98 V at ss_cold and 2.05 to 2.21 V at the cold crossings.
+     - high
+     - The project row terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source of M1, the cascode, the pair and the followers, and the drain junction of every bank switch, to 1.95 V. The locked amplitude is voltage-limited: the trough of v2 stops at M1's source, which sits one effective Vgs below the resonator DC, so the amplitude follows M1's threshold and grows towards slow and cold. M1's tail was cut from 0.8 to 0.35 mA and the pair's from 2.5 to 2 mA, which lowers that Vgs, and M1's source bypass from 3.4 to 1.7 pF, because 3.4 pF made code 00 squeg at the lower current. The architecture is unchanged.
+     - terminal_voltage row at every corner; the locked bench at the crossings
+   * - DR13
+     - The feedback loops (bias reference, follower bias buffer) were shown stable only in scratch runs.
+     - medium
+     - A stability bench breaks each loop in AC at the enabled operating point of the whole macro, with Tian's probe, and prints the worst phase margin.
+     - stability row at every corner
+   * - DR14
+     - The band trim read each code over the last 40 ns of a 200 ns kicked run without testing that the amplitude had settled, so a slow or squegging code could win the trim.
+     - low
+     - The trim applies the free run's steadiness test (cycle amplitudes within 1 dB over the last 50 ns), and a code that fails it cannot be chosen.
+     - pytest cases of the trim's choice with a growing and a squegging code, in both orders; trims at every corner

@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parents[2]
 CENTRE = 2.44e9
 CHANNELS = (1.19e9, 1.22e9, 1.25e9)
 SEARCH = (2.20e9, 2.70e9)
-BISECTIONS = 7
+BISECTIONS = 6
+# Trims and lock searches only decide a frequency or a lock, and run with twice the figures' step.
+SEARCH_STEP = 8e-12
 OUTPUTS = ["v(outp)", "v(outn)"]
 GATES = ["v(xdut.gp)", "v(xdut.gn)"]
 LOCK_WINDOW = 100e-9
@@ -165,7 +167,7 @@ def trim(verbose, fixture=MACRO):
     runs = {}
     for code in range(4):
         waves = simulate(f"trim{code}", stop, dict(code=code, ain=0, kick=1e-3), list(fixture.outputs),
-                         save_from=100e-9, fixture=fixture)
+                         save_from=100e-9, step=SEARCH_STEP, fixture=fixture)
         runs[code] = differential(waves, fixture)
     found = steady_frequencies(runs, stop)
     if verbose:
@@ -226,8 +228,9 @@ def freerun(arguments):
         show("band_code", nearest_code(found))
 
 
-def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO):
-    waves = simulate(name, stop, dict(code=code, fin=f_in), probes, save_from=stop - LOCK_WINDOW - 10e-9, fixture=fixture)
+def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=4e-12):
+    waves = simulate(name, stop, dict(code=code, fin=f_in), probes, save_from=stop - LOCK_WINDOW - 10e-9, step=step,
+                     fixture=fixture)
     time = waves["time"]
     positive, negative = fixture.outputs
     try:
@@ -289,7 +292,7 @@ def lock(arguments):
     def is_locked(f_out):
         nonlocal runs
         runs += 1
-        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, stop)
+        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, stop, step=SEARCH_STEP)
         if arguments.verbose:
             print(f"lock run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state

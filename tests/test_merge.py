@@ -1,0 +1,51 @@
+from pathlib import Path
+
+import pytest
+
+from sasilo.merge import MergeError, merge
+
+CASES = Path(__file__).parent / "cases"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XM"):
+            values = dict(field.split("=") for field in fields[6:])
+            found[tuple(fields[1:4])] = {key: float(value) for key, value in values.items()}
+    return found
+
+
+def test_fingers_become_one_device_with_their_junctions_on_the_right_side():
+    merged = devices(merge((CASES / "fingers.spice").read_text()))
+    m1 = merged[("v2", "v1", "s1")]
+    assert m1["w"] == pytest.approx(21)
+    assert m1["nf"] == 3
+    assert m1["l"] == pytest.approx(0.15)
+    assert m1["ad"] == pytest.approx(3)    # drain junctions on v2, one of them written as the source
+    assert m1["as"] == pytest.approx(6)
+    assert m1["pd"] == pytest.approx(21)
+    assert m1["ps"] == pytest.approx(27)
+
+
+def test_switch_fingers_in_either_order():
+    merged = devices(merge((CASES / "fingers.spice").read_text()))
+    switch = merged[("b0a", "bit0", "vss")]
+    assert switch["w"] == pytest.approx(10)
+    assert switch["nf"] == 2
+    assert switch["ad"] == pytest.approx(0.725 + 1.45)
+    assert switch["as"] == pytest.approx(1.45)
+
+
+def test_other_lines_are_kept():
+    text = merge((CASES / "fingers.spice").read_text())
+    assert "X5 v1 b0a sky130_fd_pr__cap_mim_m3_1 l=6 w=6" in text
+    assert "Cw0 v1 vss 2.5e-14" in text
+    assert text.count("XM") == 2
+
+
+@pytest.mark.parametrize("name", ["fingers_no_length.spice", "fingers_multiplied.spice"])
+def test_fingers_that_cannot_add_up_fail(name):
+    with pytest.raises(MergeError):
+        merge((CASES / name).read_text())
