@@ -2,8 +2,8 @@
 
 * ENABLE BUFFERS
 * Buffer pfets are at L = 0.25 because L = 0.15 leaks about 4 nA/um at ff, 1.98 V and 85 C.
-xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; enb, about 40 fF outside plus five switch gates
-xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; enb rises in about 0.5 ns at tt
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; seven switch gates outside (about 60 fF) and eight here, enb falls in 0.2 to 0.3 ns
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; enb rises in 0.33 to 0.57 ns over the corners
 xenable_n enable enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; three small switch gates
 xenable_p enable enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -52,7 +52,7 @@ xdrop_low nbias_low low_drain vss sky130_fd_pr__res_high_po w=1 l=10 ; xm12 near
 xm13 rep_drain pbias_rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 2.5 uA/um, leaves 0.3 V for irep at 1.62 V
 xdrop_rep rep_drain pbias_rep vss sky130_fd_pr__res_high_po w=1 l=30 ; xm13 near 0.65 V like xrep
 xm14 fb_drain pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 ; 0.2 uA/um, ifb works with 0.15 V across it
-xdrop_fb fb_drain pbias_fb vss sky130_fd_pr__res_high_po w=1 l=52 ; xm14 near 0.2 V like xfb
+xdrop_fb fb_drain pbias_fb vss sky130_fd_pr__res_high_po w=1 l=36 ; xm14 at 0.28 to 0.6 V, clear of triode at ss and fs hot
 
 * TAILS
 xs1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=16 ; 16 units of 50 uA, 0.8 mA keeps the core under 1.95 V drain to source at ss_cold
