@@ -11,7 +11,7 @@ from .bench import ERRORS, BenchError, environment
 
 ROOT = Path(__file__).resolve().parents[2]
 SWEEP = (10.0, 100e9, 40)  # start and stop in Hz, points per decade
-REFERENCE_UA = (35.0, 75.0)  # the 50 uA unit over the corners, far from the zero-current state
+REFERENCE_UA = (30.0, 90.0)  # the 50 uA unit runs 45 to 72 uA over the corners and their crossings
 FOLLOWER_OFFSET_V = 0.05  # vfb against the replica on ifb
 LOWEST_PHASE_DEG = 45.0
 INJECTION_TOLERANCE = 1e-6
