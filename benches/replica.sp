@@ -27,6 +27,8 @@ let v_xm14 = v(vdd) - v(xdut.xbias.fb_drain)
 let vdsat_xm14 = abs(@m.xdut.xbias.xm14.msky130_fd_pr__pfet_01v8[vdsat])
 let xm14_margin_mv = 1e3 * (v_xm14 - vdsat_xm14)
 let i_top_ua = 1e6 * @m.xdut.xbuf.xmtop.msky130_fd_pr__pfet_01v8[id]
+let i_shift_ua = -1e6 * @m.xdut.xbuf.xm3.msky130_fd_pr__pfet_01v8[id]
+let i_sink_ua = 1e6 * @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[id]
 let i_replica_ua = 1e6 * @m.xdut.xbuf.xmrep.msky130_fd_pr__nfet_01v8[id]
 let v_ifb = v(xdut.ifb)
 let v_rep = v(xdut.xbuf.rep)
@@ -45,6 +47,8 @@ echo "xfb_margin_mv = $&xfb_margin_mv"
 echo "v_xm14 = $&v_xm14"
 echo "xm14_margin_mv = $&xm14_margin_mv"
 echo "i_top_ua = $&i_top_ua"
+echo "i_shift_ua = $&i_shift_ua"
+echo "i_sink_ua = $&i_sink_ua"
 echo "i_replica_ua = $&i_replica_ua"
 echo "v_ifb = $&v_ifb"
 echo "v_rep = $&v_rep"

@@ -27,9 +27,9 @@ xrtop top ifb vss sky130_fd_pr__res_high_po w=1 l=60
 * A flipped voltage follower copies the replica onto vfb, so the coupling MIMs charge through xm2
 * rather than through the replica's 11 kohm.
 xm3 ifb vin vin vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; level shift, matches xm1
-xm5 vin ifb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 4 uA
+xm5 vin ifb vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 8 uA, as xm6
 xm1 vfb vin x vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; weak inversion, keeps vin above 0.3 V
-xm6 x ifb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 x ifb vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 uA puts the pole on x above the loop's crossing
 xm2 pull x vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 0.2 to 0.5 mA pull-up at wake
 * The enable switch sits on the drain side of xm2. On its source side the enable edge kicks x high through xm2's gate
 * capacitance and delays the wake-up by about 15 ns.
