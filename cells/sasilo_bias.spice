@@ -26,7 +26,7 @@ xm4 sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd
 xm5 pbias sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 5 uA/um, keeps sense low for headroom under xm4
 xm6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; one unit
 xcomp sense comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF Miller across xm1, so ref holds the dominant pole
-xzero comp ref vss sky130_fd_pr__res_high_po w=1 l=5 ; about 1/gm of xm1, cancels the right-half-plane zero
+xzero comp ref vss sky130_fd_pr__res_high_po w=1 l=8 ; above 1/gm of xm1, so the zero lands in the left half-plane near the crossing
 
 * START-UP
 * The kick fades as started charges, over about 50 ns. A faster release let the loop fall back to zero current.
