@@ -6,7 +6,7 @@ ren_ramp supply_ramp en_ramp 100
 rband1_ramp 0 band1_ramp 100
 rband0_ramp supply_ramp band0_ramp 100
 xramp supply_ramp 0 en_ramp band1_ramp band0_ramp enb_ramp bit1_ramp bit0_ramp s1_ramp s2_ramp tp_ramp tn_ramp irep_ramp ifb_ramp sasilo_bias
-cenb_ramp enb_ramp 0 40f
+cenb_ramp enb_ramp 0 60f
 cbit1_ramp bit1_ramp 0 150f
 cbit0_ramp bit0_ramp 0 80f
 vs1_ramp s1_ramp 0 0.8
@@ -26,7 +26,7 @@ rband1 band1_source band1 100
 vband0 band0_source 0 {vdd}
 rband0 band0_source band0 100
 xenabled supply 0 en band1 band0 enb bit1 bit0 s1 s2 tp tn irep ifb sasilo_bias
-cenb enb 0 40f
+cenb enb 0 60f
 cbit1 bit1 0 150f
 cbit0 bit0 0 80f
 vs1 s1 0 0.8
