@@ -39,3 +39,8 @@ readme: deps
 
 clean:
 	rm -rf build spec
+
+# CORNER CROSSINGS, NOT RUN IN CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 2
