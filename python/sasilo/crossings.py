@@ -249,7 +249,7 @@ def copy_into(document, lines):
         raise SystemExit(f"{document} has no '{BEGIN}' and '{END}' lines")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    document.write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n" + END + tail)
+    document.write_text(head + BEGIN + "\n\n" + "\n".join(lines).rstrip() + "\n\n" + END + tail)
 
 
 def baseline(rows, path, made):
