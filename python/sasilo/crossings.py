@@ -1,7 +1,6 @@
 import argparse
 import csv
 import datetime
-import os
 import re
 import subprocess
 import sys
