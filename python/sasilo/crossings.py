@@ -221,7 +221,7 @@ def escape(text):
 
 
 def write_rst(rows, path, made, when, config):
-    lines = [f"Figures of ``signoff sim {config} BENCH --corner CROSSING --samples 0`` on {made}, finished {when}.",
+    lines = [f"Figures of ``signoff sim {config} BENCH --corner CROSSING --samples 0`` on {made}, {when}.",
              "Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.", ""]
     notes = []
     for bench in dict.fromkeys(row["bench"] for row in rows):
@@ -295,7 +295,9 @@ def main():
     rows = [result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in jobs]
     made = ", ".join(sorted({row["commit"] for row in rows if row["commit"]})) or made
     write_csv(rows, out / "results.csv", made)
-    when = max((row["finished"] for row in rows if row["finished"]), default="never")
+    started = [row["started"] for row in rows if row["started"]]
+    finished = [row["finished"] for row in rows if row["finished"]]
+    when = (f"started {min(started)}, " if started else "") + (f"last run finished {max(finished)}" if finished else "no run finished")
     lines = write_rst(rows, out / "results.rst", made, when, arguments.config)
     if any(bench == FIRST for bench, _ in jobs):
         baseline([row for row in rows if row["bench"] == FIRST], out / "locked_baseline.txt", made)
