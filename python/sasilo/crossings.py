@@ -11,13 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .bench import ERRORS
 
 ROOT = Path(__file__).resolve().parents[2]
 FIRST = "locked"
 GATE, DRAIN = "v(xdut.v1)", "v(xdut.v2)"  # M1
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-ERROR = re.compile(r"^\s*(error\b.*|.*\b(failed|aborted|timestep too small|no such vector)\b.*)$", re.I)
+STEPPING = re.compile(r"stepping failed", re.I)
 MET = re.compile(r"row \S+, met\b")
 SUMMARY = re.compile(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
 BEGIN, END = ".. crossings results begin", ".. crossings results end"
@@ -147,7 +148,9 @@ def result(bench, corner, record, out, settings):
     for path in own:
         own_text = path.read_text(errors="replace")
         row["figures"].update(figures(own_text))
-        row["errors"] += [line.strip() for line in own_text.splitlines() if ERROR.match(line) and not FIGURE.match(line)]
+        row["errors"] += [line.strip() for line in own_text.splitlines() if ERRORS.search(line)]
+        # Gmin stepping that fails before source stepping succeeds still gives an operating point, so it is listed only.
+        row["aside"] += sorted({line.strip() for line in own_text.splitlines() if STEPPING.search(line)})
     body = summary.split(": ", 1)[-1]
     if not summary:
         row["errors"].append("signoff sim printed no line for the run")
@@ -196,14 +199,14 @@ def gate_drain(row, run_folder):
 
 # TABLES
 
-def write_csv(rows, path, made):
+def write_csv(rows, path):
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["bench", "corner", "process", "vdd", "temp", "res_cap", "status", "figure", "value",
                         "exit", "started", "finished", "commit", "log"])
         for row in rows:
             common = [row["bench"], row["corner"], row["process"], row["vdd"], row["temp"], row["rc"], row["status"]]
-            after = [row["exit"], row["started"], row["finished"], made, row["log"]]
+            after = [row["exit"], row["started"], row["finished"], row["commit"] or "not recorded", row["log"]]
             entries = list(row["figures"].items()) + [("row", text) for text in row["rows"] + row["aside"]] + [("error", text) for text in row["errors"]]
             for name, value in entries or [("", "")]:
                 table.writerow(common + [name, value] + after)
@@ -220,8 +223,18 @@ def escape(text):
     return re.sub(r"([*`|_\\])", r"\\\1", text)
 
 
+def provenance(rows):
+    """The commits of the runs, and those runs that left no record."""
+    commits = sorted({row["commit"] for row in rows if row["commit"]})
+    bare = [f"{row['bench']} at {row['corner']}" for row in rows if row["status"] not in ("not run", "running") and not row["commit"]]
+    words = [f"Runs made on {', '.join(commits)}."] if commits else []
+    if bare:
+        words.append(f"The runs of {', '.join(bare)} were started outside this script and left no record of their commit.")
+    return " ".join(words) or "No run has finished."
+
+
 def write_rst(rows, path, made, when, config):
-    lines = [f"Figures of ``signoff sim {config} BENCH --corner CROSSING --samples 0`` on {made}, {when}.",
+    lines = [f"Figures of ``signoff sim {config} BENCH --corner CROSSING --samples 0``, {when}. {made}",
              "Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.", ""]
     notes = []
     for bench in dict.fromkeys(row["bench"] for row in rows):
@@ -254,7 +267,7 @@ def copy_into(document, lines):
 def baseline(rows, path, made):
     header = ["crossing", "status", "locked", "swing_mv", "imbalance_db", "phase_error_deg", "spur_dbc", "power_mw",
               "vds_max_v", "m1_vgd_v", "m1_vgd_119_v", "m1_vgd_122_v", "m1_vgd_125_v", "i_inj_ma", "i_osc_ma", "inj_ratio"]
-    lines = [f"locked bench at the crossings, {made}, {now()}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved last 60 ns of the three channel runs; m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
+    lines = [f"locked bench at the crossings, written {now()}. {made}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved last 60 ns of the three channel runs; m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
     lines += rst_table(header, [[row["corner"], row["status"], *(row["figures"].get(name, "-") for name in header[2:])] for row in rows])
     for row in rows:
         lines += [f"{row['corner']}: {text}" for text in row["rows"] + row["aside"] + row["errors"]]
@@ -288,13 +301,13 @@ def main():
                 waiting.discard(future)
                 print(f"{bench} at {corner['name']}: exit {future.result()['exit']}", flush=True)
                 if first and not any(running[one][0] == FIRST for one in waiting):
-                    baseline([result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in first],
-                             out / "locked_baseline.txt", made)
+                    done = [result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in first]
+                    baseline(done, out / "locked_baseline.txt", provenance(done))
                     first = []
 
     rows = [result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in jobs]
-    made = ", ".join(sorted({row["commit"] for row in rows if row["commit"]})) or made
-    write_csv(rows, out / "results.csv", made)
+    made = provenance(rows)
+    write_csv(rows, out / "results.csv")
     started = [row["started"] for row in rows if row["started"]]
     finished = [row["finished"] for row in rows if row["finished"]]
     when = (f"started {min(started)}, " if started else "") + (f"last run finished {max(finished)}" if finished else "no run finished")
