@@ -51,7 +51,7 @@ Each run's output goes to build/crossings/BENCH.CROSSING.log, with its command, 
 Results
 -------
 
-Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure.
+Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure. The notes list every missed row and error with its text, and the operating points that needed source stepping after gmin stepping failed.
 
 .. crossings results begin
 
