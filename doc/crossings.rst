@@ -55,7 +55,7 @@ Status pass means every row of the bench was met at that crossing, fail means a 
 
 .. crossings results begin
 
-Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-20 23:07:21 UTC, last run finished 2026-12-21 00:14:24 UTC. Runs made on c2be823. The runs of locked at ss_cold_lv, locked at ss_cold_hv, locked at ff_hot_lv, locked at ff_cold_hv, locked at ss_lowrc_cold, locked at ss_lowrc_cold_hv, locked at ss_lowrc_hot, locked at ff_highrc_cold, locked at ff_highrc_hot were started outside this script and left no record of their commit.
+Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-20 23:07:21 UTC, last run finished 2026-12-21 00:18:27 UTC. Runs made on c2be823. The runs of locked at ss_cold_lv, locked at ss_cold_hv, locked at ff_hot_lv, locked at ff_cold_hv, locked at ss_lowrc_cold, locked at ss_lowrc_cold_hv, locked at ss_lowrc_hot, locked at ff_highrc_cold, locked at ff_highrc_hot were started outside this script and left no record of their commit.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
 
 locked
@@ -95,19 +95,19 @@ ff_highrc_hot     pass    2.56869      2.44666      2.3409       2.24216      1 
 wake
 ~~~~
 
-================  =======  =========  =======  ==============  =====
-crossing          status   band_code  time_ns  gate_settle_ns  notes
-================  =======  =========  =======  ==============  =====
-ss_cold_lv        pass     2          35.915   30.405
-ss_cold_hv        pass     2          33.26    60.57
-ff_hot_lv         pass     2          59.9852  77.99
-ff_cold_hv        pass     2          36.5101  64.475
-ss_lowrc_cold     pass     3          49.275   61.385
-ss_lowrc_cold_hv  pass     3          30.7177  49.09
-ss_lowrc_hot      pass     3          57.2467  61.43
-ff_highrc_cold    pass     1          40.019   77.72
-ff_highrc_hot     running
-================  =======  =========  =======  ==============  =====
+================  ======  =========  =======  ==============  =====
+crossing          status  band_code  time_ns  gate_settle_ns  notes
+================  ======  =========  =======  ==============  =====
+ss_cold_lv        pass    2          35.915   30.405
+ss_cold_hv        pass    2          33.26    60.57
+ff_hot_lv         pass    2          59.9852  77.99
+ff_cold_hv        pass    2          36.5101  64.475
+ss_lowrc_cold     pass    3          49.275   61.385
+ss_lowrc_cold_hv  pass    3          30.7177  49.09
+ss_lowrc_hot      pass    3          57.2467  61.43
+ff_highrc_cold    pass    1          40.019   77.72
+ff_highrc_hot     pass    1          58.868   92.55
+================  ======  =========  =======  ==============  =====
 
 idle
 ~~~~
