@@ -65,4 +65,4 @@ clean:
 # CORNER CROSSINGS, NOT RUN IN CI
 .PHONY: crossings
 crossings: all
-	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 2
+	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
