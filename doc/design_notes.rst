@@ -13,10 +13,10 @@ Core
 - **At ss_hot the macro did not lock at 1.19 GHz in.** The MIM high corner and the slow devices put code 00 at 2.479 GHz, 3.6 % below typical, so the highest code was still 1.6 % above the centre and 2.38 GHz needed 4.1 % of pull (locked bench at ss_hot, trim frequencies 2.479, 2.379, 2.290 and 2.202 GHz). The measured spread from ss to ff is 7.5 %, about two code steps, so the band plan was moved up by 1.5 %. The slow corners now land on code 01, typical on code 10 and ff on code 11, each within about 1 % of 2.44 GHz. The plan's placement of typical midway between 01 and 10 was dropped for this reason.
 - **M1 saw 2.05 V drain to source at ss_cold.** With drive, the injected current adds to the oscillator's, and v1 and v2 swung about 1 V peak about 1.6 V. M1's tail was lowered from 1.0 to 0.8 mA, which cut the worst drain-source voltage to 1.82 V and raised I_inj/I_osc to 0.54 to 0.80 over the corners (locked bench at each corner).
 - **At ss_cold and ss_hot, code 11 free-ran with 18 % amplitude modulation at 90 MHz.** The 10 pF bypass on M1's source made the oscillator squeg: the self-bias on s1 and the amplitude chased each other through that capacitor. The free run's steadiness test caught it (freerun bench at ss_hot, started = 0 with a steady 25 ns peak-to-peak but 1.1 dB cycle to cycle). The bypass is now 3.4 pF, still 20 ohm at 2.3 GHz, and the same run is steady with no tone below 300 MHz.
-
 - **M1's gate-drain voltage reached 2.21 V at the slow cold crossing with low passives and 1.98 V supply.** In lock the amplitude is voltage-limited: the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator DC, and the trough of v1 near the cascode's source. That voltage follows the threshold, so the amplitude grows towards slow and cold, and the reference's current grows the same way (0.58 mA at ss_hot against 0.94 mA at that crossing for a 0.65 mA tail). Lowering the tail lowers the effective gate-source voltage. Locked bench at ss_lowrc_cold_hv, M1's worst terminal voltage: 2.21 V with a 0.65 mA tail, 2.13 V with the pair also at 2 mA, 2.06 V with a 0.5 mA tail, 1.83 V with 0.35 mA and the pair at 2 mA. The swing at ss_hot moved only from 418 to 385 mV over the same range, because the injected current sets most of it. M1 now runs at 0.35 mA and the pair at 2 mA. I_inj/I_osc is now above 1 at every corner, so the drive sets more of the locked swing than before.
 - **With M1 at 0.35 mA, code 00 squegged at 110 MHz at ss_hot.** The spectrum of the free run showed sidebands at 110 MHz of -16.5 and -18 dBc, and the steadiness test failed. The self-bias on s1 charges its bypass through M1, and the lower current slowed that loop. The bypass is now 1.7 pF (40 ohm at 2.3 GHz), and every code starts and holds a steady amplitude at ss_hot and ss_cold (freerun bench).
 - **The extracted core ran about 4 % below the schematic, one code step.** MIM bottom plates, the pair's drain strips (about 18 fF from the cascode source to v1) and Magic's plate-to-plate wiring capacitance over every MIM (about 4 % of each MIM) were not in the schematic. C1, C2 and each C_CM half were cut to 11.5, 12.4 and 20.05 um sides, which put code 10 at 2.443 GHz at tt in the core bench (extracted, 0.35 mA tail).
+- **On the extracted core the output phase error reached -2.9 degrees at 2.38 GHz out at tt and -3.2 degrees at ff_hot, against about 0 at 2.50 GHz.** Away from the free-running frequency the pi network's transfer from v1 to v2 departs from 180 degrees, and the extraction had shifted the balance of C1 against C2, so the zero of the phase error sat near 2.48 GHz. C_CM does not move it (core bench at tt with C_CM 3 and 6 % larger: no change). Moving 21 fF from C1 to C2 centred it, -1.27, 0.11 and 1.28 degrees across the three channels in the core bench at tt, and the locked bench at tt then gave -2.25 degrees at worst.
 
 Bias
 ----
@@ -27,6 +27,8 @@ Bias
 - **The s2 gate line (about 6.5 pF) slewed for 70 ns from one 50 uA unit.** It is fed by two units.
 - **Mirror outputs were 7 % low.** The diodes' drain voltages differed from those of the outputs. Poly drops in series with each diode now set its drain near the output's voltage.
 - **Buffer pfets at L = 0.15 leaked 260 nA at ff_hot in power-down.** They are L = 0.25, which leaks 0.3 nA.
+- **The reference loop had 50.4 degrees of phase margin at ff_hot.** The 1.6 kohm nulling resistor only cancelled the right-half-plane zero of the Miller MIM. At 8 um (about 2.6 kohm) the zero lands in the left half-plane near the crossing, and the margin is 73.6 to 119 degrees at the sign-off corners, with crossings at 31 to 67 MHz (stability bench).
+- **The ifb gate-line diode ran in triode at ss_hot and at fast nfets with slow pfets, hot.** The drop on xm14's drain scales with the nfet Vgs of the reference, while xm14's Vsg does not. At ss_hot this left 85 mV across xm14 and ifb 12 % high, and at fs_hot 51 mV, ifb 37 % high and xfb out of saturation. xdrop_fb is now 36 um long. xm14 keeps at least 0.28 V, ifb stays within -8 and +3 % of the unit, and xfb keeps at least 0.177 V (replica deck at eleven corners and crossings).
 
 Input bias and output buffer
 ----------------------------
@@ -36,6 +38,7 @@ Input bias and output buffer
 - **The follower gate bias settled in 215 to 307 ns.** A 50 uA replica with 11 kohm of source resistance charged both coupling MIMs. A flipped voltage follower now drives the bias node, which settles in 30 to 70 ns.
 - **That follower buffer first left a 150 mV offset at ff and overshot to 1.9 V at wake-up.** Its current sinks were gated from the wrong node, and nodes floated high in power-down. The sinks are gated from ifb with L = 16 um, and two more pull-downs act in power-down.
 - **With the real reference in front, the pair's gate bias took 111 ns to settle within 1 % at ss_hot.** The reference and its mirrors take about 40 ns to start before irep flows, and the gates then charge through the replica and Rg. The coupling MIMs were cut from 5.8 to 4.3 pF a side, which brings the same run to 88 ns (wake bench at ss_hot, 1.22 GHz in).
+- **The follower bias buffer had 45 degrees of margin at hot crossings.** The pole on x, set by the 4 uA sinks, sat near the loop's crossing, and more capacitance on x made it worse. The sinks xm5 and xm6 now run about 8 uA, which gives 64.5 to 87.9 degrees at the sign-off corners and at least 63.9 degrees at the crossings, and shortened the wake-up at ss_hot from 55.6 to 51.2 ns (stability and wake benches).
 
 Layout
 ------

@@ -75,7 +75,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR13
      - The feedback loops (bias reference, follower bias buffer) were shown stable only in scratch runs.
      - medium
-     - A stability bench breaks each loop in AC at the enabled operating point of the whole macro, with Tian's probe, and prints the worst phase margin.
+     - A stability bench breaks each loop in AC at the enabled operating point of the whole macro, with Tian's probe, and prints the worst phase margin. It found 50.4 degrees on the reference and 45 degrees on the follower bias buffer at hot crossings, so the reference's nulling resistor was lengthened and the buffer's sinks doubled. The worst loop now has 64.5 degrees at ff_hot (stability bench at the four corners).
      - stability row at every corner
    * - DR14
      - The band trim read each code over the last 40 ns of a 200 ns kicked run without testing that the amplitude had settled, so a slow or squegging code could win the trim.

@@ -92,6 +92,17 @@ def uniform(t, x, t0, t1, points_per_ns=POINTS_PER_NS):
     return grid, np.interp(grid, t, x)
 
 
+def _whole_periods(t, x, f, t0, t1, least):
+    """The checked waveform and the number of whole periods of f in the window."""
+    t, x = _signal(t, x)
+    _positive(f)
+    _window(t, t0, t1)
+    periods = math.floor((t1 - t0) * f + 1e-9)
+    if periods < least:
+        raise MeasurementError(f"window of {t1 - t0:g} s holds {periods} periods at {f:g} Hz, at least {least} are needed")
+    return t, x, periods
+
+
 def _period_grid(t, x, f, t0, periods):
     # Sample a whole number of periods with the end point left out, so the plain sum is an exact DFT bin.
     per_period = max(16, math.ceil(POINTS_PER_NS * 1e9 / f))
@@ -103,12 +114,7 @@ def _period_grid(t, x, f, t0, periods):
 
 def phasor(t, x, f, t0, t1):
     """Peak phasor A of the tone at f, with x = |A| cos(2 pi f t + angle(A)) in absolute time."""
-    t, x = _signal(t, x)
-    _positive(f)
-    _window(t, t0, t1)
-    periods = math.floor((t1 - t0) * f + 1e-9)
-    if periods < 2:
-        raise MeasurementError(f"window of {t1 - t0:g} s holds {periods} periods at {f:g} Hz, at least 2 are needed")
+    t, x, periods = _whole_periods(t, x, f, t0, t1, 2)
     grid, samples = _period_grid(t, x, f, t0, periods)
     return complex(2 * np.mean(samples * np.exp(-2j * np.pi * f * grid)))
 
@@ -150,12 +156,7 @@ def tones(t, x, f_in, t0, t1, span=4):
     each harmonic of f_in falls on a bin and spreads only into its two neighbours. Those three bins
     are left out about every harmonic, and the rest are searched up to span times the carrier.
     """
-    t, x = _signal(t, x)
-    _positive(f_in)
-    _window(t, t0, t1)
-    periods = math.floor((t1 - t0) * f_in + 1e-9)
-    if periods < 8:
-        raise MeasurementError(f"window of {t1 - t0:g} s holds {periods} input periods, at least 8 are needed")
+    t, x, periods = _whole_periods(t, x, f_in, t0, t1, 8)
     grid, samples = _period_grid(t, x, f_in, t1 - periods / f_in, periods)
     shaped = (samples - samples.mean()) * (0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(grid)) / len(grid)))
     spectrum = np.abs(np.fft.rfft(shaped))
