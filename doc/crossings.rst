@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The four sign-off corners pair each process corner with one supply, one temperature and one passive corner (slow with low supply and high passives, fast with high supply, hot and low passives). A block can fail where the ranges cross the other way, for example a slow device at high supply and cold, where the tank swings furthest, or a fast device against high passives. Before the corners are taken as closed, each block's shortest bench runs once at each crossing below, on the schematic and without mismatch.
+The four sign-off corners pair each process corner with one supply, one temperature and one passive corner (slow with low supply and high passives, fast with high supply, hot and low passives). A block can fail where the ranges cross the other way, for example a slow device at high supply and cold, where the tank swings furthest, or a fast device against high passives. Before the corners are taken as closed, each block's shortest bench runs once at each crossing below, with the drawn core extracted, the other blocks as schematics, and without mismatch.
 
 These runs are not part of CI. The crossings live in crossings/sasilo.toml, which includes signoff/sasilo.toml and adds its own ``[[corner]]`` entries, so the benches, cells and rows are exactly those of the sign-off. CI runs only signoff/\*.toml and never reads this file. The crossing names must differ from the sign-off corners (tt, ss_cold, ss_hot, ff_hot). Note that ``signoff validate`` accepts two corners of the same name, so the crossings script refuses such a configuration itself.
 
@@ -29,22 +29,25 @@ Benches
 
 The script takes every ``[[bench]]`` of the configuration, so a new bench joins the crossings without a change. Benches named in ``[vars] longer`` are left out because a shorter bench covers the same block (the lock bench bisects the locking range over 20 and more runs, and the locked bench covers the core).
 
-=======  ================================  =====================================================
-bench    block                             figures
-=======  ================================  =====================================================
-locked   sasilo_core and sasilo_buf        lock at the three channels, swing, balance, spur, power, device voltages, I_inj/I_osc
-freerun  sasilo_core                       start-up and frequency of every band code
-wake     sasilo_inbias and the wake-up     wake time, gate_settle of the pair's gate bias
-idle     whole macro in power-down         off current and its branches
-bias     sasilo_bias                       start-up of the reference after a slow supply ramp
-=======  ================================  =====================================================
+=========  ================================  =====================================================
+bench      block                             figures
+=========  ================================  =====================================================
+locked     sasilo_core and sasilo_buf        lock at the three channels, swing, balance, spur, power, device voltages, I_inj/I_osc
+freerun    sasilo_core                       start-up and frequency of every band code
+wake       sasilo_inbias and the wake-up     wake time, gate_settle of the pair's gate bias
+idle       whole macro in power-down         off current and its branches
+bias       sasilo_bias                       start-up of the reference after a slow supply ramp
+stability  sasilo_bias and sasilo_buf        phase margin of every bias loop
+enable     sasilo_bias                       enable edges into their real load, power-down time
+replica    sasilo_bias and sasilo_buf        headroom of the follower bias source and its mirror
+=========  ================================  =====================================================
 
-The locked bench's vds_max_v holds drain to source of M1, the cascode and the pair. M1's gate-drain voltage is not in it yet, so the crossings script reads it from the waveforms that the locked bench leaves in its run folder. The figure m1_vgd_v is the largest magnitude of v(xdut.v1) - v(xdut.v2) (M1's gate and drain) over the saved last 60 ns of each channel run, and m1_vgd_119_v, m1_vgd_122_v and m1_vgd_125_v give each channel. The start of each run and the trim runs are not saved, so a larger peak during start-up is not seen.
+The locked bench's terminal_max_v is the largest magnitude of gate-source, gate-drain and drain-source voltage over M1, the cascode, the pair and the followers, and of the bank switches' drain junctions. The crossings script also reads M1's gate-drain voltage on its own from the waveforms that the locked bench leaves in its run folder (m1_vgd_v, the largest magnitude of v(xdut.v1) - v(xdut.v2) over the saved last 110 ns of each channel run, with m1_vgd_119_v, m1_vgd_122_v and m1_vgd_125_v for each channel), because the first run of the crossings predates terminal_max_v. The start of each run and the trim runs are not saved, so a larger peak during start-up is not seen.
 
 Running
 -------
 
-``make crossings`` runs ``python3 -m sasilo.crossings crossings/sasilo.toml --jobs 2``. It starts every bench at every crossing with ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0 -j 1``, two runs at a time, the locked bench first. Each run gets its own folder with ``--out build/signoff/crossings/BENCH.CROSSING``. Without it, every run of one bench on one configuration would use build/signoff/crossings.sim.BENCH. A second run at once is refused there, and a later run empties the folder first, which would remove the earlier crossing's waveforms.
+``make crossings`` runs ``python3 -m sasilo.crossings crossings/sasilo.toml --jobs 3``. It starts every bench at every crossing with ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0 -j 1``, three runs at a time, the locked bench first. Each run gets its own folder with ``--out build/signoff/crossings/BENCH.CROSSING``. Without it, every run of one bench on one configuration would use build/signoff/crossings.sim.BENCH. A second run at once is refused there, and a later run empties the folder first, which would remove the earlier crossing's waveforms.
 
 Each run's output goes to build/crossings/BENCH.CROSSING.log, with its command, times, exit status and commit beside it in BENCH.CROSSING.run. The script writes build/crossings/locked_baseline.txt as soon as the locked runs are in, then build/crossings/results.csv (one line per figure, missed row or error) and build/crossings/results.rst, and copies the latter into the section below. It exits non-zero if any run failed, missed a row or could not run. A missed row that the specification sets at fewer corners (power, at tt) is listed but does not count as a failure.
 
@@ -54,6 +57,13 @@ Results
 Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure. The notes list every missed row and error with its text, and the operating points that needed source stepping after gmin stepping failed.
 
 .. crossings results begin
+
+.. crossings results end
+
+First run, before the mends
+---------------------------
+
+The first run of the crossings was made on the schematic of the first cut, before the core was drawn, with five benches. Every run finished. The locked bench missed its device-voltage row, then drain to source only, at three cold crossings, and M1's gate-drain voltage read from the waveforms reached 2.05 to 2.32 V at the slow cold crossings (2.32 V at ss_lowrc_cold_hv) and 2.00 V at ff_cold_hv. That led to the lower tails of M1 and the pair and the smaller source bypass described in the design notes. The table below is that run's, as the crossings script wrote it then, kept unchanged.
 
 Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-20 23:07:21 UTC, last run finished 2026-12-21 00:18:27 UTC. Runs made on c2be823. The runs of locked at ss_cold_lv, locked at ss_cold_hv, locked at ff_hot_lv, locked at ff_cold_hv, locked at ss_lowrc_cold, locked at ss_lowrc_cold_hv, locked at ss_lowrc_hot, locked at ff_highrc_cold, locked at ff_highrc_hot were started outside this script and left no record of their commit.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
@@ -156,4 +166,3 @@ Notes
 8. idle at ss\_cold\_lv: Warning: True gmin stepping failed
 9. idle at ss\_lowrc\_cold: Warning: Dynamic gmin stepping failed
 
-.. crossings results end

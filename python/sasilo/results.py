@@ -25,8 +25,15 @@ def margin(row, number):
     return min(number - row.get("min", -math.inf), row.get("max", math.inf) - number)
 
 
+def extracted_cells(paths):
+    """Cells that the configuration simulates from an extracted netlist."""
+    return [cell["name"] for path in paths for cell in tomllib.loads(Path(path).read_text()).get("cell", [])
+            if cell.get("extracted") or cell.get("layout")]
+
+
 def table(values_path, limits_paths, run):
     rows = {row["name"]: row for path in limits_paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    drawn = extracted_cells(limits_paths)
     with open(values_path, newline="") as handle:
         values = list(csv.DictReader(handle))
     if not values:
@@ -44,8 +51,9 @@ def table(values_path, limits_paths, run):
         number = float(worst["value"])
         status = ("met" if margin(row, number) >= 0 else "missed") + (" (stretch)" if row.get("stretch") else "")
         places = sorted({value["where"] for value in group}, key=[value["where"] for value in group].index)
+        netlist = worst["netlist"] + (f", {' and '.join(drawn)} extracted" if drawn and worst["netlist"] == "schematic" else "")
         lines.append(f"| {name} | {limit(row)} | {number:.4g} | {worst['unit']} | {worst['where']}"
-                     f"{f' (of {len(places)} corners)' if len(places) > 1 else ''} | {worst['netlist']} | {status} |")
+                     f"{f' (of {len(places)} corners)' if len(places) > 1 else ''} | {netlist} | {status} |")
     missing = [name for name in rows if name not in found]
     if missing:
         lines += ["", "Rows with no figure in that run: " + ", ".join(missing) + "."]

@@ -1,6 +1,6 @@
 # sasilo
 
-sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY130, built as a hard macro. It takes the half-rate synthesizer output (1.19 to 1.25 GHz) and delivers a balanced 2.38 to 2.50 GHz LO to the mixers. A Pierce oscillator on a C-L-C pi network runs near 2.44 GHz, and a push-push pair driven at half rate injects second-harmonic current into one resonator node, so the oscillator locks to twice the input. The output swing is set by the oscillator's own bias rather than by the drive. A centre-tap capacitor C_CM of 2C keeps the two outputs balanced, and two source followers carry the LO out. The macro powers down between bursts and wakes in a defined time.
+sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY130, built as a hard macro. It takes the half-rate synthesizer output (1.19 to 1.25 GHz) and delivers a balanced 2.38 to 2.50 GHz LO to the mixers. A Pierce oscillator on a C-L-C pi network runs near 2.44 GHz, and a push-push pair driven at half rate injects second-harmonic current into one resonator node, so the oscillator locks to twice the input. A centre-tap capacitor C_CM of 2C keeps the two outputs balanced, and two source followers carry the LO out. The macro powers down between bursts and wakes in a defined time.
 
 ```
                vdd
@@ -20,11 +20,15 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 
 | block | file | contents |
 |---|---|---|
-| sasilo_core | cells/sasilo_core.spice | M1, C1, C2, C_CM, 2-bit band bank on v1, v2 and ct, push-push pair with cascode |
+| sasilo_core | cells/sasilo_core.spice, drawn by layout/core.py | M1, C1, C2, C_CM, 2-bit band bank on v1, v2 and ct, push-push pair with cascode |
 | sasilo_inbias | cells/sasilo_inbias.spice | input coupling MIMs, gate bias resistors, replica stack for the pair's gate bias |
 | sasilo_bias | cells/sasilo_bias.spice | self-biased reference with start-up, mirrors and tails, bypass MIMs, power-down switches, enable and band-code buffers |
-| sasilo_buf | cells/sasilo_buf.spice | coupling MIMs, gate bias replica, two nfet source followers |
-| sasilo | cells/sasilo.spice | top level, lumped inductors and estimated wire loads |
+| sasilo_buf | cells/sasilo_buf.spice | coupling MIMs, gate bias replica and its buffer, two nfet source followers |
+| sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
+
+The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models with a Q of 8 in models/inductors.spice and sit outside the drawn core.
+
+The macro has no logic. Enable and band code are pins driven from outside, so there is no logic bench, OpenROAD flow or logic fault.
 
 ## Pins
 
@@ -37,7 +41,18 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 | en | input | CMOS, high = active, low = power-down |
 | band1, band0 | input | CMOS band code, 00 = no bank capacitance (highest frequency) |
 
-The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models with a Q of 8 in models/inductors.spice and sit outside the drawn core.
+## Operating point
+
+| item | value |
+|---|---|
+| M1 | 70 um, 0.35 mA tail, source bypass 1.7 pF |
+| pair M2, M2' | 200 um each, 2 mA tail, source bypass 10 pF |
+| cascode | 100 um, gate at vdd |
+| followers | 160 um each, AC-coupled, each in its own p-well over deep n-well |
+| C1, C2, C_CM | MIM squares of 11.05, 12.8 and two of 20.05 um |
+| tank | 12 nH in two uncoupled halves, choke 10 nH, Q of 8 |
+
+In lock the amplitude is voltage-limited. The trough of v2 stops near M1's source, which sits one effective gate-source voltage below the resonator's DC, so the amplitude follows M1's threshold and is largest at slow and cold. M1 runs at 0.35 mA to hold its gate-drain peak below 1.95 V at the slow cold crossings, and the injected current is then larger than the oscillator's own (I_inj/I_osc of 1.3 to 1.7 over the corners). The drive therefore sets part of the locked swing: at tt with 1.22 GHz in, the output fell from 467 to 406 and 320 mV peak for 3 and 6 dB less drive (a scratch run of the locked bench's deck at ain of 0.15, 0.106 and 0.075 V).
 
 ## Results
 
@@ -73,43 +88,62 @@ Rows with no figure in that run: model_agreement.
 
 The benches print more than the rows judge. From the logs of the same run:
 
-| corner | code 00 | code 01 | code 10 | code 11 | code used | single-sided range | I_inj | I_osc | I_inj/I_osc |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.643 GHz | 2.543 GHz | 2.450 GHz | 2.361 GHz | 10 | 7.24 % | 0.91 mA | 1.36 mA | 0.67 |
-| ss_cold | 2.548 GHz | 2.442 GHz | 2.347 GHz | 2.254 GHz | 01 | 7.06 % | 1.23 mA | 1.55 mA | 0.80 |
-| ss_hot | 2.541 GHz | 2.433 GHz | 2.337 GHz | 2.244 GHz | 01 | 6.00 % | 0.84 mA | 1.06 mA | 0.79 |
-| ff_hot | 2.750 GHz | 2.654 GHz | 2.563 GHz | 2.477 GHz | 11 | 7.07 % | 0.68 mA | 1.23 mA | 0.55 |
+CORNER_TABLE
 
-The code frequencies are free runs from the enable edge (freerun bench), the range is from the lock bench, and the currents are the 2f_in components of the cascode's and M1's drain currents, locked at 1.22 GHz in (locked bench).
+The code frequencies are free runs from the enable edge (freerun bench), the lock range is from the lock bench, and the currents are the 2f_in components of the cascode's and M1's drain currents, locked at 1.22 GHz in (locked bench). Every bench chose the same code at a corner. Each chosen code free-runs 1.0 to 2.0 % above 2.44 GHz, because the band plan was re-centred with the core bench, whose estimated buffer load is about 20 fF heavier than the real buffer. The lock range covers that residual at every corner.
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their figures and reasons. Every figure is from the schematic, with junction areas and estimated wire loads; the core is not drawn yet, and the Verilog-A model and the datasheet are not written yet.
+Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the Verilog-A model and its row model_agreement, the second planted circuit fault, the phase-noise estimate and the datasheet.
 
-The band code is chosen at each corner from the free-running frequency nearest 2.44 GHz. In the run above, ss_cold and ss_hot chose code 01, tt code 10 and ff_hot code 11 in every bench. The stretch rows gate nothing; at typical the lock reached 2.284 to 2.632 GHz with one code, and the spur under mismatch missed the stretch value of -35 dBc at -30.9 dBc (3 sigma).
+## Layout
+
+The core is drawn by layout/core.py, a gdstk script that reads every size from cells/sasilo_core.spice, so a resized schematic is drawn again by `make layout`. M1 and the cascode sit on the axis between the mirrored v1 and v2 halves, over the pair, whose two devices are interdigitated ABBA in common centroid with a dummy at each end. C1 faces C2 across the axis with the v1 and v2 sections of the band bank beside them, the ct sections and both C_CM halves sit on the axis at the top, and every device has its own tap ring. The cell is 56 by 68 um. Ports are labelled on metal at its edges, and the inductors attach outside at v1, v2 and ct.
+
+![core layout](doc/sasilo_core_layout.png)
+
+The layout is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen, through `signoff run signoff/sasilo_core.toml`. Antenna and density rules were not run. Magic writes one transistor a finger, which made each transient about 15 times slower, so `make extract` merges the fingers of each transistor back into one multi-finger device and keeps every extracted capacitor (python/sasilo/merge.py). The sign-off simulates that netlist wherever the core appears. Magic also puts about 4 % of each MIM's capacitance again between its plates, from the met4 over the top plate, which the capm plate screens in silicon. We kept it, so the extracted resonator is slightly pessimistic, and the band plan was re-centred on it.
+
+The rest of the macro is simulated as schematic, with estimated routing from the core's edge to the inductors and the other blocks (cells/sasilo.spice).
 
 ## Sign-off benches
 
-| bench | what it runs | figures |
-|---|---|---|
-| freerun | each band code for 300 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv, band_code |
-| lock | band trim, then two bisections of 7 steps between the trimmed frequency and 2.20 or 2.70 GHz | low_ghz, high_ghz, single_sided_pct, band_code |
-| locked | band trim, then 1.19, 1.22 and 1.25 GHz in | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, vds_max_v, i_inj_ma, i_osc_ma, inj_ratio |
-| wake | band trim, then three wake-ups of 500 ns from power-down with the drive on | time_ns, gate_settle_ns |
-| idle | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
-| bias | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
+Two configurations are signed off. signoff/sasilo.toml (kind models) holds every row of the specification on the whole macro, with the core extracted and the other blocks as schematics. signoff/sasilo_core.toml (kind analog) holds the drawn core's rules, LVS and its one row, core_function, on the core alone.
 
-A trim free-runs every code from the operating point with en high and a 100 ps current kick on v1, and keeps the code nearest 2.44 GHz. The drive is two 150 mV peak sines in antiphase behind 50 ohm each, en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss. The measurements (python/sasilo/measure.py) read the waveforms that ngspice writes and have their own pytest cases in tests/.
+| bench | configuration | what it runs | figures |
+|---|---|---|---|
+| freerun | sasilo | each band code for 300 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv, band_code |
+| lock | sasilo | band trim, then two bisections of 6 steps between the trimmed frequency and 2.20 or 2.70 GHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
+| locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 200 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
+| wake | sasilo | band trim, then three wake-ups of 500 ns from power-down with the drive on | time_ns, gate_settle_ns |
+| idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
+| bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
+| stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
+| core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
-The project adds two rows of its own to the specification's: vds_max holds the worst drain-source voltage of M1, the cascode and the pair to 1.95 V, the range of the kit's nfet_01v8 model, and gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable. One planted fault (tests/faults/pfet_line_to_vss.patch) pulls a pfet gate line to the wrong rail in power-down and must fail off_current.
+A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each, en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
+
+Locked means that the zero crossings of outp - outn count twice the input frequency within 0.2 %, that its phase against the input's second harmonic moves less than 5 degrees over four sub-windows, and that no tone other than a harmonic of the input comes within 40 dB of the carrier, all over the last 100 ns of the run. The tone test reads a Hann-windowed spectrum over whole input periods, so every harmonic of the input falls on a bin. Near the lower lock edge the oscillator can keep its own tone beside a strong forced carrier, which the crossings and the phase alone do not show. The measurements (python/sasilo/measure.py) read the waveforms that ngspice writes and have their own pytest cases in tests/, among them the signals that passed the earlier crossing-and-phase test.
+
+The stability bench cuts the bias reference at xm5's gate, the follower bias buffer at xm2's gate, the four gate-line diodes behind their poly drops and the pair's replica at its tail gate. A loop's margin is 180 degrees less the magnitude of its phase, unwrapped from 10 Hz, at its worst unity crossing, and a loop with no crossing, or with positive feedback at 10 Hz, fails the run.
+
+The project adds two rows of its own. terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source voltage of M1, the cascode, the pair and the followers, and the drain junction of each bank switch, to 1.95 V, the range of the kit's nfet_01v8 model. gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable.
+
+Two planted faults come with the parts they test. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down and must fail off_current. tests/faults/pair_source_via_missing.patch leaves out the via stack on the pair's common source in the layout script and must fail LVS.
+
+## Crossings
+
+Before the corners counted as closed, each block's shortest bench ran once at the crossings of the ranges: slow and cold at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors at both temperature ends. `make crossings` runs them outside CI from crossings/sasilo.toml, and doc/crossings.rst records every result with the run that made it.
 
 ## Tools and set-up
 
-The project needs ngspice 45, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which runs the benches at the corners and under mismatch and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic and netgen, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which extracts the drawn core, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make main     # Python packages, gm/ID tables, then the macro locked at 1.22 GHz in at typical, with its figures
-make test     # pytest on the measurement code, then signoff run on each configuration in signoff/
+make main     # Python packages, gm/ID tables, the core's layout and extraction, then the macro locked at 1.22 GHz in at typical
+make test     # pytest on the measurement and bench code, then signoff run on each configuration in signoff/
 ```
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. On a clean clone of b60b190 with 8 cores, .ci/run took 20.6 minutes (153 CPU minutes, almost all in ngspice), so a 2-core machine needs about 80 minutes.
+`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings.
+
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. CI_TIME
