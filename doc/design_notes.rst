@@ -27,6 +27,7 @@ Bias
 - **The s2 gate line (about 6.5 pF) slewed for 70 ns from one 50 uA unit.** It is fed by two units.
 - **Mirror outputs were 7 % low.** The diodes' drain voltages differed from those of the outputs. Poly drops in series with each diode now set its drain near the output's voltage.
 - **Buffer pfets at L = 0.15 leaked 260 nA at ff_hot in power-down.** They are L = 0.25, which leaks 0.3 nA.
+- **The bias block draws about 0.4 mA of its own at tt, twice the plan's 0.2 mA.** The reference, its start-up, the gate-line diodes and the replica feeds each take one or two units of 50 uA. We kept it, because the macro's power at tt is 13.5 mW against 18 mW (sign-off run, locked bench at 1.22 GHz in), and the diodes' currents set the gate lines' slew at wake-up.
 - **The reference loop had 50.4 degrees of phase margin at ff_hot.** The 1.6 kohm nulling resistor only cancelled the right-half-plane zero of the Miller MIM. At 8 um (about 2.6 kohm) the zero lands in the left half-plane near the crossing, and the margin is 73.6 to 119 degrees at the sign-off corners, with crossings at 31 to 67 MHz (stability bench).
 - **The ifb gate-line diode ran in triode at ss_hot and at fast nfets with slow pfets, hot.** The drop on xm14's drain scales with the nfet Vgs of the reference, while xm14's Vsg does not. At ss_hot this left 85 mV across xm14 and ifb 12 % high, and at fs_hot 51 mV, ifb 37 % high and xfb out of saturation. xdrop_fb is now 36 um long. xm14 keeps at least 0.28 V, ifb stays within -8 and +3 % of the unit, and xfb keeps at least 0.177 V (replica deck at eleven corners and crossings).
 

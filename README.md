@@ -52,6 +52,8 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 | C1, C2, C_CM | MIM squares of 11.05, 12.8 and two of 20.05 um |
 | tank | 12 nH in two uncoupled halves, choke 10 nH, Q of 8 |
 
+The internal enable line enb, loaded by every power-down switch, switches within 0.6 ns (10 to 90 %, either edge) at the four corners, and the supply current falls below 20 uA 33 to 49 ns after en goes low (benches/enable.sp at the sign-off corners, run through signoff sim).
+
 In lock the amplitude is voltage-limited. The trough of v2 stops near M1's source, which sits one effective gate-source voltage below the resonator's DC, so the amplitude follows M1's threshold and is largest at slow and cold. M1 runs at 0.35 mA to hold its gate-drain peak below 1.95 V at the slow cold crossings, and the injected current is then larger than the oscillator's own (I_inj/I_osc of 1.3 to 1.7 over the corners). The drive therefore sets part of the locked swing: at tt with 1.22 GHz in, the output fell from 467 to 406 and 320 mV peak for 3 and 6 dB less drive (a scratch run of the locked bench's deck at ain of 0.15, 0.106 and 0.075 V).
 
 ## Results
