@@ -267,7 +267,7 @@ def copy_into(document, lines):
 def baseline(rows, path, made):
     header = ["crossing", "status", "locked", "swing_mv", "imbalance_db", "phase_error_deg", "spur_dbc", "power_mw",
               "vds_max_v", "m1_vgd_v", "m1_vgd_119_v", "m1_vgd_122_v", "m1_vgd_125_v", "i_inj_ma", "i_osc_ma", "inj_ratio"]
-    lines = [f"locked bench at the crossings, written {now()}. {made}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved last 60 ns of the three channel runs; m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
+    lines = [f"locked bench at the crossings, written {now()}. {made}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved end of the three channel runs (their last 110 ns); m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
     lines += rst_table(header, [[row["corner"], row["status"], *(row["figures"].get(name, "-") for name in header[2:])] for row in rows])
     for row in rows:
         lines += [f"{row['corner']}: {text}" for text in row["rows"] + row["aside"] + row["errors"]]
