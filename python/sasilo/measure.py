@@ -13,8 +13,8 @@ class MeasurementError(ValueError):
 
 # READING
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, the first being the scale."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -25,8 +25,8 @@ def read_wrdata(path):
         raise MeasurementError(f"{path} is empty")
 
     names = lines[0][1]
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: the header must start with time, not {names[0]!r}")
+    if names[0] != scale:
+        raise MeasurementError(f"{path}: the header must start with {scale}, not {names[0]!r}")
     if len(names) < 2 or len(set(names)) != len(names):
         raise MeasurementError(f"{path}: the header needs distinct vector names after time: {names}")
 
@@ -48,7 +48,7 @@ def read_wrdata(path):
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0))
-        raise MeasurementError(f"{path}: time does not increase after data row {row + 1}")
+        raise MeasurementError(f"{path}: {scale} does not increase after data row {row + 1}")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 

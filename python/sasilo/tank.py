@@ -1,0 +1,106 @@
+import subprocess
+
+import numpy as np
+
+from . import measure
+from .bench import ERRORS, MACRO, ROOT, BenchError, environment
+
+NODES = ("xdut.v1", "xdut.v2")
+BAND = (1.5e9, 3.5e9, 401)
+
+
+# AC RUNS
+
+def impedance_matrix(name, params, band=BAND, fixture=MACRO):
+    """Z of the resonator nodes v1 and v2 at the operating point: z[k, i, j] = v_i / i_j at the k-th frequency.
+
+    Each column comes from its own AC run with a unit current into one node.
+    """
+    header, netlist, folder = environment()
+    start, stop, points = band
+    columns = []
+    for column, node in enumerate(NODES):
+        run = f"{name}_{column + 1}"
+        data = folder / f"{run}.txt"
+        data.unlink(missing_ok=True)
+        lines = [
+            f"* sasilo AC run {run}",
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            *(f'.include "{ROOT / file}"' for file in fixture.files),
+            *(f".param {key}={value:.9g}" for key, value in params.items()),
+            f"itest 0 {node} dc 0 ac 1",
+            ".control",
+            "set num_threads=1",
+            f"save {' '.join(f'v({one})' for one in NODES)}",
+            f"ac lin {points} {start:.6g} {stop:.6g}",
+            *(f"let {part}{index} = {part}(v({one}))" for index, one in enumerate(NODES, 1) for part in ("real", "imag")),
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {data.name} real1 imag1 real2 imag2",
+            ".endc",
+            ".end",
+        ]
+        deck = folder / f"{run}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{run}.log").write_text(log)
+        if done.returncode != 0 or ERRORS.search(log) or not data.exists():
+            raise BenchError(f"ngspice failed in {run} (exit {done.returncode}); see {folder / run}.log")
+        table = measure.read_wrdata(data, scale="frequency")
+        columns.append(np.stack([table["real1"] + 1j * table["imag1"], table["real2"] + 1j * table["imag2"]], axis=1))
+    return table["frequency"], np.stack(columns, axis=2)
+
+
+# PASSIVE PART
+
+def passive(z):
+    """The reciprocal part of a two-port: Y21 set to Y12, which takes out M1's transconductance.
+
+    M1 has its gate on v1 and its drain on v2, so its gm sits in Y21 alone, while its capacitances,
+    output conductance and every other load of the resonator are reciprocal and stay.
+    """
+    y = np.linalg.inv(np.asarray(z, dtype=complex))
+    y[:, 1, 0] = y[:, 0, 1]
+    return np.linalg.inv(y)
+
+
+def injected(z):
+    """Differential voltage v1 - v2 for a unit current into v1, the node of the push-push pair."""
+    z = np.asarray(z)
+    return z[:, 0, 0] - z[:, 1, 0]
+
+
+# POLE FIT
+
+def pole(frequency, response, span=0.03):
+    """Pole p and residue r of response ~ r / (s - p), fitted within span of the response's peak.
+
+    Near a single pole 1/response is linear in s, so a straight line through it gives both.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 8:
+        raise BenchError("a pole fit needs matching frequency and response vectors of 8 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("a pole fit needs finite values at increasing frequencies")
+    peak = int(np.argmax(np.abs(response)))
+    if peak in (0, len(frequency) - 1):
+        raise BenchError(f"the response peaks at the edge of the band, {frequency[peak]:.4g} Hz")
+    near = np.abs(frequency / frequency[peak] - 1) <= span
+    if np.count_nonzero(near) < 5:
+        raise BenchError(f"fewer than 5 points within {span:.0%} of the peak at {frequency[peak]:.4g} Hz")
+    s = 2j * np.pi * frequency[near]
+    design = np.stack([np.ones_like(s), s], axis=1)
+    (offset, slope), *_ = np.linalg.lstsq(design, 1 / response[near], rcond=None)
+    return complex(-offset / slope), complex(1 / slope)
+
+
+def resonator(frequency, response):
+    """Resonance, loaded Q and peak impedance of a passive response from its pole."""
+    p, residue = pole(frequency, response)
+    decay = -p.real
+    if decay <= 0:
+        raise BenchError(f"the passive resonator has a pole at {p:.4g}, which does not decay")
+    return dict(f_hz=p.imag / (2 * np.pi), q=p.imag / (2 * decay), r_ohm=abs(residue) / decay, residue=abs(residue))
