@@ -2,9 +2,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extract layout-plot main test pytest signoff readme clean
+.PHONY: all deps tables layout extract model layout-plot main test pytest signoff readme clean
 
-all: deps tables layout extract
+all: deps tables layout extract model
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -41,6 +41,13 @@ layout-plot: doc/sasilo_core_layout.png
 
 doc/sasilo_core_layout.png: layout/plot.py build/layout/sasilo_core.gds
 	$(PYTHON) layout/plot.py build/layout/sasilo_core.gds $@
+
+# BEHAVIOURAL MODEL
+model: build/model/sasilo.osdi
+
+build/model/sasilo.osdi: model/sasilo.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # THE MACRO LOCKED AT 1.22 GHZ IN, TYPICAL CORNER
 main: all

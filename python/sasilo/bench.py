@@ -51,9 +51,10 @@ class BenchError(RuntimeError):
 class Fixture:
     files: tuple     # included after the cells, from the project's root
     outputs: tuple   # the two nodes whose difference is the LO
+    osdi: str = ""   # a compiled model that stands in for the kit and the cells
 
 
-MACRO = Fixture(("cells/sasilo.spice", "benches/macro.sp"), ("v(outp)", "v(outn)"))
+MACRO = Fixture(("cells/sasilo.spice", "benches/macro.sp", "benches/kick.sp"), ("v(outp)", "v(outn)"))
 
 
 # NGSPICE
@@ -70,10 +71,15 @@ def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACR
     header, netlist, folder = environment()
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
+    if fixture.osdi:
+        if not os.environ.get("SIGNOFF_VDD"):
+            raise BenchError("SIGNOFF_VDD is not set, so the model has no supply")
+        library = [".control", f"pre_osdi {fixture.osdi}", ".endc", f".param vdd={os.environ['SIGNOFF_VDD']}"]
+    else:
+        library = [f'.include "{header}"', f'.include "{netlist}"']
     lines = [
         f"* sasilo bench run {name}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
+        *library,
         *(f'.include "{ROOT / file}"' for file in fixture.files),
         *(f".param {key}={value:.9g}" for key, value in params.items()),
         ".control",

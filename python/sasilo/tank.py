@@ -11,15 +11,16 @@ BAND = (1.5e9, 3.5e9, 401)
 
 # AC RUNS
 
-def impedance_matrix(name, params, band=BAND, fixture=MACRO):
+def impedance_matrix(name, params, band=BAND, fixture=MACRO, nodes=NODES):
     """Z of the resonator nodes v1 and v2 at the operating point: z[k, i, j] = v_i / i_j at the k-th frequency.
 
     Each column comes from its own AC run with a unit current into one node.
     """
     header, netlist, folder = environment()
+    nodes = tuple(nodes)
     start, stop, points = band
     columns = []
-    for column, node in enumerate(NODES):
+    for column, node in enumerate(nodes):
         run = f"{name}_{column + 1}"
         data = folder / f"{run}.txt"
         data.unlink(missing_ok=True)
@@ -32,12 +33,12 @@ def impedance_matrix(name, params, band=BAND, fixture=MACRO):
             f"itest 0 {node} dc 0 ac 1",
             ".control",
             "set num_threads=1",
-            f"save {' '.join(f'v({one})' for one in NODES)}",
+            f"save {' '.join(f'v({one})' for one in nodes)}",
             f"ac lin {points} {start:.6g} {stop:.6g}",
-            *(f"let {part}{index} = {part}(v({one}))" for index, one in enumerate(NODES, 1) for part in ("real", "imag")),
+            *(f"let {part}{index} = {part}(v({one}))" for index, one in enumerate(nodes, 1) for part in ("real", "imag")),
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {data.name} real1 imag1 real2 imag2",
+            f"wrdata {data.name} {' '.join(f'real{index} imag{index}' for index in range(1, len(nodes) + 1))}",
             ".endc",
             ".end",
         ]
@@ -49,7 +50,8 @@ def impedance_matrix(name, params, band=BAND, fixture=MACRO):
         if done.returncode != 0 or ERRORS.search(log) or not data.exists():
             raise BenchError(f"ngspice failed in {run} (exit {done.returncode}); see {folder / run}.log")
         table = measure.read_wrdata(data, scale="frequency")
-        columns.append(np.stack([table["real1"] + 1j * table["imag1"], table["real2"] + 1j * table["imag2"]], axis=1))
+        columns.append(np.stack([table[f"real{index}"] + 1j * table[f"imag{index}"] for index in range(1, len(nodes) + 1)],
+                                axis=1))
     return table["frequency"], np.stack(columns, axis=2)
 
 
@@ -104,3 +106,17 @@ def resonator(frequency, response):
     if decay <= 0:
         raise BenchError(f"the passive resonator has a pole at {p:.4g}, which does not decay")
     return dict(f_hz=p.imag / (2 * np.pi), q=p.imag / (2 * decay), r_ohm=abs(residue) / decay, residue=abs(residue))
+
+
+def node_time_constant(frequency, z, band=(50e6, 500e6)):
+    """C / G of a node whose admittance is G + j omega C over the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    near = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(near) < 3:
+        raise BenchError(f"fewer than 3 points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    admittance = 1 / np.asarray(z, dtype=complex)[near]
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.mean(admittance.imag / (2 * np.pi * frequency[near])))
+    if not (conductance > 0 and capacitance > 0):
+        raise BenchError(f"the node's admittance has G = {conductance:.4g} S and C = {capacitance:.4g} F")
+    return capacitance / conductance

@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+from sasilo import model, tank
+from sasilo.bench import BenchError, SEARCH
+
+
+# PAIR LAW
+
+def test_harmonic_ratio_known_answers():
+    # 2 I2(a) / I0(a) from the series of the modified Bessel functions
+    assert model.harmonic_ratio(1.0) == pytest.approx(2 * 0.1357476698 / 1.2660658778, rel=1e-6)
+    assert model.harmonic_ratio(0.01) == pytest.approx(0.01 ** 2 / 4, rel=1e-3)
+    assert model.harmonic_ratio(40.0) < 2
+
+
+def test_knee_gives_back_the_current():
+    v_knee = model.knee(0.25, 0.95e-3, 2e-3)
+    assert model.harmonic_ratio(0.25 / v_knee) * 2e-3 == pytest.approx(0.95e-3, rel=1e-6)
+    # a larger current from the same tail needs a smaller knee
+    assert model.knee(0.25, 1.5e-3, 2e-3) < v_knee
+
+
+@pytest.mark.parametrize("v_pin, i_inj, i_tail", [(0.25, 4.5e-3, 2e-3), (0.25, 0.0, 2e-3), (0.0, 1e-3, 2e-3),
+                                                  (0.25, float("nan"), 2e-3)])
+def test_knee_refuses_what_no_law_gives(v_pin, i_inj, i_tail):
+    with pytest.raises(BenchError):
+        model.knee(v_pin, i_inj, i_tail)
+
+
+# LIMITER
+
+def test_limiter_holds_the_free_running_amplitude():
+    q, r_tank, growth, amplitude, f0 = 8.0, 750.0, 0.76e9, 0.5, 2.47e9
+    g_start, i_limit = model.limiter(q, r_tank, growth, amplitude, f0)
+    loss = 2 * math.pi * f0 / (2 * q)
+    assert loss * (r_tank * g_start - 1) == pytest.approx(growth, rel=1e-9)
+    assert r_tank * i_limit * math.tanh(g_start * amplitude / i_limit) == pytest.approx(amplitude, rel=1e-6)
+    # twice the amplitude needs twice the limiting current
+    assert model.limiter(q, r_tank, growth, 2 * amplitude, f0)[1] == pytest.approx(2 * i_limit, rel=1e-6)
+
+
+# AGREEMENT
+
+def test_lock_error_in_both_orders():
+    assert model.lock_error(9.0, 10.0) == pytest.approx(10.0)
+    assert model.lock_error(11.0, 10.0) == pytest.approx(10.0)
+    assert model.lock_error(10.0, 9.0) == pytest.approx((10 / 9 - 1) * 100)
+
+
+@pytest.mark.parametrize("ranges", [(0.0, 9.0), (9.0, 0.0), (float("nan"), 9.0), (-1.0, 9.0)])
+def test_lock_error_refuses_bad_ranges(ranges):
+    with pytest.raises(BenchError):
+        model.lock_error(*ranges)
+
+
+# EDGE SEARCH
+
+def window(low, high):
+    calls = []
+
+    def locked(frequency):
+        calls.append(frequency)
+        return low <= frequency <= high
+    return locked, calls
+
+
+def test_edges_without_brackets_bisect_from_the_centre():
+    locked, _ = window(2.30e9, 2.62e9)
+    low, high = model.edges(locked, 2.47e9, 10)
+    assert 2.30e9 <= low < 2.30e9 + 0.27e9 / 2 ** 10 * 1.01
+    assert 2.62e9 - 0.23e9 / 2 ** 10 * 1.01 < high <= 2.62e9
+
+
+def test_edges_inside_brackets_take_few_runs():
+    locked, calls = window(2.30e9, 2.62e9)
+    brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
+    low, high = model.edges(locked, 2.47e9, 6, brackets)
+    assert 2.30e9 <= low < 2.30e9 + 0.02e9 / 2 ** model.BRACKET_BISECTIONS * 1.01
+    assert 2.62e9 - 0.02e9 / 2 ** model.BRACKET_BISECTIONS * 1.01 < high <= 2.62e9
+    assert len(calls) == 1 + 2 * (2 + model.BRACKET_BISECTIONS)
+
+
+def test_edges_outside_brackets_fall_back():
+    # low edge inside the inner bracket end, high edge beyond the outer one
+    locked, _ = window(2.35e9, 2.66e9)
+    brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
+    low, high = model.edges(locked, 2.47e9, 8, brackets)
+    assert 2.35e9 <= low < 2.35e9 + 0.16e9 / 2 ** 8 * 1.01
+    assert 2.66e9 - 0.07e9 / 2 ** 8 * 1.01 < high <= 2.66e9
+
+
+def test_edges_at_the_end_of_the_search():
+    locked, _ = window(1e9, 3e9)
+    assert model.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)
+
+
+def test_edges_fail_without_lock_at_the_centre():
+    locked, _ = window(2.50e9, 2.60e9)
+    with pytest.raises(BenchError):
+        model.edges(locked, 2.47e9, 6)
+
+
+# RESONATOR
+
+def one_pole(frequency, p, residue):
+    return residue / (2j * np.pi * frequency - p)
+
+
+def test_pole_fit_gives_back_pole_and_residue():
+    frequency = np.linspace(2.0e9, 3.0e9, 401)
+    p = complex(-0.95e9, 2 * np.pi * 2.47e9)
+    found, residue = tank.pole(frequency, one_pole(frequency, p, 7.3e11))
+    assert found == pytest.approx(p, rel=1e-9)
+    assert residue == pytest.approx(7.3e11, rel=1e-9)
+    loaded = tank.resonator(frequency, one_pole(frequency, p, 7.3e11))
+    assert loaded["q"] == pytest.approx(p.imag / (2 * 0.95e9))
+    assert loaded["r_ohm"] == pytest.approx(7.3e11 / 0.95e9)
+
+
+def test_pole_fit_sees_growth():
+    frequency = np.linspace(2.0e9, 3.0e9, 401)
+    p = complex(0.76e9, 2 * np.pi * 2.47e9)
+    assert tank.pole(frequency, one_pole(frequency, p, 7e11))[0].real == pytest.approx(0.76e9, rel=1e-6)
+    with pytest.raises(BenchError):
+        tank.resonator(frequency, one_pole(frequency, p, 7e11))
+
+
+@pytest.mark.parametrize("broken", ["short", "edge", "nan"])
+def test_pole_fit_refuses_garbled_input(broken):
+    frequency = np.linspace(2.0e9, 3.0e9, 401)
+    response = one_pole(frequency, complex(-0.95e9, 2 * np.pi * 2.47e9), 7e11)
+    if broken == "short":
+        frequency, response = frequency[:5], response[:5]
+    elif broken == "edge":
+        response = one_pole(frequency, complex(-0.95e9, 2 * np.pi * 3.2e9), 7e11)
+    else:
+        response[200] = np.nan
+    with pytest.raises(BenchError):
+        tank.pole(frequency, response)
+
+
+def test_passive_part_drops_only_the_transconductance():
+    omega = 2 * np.pi * 2.47e9
+    reciprocal = np.array([[1e-3 + 1j * omega * 0.3e-12, -1j * omega * 0.05e-12],
+                           [-1j * omega * 0.05e-12, 2e-3 + 1j * omega * 0.35e-12]])
+    active = reciprocal.copy()
+    active[1, 0] += 8e-3
+    z = np.linalg.inv(active)[None]
+    assert np.allclose(np.linalg.inv(tank.passive(z)[0]), reciprocal)
+
+
+def test_injected_difference():
+    z = np.array([[[400.0, -360.0], [-350.0, 390.0]]])
+    assert tank.injected(z)[0] == pytest.approx(750.0)
