@@ -66,3 +66,22 @@ clean:
 .PHONY: crossings
 crossings: all
 	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
+
+# DATASHEET TABLES AND CURVES
+# RUN is the sign-off run's folder and SWING the swing sweep's; RUN_NAME and SWING_NAME name them in the datasheet.
+.PHONY: plots swing-sweep
+RUN ?= build/signoff/sasilo
+RUN_NAME ?= signoff run signoff/sasilo.toml in $(RUN)
+SWING ?= build/signoff/swing
+SWING_NAME ?= make swing-sweep in $(SWING)
+SWING_CORNERS := tt ss_cold ss_hot ff_hot
+
+plots: deps layout-plot
+	$(PYTHON) -m sasilo.datasheet $(RUN) --run "$(RUN_NAME)" \
+		--swing $(SWING) --swing-corners $(SWING_CORNERS) --swing-run "$(SWING_NAME)"
+
+# OUTPUT SWING ACROSS THE BAND, NOT RUN IN CI
+# About 6 minutes a corner on one thread, two corners at a time.
+swing-sweep: all
+	printf '%s\n' $(SWING_CORNERS) | xargs -P 2 -I CORNER \
+		signoff sim sweeps/swing.toml swing --corner CORNER --samples 0 -j 1 --out $(SWING)/CORNER

@@ -346,7 +346,25 @@ def bias_settle_time(time, gate, f_in, start, stop, tolerance=0.01):
     return float(grid[outside[-1] + period // 2] - start) if len(outside) else 0.0
 
 
-BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake}
+def swing(arguments):
+    """Trim, then locked runs at seven output frequencies across 2.38 to 2.50 GHz; the smaller side's swing at each."""
+    code, _ = trim(arguments.verbose)
+    stop = 200e-9
+    swings = []
+    for f_out in np.linspace(2.38e9, 2.50e9, 7):
+        megahertz = round(f_out / 1e6)
+        waves, is_locked = locked_at(f"swing{megahertz}", code, f_out / 2, stop)
+        time, start = waves["time"], stop - 40e-9
+        sides = [measure.swing(time, waves[probe], f_out, start, stop) for probe in OUTPUTS]
+        if arguments.verbose:
+            print(f"{megahertz} MHz out: outp {sides[0] * 1e3:.1f} mV, outn {sides[1] * 1e3:.1f} mV", flush=True)
+        show(f"locked_{megahertz}", int(is_locked))
+        show(f"swing_mv_{megahertz}", min(sides) * 1e3)
+        swings.append(min(sides))
+    show("swing_mv", min(swings) * 1e3)
+
+
+BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake, "swing": swing}
 
 
 def main():

@@ -1,0 +1,1 @@
+.. Single-sided locking range in I_inj/I_osc and Q against transistor sweeps, with their run.

@@ -1,0 +1,1 @@
+.. Behavioural model and its agreement with the transistors, with its run.

@@ -1,0 +1,1 @@
+.. Phase noise estimate from .noise, with its run.
