@@ -49,6 +49,13 @@ build/model/sasilo.osdi: model/sasilo.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# MODEL RECORDS FROM A SIGN-OFF RUN, NOT RUN IN CI
+MODEL_RUN ?= build/signoff/sasilo
+MODEL_RUN_NAME ?= signoff run signoff/sasilo.toml
+.PHONY: model-records
+model-records: model deps
+	$(PYTHON) -m sasilo.records $(MODEL_RUN) --name "$(MODEL_RUN_NAME)" --jobs 2
+
 # THE MACRO LOCKED AT 1.22 GHZ IN, TYPICAL CORNER
 main: all
 	signoff sim signoff/sasilo.toml locked --corner tt --samples 0
