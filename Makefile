@@ -66,3 +66,19 @@ clean:
 .PHONY: crossings
 crossings: all
 	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
+
+# PI NETWORK AND PHASE-NOISE ESTIMATE, NOT RUN IN CI
+# Each runs one bench of sweeps/tank.toml at tt and writes its figures into its datasheet section.
+TANK_SIM = signoff sim sweeps/tank.toml $(1) --corner tt --samples 0 -j 1 --out build/signoff/tank/$(1)
+TANK_RUN = build/signoff/tank/$(1)/spec/$(1)/tt
+
+.PHONY: pi-network phase-noise
+pi-network: all
+	$(call TANK_SIM,pi_network)
+	$(PYTHON) -m sasilo.pinet report $(call TANK_RUN,pi_network) doc/plots/pi_network.png doc/datasheet/tank.rst \
+		--command "$(call TANK_SIM,pi_network)"
+
+phase-noise: all
+	$(call TANK_SIM,phase_noise)
+	$(PYTHON) -m sasilo.noise report $(call TANK_RUN,phase_noise) doc/datasheet/noise.rst \
+		--command "$(call TANK_SIM,phase_noise)"
