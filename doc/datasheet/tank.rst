@@ -92,23 +92,23 @@ In the figure, solid lines are the AC runs and dashed lines the closed form with
 
 .. pi network results begin
 
-Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 03:18 UTC on 02b2a21 at tt with band code 10 and the sasilo_core extracted, other blocks as schematic. The run without C_CM took out X70 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05, X131 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 03:26 UTC on 5c4e9ed at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X70 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05, X131 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
 
-=====================  ==========  ============  ==================
-element                with C_CM   without C_CM  from
-=====================  ==========  ============  ==================
-L/2, each half         6 nH                      netlist
-series R of each half  11.498 ohm                Q of 8 at 2.44 GHz
-choke                  10 nH                     netlist
-series R of the choke  19.164 ohm                Q of 8 at 2.44 GHz
-C1, all of v1          670.8 fF    670.8 fF      fit to the AC run
-C2, all of v2          642.8 fF    642.8 fF      fit to the AC run
-C_ct, all of ct        2072.6 fF   440.5 fF      fit to the AC run
-C12, v1 to v2          16.3 fF     16.3 fF       fit to the AC run
-G1                     32.9 uS     32.9 uS       fit to the AC run
-G2                     252.4 uS    252.4 uS      fit to the AC run
-G_ct                   166.1 uS    166.1 uS      fit to the AC run
-=====================  ==========  ============  ==================
+=====================  =========  ============  ==================
+element                with C_CM  without C_CM  from
+=====================  =========  ============  ==================
+L/2, each half         6 nH       6 nH          netlist
+series R of each half  11.50 ohm  11.50 ohm     Q of 8 at 2.44 GHz
+choke                  10 nH      10 nH         netlist
+series R of the choke  19.16 ohm  19.16 ohm     Q of 8 at 2.44 GHz
+C1, all of v1          670.8 fF   670.8 fF      fit to the AC run
+C2, all of v2          642.8 fF   642.8 fF      fit to the AC run
+C_ct, all of ct        2072.6 fF  440.5 fF      fit to the AC run
+C12, v1 to v2          16.3 fF    16.3 fF       fit to the AC run
+G1                     32.9 uS    32.9 uS       fit to the AC run
+G2                     252.4 uS   252.4 uS      fit to the AC run
+G_ct                   166.1 uS   166.1 uS      fit to the AC run
+=====================  =========  ============  ==================
 
 ============  ===========  =======  ===========  =============  ==========  =================
 case          source       f (GHz)  abs Z (ohm)  abs Z_T (ohm)  Z_T/Z (dB)  phase - 180 (deg)
@@ -140,7 +140,7 @@ without C_CM  closed form  Z at v1       2.4996      6.68      344
 without C_CM  closed form  differential  2.4774      7.25      1372
 ============  ===========  ============  ==========  ========  ==========
 
-With C_CM the centre tap carries 2.073 pF, and the lossless common-mode null sits at 2.301 GHz. The differential resonance of the fitted network (C + 2 C12 on each side) is at 2.475 GHz, where the balancing value is 1.792 pF. C_CM's two MIMs add 1.632 pF (the difference between the two runs), where 1.352 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.42 to -0.24 dB and -0.4 to +3.3 degrees over 2.38 to 2.50 GHz.
+With C_CM the centre tap carries 2.073 pF, and the lossless common-mode null sits at 2.301 GHz. The differential resonance of the fitted network (C + 2 C12 on each side, with C the mean of C1 and C2) is at 2.475 GHz, where the balancing value is 1.792 pF. C_CM's two MIMs add 1.632 pF (the difference between the two runs), where 1.352 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.42 to -0.24 dB and -0.4 to +3.3 degrees over 2.38 to 2.50 GHz.
 
 M1's transconductance was 5.79 mS at 2.44 GHz, and 2.7e-03 of the largest admittance was left non-reciprocal after its removal. Setting Y21 to Y12 on the 2x2 of v1 and v2 alone reads a loaded Q of 7.59 and a peak of 385 ohm for Z with C_CM.
 
