@@ -44,7 +44,7 @@ Results
 
 .. phase noise results begin
 
-Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-21 03:20 UTC on 02b2a21 at tt with band code 10 and the sasilo_core extracted, other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-21 03:28 UTC on 6a47698 at tt with band code 10, sasilo_core extracted and the other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
 
 ================================  =================  ====================================
 item                              value              from
@@ -60,7 +60,7 @@ res_high_po noise against 4kTR    1.0000             4992 ohm, 1 to 2 MHz
 ================================  =================  ====================================
 
 ====================================  ==============================
-noise source                          share of the noise current (%)
+noise source                          share of the noise density (%)
 ====================================  ==============================
 push-push pair                        51.5
 drive source, 50 ohm a side           24.2
