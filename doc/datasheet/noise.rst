@@ -1,7 +1,7 @@
 Phase noise (estimate)
 ======================
 
-The phase noise below is an estimate, not a simulation of the oscillator's noise. We take the noise current across the tank from an ngspice .noise run at the operating point and put it into Leeson's expression with the passive tank's loaded Q and the tank amplitude from a transient, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+The phase noise below is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient. A .noise run at the operating point gives the differential noise current across the tank, referred to a current source between v1 and v2. Leeson's expression turns it into phase noise with the loaded Q and peak resistance of the passive tank and the tank amplitude from a transient.
 
 The oscillator free-runs only when it is not locked. In lock, which is the macro's normal state, the output follows the half-rate input's phase noise plus 6 dB inside the locking range (see below).
 
@@ -83,7 +83,7 @@ same noise, at the locked amplitude  1333               -110.6               -13
 
 .. phase noise results end
 
-The push-push pair dominates the noise current at the operating point. With no drive it carries its 2 mA of DC through the cascode into v1, and its channel noise at the carrier reaches the tank directly. The 50 ohm source resistance of the drive reaches the tank through the pair's gain. M1 and the inductor losses come next. The free-running estimate is therefore set by the injection path rather than by the tank. In lock the pair is driven hard and its noise is no longer that of its DC operating point.
+The push-push pair dominates the noise current at the operating point. With no drive it carries its 2 mA of DC through the cascode into v1, and its channel noise at the carrier reaches the tank directly. The 50 ohm source resistance of the drive reaches the tank through the pair's gain. M1 comes next, then the pair's tail source in the bias block (xs2), the cascode and the inductor losses. The free-running estimate is therefore set by the injection path rather than by the tank. In lock the pair is driven hard and its noise is no longer that of its DC operating point.
 
 The second row keeps the same noise current and takes the locked amplitude. It stands for the oscillator's own noise while locked, before the locking suppresses it.
 

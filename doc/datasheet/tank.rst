@@ -153,6 +153,6 @@ With C_CM, ``|Z_T|`` stays within 0.6 dB of ``|Z|`` and the phase of Z_T/Z withi
 We note the following about the balance at code 10:
 
 - C_ct is above the balancing value, so the common-mode null sits near 2.30 GHz instead of on the differential resonance. The excess is in C_CM's two MIMs.
-- At the balancing value, the closed form puts ``|Z_T/Z|`` closer to 0 dB and moves the phase error to the other side of 180 degrees, with about the same spread across the channels. The phase of Z_T/Z moves by about 0.2 degrees per percent of C_ct.
+- At the balancing value, the closed form puts ``|Z_T/Z|`` closer to 0 dB and shifts the phase error by about +3 degrees, with about the same spread across the channels. The phase of Z_T/Z moves by about 0.2 degrees per percent of C_ct.
 - The outputs' balance also depends on the followers and on M1's own phase, and C1 against C2 was centred on the locked bench's output phase (see the design notes). We have not changed the design from these runs.
 - The loaded Q of the differential response is below the inductors' own Q at the pole (8.1) by the losses of the loads on v1 and v2, mostly on v2, where M1's drain sits. The centre tap's losses do not load the differential mode.
