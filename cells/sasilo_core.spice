@@ -21,7 +21,7 @@ xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
-* 2C plus 1/(w0^2 Lck) for the choke in parallel, so the common-mode null sits at the oscillation frequency
+* 2C plus 1/(w0^2 Lck) for the choke in parallel; with the ct bank and wiring about 15 % above the balancing value
 xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 

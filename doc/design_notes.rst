@@ -17,6 +17,7 @@ Core
 - **With M1 at 0.35 mA, code 00 squegged at 110 MHz at ss_hot.** The spectrum of the free run showed sidebands at 110 MHz of -16.5 and -18 dBc, and the steadiness test failed. The self-bias on s1 charges its bypass through M1, and the lower current slowed that loop. The bypass is now 1.7 pF (40 ohm at 2.3 GHz), and every code starts and holds a steady amplitude at ss_hot and ss_cold (freerun bench).
 - **The extracted core ran about 4 % below the schematic, one code step.** MIM bottom plates, the pair's drain strips (about 18 fF from the cascode source to v1) and Magic's plate-to-plate wiring capacitance over every MIM (about 4 % of each MIM) were not in the schematic. C1, C2 and each C_CM half were cut to 11.5, 12.4 and 20.05 um sides, which put code 10 at 2.443 GHz at tt in the core bench (extracted, 0.35 mA tail).
 - **On the extracted core the output phase error reached -2.9 degrees at 2.38 GHz out at tt and -3.2 degrees at ff_hot, against about 0 at 2.50 GHz.** Away from the free-running frequency the pi network's transfer from v1 to v2 departs from 180 degrees, and the extraction had shifted the balance of C1 against C2, so the zero of the phase error sat near 2.48 GHz. C_CM does not move it (core bench at tt with C_CM 3 and 6 % larger: no change). Moving 21 fF from C1 to C2 centred it, -1.27, 0.11 and 1.28 degrees across the three channels in the core bench at tt, and the locked bench at tt then gave -2.25 degrees at worst.
+- **C_CM is about 15 % larger than the value that balances the passive pi network at tt with code 10.** With the ct bank and the extracted wiring, C_ct is 2.07 pF against 1.79 pF, so the lossless common-mode null sits near 2.30 GHz instead of on the differential resonance at 2.475 GHz (pi-network run at tt, datasheet). The balance rows are met at every corner and under mismatch, so the capacitor was kept, and its comment in cells/sasilo_core.spice now says so. A balancing C_CM would shift the output phase error by about +3 degrees at every channel in the closed form, which is where to look first if the phase row tightens.
 
 Bias
 ----
@@ -60,3 +61,21 @@ Benches
 - **The band trim could choose a code whose amplitude had not settled.** It now applies the free run's steadiness test before reading a code's frequency.
 - **Each transient of the extracted core took about 15 times as long as the schematic's.** Magic writes one transistor a finger, 134 devices against 14. The Makefile merges the fingers of each transistor back into one multi-finger device with every extracted capacitor kept (python/sasilo/merge.py), and the sign-off simulates that netlist. A trim run of the core at tt gave 2.4760 GHz merged against 2.4758 GHz unmerged, in 13 s against 3.8 minutes.
 - **The first terminal-voltage figure counted the gates of the bank switches that are on.** Their gate sits at the supply, 1.98 V at the high corners, as any logic gate's does. The row counts each switch by its drain junction, which the bank MIM drives from the resonator while the switch is off.
+
+Model
+-----
+
+- **The first model bench reported agreement that was not there.** The model was searched over the lock bench's 2.20 to 2.70 GHz and locked at both ends, so its range read 10.2 % against the transistors' 9.5 % at tt (model bench at tt, first cut). The model is now searched from 1.90 to 3.10 GHz, and the bench fails if it still locks at an end.
+- **The model's operating point failed with en high.** The limiter took the square root of the amplitude, which has no derivative at rest. Below a small amplitude the limiter now uses its series.
+- **The model decks failed on the start-up kick.** The kick drove the node xdut.v1, which the model does not have. The kick is now its own file (benches/kick.sp), which only the transistor fixtures include.
+- **The first passive fit overstated the loaded Q.** Setting Y21 to Y12 on the two-port of v1 and v2 left part of M1's transconductance in place, because with s1 on its bypass gm also reaches v1 through Cgs as a negative conductance. It read Q = 8.07 and 757 ohm for (v1 - v2) / i(v1) at tt. M1's whole drain-current stamp is now taken out of the four-port of v1, v2, ct and s1 before s1 is eliminated (python/sasilo/pinet.py), which the model bench uses.
+- **The model's single-sided locking range is wider than the transistors'.** The tank and the injection agree (at tt and 2.25 GHz out the locked v1 - v2 is 0.525 V in the model and 0.526 V on the transistors), but the transistors lose lock where the forced amplitude falls to about the free-running amplitude A0, and the model only at about 0.65 A0, so its edges lie further out. The free-running tone of the transistors comes back at -4.9 dBc (2.526 GHz) beside a 2.20 GHz carrier, while the model stays locked there with no tone above -81 dBc. The attempts, in scratch runs at tt with the parameters of the first model bench run at tt (Q = 8.07, 757 ohm, growth 0.76 per ns, A0 = 0.504 V, I_inj = 1.05 mA), against the transistors' 9.41 % of the lock bench:
+
+  1. A tanh limiter fitted to the growth rate at rest and to A0, as built: 14.6 %.
+  2. A steep loss above 1.0 or 1.2 V of v1 - v2, which brings the model's locked amplitude at 2.44 GHz out from 1.34 V to 0.89 or 1.00 V (1.04 V on the transistors): the edges did not move (2.106 and 2.831 GHz).
+  3. A sharper limiter knee, (1 + u^n)^(-1/n) with n = 2, 4 and 8 at the same growth rate and A0: the edges did not move.
+  4. A limiter that follows the squared amplitude through a first-order lag, as M1's self-bias on s1 would: 13.3 % with 0.3 ns, the small-signal time constant of s1 from an AC run (0.27 ns), 10.7 % with 1 ns and 9.65 % with 3 ns. No block run shows a lag of 3 ns (a 20 uA step into s1 of the free-running oscillator settles its amplitude in about 1.1 ns), so the lag was not adopted.
+  5. M1 as an exponential transconductor whose mean current the tail holds through s1's time constant, in place of the envelope limiter: 11.6 % with 0.27 ns, but 24 % with 0.05 ns and no lock at the centre with 1 ns, and it predicts A0 = 0.425 V against the transistors' 0.504 V. It was not adopted, because it is not the amplitude equation that the specification asks for and its result hangs on a time constant that the block runs do not pin down.
+
+  The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
+

@@ -7,7 +7,7 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     electrical vdd, vss, inp, inn, en, band1, band0, outp, outn;
 
     // tank state: in-phase and quadrature differential voltage, bias, input mean
-    electrical tank_i, tank_q, bias, mean;
+    electrical tank_i, tank_q, bias, mean, source;
 
     // CODE FREQUENCIES
     parameter real f_code0 = 2.70e9 from (0:inf);
@@ -19,7 +19,8 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     parameter real q_loaded = 8 from (0:inf);         // loaded Q of the pi network
     parameter real r_tank = 750 from (0:inf);         // peak of (v1 - v2) / i(v1), ohm
     parameter real g_start = 2e-3 from (0:inf);       // M1's small-signal current into the tank per volt of v1 - v2
-    parameter real i_limit = 0.7e-3 from (0:inf);     // M1's fundamental current at full limiting
+    parameter real i_m1 = 0.35e-3 from (0:inf);       // M1's mean current, held by its tail
+    parameter real t_source = 0.3e-9 from (0:inf);    // time constant of M1's bypassed source
 
     // INJECTION
     parameter real i_tail = 2e-3 from (0:inf);        // pair tail current, A
@@ -34,7 +35,7 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     parameter real r_out = 10 from (0:inf);
     parameter real i_supply = 7e-3 from [0:inf);
 
-    real scale, vhalf, enabled, bit1, bit0, omega, loss, radius2, limiting, gain;
+    real scale, vhalf, enabled, bit1, bit0, omega, loss, conduction, oscillator;
     real drive, swing, injected, seed;
 
     analog begin
@@ -62,20 +63,21 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
         I(mean) <+ scale * (ddt(V(mean)) - (drive - V(mean)) / 1e-9);
         injected = V(bias) * i_tail * (drive / max(V(mean), 1) - 1);
 
-        // STUART-LANDAU TANK
-        // The tank loses omega / 2Q. M1 feeds back g_start * r at small amplitude r and at most i_limit,
-        // both scaled by the bias, so gain is the net growth rate of the amplitude.
+        // M1 AND ITS SOURCE
+        // M1's current grows exponentially with its gate swing, and its source, bypassed to ground and fed
+        // by the tail, settles with t_source so that the mean current stays at the tail's. The fundamental
+        // therefore saturates at twice the tail, and the limiting lags the amplitude by t_source.
+        conduction = exp(min(g_start / i_m1 * V(tank_i) - V(source), 40));
+        I(source) <+ scale * (ddt(V(source)) - (conduction - 1) / t_source);
+        oscillator = V(bias) * i_m1 * (conduction - 1);
+
+        // TANK
+        // The enable edge seeds the oscillation, as the bias's own transient does in the macro.
         loss = omega / (2 * q_loaded);
-        // The series stands in near rest, where the square root has no derivative.
-        radius2 = (V(tank_i) * V(tank_i) + V(tank_q) * V(tank_q)) * pow(g_start / i_limit, 2);
-        if (radius2 > 1e-6)
-            limiting = tanh(sqrt(radius2)) / sqrt(radius2);
-        else
-            limiting = 1 - radius2 / 3 + 2 * radius2 * radius2 / 15;
-        gain = loss * (r_tank * V(bias) * g_start * limiting - 1);
-        seed = 1e-3 * i_limit * r_tank * ddt(V(bias));
-        I(tank_i) <+ scale * (ddt(V(tank_i)) + omega * V(tank_q) - gain * V(tank_i) - 2 * loss * r_tank * injected) - scale * seed;
-        I(tank_q) <+ scale * (ddt(V(tank_q)) - omega * V(tank_i) - gain * V(tank_q));
+        seed = 2e-3 * i_m1 * r_tank * ddt(V(bias));
+        I(tank_i) <+ scale * (ddt(V(tank_i)) + omega * V(tank_q) + loss * V(tank_i) - 2 * loss * r_tank * (injected + oscillator))
+                     - scale * seed;
+        I(tank_q) <+ scale * (ddt(V(tank_q)) - omega * V(tank_i) + loss * V(tank_q));
 
         // FOLLOWERS AND SUPPLY
         swing = follower_gain * V(tank_i) / 2;

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sasilo import model, tank
+from sasilo import bench, model, tank
 from sasilo.bench import BenchError, SEARCH
 
 
@@ -33,13 +33,21 @@ def test_knee_refuses_what_no_law_gives(v_pin, i_inj, i_tail):
 # LIMITER
 
 def test_limiter_holds_the_free_running_amplitude():
-    q, r_tank, growth, amplitude, f0 = 8.0, 750.0, 0.76e9, 0.5, 2.47e9
-    g_start, i_limit = model.limiter(q, r_tank, growth, amplitude, f0)
+    q, r_tank, growth, amplitude, f0 = 7.4, 695.0, 0.79e9, 0.51, 2.47e9
+    g_start, i_m1 = model.limiter(q, r_tank, growth, amplitude, f0)
     loss = 2 * math.pi * f0 / (2 * q)
     assert loss * (r_tank * g_start - 1) == pytest.approx(growth, rel=1e-9)
-    assert r_tank * i_limit * math.tanh(g_start * amplitude / i_limit) == pytest.approx(amplitude, rel=1e-6)
-    # twice the amplitude needs twice the limiting current
-    assert model.limiter(q, r_tank, growth, 2 * amplitude, f0)[1] == pytest.approx(2 * i_limit, rel=1e-6)
+    u = g_start * amplitude / i_m1
+    assert r_tank * i_m1 * model.harmonic_ratio(u, 1, np.exp) == pytest.approx(amplitude, rel=1e-6)
+    # the fundamental of a tail-held exponential device never passes twice its mean
+    assert r_tank * 2 * i_m1 > amplitude
+    # twice the amplitude needs twice the mean current
+    assert model.limiter(q, r_tank, growth, 2 * amplitude, f0)[1] == pytest.approx(2 * i_m1, rel=1e-6)
+
+
+def test_fundamental_ratio_known_answer():
+    # 2 I1(1) / I0(1) of the modified Bessel functions
+    assert model.harmonic_ratio(1.0, 1, np.exp) == pytest.approx(2 * 0.5651591040 / 1.2660658778, rel=1e-6)
 
 
 # AGREEMENT
@@ -69,7 +77,7 @@ def window(low, high):
 
 def test_edges_without_brackets_bisect_from_the_centre():
     locked, _ = window(2.30e9, 2.62e9)
-    low, high = model.edges(locked, 2.47e9, 10)
+    low, high = bench.edges(locked, 2.47e9, 10)
     assert 2.30e9 <= low < 2.30e9 + 0.27e9 / 2 ** 10 * 1.01
     assert 2.62e9 - 0.23e9 / 2 ** 10 * 1.01 < high <= 2.62e9
 
@@ -77,30 +85,30 @@ def test_edges_without_brackets_bisect_from_the_centre():
 def test_edges_inside_brackets_take_few_runs():
     locked, calls = window(2.30e9, 2.62e9)
     brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
-    low, high = model.edges(locked, 2.47e9, 6, brackets)
-    assert 2.30e9 <= low < 2.30e9 + 0.02e9 / 2 ** model.BRACKET_BISECTIONS * 1.01
-    assert 2.62e9 - 0.02e9 / 2 ** model.BRACKET_BISECTIONS * 1.01 < high <= 2.62e9
-    assert len(calls) == 1 + 2 * (2 + model.BRACKET_BISECTIONS)
+    low, high = bench.edges(locked, 2.47e9, 6, brackets)
+    assert 2.30e9 <= low < 2.30e9 + 0.02e9 / 2 ** bench.BRACKET_BISECTIONS * 1.01
+    assert 2.62e9 - 0.02e9 / 2 ** bench.BRACKET_BISECTIONS * 1.01 < high <= 2.62e9
+    assert len(calls) == 1 + 2 * (2 + bench.BRACKET_BISECTIONS)
 
 
 def test_edges_outside_brackets_fall_back():
     # low edge inside the inner bracket end, high edge beyond the outer one
     locked, _ = window(2.35e9, 2.66e9)
     brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
-    low, high = model.edges(locked, 2.47e9, 8, brackets)
+    low, high = bench.edges(locked, 2.47e9, 8, brackets)
     assert 2.35e9 <= low < 2.35e9 + 0.16e9 / 2 ** 8 * 1.01
     assert 2.66e9 - 0.07e9 / 2 ** 8 * 1.01 < high <= 2.66e9
 
 
 def test_edges_at_the_end_of_the_search():
     locked, _ = window(1e9, 3e9)
-    assert model.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)
+    assert bench.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)
 
 
 def test_edges_fail_without_lock_at_the_centre():
     locked, _ = window(2.50e9, 2.60e9)
     with pytest.raises(BenchError):
-        model.edges(locked, 2.47e9, 6)
+        bench.edges(locked, 2.47e9, 6)
 
 
 # RESONATOR
@@ -155,3 +163,24 @@ def test_passive_part_drops_only_the_transconductance():
 def test_injected_difference():
     z = np.array([[[400.0, -360.0], [-350.0, 390.0]]])
     assert tank.injected(z)[0] == pytest.approx(750.0)
+
+
+# MODEL'S BAND
+
+def test_contiguous_edges_ignore_a_quenched_region_far_out():
+    calls = []
+
+    def locked(frequency):
+        calls.append(frequency)
+        return 2.25e9 <= frequency <= 2.70e9 or frequency >= 3.0e9
+    low, high = model.contiguous_edges(locked, 2.47e9, 20e6, 5)
+    assert 2.25e9 <= low < 2.25e9 + 20e6 / 2 ** 5 * 1.01
+    assert 2.70e9 - 20e6 / 2 ** 5 * 1.01 < high <= 2.70e9
+    assert max(calls) < 2.75e9
+
+
+def test_contiguous_edges_fail_at_the_end_of_the_search():
+    with pytest.raises(BenchError):
+        model.contiguous_edges(lambda frequency: frequency > 2.0e9, 2.47e9, 20e6, 5)
+    with pytest.raises(BenchError):
+        model.contiguous_edges(lambda frequency: abs(frequency - 2.3e9) < 0.1e9, 2.47e9, 20e6, 5)

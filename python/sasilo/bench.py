@@ -18,6 +18,7 @@ SEARCH = (2.20e9, 2.70e9)
 BISECTIONS = 6
 # Trims and lock searches only decide a frequency or a lock, and run with twice the figures' step.
 SEARCH_STEP = 8e-12
+BRACKET_BISECTIONS = 3
 OUTPUTS = ["v(outp)", "v(outn)"]
 GATES = ["v(xdut.gp)", "v(xdut.gn)"]
 LOCK_WINDOW = 100e-9
@@ -66,32 +67,22 @@ def environment():
         raise BenchError(f"{missing} is not set: run the bench through signoff") from None
 
 
-def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACRO):
-    """One transient of the fixture; returns the saved waveforms."""
-    header, netlist, folder = environment()
-    data = folder / f"{name}.txt"
+def library(fixture=MACRO, netlist=None):
+    """The deck lines that bring in the kit and the cells, or the compiled model that stands in for both."""
+    header, own, _ = environment()
+    netlist = netlist or own
+    if not fixture.osdi:
+        return [f'.include "{header}"', f'.include "{netlist}"']
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise BenchError("SIGNOFF_VDD is not set, so the model has no supply")
+    return [".control", f"pre_osdi {fixture.osdi}", ".endc", f".param vdd={os.environ['SIGNOFF_VDD']}"]
+
+
+def run_deck(name, lines, data):
+    """Writes the deck into the bench's folder, runs it and returns the path of the data file it must write."""
+    _, _, folder = environment()
+    data = folder / data
     data.unlink(missing_ok=True)
-    if fixture.osdi:
-        if not os.environ.get("SIGNOFF_VDD"):
-            raise BenchError("SIGNOFF_VDD is not set, so the model has no supply")
-        library = [".control", f"pre_osdi {fixture.osdi}", ".endc", f".param vdd={os.environ['SIGNOFF_VDD']}"]
-    else:
-        library = [f'.include "{header}"', f'.include "{netlist}"']
-    lines = [
-        f"* sasilo bench run {name}",
-        *library,
-        *(f'.include "{ROOT / file}"' for file in fixture.files),
-        *(f".param {key}={value:.9g}" for key, value in params.items()),
-        ".control",
-        "set num_threads=1",
-        f"save {' '.join(probes)}",
-        f"tran {step:.3g} {stop:.6g} {save_from:.6g} {step:.3g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data.name} {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -101,7 +92,27 @@ def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACR
         found = ERRORS.search(log)
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}"
                          + (f", '{found.group(0).strip()}'" if found else "") + f"); see {folder / name}.log")
-    waves = measure.read_wrdata(data)
+    return data
+
+
+def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACRO):
+    """One transient of the fixture; returns the saved waveforms."""
+    lines = [
+        f"* sasilo bench run {name}",
+        *library(fixture),
+        *(f'.include "{ROOT / file}"' for file in fixture.files),
+        *(f".param {key}={value:.9g}" for key, value in params.items()),
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(probes)}",
+        f"tran {step:.3g} {stop:.6g} {save_from:.6g} {step:.3g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]
+    waves = measure.read_wrdata(run_deck(name, lines, f"{name}.txt"))
     missing = [probe for probe in probes if probe not in waves]
     if missing:
         raise BenchError(f"{name} wrote no {', '.join(missing)}")
@@ -201,6 +212,39 @@ def nearest_code(found):
     if not found:
         raise BenchError("no band code oscillates")
     return min(found, key=lambda one: abs(found[one] - CENTRE))
+
+
+def edges(is_locked, centre, bisections, brackets=None, search=SEARCH):
+    """Both locking edges of the output frequency, bisected from centre towards each end of the search.
+
+    With brackets, each edge is first looked for between the bracket's inner and outer frequency, and
+    the search falls back to the whole way from centre or to the end of the search range where the edge
+    lies outside.
+    """
+    if not is_locked(centre):
+        raise BenchError(f"no lock at the free-running frequency, {centre / 1e9:.4f} GHz")
+    found = []
+    for side, far in enumerate(search):
+        inside, outside, steps = centre, far, bisections
+        if brackets is not None:
+            inner, outer = brackets[side]
+            if not is_locked(inner):
+                outside = inner
+            elif is_locked(outer):
+                inside = outer
+            else:
+                inside, outside, steps = inner, outer, BRACKET_BISECTIONS
+        if outside == far and is_locked(far):
+            found.append(far)
+            continue
+        for _ in range(steps):
+            middle = (inside + outside) / 2
+            if is_locked(middle):
+                inside = middle
+            else:
+                outside = middle
+        found.append(inside)
+    return found
 
 
 def single_sided(low, high):
@@ -303,22 +347,7 @@ def lock(arguments):
             print(f"lock run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
 
-    if not is_locked(free):
-        raise BenchError(f"the macro does not lock at its own free-running frequency, {free / 1e9:.4f} GHz")
-    edges = []
-    for far in SEARCH:
-        if is_locked(far):
-            edges.append(far)
-            continue
-        inside, outside = free, far
-        for _ in range(BISECTIONS):
-            middle = (inside + outside) / 2
-            if is_locked(middle):
-                inside = middle
-            else:
-                outside = middle
-        edges.append(inside)
-    low, high = edges
+    low, high = edges(is_locked, free, BISECTIONS)
     show("low_ghz", low / 1e9)
     show("high_ghz", high / 1e9)
     show("single_sided_pct", single_sided(low, high))
@@ -378,8 +407,13 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("-v", "--verbose", action="store_true", help="print each run's figures too")
     arguments = parser.parse_args()
+    return guarded(BENCHES[arguments.bench], arguments)
+
+
+def guarded(action, *arguments):
+    """Runs a bench and turns a failed run or measurement into its message and exit status 1."""
     try:
-        BENCHES[arguments.bench](arguments)
+        action(*arguments)
     except (BenchError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

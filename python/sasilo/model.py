@@ -6,21 +6,22 @@ import sys
 
 import numpy as np
 
-from . import bench, measure, tank
+from . import bench, measure, pinet, tank
 from .bench import CENTRE, MACRO, ROOT, SEARCH, SEARCH_STEP, BenchError, Fixture, show
 
 OSDI = ROOT / "build/model/sasilo.osdi"
 NOMINAL_IN = CENTRE / 2
 DRIVE = 0.15
 SOURCE = 50.0
+SOURCE_BAND = (10e6, 1e9, 100)
 HOLD = Fixture(MACRO.files + ("benches/hold.sp",), MACRO.outputs)
 TANK = ("v(xdut.v1)", "v(xdut.v2)")
-MODEL_BISECTIONS = 10
+MODEL_STEP = 20e6
+MODEL_BISECTIONS = 5
 # The model is searched wider than the transistors, so that its own edges are found wherever they are.
 MODEL_SEARCH = (1.90e9, 3.10e9)
 # Transistor edges are first tried this fraction of the model's half range either side of the model's edge.
 BRACKET = 0.08
-BRACKET_BISECTIONS = 3
 
 
 # BLOCK RUNS
@@ -60,13 +61,16 @@ def free_running(code, f0):
 
 
 def resonator(code):
-    """Loaded Q and peak impedance of the pi network with M1's gm taken out, and the growth rate with it in."""
-    frequency, z = tank.impedance_matrix("tank", dict(code=code, ain=0))
-    loaded = tank.resonator(frequency, tank.injected(tank.passive(z)))
-    active, _ = tank.pole(frequency, tank.injected(z))
+    """Loaded Q and peak impedance of the pi network with M1's drain current stamp taken out, the growth rate
+    with it in, and the time constant of M1's source node."""
+    frequency, z = tank.impedance_matrix("tank", dict(code=code, ain=0), nodes=pinet.NODES)
+    y3, _, _ = pinet.passive(z)
+    loaded = tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
+    active, _ = tank.pole(frequency, tank.injected(z[:, :2, :2]))
     if active.real <= 0:
         raise BenchError(f"the oscillator's pole at the operating point, {active:.4g}, does not grow")
-    return dict(loaded, growth=active.real)
+    frequency, z = tank.impedance_matrix("source", dict(code=code, ain=0), band=SOURCE_BAND, nodes=("xdut.s1",))
+    return dict(loaded, growth=active.real, t_source=tank.node_time_constant(frequency, z[:, 0, 0]))
 
 
 def injection(code, f_in=NOMINAL_IN, drive=DRIVE, edge=5e-9):
@@ -109,11 +113,11 @@ def rise_time(time, current, carrier, edge, stop, periods=4):
 
 # PARAMETERS
 
-def harmonic_ratio(a, points=512):
-    """Second-harmonic over mean of cosh(a sin theta), that is 2 I2(a) / I0(a)."""
+def harmonic_ratio(a, order=2, wave=np.cosh, points=512):
+    """Harmonic of wave(a sin theta) over its mean; for cosh and order 2 that is 2 I2(a) / I0(a)."""
     theta = 2 * np.pi * np.arange(points) / points
-    wave = np.cosh(a * np.sin(theta))
-    return float(abs(2 * np.mean(wave * np.cos(2 * theta))) / np.mean(wave))
+    samples = wave(a * np.sin(theta))
+    return float(abs(2 * np.mean(samples * np.exp(1j * order * theta))) / np.mean(samples))
 
 
 def knee(v_pin, i_inj, i_tail):
@@ -132,18 +136,19 @@ def knee(v_pin, i_inj, i_tail):
 
 
 def limiter(q_loaded, r_tank, growth, amplitude, f0):
-    """M1's small-signal and limiting currents of the model from the growth rate and the free-running amplitude.
+    """M1's small-signal current per volt and its mean current from the growth rate and the free-running amplitude.
 
-    The amplitude grows at loss (r_tank g_start - 1) from rest and stops where r_tank i_limit tanh(u) = amplitude
-    with u = g_start amplitude / i_limit.
+    The amplitude grows at loss (r_tank g_start - 1) from rest. An exponential device whose mean the tail
+    holds gives a fundamental of 2 i_m1 I1(u) / I0(u) with u = g_start amplitude / i_m1, and the amplitude
+    stops where r_tank times that equals it.
     """
     loss = 2 * math.pi * f0 / (2 * q_loaded)
     g_start = (1 + growth / loss) / r_tank
     target = 1 / (r_tank * g_start)
-    low, high = 1e-6, 50.0
+    low, high = 1e-6, 60.0
     for _ in range(80):
         middle = (low + high) / 2
-        if math.tanh(middle) / middle > target:
+        if harmonic_ratio(middle, 1, np.exp) / middle > target:
             low = middle
         else:
             high = middle
@@ -175,30 +180,26 @@ def model_fixture(values, folder):
     return Fixture((str(wrapper), "benches/macro.sp"), MACRO.outputs, osdi=str(OSDI))
 
 
-def edges(is_locked, centre, bisections, brackets=None, search=SEARCH):
-    """Both locking edges of the output frequency, searched like the lock bench from centre outwards.
+def contiguous_edges(is_locked, centre, step, bisections, search=MODEL_SEARCH):
+    """Edges of the locked band that holds centre, marched outwards in steps and then bisected.
 
-    With brackets, each edge is first looked for between the bracket's inner and outer frequency, and
-    the search falls back to the whole way from centre or to the end of the search range where the edge
-    lies outside.
+    Far from the band a strong forced tone can quench the free-running one, which also reads as locked,
+    so the band is followed outwards from its centre instead of tested at the ends of the search.
     """
     if not is_locked(centre):
         raise BenchError(f"no lock at the free-running frequency, {centre / 1e9:.4f} GHz")
     found = []
-    for side, far in enumerate(search):
-        inside, outside, steps = centre, far, bisections
-        if brackets is not None:
-            inner, outer = brackets[side]
-            if not is_locked(inner):
-                outside = inner
-            elif is_locked(outer):
-                inside = outer
-            else:
-                inside, outside, steps = inner, outer, BRACKET_BISECTIONS
-        if outside == far and is_locked(far):
-            found.append(far)
-            continue
-        for _ in range(steps):
+    for far in search:
+        direction = 1 if far > centre else -1
+        inside = centre
+        while True:
+            outside = inside + direction * step
+            if (outside - far) * direction >= 0:
+                raise BenchError(f"the model is still locked at {inside / 1e9:.3f} GHz, near the end of its search")
+            if not is_locked(outside):
+                break
+            inside = outside
+        for _ in range(bisections):
             middle = (inside + outside) / 2
             if is_locked(middle):
                 inside = middle
@@ -221,12 +222,7 @@ def main():
     parser = argparse.ArgumentParser(description="Fits the behavioural model from block runs and compares its locking range with the transistors'.")
     parser.add_argument("-v", "--verbose", action="store_true", help="print each run too")
     arguments = parser.parse_args()
-    try:
-        run(arguments)
-    except (BenchError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return bench.guarded(run, arguments)
 
 
 def run(arguments):
@@ -235,10 +231,11 @@ def run(arguments):
     loaded = resonator(code)
     pair = injection(code)
     values = parameters(frequencies, free, loaded, pair)
-    values["g_start"], values["i_limit"] = limiter(loaded["q"], loaded["r_ohm"], loaded["growth"], free["amplitude"], f0)
+    values["g_start"], values["i_m1"] = limiter(loaded["q"], loaded["r_ohm"], loaded["growth"], free["amplitude"], f0)
+    values["t_source"] = loaded["t_source"]
     _, _, folder = bench.environment()
 
-    for key in ("q_loaded", "r_tank", "g_start", "i_limit", "i_tail", "v_knee", "c_in", "g_in", "t_wake",
+    for key in ("q_loaded", "r_tank", "g_start", "i_m1", "t_source", "i_tail", "v_knee", "c_in", "g_in", "t_wake",
                 "follower_gain", "v_out", "i_supply"):
         show(f"model_{key}", values[key])
     show("f0_ghz", f0 / 1e9)
@@ -264,9 +261,7 @@ def run(arguments):
             print(f"model run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
 
-    model_low, model_high = edges(model_locked, f0, MODEL_BISECTIONS, search=MODEL_SEARCH)
-    if model_low == MODEL_SEARCH[0] or model_high == MODEL_SEARCH[1]:
-        raise BenchError(f"the model locks out to the end of its search, {model_low / 1e9:.3f} to {model_high / 1e9:.3f} GHz")
+    model_low, model_high = contiguous_edges(model_locked, f0, MODEL_STEP, MODEL_BISECTIONS)
     model_range = bench.single_sided(model_low, model_high)
     show("model_low_ghz", model_low / 1e9)
     show("model_high_ghz", model_high / 1e9)
@@ -287,7 +282,7 @@ def run(arguments):
     brackets = [tuple(min(max(one, SEARCH[0]), SEARCH[1]) for one in pair)
                 for pair in ((model_low + BRACKET * half, model_low - BRACKET * half),
                              (model_high - BRACKET * half, model_high + BRACKET * half))]
-    low, high = edges(transistors_locked, f0, bench.BISECTIONS, brackets)
+    low, high = bench.edges(transistors_locked, f0, bench.BISECTIONS, brackets)
     transistor_range = bench.single_sided(low, high)
     show("low_ghz", low / 1e9)
     show("high_ghz", high / 1e9)

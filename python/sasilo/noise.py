@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, pinet, stability, tank
-from .bench import ERRORS, MACRO, ROOT, BenchError, environment, show
+from .bench import ERRORS, MACRO, ROOT, BenchError, environment, guarded, show
 
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (2.0e9, 2.9e9, 91)
@@ -339,12 +339,7 @@ def main():
     writing.add_argument("document", type=Path)
     writing.add_argument("--command", required=True, help="the command that made the run, for the record")
     arguments = parser.parse_args()
-    try:
-        {"bench": phase_noise, "report": report}[arguments.action](arguments)
-    except (BenchError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return guarded({"bench": phase_noise, "report": report}[arguments.action], arguments)
 
 
 if __name__ == "__main__":

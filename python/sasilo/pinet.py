@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, tank
-from .bench import ERRORS, MACRO, ROOT, BenchError, environment, show
+from . import tank
+from .bench import MACRO, ROOT, BenchError, environment, guarded, show
 from .stability import first, logical_lines, subcircuit_span
 
 NODES = ("xdut.v1", "xdut.v2", "xdut.ct", "xdut.s1")  # M1's gate, drain and source are v1, v2 and s1
@@ -254,44 +254,7 @@ def without_centre_capacitors(text, cell="sasilo_core"):
 
 def impedance_matrix(name, params, netlist, band=BAND, fixture=MACRO):
     """Z of v1, v2, ct and s1 at the operating point, z[k, i, j] = v_i / i_j, one AC run per driven node."""
-    header, _, folder = environment()
-    start, stop, points = band
-    columns = []
-    for column, node in enumerate(NODES):
-        run = f"{name}_{column + 1}"
-        data = folder / f"{run}.txt"
-        data.unlink(missing_ok=True)
-        lines = [
-            f"* sasilo AC run {run}",
-            f'.include "{header}"',
-            f'.include "{netlist}"',
-            *(f'.include "{ROOT / file}"' for file in fixture.files),
-            *(f".param {key}={value:.9g}" for key, value in params.items()),
-            f"itest 0 {node} dc 0 ac 1",
-            ".control",
-            "set num_threads=1",
-            f"save {' '.join(f'v({one})' for one in NODES)}",
-            f"ac lin {points} {start:.6g} {stop:.6g}",
-            *(f"let {part}{index} = {part}(v({one}))" for index, one in enumerate(NODES, 1) for part in ("real", "imag")),
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {data.name} {' '.join(f'{part}{index}' for index in range(1, len(NODES) + 1) for part in ('real', 'imag'))}",
-            ".endc",
-            ".end",
-        ]
-        deck = folder / f"{run}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{run}.log").write_text(log)
-        if done.returncode != 0 or ERRORS.search(log) or not data.exists():
-            raise BenchError(f"ngspice failed in {run} (exit {done.returncode}); see {folder / run}.log")
-        table = measure.read_wrdata(data, scale="frequency")
-        columns.append(np.stack([table[f"real{index}"] + 1j * table[f"imag{index}"] for index in range(1, len(NODES) + 1)], axis=1))
-        if column and not np.array_equal(table["frequency"], frequency):
-            raise BenchError(f"{run} has other frequencies than the first run")
-        frequency = table["frequency"]
-    return frequency, np.stack(columns, axis=2)
+    return tank.impedance_matrix(name, params, band=band, fixture=fixture, nodes=NODES, netlist=netlist)
 
 
 def commit():
@@ -535,12 +498,7 @@ def main():
     writing.add_argument("document", type=Path)
     writing.add_argument("--command", required=True, help="the command that made the run, for the record")
     arguments = parser.parse_args()
-    try:
-        {"bench": bench, "report": report}[arguments.action](arguments)
-    except (BenchError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return guarded({"bench": bench, "report": report}[arguments.action], arguments)
 
 
 if __name__ == "__main__":

@@ -15,9 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 OUTPUTS = np.round(np.arange(2.10e9, 2.86e9, 10e6), -6)
 DRIVES = (0.02, 0.035, 0.05, 0.075, 0.106, 0.15, 0.212, 0.3)
-BISECTIONS = 8
 BEGIN, END = ".. model records begin", ".. model records end"
-MODEL_KEYS = ("f_code0", "f_code1", "f_code2", "f_code3", "q_loaded", "r_tank", "g_start", "i_limit", "i_tail",
+MODEL_KEYS = ("f_code0", "f_code1", "f_code2", "f_code3", "q_loaded", "r_tank", "g_start", "i_m1", "t_source", "i_tail",
               "v_knee", "c_in", "g_in", "t_wake", "follower_gain", "v_out", "i_supply")
 
 
@@ -99,14 +98,14 @@ def drive_sweep(corner, record):
             except measure.MeasurementError:
                 return False
 
-        # A weak drive can need longer than a run to pull the model in even at its own frequency.
+        # A weak drive can need longer than a run to pull the model in even at its own frequency, and a
+        # strong one can hold it beyond the search.
         try:
-            low, high = model.edges(locked, record["f0"], BISECTIONS, search=model.MODEL_SEARCH)
-        except bench.BenchError:
-            rows.append((drive, math.nan, math.nan, math.nan, False))
+            low, high = model.contiguous_edges(locked, record["f0"], model.MODEL_STEP, model.MODEL_BISECTIONS)
+        except bench.BenchError as error:
+            rows.append((drive, math.nan, math.nan, math.nan, str(error)))
             continue
-        ends = low == model.MODEL_SEARCH[0] or high == model.MODEL_SEARCH[1]
-        rows.append((drive, low, high, bench.single_sided(low, high), ends))
+        rows.append((drive, low, high, bench.single_sided(low, high), ""))
     return corner, rows
 
 
@@ -184,7 +183,8 @@ def table(records, printed, frequency, drive, run):
             ("I_osc, M1's drain current", "mA", lambda r, f: f"{f['i_osc_ma']:.3f}"),
             ("I_osc, amplitude over impedance", "mA", lambda r, f: f"{f['i_osc_tank_ma']:.3f}"),
             ("g_start", "mS", lambda r, f: f"{r['g_start'] * 1e3:.3f}"),
-            ("i_limit", "mA", lambda r, f: f"{r['i_limit'] * 1e3:.3f}"),
+            ("i_m1, M1's mean current", "mA", lambda r, f: f"{r['i_m1'] * 1e3:.3f}"),
+            ("t_source, M1's source node", "ns", lambda r, f: f"{r['t_source'] * 1e9:.3f}"),
             ("I_inj into v1 held", "mA", lambda r, f: f"{f['i_inj_ma']:.3f}"),
             ("pair tail", "mA", lambda r, f: f"{r['i_tail'] * 1e3:.3f}"),
             ("v_knee", "mV", lambda r, f: f"{r['v_knee'] * 1e3:.1f}"),
@@ -216,9 +216,9 @@ def table(records, printed, frequency, drive, run):
         for corner, rows in drive.items():
             row = rows[index]
             if math.isnan(row[3]):
-                cells.append("no lock in 250 ns")
+                cells.append("no lock at the centre in 250 ns" if "free-running" in row[4] else "beyond the search")
             else:
-                cells.append(f"{row[3]:.2f}" + (" (search end)" if row[4] else ""))
+                cells.append(f"{row[3]:.2f}")
         lines += [f"   * - {level * 1e3:.0f} mV", *(f"     - {cell}" for cell in cells)]
     return "\n".join(lines + ["", END])
 

@@ -1,9 +1,7 @@
-import subprocess
-
 import numpy as np
 
 from . import measure
-from .bench import ERRORS, MACRO, ROOT, BenchError, environment
+from .bench import MACRO, ROOT, BenchError, library, run_deck
 
 NODES = ("xdut.v1", "xdut.v2")
 BAND = (1.5e9, 3.5e9, 401)
@@ -11,23 +9,19 @@ BAND = (1.5e9, 3.5e9, 401)
 
 # AC RUNS
 
-def impedance_matrix(name, params, band=BAND, fixture=MACRO, nodes=NODES):
+def impedance_matrix(name, params, band=BAND, fixture=MACRO, nodes=NODES, netlist=None):
     """Z of the resonator nodes v1 and v2 at the operating point: z[k, i, j] = v_i / i_j at the k-th frequency.
 
     Each column comes from its own AC run with a unit current into one node.
     """
-    header, netlist, folder = environment()
     nodes = tuple(nodes)
     start, stop, points = band
     columns = []
     for column, node in enumerate(nodes):
         run = f"{name}_{column + 1}"
-        data = folder / f"{run}.txt"
-        data.unlink(missing_ok=True)
         lines = [
             f"* sasilo AC run {run}",
-            f'.include "{header}"',
-            f'.include "{netlist}"',
+            *library(fixture, netlist),
             *(f'.include "{ROOT / file}"' for file in fixture.files),
             *(f".param {key}={value:.9g}" for key, value in params.items()),
             f"itest 0 {node} dc 0 ac 1",
@@ -38,21 +32,17 @@ def impedance_matrix(name, params, band=BAND, fixture=MACRO, nodes=NODES):
             *(f"let {part}{index} = {part}(v({one}))" for index, one in enumerate(nodes, 1) for part in ("real", "imag")),
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {data.name} {' '.join(f'real{index} imag{index}' for index in range(1, len(nodes) + 1))}",
+            f"wrdata {run}.txt {' '.join(f'real{index} imag{index}' for index in range(1, len(nodes) + 1))}",
             ".endc",
             ".end",
         ]
-        deck = folder / f"{run}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{run}.log").write_text(log)
-        if done.returncode != 0 or ERRORS.search(log) or not data.exists():
-            raise BenchError(f"ngspice failed in {run} (exit {done.returncode}); see {folder / run}.log")
-        table = measure.read_wrdata(data, scale="frequency")
+        table = measure.read_wrdata(run_deck(run, lines, f"{run}.txt"), scale="frequency")
+        if columns and not np.array_equal(table["frequency"], frequency):
+            raise BenchError(f"{run} has other frequencies than the first run")
+        frequency = table["frequency"]
         columns.append(np.stack([table[f"real{index}"] + 1j * table[f"imag{index}"] for index in range(1, len(nodes) + 1)],
                                 axis=1))
-    return table["frequency"], np.stack(columns, axis=2)
+    return frequency, np.stack(columns, axis=2)
 
 
 # PASSIVE PART

@@ -25,6 +25,7 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 | sasilo_bias | cells/sasilo_bias.spice | self-biased reference with start-up, mirrors and tails, bypass MIMs, power-down switches, enable and band-code buffers |
 | sasilo_buf | cells/sasilo_buf.spice | coupling MIMs, gate bias replica and its buffer, two nfet source followers |
 | sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
+| model | model/sasilo.va | behavioural model with the macro's pins, compiled by OpenVAF |
 
 The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models with a Q of 8 in models/inductors.spice and sit outside the drawn core.
 
@@ -112,6 +113,25 @@ The layout is clean in Magic's full rules and the kit's KLayout deck and matches
 
 The rest of the macro is simulated as schematic, with estimated routing from the core's edge to the inductors and the other blocks (cells/sasilo.spice).
 
+## Behavioural model
+
+model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a Stuart-Landau oscillator: its amplitude follows a first-order equation in which M1's current saturates as tanh, and averaged over a period its phase follows Adler's equation. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner, and the datasheet gives the equations, the parameters and the records made with the model.
+
+The model's single-sided locking range does not agree with the transistors' within the specification's 10 %. The tank and the injection agree, but the transistors lose lock where the forced amplitude falls to about the free-running amplitude, and the model's envelope limiter only at about 0.65 of it, so the model's range is wider. Five attempts are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its best figure.
+
+## Datasheet
+
+doc/datasheet.rst holds the pins, the operating conditions, every row with its worst corner and margin, the band code at each corner, the pi network's Z and Z_T with and without C_CM, the locking range against the reference design's expression, the model and its records, the phase-noise estimate and the main curves. Its tables and plots are generated from runs by these targets, none of which CI runs:
+
+| target | runs | time |
+|---|---|---|
+| `make plots` | the row and band tables and the main curves, from the sign-off run in RUN (default build/signoff/sasilo) and the swing sweep | a minute |
+| `make swing-sweep` | the locked macro at seven output frequencies from 2.38 to 2.50 GHz at the four corners | about 13 minutes on two threads |
+| `make pi-network` | AC runs of the resonator at tt with and without C_CM, against the closed form | a minute |
+| `make phase-noise` | the phase-noise estimate from .noise at tt | a minute |
+| `make drive-sweep` | the lock and locked benches at tt at five drive levels | about 45 minutes on two threads |
+| `make model-records` | the model's locking range against drive and its lock and swing against output frequency, with the parameters of the run in MODEL_RUN | about 10 minutes on two threads |
+
 ## Sign-off benches
 
 Two configurations are signed off. signoff/sasilo.toml (kind models) holds every row of the specification on the whole macro, with the core extracted and the other blocks as schematics. signoff/sasilo_core.toml (kind analog) holds the drawn core's rules, LVS and its one row, core_function, on the core alone.
@@ -125,6 +145,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
+| model | sasilo | band trim, a free run of the chosen code, four AC runs of the resonator at the operating point, the pair into a resonator held at vdd, then the model's locking edges and the transistors' edges searched around them | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
 A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each, en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
@@ -135,7 +156,7 @@ The stability bench cuts the bias reference at xm5's gate, the follower bias buf
 
 The project adds two rows of its own. terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source voltage of M1, the cascode, the pair and the followers, and the drain junction of each bank switch, to 1.95 V, the range of the kit's nfet_01v8 model. gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable.
 
-Two planted faults come with the parts they test. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down and must fail off_current. tests/faults/pair_source_via_missing.patch leaves out the via stack on the pair's common source in the layout script and must fail LVS.
+Three planted faults come with the parts they test. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down and must fail off_current. tests/faults/pair_source_via_missing.patch leaves out the via stack on the pair's common source in the layout script and must fail LVS. tests/faults/pair_tail_ratio.patch gives the pair's tail mirror 4 units instead of 40 and must fail function_tt, the locked bench at tt. It moves the model's injected current: the model bench's block run of the pair gave 0.104 mA against 1.05 mA into the held resonator at tt, with the tail at 0.214 mA against 2.08 mA (scratch runs of that block on the patched and unpatched netlist). On the transistors the locked bench at tt lost lock, with i_inj_ma 0.112 and a swing of 47 mV (signoff sim of the locked bench on a patched copy).
 
 ## Crossings
 
@@ -143,7 +164,7 @@ Before the corners counted as closed, each block's shortest bench ran once at th
 
 ## Tools and set-up
 
-The project needs ngspice 45, Magic and netgen, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which extracts the drawn core, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, OpenVAF, Magic and netgen, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which extracts the drawn core, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
