@@ -66,3 +66,10 @@ clean:
 .PHONY: crossings
 crossings: all
 	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
+
+# LOCKING RANGE AGAINST DRIVE AT TT, NOT RUN IN CI
+# Equation (4.7) needs the pi network's loaded Q, which is given as LOADED_Q, with Q_FROM naming its source.
+.PHONY: drive-sweep
+drive-sweep: all
+	@test -n "$(LOADED_Q)" || { echo "give the pi network's loaded Q: make drive-sweep LOADED_Q=... Q_FROM=..."; exit 1; }
+	$(PYTHON) -m sasilo.drivesweep --q $(LOADED_Q) $(if $(Q_FROM),--q-from "$(Q_FROM)") --jobs 2

@@ -228,9 +228,10 @@ def freerun(arguments):
         show("band_code", nearest_code(found))
 
 
-def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=4e-12):
-    waves = simulate(name, stop, dict(code=code, fin=f_in), probes, save_from=stop - LOCK_WINDOW - 10e-9, step=step,
-                     fixture=fixture)
+def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=4e-12, drive=None):
+    # Without a drive no .param line is added, and the deck's own ain of 0.15 V stands.
+    params = dict(code=code, fin=f_in) | ({} if drive is None else dict(ain=drive))
+    waves = simulate(name, stop, params, probes, save_from=stop - LOCK_WINDOW - 10e-9, step=step, fixture=fixture)
     time = waves["time"]
     positive, negative = fixture.outputs
     try:
@@ -252,7 +253,7 @@ def locked(arguments):
     probes = list(dict.fromkeys(probes))
     results = []
     for f_in in CHANNELS:
-        waves, is_locked = locked_at(f"locked{f_in / 1e9:.2f}", code, f_in, stop, probes)
+        waves, is_locked = locked_at(f"locked{f_in / 1e9:.2f}", code, f_in, stop, probes, drive=getattr(arguments, "drive", None))
         time, start = waves["time"], stop - 40e-9
         carrier = 2 * f_in
         imbalance, phase = measure.balance(time, waves["v(outp)"], waves["v(outn)"], carrier, start, stop)
@@ -292,7 +293,7 @@ def lock(arguments):
     def is_locked(f_out):
         nonlocal runs
         runs += 1
-        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, stop, step=SEARCH_STEP)
+        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, stop, step=SEARCH_STEP, drive=getattr(arguments, "drive", None))
         if arguments.verbose:
             print(f"lock run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
@@ -349,11 +350,23 @@ def bias_settle_time(time, gate, f_in, start, stop, tolerance=0.01):
 BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake}
 
 
+def drive_level(text):
+    value = float(text)
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"{text} V is not a peak drive between 0 and 1 V")
+    return value
+
+
 def main():
     parser = argparse.ArgumentParser(description="Runs one bench of the whole macro in ngspice and prints its figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("-v", "--verbose", action="store_true", help="print each run's figures too")
+    parser.add_argument("--drive", type=drive_level, metavar="VOLTS",
+                        help="peak volts per side of the half-rate drive in the lock and locked benches "
+                             "(default 0.15, the deck's ain)")
     arguments = parser.parse_args()
+    if arguments.drive is not None and arguments.bench not in ("lock", "locked"):
+        parser.error(f"--drive applies to the lock and locked benches, not to {arguments.bench}")
     try:
         BENCHES[arguments.bench](arguments)
     except (BenchError, measure.MeasurementError) as error:

@@ -127,7 +127,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
-A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each, en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
+A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
 
 Locked means that the zero crossings of outp - outn count twice the input frequency within 0.2 %, that its phase against the input's second harmonic moves less than 5 degrees over four sub-windows, and that no tone other than a harmonic of the input comes within 40 dB of the carrier, all over the last 100 ns of the run. The tone test reads a Hann-windowed spectrum over whole input periods, so every harmonic of the input falls on a bin. Near the lower lock edge the oscillator can keep its own tone beside a strong forced carrier, which the crossings and the phase alone do not show. The measurements (python/sasilo/measure.py) read the waveforms that ngspice writes and have their own pytest cases in tests/, among them the signals that passed the earlier crossing-and-phase test.
 
@@ -152,6 +152,6 @@ make main     # Python packages, gm/ID tables, the core's layout and extraction,
 make test     # pytest on the measurement and bench code, then signoff run on each configuration in signoff/
 ```
 
-`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings.
+`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings. `make drive-sweep LOADED_Q=...` runs the lock and locked benches at five drive levels at typical and compares the locking range with its textbook expression (doc/datasheet/drive.rst).
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. On a clean clone of df227af with 8 cores and an empty HOME, .ci/run took 34 minutes (2037 s, 242 CPU minutes, almost all in ngspice), so a 2-core machine would need about two hours. The trims and the lock bench's bisections run at an 8 ps step to keep it there, and the lock bench took 8 to 12 minutes a corner in that run.
