@@ -69,13 +69,12 @@ Model
 - **The model's operating point failed with en high.** The limiter took the square root of the amplitude, which has no derivative at rest. Below a small amplitude the limiter now uses its series.
 - **The model decks failed on the start-up kick.** The kick drove the node xdut.v1, which the model does not have. The kick is now its own file (benches/kick.sp), which only the transistor fixtures include.
 - **The first passive fit overstated the loaded Q.** Setting Y21 to Y12 on the two-port of v1 and v2 left part of M1's transconductance in place, because with s1 on its bypass gm also reaches v1 through Cgs as a negative conductance. It read Q = 8.07 and 757 ohm for (v1 - v2) / i(v1) at tt. M1's whole drain-current stamp is now taken out of the four-port of v1, v2, ct and s1 before s1 is eliminated (python/sasilo/pinet.py), which the model bench uses.
-- **The model's single-sided locking range is wider than the transistors'.** The tank and the injection agree (at tt and 2.25 GHz out the locked v1 - v2 is 0.525 V in the model and 0.526 V on the transistors), but the transistors lose lock where the forced amplitude falls to about the free-running amplitude A0, and the model only at about 0.65 A0, so its edges lie further out. The free-running tone of the transistors comes back at -4.9 dBc (2.526 GHz) beside a 2.20 GHz carrier, while the model stays locked there with no tone above -81 dBc. The attempts, in scratch runs at tt with the parameters of the first model bench run at tt (Q = 8.07, 757 ohm, growth 0.76 per ns, A0 = 0.504 V, I_inj = 1.05 mA), against the transistors' 9.41 % of the lock bench:
+- **The model's single-sided locking range is wider than the transistors'.** The tank and the injection agree (at tt and 2.25 GHz out the locked v1 - v2 is 0.525 V in the first model and 0.526 V on the transistors), but the transistors lose lock while the forced amplitude is still about the free-running amplitude A0. Their own tone comes back at -4.9 dBc (2.526 GHz) beside a 2.20 GHz carrier, where the first model stayed locked with no tone above -81 dBc. The attempts, against the transistors' 9.41 % at tt from the lock bench:
 
-  1. A tanh limiter fitted to the growth rate at rest and to A0, as built: 14.6 %.
-  2. A steep loss above 1.0 or 1.2 V of v1 - v2, which brings the model's locked amplitude at 2.44 GHz out from 1.34 V to 0.89 or 1.00 V (1.04 V on the transistors): the edges did not move (2.106 and 2.831 GHz).
-  3. A sharper limiter knee, (1 + u^n)^(-1/n) with n = 2, 4 and 8 at the same growth rate and A0: the edges did not move.
-  4. A limiter that follows the squared amplitude through a first-order lag, as M1's self-bias on s1 would: 13.3 % with 0.3 ns, the small-signal time constant of s1 from an AC run (0.27 ns), 10.7 % with 1 ns and 9.65 % with 3 ns. No block run shows a lag of 3 ns (a 20 uA step into s1 of the free-running oscillator settles its amplitude in about 1.1 ns), so the lag was not adopted.
-  5. M1 as an exponential transconductor whose mean current the tail holds through s1's time constant, in place of the envelope limiter: 11.6 % with 0.27 ns, but 24 % with 0.05 ns and no lock at the centre with 1 ns, and it predicts A0 = 0.425 V against the transistors' 0.504 V. It was not adopted, because it is not the amplitude equation that the specification asks for and its result hangs on a time constant that the block runs do not pin down.
+  1. A tanh envelope limiter fitted to the growth rate at rest and to A0, the first cut: 14.75 % at tt, an error of 56.8 % (model bench at tt).
+  2. The same with a steep loss above 1.0 or 1.2 V of v1 - v2, which brings its locked amplitude at 2.44 GHz out from 1.34 V to 0.89 or 1.00 V (1.04 V on the transistors): the edges did not move (2.106 and 2.831 GHz, scratch runs with the parameters of the first tt run).
+  3. The same with a sharper knee, (1 + u^n)^(-1/n) with n = 2, 4 and 8 at the same growth rate and A0: the edges did not move.
+  4. The tanh limiter driven through a first-order lag of the squared amplitude: 13.3 % with 0.3 ns, 10.7 % with 1 ns and 9.65 % with 3 ns. No block run shows a lag of 3 ns, so it was not adopted, but it pointed at M1's bypassed source. With 5 pF added from s1 to ground the transistors lost lock at 2.25 GHz out, where they lock without it (scratch run at tt), while at 2.75 GHz out they stayed unlocked either way.
+  5. M1 as an exponential device whose source, bypassed and fed by the tail, holds its mean current with the node's time constant from an AC run (0.25 to 0.37 ns over the corners), with g_start and i_m1 fitted to the growth rate and A0. This is the model as built. Model bench at each corner, model against transistors: tt 10.99 against 9.44 % (16.4 %), ss_cold 10.08 against 7.04 % (43.0 %), ss_hot 8.01 against 7.32 % (9.4 %) and ff_hot 12.12 against 10.16 % (19.3 %). At tt the range hangs on the time constant: 12.3 % with 0.2 ns, and with 0.4 ns the band reached past 3.09 GHz (scratch runs).
 
-  The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
-
+  The largest miss is at ss_cold, where the locked amplitude is voltage-limited by M1's triode region, which the model does not have. The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.

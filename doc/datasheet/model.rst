@@ -66,7 +66,7 @@ Agreement with the transistors
 
 The model bench follows the model's locked band outwards from the chosen code's frequency in 20 MHz steps and bisects each edge five times, because far from the band a strong forced tone can quench the model's own tone, which would also read as locked. It searches the transistors' edges with the lock bench's measure (250 ns runs, the last 100 ns judged). The transistors' search starts in a bracket of 8 % of the model's half range either side of each model edge and falls back to the lock bench's search from the free-running frequency where the edge lies outside it. lock_error_pct is the difference of the two single-sided ranges as a percentage of the transistors'.
 
-The model does not meet the specification's 10 %. It gives a wider range than the transistors at every corner of the run below. The injection and the tank agree: at tt, 2.25 GHz out, the locked amplitude of v1 - v2 is 0.525 V in the model and 0.526 V on the transistors (scratch runs with the parameters of a model bench run at tt). What differs is how long the oscillator's own tone survives beside the forced one. On the transistors the free-running tone comes back (-4.9 dBc at 2.526 GHz, 2.20 GHz out) once the forced amplitude falls to about the free-running amplitude. In the model the limiter acts on the whole envelope, so a strong forced tone suppresses the weaker free-running one and lock holds down to about 0.65 of that amplitude. The attempts to close the gap are recorded in the design notes.
+The model does not meet the specification's 10 % at every corner. The tank and the injection agree: at tt and 2.25 GHz out the locked v1 - v2 is 0.525 V in the model's first cut and 0.526 V on the transistors. What differs is how far from the centre the forced tone still quenches the oscillator's own. That is set by how fast M1's limiting follows the beat between the two tones, which the bypassed source governs. A 5 pF capacitor added from s1 to ground costs the transistors their lock at 2.25 GHz out, and the model's single-sided range at tt grows from 10.6 to 12.3 % when t_s is cut from 0.27 to 0.2 ns (scratch runs). The model has no voltage limit, and its largest miss is at ss_cold, where the locked amplitude is limited by M1's triode region. The five attempts are recorded in the design notes.
 
 .. model records begin
 .. model records end

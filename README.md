@@ -117,7 +117,7 @@ The rest of the macro is simulated as schematic, with estimated routing from the
 
 model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a resonator driven by M1, an exponential device whose bypassed source keeps its mean current at the tail's. Averaged over a period, the amplitude follows a first-order equation of Stuart-Landau form, in which M1's fundamental saturates at twice its mean, and the phase follows Adler's equation. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner, and the datasheet gives the equations, the parameters and the records made with the model.
 
-The model's single-sided locking range does not agree with the transistors' within the specification's 10 %. The tank and the injection agree, but the transistors lose lock where the forced amplitude falls to about the free-running amplitude, and the model's envelope limiter only at about 0.65 of it, so the model's range is wider. Five attempts are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its best figure.
+The model's single-sided locking range does not agree with the transistors' within the specification's 10 % at every corner. The tank and the injection agree, but how far from the centre a forced tone quenches the oscillator's own depends on how fast M1's bypassed source follows the beat, and the model has no voltage limit, which sets the locked amplitude at ss_cold. Five attempts are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
 
 ## Datasheet
 
