@@ -77,4 +77,6 @@ Model
   4. The tanh limiter driven through a first-order lag of the squared amplitude: 13.3 % with 0.3 ns, 10.7 % with 1 ns and 9.65 % with 3 ns. No block run shows a lag of 3 ns, so it was not adopted, but it pointed at M1's bypassed source. With 5 pF added from s1 to ground the transistors lost lock at 2.25 GHz out, where they lock without it (scratch run at tt), while at 2.75 GHz out they stayed unlocked either way.
   5. M1 as an exponential device whose source, bypassed and fed by the tail, holds its mean current with the node's time constant from an AC run (0.25 to 0.37 ns over the corners), with g_start and i_m1 fitted to the growth rate and A0. This is the model as built. Model bench at each corner, model against transistors: tt 10.99 against 9.44 % (16.4 %), ss_cold 10.08 against 7.04 % (43.0 %), ss_hot 8.01 against 7.32 % (9.4 %) and ff_hot 12.12 against 10.16 % (19.3 %). At tt the range hangs on the time constant: 12.3 % with 0.2 ns, and with 0.4 ns the band reached past 3.09 GHz (scratch runs).
 
-  The largest miss is at ss_cold, where the locked amplitude is voltage-limited by M1's triode region, which the model does not have. The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
+  6. The model as built with a steep loss above 1.0 or 1.2 V of v1 - v2 at ss_cold, where the locked amplitude is voltage-limited on the transistors: the output at 2.44 GHz fell from 675 to 466 or 407 mV per side, but the range grew from 10.08 to 10.43 or 10.97 % (scratch runs with the parameters of the ss_cold model bench run). The voltage limit is therefore not what narrows the transistors' range at ss_cold, and we have not found what does.
+
+  The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.

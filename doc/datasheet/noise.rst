@@ -1,12 +1,9 @@
-Phase noise (estimate)
-======================
-
 The phase noise below is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient. A .noise run at the operating point gives the differential noise current across the tank, referred to a current source between v1 and v2. Leeson's expression turns it into phase noise with the loaded Q and peak resistance of the passive tank and the tank amplitude from a transient.
 
 The oscillator free-runs only when it is not locked. In lock, which is the macro's normal state, the output follows the half-rate input's phase noise plus 6 dB inside the locking range (see below).
 
 Method
-------
+~~~~~~
 
 - A .noise run of v1 - v2 at the macro's operating point (tt, band code 10, en high, no drive) is referred to an AC current source from v2 into v1. Its input noise is the differential noise current density across the tank (A^2/Hz), and ngspice's breakdown gives each generator's share. Referring the noise to this source divides out M1's loop gain, which would otherwise dominate the output noise of the linearised oscillator near resonance.
 - The passive tank comes from the AC runs of the pi-network section, with M1's transconductance taken out on four ports. The pole fit of the differential impedance (tank.resonator) gives the loaded Q and the peak resistance R_d.
@@ -24,7 +21,7 @@ The estimate leaves out:
 - noise folded from the harmonics of the carrier
 
 Kit checks
-----------
+~~~~~~~~~~
 
 Each run of the bench also checks the kit's traps:
 
@@ -35,12 +32,12 @@ Each run of the bench also checks the kit's traps:
 Every deck runs with ``set num_threads=1``.
 
 Running
--------
+~~~~~~~
 
 ``make phase-noise`` runs the bench phase_noise of sweeps/tank.toml at tt through ``signoff sim``, with the core extracted and the other blocks as schematics, and writes the results below. The bench takes about two minutes.
 
 Results
--------
+~~~~~~~
 
 .. phase noise results begin
 
@@ -88,7 +85,7 @@ The push-push pair dominates the noise current at the operating point. With no d
 The second row keeps the same noise current and takes the locked amplitude. It stands for the oscillator's own noise while locked, before the locking suppresses it.
 
 In lock
--------
+~~~~~~~
 
 Inside the locking range the output's phase follows the input's doubled phase, so the output phase noise is the half-rate input's plus 6 dB (20 log10 2). To first order, at the middle of the locking range, the oscillator's own noise is passed only above the locking range::
 

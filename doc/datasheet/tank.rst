@@ -1,6 +1,3 @@
-Pi network
-==========
-
 The resonator is a C-L-C pi network. C1 sits on v1, which is M1's gate and the node that the push-push pair drives through the cascode, and C2 sits on v2, M1's drain. The inductor is two uncoupled halves of L/2 from v1 and v2 to the centre tap ct, the choke Lck feeds ct from vdd, and C_CM (two MIMs from ct to vss) shorts the common mode. Each bit of the band bank switches one MIM to vss on v1 and on v2 and one of twice the size on ct. The inductors are lumped models with a series resistance that gives a Q of 8 at 2.44 GHz, and they sit outside the drawn core.
 
 Every capacitance on a node is lumped into that node's C, so each of C1, C2 and C_ct below is more than its MIM:
@@ -16,7 +13,7 @@ ct      C_CM, the bank's ct side, the choke's end
 The wiring of the drawn core comes from its extraction, and the routes to the inductors are the estimates of the top level.
 
 Closed form
------------
+~~~~~~~~~~~
 
 We write the network with node voltages V1, V2 and Vct, the currents I1 and I2 into v1 and v2, and no current into ct. The elements are:
 
@@ -46,7 +43,7 @@ and its inverse is the impedance matrix::
 Without C_CM the same expressions hold with Cct reduced to the bank's ct side and the wiring.
 
 Balance
--------
+~~~~~~~
 
 In the reference design's analysis (Frequency generation for millimeter-wave applications in CMOS technology, section 4.3) the two outputs are balanced only if Z_T = -Z. With equal loads on the two sides (Y1 = Y2 = Y, so Z11 = Z22 = Z), the sum and the difference of Z and Z_T are the two half circuits::
 
@@ -66,7 +63,7 @@ which is the reference design's C_CM = 2C with the choke's term added, because t
 python/sasilo/pinet.py computes the matrix from element values (``matrix``), with ``balance`` giving ``|Z_T/Z|`` in dB and the phase of Z_T/Z less 180 degrees.
 
 Lumped values
--------------
+~~~~~~~~~~~~~
 
 Each value of the closed form was found as follows:
 
@@ -79,14 +76,14 @@ The shunts on v1 and v2 do not depend on the inductor values, because the halves
 M1 is taken out on four ports rather than two because of its source bypass. With s1 on 1.7 pF, gm + gmbs on s1's diagonal reaches v1 through Cgs as a negative conductance (the capacitive degeneration of a Colpitts oscillator). Setting Y21 to Y12 on the 2x2 matrix of v1 and v2 alone leaves that conductance in place and reads a higher Q, as the last line of the results shows.
 
 AC runs
--------
+~~~~~~~
 
 ``make pi-network`` runs the bench pi_network of sweeps/tank.toml at tt through ``signoff sim``, with the core extracted and the other blocks as schematics, and then writes the results below and doc/plots/pi_network.png. sweeps/tank.toml includes signoff/sasilo.toml and adds its own benches, so it is not part of CI. The run without C_CM uses a copy of the netlist that signoff writes, with the two MIMs from ct to vss of sasilo_core taken out. The ct bank and the extracted wiring on ct stay, including Magic's wiring capacitance over the removed MIM plates, so C_ct without C_CM is not zero.
 
 Results
--------
+~~~~~~~
 
-.. image:: ../plots/pi_network.png
+.. image:: plots/pi_network.png
 
 In the figure, solid lines are the AC runs and dashed lines the closed form with the fitted values, and the grey band marks 2.38 to 2.50 GHz.
 

@@ -125,7 +125,7 @@ def injection(record, drive):
 
 # OUTPUT
 
-def plots(records, frequency, drive, out):
+def plots(records, frequency, drive, out, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -143,7 +143,8 @@ def plots(records, frequency, drive, out):
     axis.set_ylabel("swing per side (mV)")
     axis.set_title("Model at nominal drive: solid where locked", fontsize=10)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"behavioural model, parameters from {run}", fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "model_frequency.png")
     plt.close(figure)
 
@@ -158,7 +159,8 @@ def plots(records, frequency, drive, out):
     axis.set_ylabel("single-sided range (%)")
     axis.set_title("Model (solid) and the reference expression (dashed)", fontsize=10)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"behavioural model, parameters from {run}", fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "model_drive.png")
     plt.close(figure)
 
@@ -238,7 +240,7 @@ def main():
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc/datasheet/model.rst")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc/plots")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="model runs at once")
     arguments = parser.parse_args()
     try:
         records = {corner: load(arguments.run, corner) for corner in CORNERS}
@@ -250,7 +252,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     arguments.plots.mkdir(parents=True, exist_ok=True)
-    plots(records, frequency, drive, arguments.plots)
+    plots(records, frequency, drive, arguments.plots, arguments.name)
     splice(arguments.doc, table(records, printed, frequency, drive, arguments.name))
     return 0
 

@@ -55,7 +55,7 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 
 The internal enable line enb, loaded by every power-down switch, switches within 0.6 ns (10 to 90 %, either edge) at the four corners, and the supply current falls below 20 uA 33 to 49 ns after en goes low (benches/enable.sp at the sign-off corners, run through signoff sim).
 
-In lock the amplitude is voltage-limited. The trough of v2 stops near M1's source, which sits one effective gate-source voltage below the resonator's DC, so the amplitude follows M1's threshold and is largest at slow and cold. M1 runs at 0.35 mA to hold its gate-drain peak below 1.95 V at the slow cold crossings, and the injected current is then larger than the oscillator's own (I_inj/I_osc of 1.3 to 1.7 over the corners). The drive therefore sets part of the locked swing: at tt with 1.22 GHz in, the output fell from 467 to 406 and 320 mV peak for 3 and 6 dB less drive (a scratch run of the locked bench's deck at ain of 0.15, 0.106 and 0.075 V).
+In lock the amplitude is voltage-limited. The trough of v2 stops near M1's source, which sits one effective gate-source voltage below the resonator's DC, so the amplitude follows M1's threshold and is largest at slow and cold. M1 runs at 0.35 mA to hold its gate-drain peak below 1.95 V at the slow cold crossings, and the injected current is then larger than the oscillator's own (I_inj/I_osc of 1.3 to 1.7 over the corners). The drive therefore sets part of the locked swing: at tt with 1.22 GHz in, the output fell from 476 to 414 and 327 mV peak for 3 and 6 dB less drive (locked bench at 0, -3 and -6 dB in `make drive-sweep`).
 
 ## Results
 
@@ -103,6 +103,10 @@ The code frequencies are free runs from the enable edge (freerun bench), the loc
 
 Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the Verilog-A model and its row model_agreement, the second planted circuit fault, the phase-noise estimate and the datasheet.
 
+## Release
+
+We ran `signoff run signoff/sasilo.toml --release` once outside CI, on 467769d (2026-12-21). The commits after it change documents, the plotting of the model's records, a test and the wording of the pending list, and no circuit, bench or limit. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 19 of 20 rows. model_agreement failed with 43.04 % at ss_cold (16.4 % at tt, 9.4 % at ss_hot and 19.3 % at ff_hot), because a release counts an open row as failed. A binding row that stands open blocks a release, so no release can be cut from this design. That takes a model that agrees within 10 % at every corner, or an out-of-reach record for the row in the locked limits file, which only the lock's owner can add after reading the six attempts.
+
 ## Layout
 
 The core is drawn by layout/core.py, a gdstk script that reads every size from cells/sasilo_core.spice, so a resized schematic is drawn again by `make layout`. M1 and the cascode sit on the axis between the mirrored v1 and v2 halves, over the pair, whose two devices are interdigitated ABBA in common centroid with a dummy at each end. C1 faces C2 across the axis with the v1 and v2 sections of the band bank beside them, the ct sections and both C_CM halves sit on the axis at the top, and every device has its own tap ring. The cell is 56 by 68 um. Ports are labelled on metal at its edges, and the inductors attach outside at v1, v2 and ct.
@@ -117,7 +121,7 @@ The rest of the macro is simulated as schematic, with estimated routing from the
 
 model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a resonator driven by M1, an exponential device whose bypassed source keeps its mean current at the tail's. Averaged over a period, the amplitude follows a first-order equation of Stuart-Landau form, in which M1's fundamental saturates at twice its mean, and the phase follows Adler's equation. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner, and the datasheet gives the equations, the parameters and the records made with the model.
 
-The model's single-sided locking range does not agree with the transistors' within the specification's 10 % at every corner. The tank and the injection agree, but how far from the centre a forced tone quenches the oscillator's own depends on how fast M1's bypassed source follows the beat, and the model has no voltage limit, which sets the locked amplitude at ss_cold. Five attempts are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
+The model's single-sided locking range does not agree with the transistors' within the specification's 10 % at every corner. The tank and the injection agree, but how far from the centre a forced tone quenches the oscillator's own depends on how fast M1's bypassed source follows the beat. The largest miss is at ss_cold, whose cause we have not found. Six attempts are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
 
 ## Datasheet
 
@@ -145,7 +149,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
-| model | sasilo | band trim, a free run of the chosen code, four AC runs of the resonator at the operating point, the pair into a resonator held at vdd, then the model's locking edges and the transistors' edges searched around them | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
+| model | sasilo | band trim, a free run of the chosen code, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre and the transistors' edges searched around the model's | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
 A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
