@@ -237,14 +237,19 @@ def edges(is_locked, centre, bisections, brackets=None, search=SEARCH):
         if outside == far and is_locked(far):
             found.append(far)
             continue
-        for _ in range(steps):
-            middle = (inside + outside) / 2
-            if is_locked(middle):
-                inside = middle
-            else:
-                outside = middle
-        found.append(inside)
+        found.append(bisect(is_locked, inside, outside, steps))
     return found
+
+
+def bisect(is_locked, inside, outside, steps):
+    """The last locked frequency after halving the step between a locked and an unlocked one."""
+    for _ in range(steps):
+        middle = (inside + outside) / 2
+        if is_locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
 
 
 def single_sided(low, high):

@@ -199,13 +199,7 @@ def contiguous_edges(is_locked, centre, step, bisections, search=MODEL_SEARCH):
             if not is_locked(outside):
                 break
             inside = outside
-        for _ in range(bisections):
-            middle = (inside + outside) / 2
-            if is_locked(middle):
-                inside = middle
-            else:
-                outside = middle
-        found.append(inside)
+        found.append(bench.bisect(is_locked, inside, outside, bisections))
     return found
 
 
