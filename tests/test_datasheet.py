@@ -32,7 +32,7 @@ def values(*pairs):
 def test_worst_figure_in_either_order(row, group, where, value, margin):
     chosen, distance = datasheet.worst(row, group)
     assert chosen["where"] == where
-    assert chosen["value"] == value
+    assert chosen["value"] == value  # exact: one of the figures given
     assert distance == pytest.approx(margin)
 
 
@@ -101,7 +101,7 @@ def test_worst_spur_sample_of_nothing_fails():
 
 def test_spur_samples_read_every_sample_and_no_corner():
     spurs = datasheet.spur_samples(CASES / "samples", 3)
-    assert spurs == {"tt_sample_1": -51.0168, "tt_sample_2": -40.7743, "tt_sample_10": -46.0074}
+    assert spurs == {"tt_sample_1": -51.0168, "tt_sample_2": -40.7743, "tt_sample_10": -46.0074}  # exact: parsed from text
     assert datasheet.worst_spur_sample(spurs) == "tt_sample_2"
 
 
@@ -128,7 +128,7 @@ def test_spur_channel_finds_the_worst_channel_and_side(tmp_path):
     locked_run(tmp_path, 1.19e9, -60.0, -55.0)
     locked_run(tmp_path, 1.25e9, -52.0, -41.0)
     f_in, stop, probe, _ = datasheet.spur_channel(tmp_path, -41.0)
-    assert (f_in, stop, probe) == (1.25e9, 200e-9, "v(outn)")
+    assert (f_in, stop, probe) == (1.25e9, 200e-9, "v(outn)")  # exact: parsed from the deck
 
 
 def test_spur_channel_that_disagrees_with_the_log_fails(tmp_path):
@@ -141,6 +141,7 @@ def test_spur_channel_that_disagrees_with_the_log_fails(tmp_path):
 
 def test_read_figures_skips_remarks():
     figures = datasheet.read_figures(CASES / "command_good.log")
+    # exact: parsed from text
     assert figures == {"trim_f_code0_ghz": 2.69284, "band_code": 2, "low_ghz": 2.22963, "high_ghz": 2.69284}
 
 
@@ -176,7 +177,7 @@ def test_garbled_or_missing_report_fails(name):
 
 def test_deck_settings():
     settings = datasheet.deck_settings(CASES / "wake_no_waveform" / "wake1.22.sp")
-    assert settings == {"code": 2, "fin": 1.22e9, "en0": 0, "ton": 20e-9, "stop": 500e-9}
+    assert settings == {"code": 2, "fin": 1.22e9, "en0": 0, "ton": 20e-9, "stop": 500e-9}  # exact: parsed from the deck
 
 
 @pytest.mark.parametrize("folder", ["wake_no_waveform", "wake_no_edge", "no_such_folder"])
@@ -192,7 +193,7 @@ def test_extracted_cells_of_a_run_without_netlists_fail():
 
 def test_read_swing():
     points = datasheet.read_swing(CASES / "swing_good.log")
-    assert points == {2380: (435.733, 1), 2440: (476.818, 0), 2500: (401.2, 1)}
+    assert points == {2380: (435.733, 1), 2440: (476.818, 0), 2500: (401.2, 1)}  # exact: parsed from text
 
 
 @pytest.mark.parametrize("name", ["swing_no_lock.log", "command_good.log", "no_such.log"])
@@ -211,7 +212,7 @@ def test_spectrum_levels_against_the_carrier():
     frequencies, levels, periods = datasheet.spectrum(time, signal, f_in, stop)
     assert periods == 48
     assert frequencies[2 * periods] == pytest.approx(2 * f_in)
-    assert levels[2 * periods] == pytest.approx(0.0)
+    assert levels[2 * periods] == pytest.approx(0.0)  # the carrier over itself, 0 dB but for the last bit of log10
     assert levels[periods] == pytest.approx(-40.0, abs=0.01)
     assert levels[4 * periods] == pytest.approx(-20.0, abs=0.01)
 

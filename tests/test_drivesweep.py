@@ -179,7 +179,7 @@ def test_table_marks_no_value_and_failures():
 
 def test_sweep_levels_of_the_configuration():
     found = drivesweep.levels()
-    assert [entry["drive"] for entry in found] == [0.15, 0.106, 0.075, 0.053, 0.0375]
+    assert [entry["drive"] for entry in found] == [0.15, 0.106, 0.075, 0.053, 0.0375]  # exact: parsed from text
     assert [round(drivesweep.attenuation_db(entry["drive"])) for entry in found] == [0, -3, -6, -9, -12]
 
 
@@ -192,7 +192,7 @@ def test_level_without_its_locked_bench_fails(tmp_path):
 
 def test_nominal_drive_is_the_deck_default():
     deck = (ROOT / "benches/macro.sp").read_text()
-    assert float(re.search(r"^\.param .*\bain=(\S+)", deck, re.M)[1]) == drivesweep.NOMINAL
+    assert float(re.search(r"^\.param .*\bain=(\S+)", deck, re.M)[1]) == drivesweep.NOMINAL  # exact: parsed from text
 
 
 # BENCH DRIVE OPTION
@@ -212,7 +212,7 @@ def test_locked_run_passes_the_drive(monkeypatch, drive, params):
     monkeypatch.setattr(bench, "simulate", simulate)
     with pytest.raises(Stop):
         bench.locked_at("locked1.22", 2, 1.22e9, 200e-9, drive=drive)
-    assert seen == params
+    assert seen == params  # exact: the values given, passed on
 
 
 @pytest.mark.parametrize("text", ["0", "-0.1", "1.5", "nan"])

@@ -68,9 +68,9 @@ def test_read_garbled_fails(name):
 def test_uniform_grid():
     t = times(2e-9)
     grid, values = uniform(t, 3 * t + 0.1, 0.5e-9, 1.5e-9)
-    assert grid[0] == 0.5e-9 and grid[-1] == 1.5e-9
+    assert grid[0] == 0.5e-9 and grid[-1] == 1.5e-9  # exact: linspace puts both ends as given
     assert len(grid) == 201
-    assert np.allclose(values, 3 * grid + 0.1, atol=1e-12)
+    assert np.allclose(values, 3 * grid + 0.1, rtol=0, atol=1e-12)  # interpolation round-off, well below 3 * grid
 
 
 def test_uniform_outside_data_fails():
@@ -345,6 +345,7 @@ def test_tiny_sine_not_started():
 # WORST CASE
 
 def test_worst_magnitude_either_order():
+    # exact: each picks one of the values given
     assert worst_magnitude([-3, 2]) == -3
     assert worst_magnitude([2, -3]) == -3
     assert worst_magnitude([3, -2]) == 3

@@ -21,7 +21,7 @@ def test_fingers_become_one_device_with_their_junctions_on_the_right_side():
     merged = devices(merge((CASES / "fingers.spice").read_text()))
     m1 = merged[("v2", "v1", "s1")]
     assert m1["w"] == pytest.approx(21)
-    assert m1["nf"] == 3
+    assert m1["nf"] == 3  # exact: a count, parsed from text
     assert m1["l"] == pytest.approx(0.15)
     assert m1["ad"] == pytest.approx(3)    # drain junctions on v2, one of them written as the source
     assert m1["as"] == pytest.approx(6)

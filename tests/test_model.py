@@ -102,7 +102,7 @@ def test_edges_outside_brackets_fall_back():
 
 def test_edges_at_the_end_of_the_search():
     locked, _ = window(1e9, 3e9)
-    assert bench.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)
+    assert bench.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)  # exact: the ends themselves
 
 
 def test_edges_fail_without_lock_at_the_centre():
@@ -121,7 +121,7 @@ def test_pole_fit_gives_back_pole_and_residue():
     frequency = np.linspace(2.0e9, 3.0e9, 401)
     p = complex(-0.95e9, 2 * np.pi * 2.47e9)
     found, residue = tank.pole(frequency, one_pole(frequency, p, 7.3e11))
-    assert found == pytest.approx(p, rel=1e-9)
+    assert found == pytest.approx(p, rel=1e-9)  # least-squares round-off
     assert residue == pytest.approx(7.3e11, rel=1e-9)
     loaded = tank.resonator(frequency, one_pole(frequency, p, 7.3e11))
     assert loaded["q"] == pytest.approx(p.imag / (2 * 0.95e9))

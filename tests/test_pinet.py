@@ -92,7 +92,7 @@ def test_resonance_is_root_two_over_lc():
 
 def test_closed_form_matches_the_full_nodal_matrix():
     network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=2.07e-12, g1=33e-6, g2=250e-6, gct=166e-6, c12=16e-15)
-    assert np.allclose(pinet.matrix(network, FREQUENCY), nodal(network, FREQUENCY), rtol=1e-10, atol=0)
+    assert np.allclose(pinet.matrix(network, FREQUENCY), nodal(network, FREQUENCY), rtol=1e-10, atol=0)  # inversion round-off
 
 
 def test_differential_peak_sits_at_root_two_over_lc():
@@ -131,7 +131,7 @@ def test_z_t_has_the_opposite_sign_of_z_at_resonance():
     z = pinet.matrix(balanced(), np.array([F0]))[0]
     assert z[0, 0].real > 0
     assert z[1, 0].real < 0
-    assert z[0, 1] == z[1, 0]
+    assert z[0, 1] == z[1, 0]  # exact: one expression, -y12 over the determinant
 
 
 def test_balancing_capacitance_and_its_null():
@@ -144,7 +144,7 @@ def test_unequal_c1_and_c2_give_unequal_z11_and_z22():
     network = dataclasses.replace(balanced(), c2=1.1 * C)
     z = pinet.matrix(network, np.array([0.98 * F0, F0]))
     assert np.all(np.abs(z[:, 0, 0] - z[:, 1, 1]) > 1e-3 * np.abs(z[:, 0, 0]))
-    assert np.array_equal(z[:, 0, 1], z[:, 1, 0])
+    assert np.array_equal(z[:, 0, 1], z[:, 1, 0])  # exact: one expression, -y12 over the determinant
 
 
 @pytest.mark.parametrize("values", [
@@ -152,6 +152,8 @@ def test_unequal_c1_and_c2_give_unequal_z11_and_z22():
     dict(c1=-1e-12),
     dict(c2=0.0),
     dict(cct=-1e-15),
+    dict(c12=-1e-15),
+    dict(c12=-1e-24),  # far below any real element, yet far beyond round-off
     dict(q=0.0),
     dict(lhalf="6n"),
     dict(c12=float("inf")),
@@ -159,6 +161,12 @@ def test_unequal_c1_and_c2_give_unequal_z11_and_z22():
 def test_garbled_network_fails(values):
     with pytest.raises(BenchError):
         dataclasses.replace(balanced(), **values)
+
+
+@pytest.mark.parametrize("key", ["c12", "cct"])
+def test_round_off_of_a_zero_element_passes(key):
+    network = dataclasses.replace(balanced(), **{key: -1e-30})
+    assert getattr(network, key) == -1e-30  # exact: kept as given
 
 
 @pytest.mark.parametrize("z", [np.ones((4, 3, 3)), np.ones((2, 2)), np.full((4, 2, 2), np.nan)])
@@ -173,7 +181,7 @@ def test_four_port_removal_gives_back_the_passive_network():
     network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=2.07e-12, g1=40e-6, g2=250e-6, gct=166e-6, c12=16e-15)
     active, quiet = with_transistor(network_admittance(network, FREQUENCY), FREQUENCY)
     y3, left, gm = pinet.passive(np.linalg.inv(active))
-    assert np.allclose(y3, eliminate_source(quiet), rtol=1e-8, atol=1e-12)
+    assert np.allclose(y3, eliminate_source(quiet), rtol=1e-8, atol=1e-12)  # round-off of two inversions
     assert np.allclose(gm, 5.8e-3, rtol=1e-6, atol=0)
     assert left < 1e-9
 
@@ -207,6 +215,19 @@ def test_node_fit_with_the_wrong_inductors_shows_a_bridge_or_misses_c_ct():
     assert fitted.cct != pytest.approx(network.cct, rel=0.05, abs=0)
 
 
+@pytest.mark.parametrize("key, name", [("c12", "v1-v2"), ("cct", "ct")])
+def test_node_fit_of_a_zero_element_passes_whatever_the_sign_of_its_round_off(key, name):
+    network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=0.0 if key == "cct" else 2.07e-12)
+    z4 = np.linalg.inv(with_transistor(network_admittance(network, FREQUENCY), FREQUENCY, cgs=0.0, gds=0.0)[0])
+    rng = np.random.default_rng(7)
+    for _ in range(16):
+        # the last bit of each entry of Z moved, as another BLAS kernel may leave it, so the zero comes out either side
+        moved = z4 * (1 + np.finfo(float).eps * rng.choice([-1.0, 1.0], size=z4.shape))
+        fitted, elements = pinet.lumped(FREQUENCY, moved, pinet.Network(c1=1e-12, c2=1e-12, cct=1e-12))
+        assert getattr(fitted, key) == elements[name][1]  # exact: the fitted value itself
+        assert abs(elements[name][1]) < 1e-26
+
+
 @pytest.mark.parametrize("z", [np.ones((4, 3, 3)), np.full((4, 4, 4), np.nan)])
 def test_garbled_four_port_fails(z):
     with pytest.raises(BenchError):
@@ -228,7 +249,7 @@ def test_one_pole_gives_back_its_pole_and_residue():
     p = complex(-2 * np.pi * 2.44e9 / 14, 2 * np.pi * 2.47e9)
     frequency = np.linspace(2.2e9, 2.7e9, 201)
     found, residue = tank.pole(frequency, one_pole(p, 4e11, frequency))
-    assert found == pytest.approx(p, rel=1e-9)
+    assert found == pytest.approx(p, rel=1e-9)  # least-squares round-off
     assert residue == pytest.approx(4e11, rel=1e-9)
     assert tank.pole(frequency, one_pole(p, 8e11, frequency))[1] == pytest.approx(8e11, rel=1e-9)
 
@@ -269,7 +290,7 @@ def test_two_port_removal_takes_out_only_the_y21_asymmetry():
     active = symmetric.copy()
     active[:, 1, 0] += 5.8e-3 * (1 + 0.1j)
     y = np.linalg.inv(tank.passive(np.linalg.inv(active)))
-    assert np.allclose(y, symmetric, rtol=1e-10, atol=1e-12)
+    assert np.allclose(y, symmetric, rtol=1e-10, atol=1e-12)  # round-off of two inversions
     assert np.allclose(y[:, 0, 0], active[:, 0, 0]) and np.allclose(y[:, 0, 1], active[:, 0, 1])
 
 
@@ -277,7 +298,7 @@ def test_two_port_removal_takes_out_only_the_y21_asymmetry():
 
 @pytest.mark.parametrize("text, value", [("6n", 6e-9), ("10meg", 1e7), ("2.44e9", 2.44e9), ("1.5", 1.5), ("20f", 20e-15)])
 def test_spice_numbers(text, value):
-    assert pinet.number(text) == pytest.approx(value, rel=1e-12, abs=0)
+    assert pinet.number(text) == pytest.approx(value, rel=1e-12, abs=0)  # parsed from text, one rounding in the scale
 
 
 @pytest.mark.parametrize("text", ["", "abc", "1..2", "n6"])
@@ -288,9 +309,9 @@ def test_garbled_spice_number_fails(text):
 
 def test_inductors_from_the_project_netlists():
     found = pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text())
-    assert found["lhalf"] == pytest.approx(6e-9, rel=1e-12, abs=0)
+    assert found["lhalf"] == pytest.approx(6e-9, rel=1e-12, abs=0)  # parsed from text, one rounding in the scale
     assert found["lchoke"] == pytest.approx(10e-9, rel=1e-12, abs=0)
-    assert found["q"] == 8
+    assert found["q"] == 8  # exact: parsed from text
     assert found["q_frequency"] == pytest.approx(2.44e9)
 
 

@@ -40,7 +40,7 @@ def test_figures_read_every_agreement_figure(tmp_path):
     log = "".join(f"{name} = {index + 1.5}\n" for index, name in enumerate(records.AGREEMENT))
     write(tmp_path, "ss_cold", log="band_code = 1\n" + log + "row model_agreement, missed\n")
     found = records.figures(tmp_path, "ss_cold")
-    assert found["lock_error_pct"] == records.AGREEMENT.index("lock_error_pct") + 1.5
+    assert found["lock_error_pct"] == records.AGREEMENT.index("lock_error_pct") + 1.5  # exact: parsed from text
 
 
 @pytest.mark.parametrize("log", ["lock_error_pct = 12\n", "".join(f"{name} = x\n" for name in records.AGREEMENT)])

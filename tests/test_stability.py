@@ -136,7 +136,7 @@ def test_positive_path_above_the_bandwidth_is_judged_at_its_crossing():
     ({"follower_bias": (52.0, 3e7), "reference": (-10.0, 4e7)}, "reference"),
 ])
 def test_worst_loop_in_either_order(margins, name):
-    assert stability.worst(margins) == (name, margins[name][0])
+    assert stability.worst(margins) == (name, margins[name][0])  # exact: one of the margins given
 
 
 def test_no_loop_fails():
@@ -183,6 +183,7 @@ def good_rows(count=12):
 
 def test_ac_file_is_read_as_complex_columns(tmp_path):
     table = stability.read_ac(write_ac(tmp_path / "run.txt", good_rows()), NAMES)
+    # exact: parsed from text
     assert table["v(a)"][2] == complex(3.0, -0.5)
     assert table["i(v.vloop)"][0] == complex(1e-6, 2e-6)
     assert table["frequency"][-1] == pytest.approx(1e12)
@@ -214,6 +215,7 @@ def test_damaged_ac_file_fails(tmp_path, damage):
 def test_printed_values_are_read(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text("i(v.x.vsense) = 5.2e-05\nv(x.enb) = 1.0e-09\n")
+    # exact: parsed from text
     assert stability.read_print(path, ["i(v.x.vsense)", "v(x.enb)"]) == {"i(v.x.vsense)": 5.2e-05, "v(x.enb)": 1e-09}
 
 

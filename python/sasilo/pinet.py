@@ -24,6 +24,9 @@ CODE = 2
 CASES = ("with", "without")  # C_CM in place, C_CM taken out of a copy of the netlist
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# A zero element comes out of the inversion and the node fit as round-off of either sign, near eps times
+# the largest capacitance, so a capacitance is negative only beyond 256 eps of that.
+ROUND_OFF = 256 * np.finfo(float).eps
 
 
 # CLOSED FORM
@@ -48,8 +51,9 @@ class Network:
             raise BenchError(f"a pi network needs finite numbers: {values}")
         if min(self.c1, self.c2, self.lhalf, self.lchoke, self.q, self.q_frequency) <= 0:
             raise BenchError(f"C1, C2, both inductances, Q and its frequency must be positive: {values}")
-        if min(self.cct, self.c12) < 0:
-            raise BenchError(f"no capacitance may be negative: {values}")
+        slack = ROUND_OFF * max(abs(self.c1), abs(self.c2), abs(self.cct), abs(self.c12))
+        if min(self.cct, self.c12) < -slack:
+            raise BenchError(f"no capacitance may be negative beyond round-off ({slack:.1e} F): {values}")
 
     def resistance(self, inductance):
         return 2 * math.pi * self.q_frequency * inductance / self.q
