@@ -70,8 +70,11 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# RUN and CORE_RUN are the two sign-off runs' folders, and README_RUN names them in the README.
+CORE_RUN ?= build/signoff/sasilo_core
+README_RUN ?= make test in build/signoff
 readme: deps
-	$(PYTHON) -m sasilo.results build/signoff/sasilo/spec/values.csv README.md
+	$(PYTHON) -m sasilo.results $(RUN)/spec/values.csv README.md --cpu $(RUN) $(CORE_RUN) --run "$(README_RUN)"
 
 clean:
 	rm -rf build spec

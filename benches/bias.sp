@@ -71,5 +71,8 @@ echo "i_tp_ma = $&i_tp_ma"
 echo "i_tn_ma = $&i_tn_ma"
 echo "i_irep_ma = $&i_irep_ma"
 echo "i_ifb_ma = $&i_ifb_ma"
+
+* RUN TIME
+rusage
 .endc
 .end

@@ -61,6 +61,8 @@ Benches
 - **The band trim could choose a code whose amplitude had not settled.** It now applies the free run's steadiness test before reading a code's frequency.
 - **Each transient of the extracted core took about 15 times as long as the schematic's.** Magic writes one transistor a finger, 134 devices against 14. The Makefile merges the fingers of each transistor back into one multi-finger device with every extracted capacitor kept (python/sasilo/merge.py), and the sign-off simulates that netlist. A trim run of the core at tt gave 2.4760 GHz merged against 2.4758 GHz unmerged, in 13 s against 3.8 minutes.
 - **The first terminal-voltage figure counted the gates of the bank switches that are on.** Their gate sits at the supply, 1.98 V at the high corners, as any logic gate's does. The row counts each switch by its drain junction, which the bank MIM drives from the resonator while the switch is off.
+- **The shortened trims read a window that began before their data.** ngspice writes the first saved point one step after the start of the save, so a 100 ns trim saved from 50 ns left the 50 ns steadiness window 4 ps outside its data, and the bench failed (lock and locked benches at tt, first cut of the shortened runs). The short runs now save from 60 ns before their end, and the trim's pytest cases start their data one step late as ngspice does.
+- **Lock runs cut from 250 to 200 ns moved the lock edges inwards by up to 5.4 MHz.** Near either edge the oscillator's own tone beside the forced carrier dies away over about 200 ns. At 2.2296 GHz out at tt and 2.2821 GHz at ss_hot the 200 ns runs still carried it at -38.6 and -38.9 dBc against the measure's -40 dBc, and 2.6440 GHz at ss_hot read -35.3 dBc, where the 250 ns runs had locked (lock bench at each corner, each lock run read again). The high edge at ss_hot fell from 2.6444 to 2.6390 GHz, beyond the search's 5 MHz. Lock runs were put back to 250 ns, and the cuts were made in the number of runs instead.
 
 Model
 -----

@@ -63,8 +63,8 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 # BAND TRIM
 
-def free_run(f, stop=200e-9, growth=0.0, modulation=0.0):
-    time = np.linspace(100e-9, stop, 20_001)
+def free_run(f, stop=200e-9, growth=0.0, modulation=0.0, start=100e-9):
+    time = np.linspace(start, stop, 20_001)
     envelope = 0.4 * np.exp(growth * (time - stop)) * (1 + modulation * np.sin(2 * math.pi * 90e6 * time))
     return time, envelope * np.sin(2 * math.pi * f * time)
 
@@ -89,6 +89,55 @@ def test_trim_with_no_steady_code_fails():
     found = bench.steady_frequencies({0: free_run(2.44e9, growth=2e7)}, 200e-9)
     with pytest.raises(bench.BenchError):
         bench.nearest_code(found)
+
+
+def fake_trim(monkeypatch, table):
+    """bench.simulate answering each trim run with a free run at the table's frequency, None for a squegging code."""
+    ran = []
+
+    def simulate(name, stop, params, probes, save_from=0.0, step=None, fixture=None):
+        code = params["code"]
+        ran.append(code)
+        frequency = table[code]
+        time, out = free_run(frequency or 2.44e9, stop=stop, modulation=0.0 if frequency else 0.18, start=save_from + 4e-12)
+        return {"time": time, probes[0]: out / 2, probes[1]: -out / 2}
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return ran
+
+
+PLANS = [
+    ({0: 2.69e9, 1: 2.58e9, 2: 2.47e9, 3: 2.38e9}, 2, [2, 3]),
+    ({0: 2.61e9, 1: 2.48e9, 2: 2.37e9, 3: 2.28e9}, 1, [2, 1]),
+    ({0: 2.79e9, 1: 2.68e9, 2: 2.58e9, 3: 2.49e9}, 3, [2, 3]),
+    ({0: 2.43e9, 1: 2.33e9, 2: 2.24e9, 3: 2.15e9}, 0, [2, 1, 0]),
+    ({0: 2.61e9, 1: 2.452e9, 2: 2.432e9, 3: 2.28e9}, 2, [2, 1]),
+]
+
+
+@pytest.mark.parametrize("table, code, ran", PLANS)
+def test_trim_walks_to_the_nearest_code(monkeypatch, table, code, ran):
+    runs = fake_trim(monkeypatch, table)
+    assert bench.trim(False)[0] == code
+    assert runs == ran
+    assert code == bench.nearest_code(table)
+
+
+@pytest.mark.parametrize("table, code, ran", PLANS)
+def test_trim_of_every_code_agrees_with_the_walk(monkeypatch, table, code, ran):
+    runs = fake_trim(monkeypatch, table)
+    assert bench.trim(False, every=True)[0] == code
+    assert runs == [0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("table, code", [
+    ({0: 2.61e9, 1: 2.48e9, 2: None, 3: 2.28e9}, 1),            # squegging first code
+    ({0: 2.69e9, 1: 2.58e9, 2: 2.47e9, 3: None}, 2),            # squegging neighbour
+    ({0: 2.38e9, 1: 2.47e9, 2: 2.58e9, 3: 2.69e9}, 1),          # frequencies out of order
+])
+def test_trim_that_cannot_walk_runs_every_code(monkeypatch, table, code):
+    runs = fake_trim(monkeypatch, table)
+    assert bench.trim(False)[0] == code
+    assert sorted(set(runs)) == [0, 1, 2, 3]
 
 
 # CORE DEVICES

@@ -75,40 +75,72 @@ def window(low, high):
     return locked, calls
 
 
-def test_edges_without_brackets_bisect_from_the_centre():
-    locked, _ = window(2.30e9, 2.62e9)
-    low, high = bench.edges(locked, 2.47e9, 10)
-    assert 2.30e9 <= low < 2.30e9 + 0.27e9 / 2 ** 10 * 1.01
-    assert 2.62e9 - 0.23e9 / 2 ** 10 * 1.01 < high <= 2.62e9
-
-
-def test_edges_inside_brackets_take_few_runs():
+def test_edge_without_a_guess_bisects_from_the_centre():
     locked, calls = window(2.30e9, 2.62e9)
-    brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
-    low, high = bench.edges(locked, 2.47e9, 6, brackets)
-    assert 2.30e9 <= low < 2.30e9 + 0.02e9 / 2 ** bench.BRACKET_BISECTIONS * 1.01
-    assert 2.62e9 - 0.02e9 / 2 ** bench.BRACKET_BISECTIONS * 1.01 < high <= 2.62e9
-    assert len(calls) == 1 + 2 * (2 + bench.BRACKET_BISECTIONS)
+    low = bench.edge(locked, 2.47e9, 2.20e9, 1e6)
+    high = bench.edge(locked, 2.47e9, 2.70e9, 1e6)
+    assert 2.30e9 <= low < 2.30e9 + 1e6
+    assert 2.62e9 - 1e6 < high <= 2.62e9
+    # 270 and 230 MHz halved down to 1 MHz, and the centre never run
+    assert len(calls) == 9 + 8
+    assert 2.47e9 not in calls
 
 
-def test_edges_outside_brackets_fall_back():
-    # low edge inside the inner bracket end, high edge beyond the outer one
+def test_edge_near_its_guess_takes_few_runs():
+    locked, calls = window(2.30e9, 2.62e9)
+    low = bench.edge(locked, 2.47e9, 2.20e9, 2.5e6, guess=2.304e9, width=10e6)
+    assert 2.30e9 <= low < 2.30e9 + 2.5e6
+    # the guess, one step inwards, then 10 MHz halved down to 2.5 MHz
+    assert len(calls) == 2 + 2
+    calls.clear()
+    high = bench.edge(locked, 2.47e9, 2.70e9, 2.5e6, guess=2.615e9, width=10e6)
+    assert 2.62e9 - 2.5e6 < high <= 2.62e9
+    assert len(calls) == 2 + 2
+
+
+@pytest.mark.parametrize("guess", [2.21e9, 2.45e9, 2.10e9, 2.60e9])
+def test_edge_far_from_its_guess_is_found_all_the_same(guess):
     locked, _ = window(2.35e9, 2.66e9)
-    brackets = [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]
-    low, high = bench.edges(locked, 2.47e9, 8, brackets)
-    assert 2.35e9 <= low < 2.35e9 + 0.16e9 / 2 ** 8 * 1.01
-    assert 2.66e9 - 0.07e9 / 2 ** 8 * 1.01 < high <= 2.66e9
+    assert 2.35e9 <= bench.edge(locked, 2.47e9, 2.20e9, 2.5e6, guess=guess, width=10e6) < 2.35e9 + 2.5e6
 
 
-def test_edges_at_the_end_of_the_search():
+@pytest.mark.parametrize("guess", [None, 2.65e9, 2.75e9])
+def test_edge_at_the_end_of_the_search(guess):
     locked, _ = window(1e9, 3e9)
-    assert bench.edges(locked, 2.47e9, 6, [(2.31e9, 2.29e9), (2.61e9, 2.63e9)]) == list(SEARCH)  # exact: the ends themselves
+    found = bench.edge(locked, 2.47e9, 2.70e9, 5e6, guess=guess, width=10e6)
+    if guess is None:
+        assert 2.70e9 - 5e6 <= found <= 2.70e9
+    else:
+        assert found == 2.70e9  # exact: the end itself
 
 
-def test_edges_fail_without_lock_at_the_centre():
+def test_edges_both_sides_in_either_order():
+    locked, _ = window(2.30e9, 2.66e9)
+    assert bench.edge(locked, 2.47e9, 2.20e9, 5e6) < 2.30e9 + 5e6
+    assert bench.edge(locked, 2.47e9, 2.70e9, 5e6) > 2.66e9 - 5e6
+    locked, _ = window(2.34e9, 2.62e9)
+    assert bench.edge(locked, 2.47e9, 2.70e9, 5e6) > 2.62e9 - 5e6
+    assert bench.edge(locked, 2.47e9, 2.20e9, 5e6) < 2.34e9 + 5e6
+
+
+@pytest.mark.parametrize("guess", [None, 2.40e9])
+def test_edge_fails_without_lock_at_the_centre(guess):
     locked, _ = window(2.50e9, 2.60e9)
     with pytest.raises(BenchError):
-        bench.edges(locked, 2.47e9, 6)
+        bench.edge(locked, 2.47e9, 2.20e9, 5e6, guess=guess, width=10e6)
+
+
+def test_edge_with_a_guess_needs_a_first_step():
+    locked, _ = window(2.30e9, 2.62e9)
+    with pytest.raises(BenchError):
+        bench.edge(locked, 2.47e9, 2.20e9, 5e6, guess=2.30e9, width=0.0)
+
+
+def test_cached_runs_each_frequency_once():
+    locked, calls = window(2.30e9, 2.62e9)
+    once = bench.cached(locked)
+    assert once(2.40e9) and once(2.40e9) and not once(2.70e9)
+    assert calls == [2.40e9, 2.70e9]
 
 
 # RESONATOR
@@ -173,7 +205,7 @@ def test_contiguous_edges_ignore_a_quenched_region_far_out():
     def locked(frequency):
         calls.append(frequency)
         return 2.25e9 <= frequency <= 2.70e9 or frequency >= 3.0e9
-    low, high = model.contiguous_edges(locked, 2.47e9, 20e6, 5)
+    low, high = model.contiguous_edges(locked, 2.47e9, 20e6, 0.625e6)
     assert 2.25e9 <= low < 2.25e9 + 20e6 / 2 ** 5 * 1.01
     assert 2.70e9 - 20e6 / 2 ** 5 * 1.01 < high <= 2.70e9
     assert max(calls) < 2.75e9
@@ -181,6 +213,6 @@ def test_contiguous_edges_ignore_a_quenched_region_far_out():
 
 def test_contiguous_edges_fail_at_the_end_of_the_search():
     with pytest.raises(BenchError):
-        model.contiguous_edges(lambda frequency: frequency > 2.0e9, 2.47e9, 20e6, 5)
+        model.contiguous_edges(lambda frequency: frequency > 2.0e9, 2.47e9, 20e6, 0.625e6)
     with pytest.raises(BenchError):
-        model.contiguous_edges(lambda frequency: abs(frequency - 2.3e9) < 0.1e9, 2.47e9, 20e6, 5)
+        model.contiguous_edges(lambda frequency: abs(frequency - 2.3e9) < 0.1e9, 2.47e9, 20e6, 0.625e6)

@@ -45,13 +45,13 @@ The model bench makes every parameter at the corner it runs, from its own block 
    * - parameter
      - block run
    * - f_code0 to f_code3
-     - the band trim of the lock bench: every code free-runs 200 ns from the operating point after a kick
+     - the band trim, run through all four codes: every code free-runs 100 ns from the operating point after a kick
    * - q_loaded, R (r_tank)
      - two AC runs at the operating point with a unit current into v1 and into v2, with M1's transconductance taken out of the two-port (Y21 set to Y12), and a pole fit of (v1 - v2) / i(v1)
    * - growth rate
      - the same AC runs with M1 left in: the real part of the oscillator's pole at rest
    * - A0, I_osc, follower_gain, v_out, i_supply
-     - a free run of the chosen code, read over its last 40 ns
+     - a free run of the chosen code for 100 ns from the operating point after a kick, read over its last 40 ns
    * - g_start, i_m1
      - from the growth rate (a (R g_start - 1) equals it) and from A0 (R I_osc(A0) = A0)
    * - t_s (t_source)
@@ -64,7 +64,7 @@ The loaded Q, the growth rate, A0, M1's source and the limiter are taken at the 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench follows the model's locked band outwards from the chosen code's frequency in 20 MHz steps and bisects each edge five times, because far from the band a strong forced tone can quench the model's own tone, which would also read as locked. It searches the transistors' edges with the lock bench's measure (250 ns runs, the last 100 ns judged). The transistors' search starts in a bracket of 8 % of the model's half range either side of each model edge and falls back to the lock bench's search from the free-running frequency where the edge lies outside it. lock_error_pct is the difference of the two single-sided ranges as a percentage of the transistors'.
+The model bench follows the model's locked band outwards from the chosen code's frequency in 20 MHz steps and bisects each edge to 2.5 MHz, because far from the band a strong forced tone can quench the model's own tone, which would also read as locked. It searches the transistors' edges with the lock bench's measure (250 ns runs, the last 100 ns judged), each to 2.5 MHz. The low edge is tried first at the model's low edge, and steps of 10 MHz that double walk outwards while it locks and inwards while it does not until they bracket the edge. The high edge is searched the same way from the mirror image of the transistors' low edge about the free-running frequency. lock_error_pct is the difference of the two single-sided ranges as a percentage of the transistors'.
 
 The model does not meet the specification's 10 % at every corner. The tank and the injection agree: at tt and 2.25 GHz out the locked v1 - v2 is 0.525 V in the model's first cut and 0.526 V on the transistors. At the lower edge the model shows the picture of the transistors. The oscillator's own tone returns beside the forced carrier, pushed above the free-running frequency, at -14 dBc and 2.555 GHz with 2.19 GHz out (model at tt with the release run's parameters, a scratch run), against -4.9 dBc and 2.526 GHz with 2.20 GHz out on the transistors. What differs is how far from the centre the forced tone still quenches the oscillator's own. That is set by how fast M1's limiting follows the beat between the two tones, which the bypassed source governs. A 5 pF capacitor added from s1 to ground costs the transistors their lock at 2.25 GHz out, and the model's single-sided range at tt grows from 10.6 to 12.3 % when t_s is cut from 0.27 to 0.2 ns (scratch runs). The largest miss is at ss_cold. A voltage limit like the transistors' there lowers the model's locked amplitude but widens its range, so it is not the cause, and we have not found it. The six attempts are recorded in the design notes. With weaker drive the model and the transistors come together: at tt the model gives 4.64 % at 75 mV and 7.87 % at 106 mV per side, where the transistor sweep of the section on the reference expression measured 4.56 and 7.40 % (the records below and that sweep).
 

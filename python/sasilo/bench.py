@@ -3,6 +3,7 @@ import dataclasses
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,10 +16,37 @@ ROOT = Path(__file__).resolve().parents[2]
 CENTRE = 2.44e9
 CHANNELS = (1.19e9, 1.22e9, 1.25e9)
 SEARCH = (2.20e9, 2.70e9)
-BISECTIONS = 6
-# Trims and lock searches only decide a frequency or a lock, and run with twice the figures' step.
+FIGURE_STEP = 4e-12
+# Trims and lock searches only decide a code or a lock, so they run at twice the figures' step.
 SEARCH_STEP = 8e-12
-BRACKET_BISECTIONS = 3
+
+# BAND TRIM
+# The codes run about 4 % apart. The oscillator is steady within 10 ns of its kick, so 100 ns leave
+# 50 ns to settle and 50 ns for the steadiness test.
+TRIM_STOP = 100e-9
+FIRST_CODE = 2
+
+# LOCK SEARCH
+# Near either edge the oscillator's own tone takes about 200 ns to fall 40 dB below the forced carrier,
+# so a lock run lasts 250 ns and the lock test reads the last 100 ns.
+LOCK_STOP = 250e-9
+# Each edge to within 5 MHz, 0.2 % of the band's centre.
+LOCK_RESOLUTION = 5e6
+
+# FREE RUNS
+# From the enable edge, the bias comes up and the oscillator is steady by about 90 ns at ss_hot, the
+# slowest corner, and the last 50 ns are read. These runs only decide start-up and a frequency, so
+# they run at the search step.
+FREERUN_STOP = 200e-9
+
+# FIGURE RUNS
+# Locked runs lock within about 20 ns and read the last 100 ns for lock, the last 40 ns for the figures.
+LOCKED_STOP = 130e-9
+# A wake-up is read from the enable edge to past the specification's 250 ns, against the last 10 ns.
+# Its times are resolved to about a carrier cycle (0.4 ns), so it runs at the search step.
+WAKE_EDGE = 20e-9
+WAKE_STOP = 300e-9
+
 OUTPUTS = ["v(outp)", "v(outn)"]
 GATES = ["v(xdut.gp)", "v(xdut.gn)"]
 LOCK_WINDOW = 100e-9
@@ -95,7 +123,7 @@ def run_deck(name, lines, data):
     return data
 
 
-def simulate(name, stop, params, probes, save_from=0.0, step=4e-12, fixture=MACRO):
+def simulate(name, stop, params, probes, save_from=0.0, step=FIGURE_STEP, fixture=MACRO):
     """One transient of the fixture; returns the saved waveforms."""
     lines = [
         f"* sasilo bench run {name}",
@@ -178,21 +206,49 @@ def show(name, value, digits=6):
 
 # BAND TRIM
 
-def trim(verbose, fixture=MACRO):
-    """Free-run every code from the operating point with en high and a kick, and keep the steady one nearest 2.44 GHz."""
-    stop = 200e-9
-    runs = {}
-    for code in range(4):
-        waves = simulate(f"trim{code}", stop, dict(code=code, ain=0, kick=1e-3), list(fixture.outputs),
-                         save_from=100e-9, step=SEARCH_STEP, fixture=fixture)
-        runs[code] = differential(waves, fixture)
-    found = steady_frequencies(runs, stop)
+def trim(verbose, fixture=MACRO, every=False):
+    """Free-run codes from the operating point with en high and a kick, and keep the steady one nearest 2.44 GHz.
+
+    Each code adds bank capacitance, so the frequency falls from code to code. The trim starts at
+    FIRST_CODE and walks towards the centre until it has passed it or run out of codes. A code that is
+    not steady, or a frequency out of that order, sends the trim through every code, as does every.
+    """
+    found, ran = {}, set()
+
+    def frequency(code):
+        if code not in ran:
+            ran.add(code)
+            waves = simulate(f"trim{code}", TRIM_STOP, dict(code=code, ain=0, kick=1e-3), list(fixture.outputs),
+                             save_from=TRIM_STOP - 60e-9, step=SEARCH_STEP, fixture=fixture)
+            found.update(steady_frequencies({code: differential(waves, fixture)}, TRIM_STOP))
+        return found.get(code)
+
+    if every or not walk(frequency):
+        for code in range(4):
+            frequency(code)
     if verbose:
-        for code, frequency in found.items():
-            show(f"trim_f_code{code}_ghz", frequency / 1e9)
+        for code in sorted(found):
+            show(f"trim_f_code{code}_ghz", found[code] / 1e9)
     code = nearest_code(found)
     show("band_code", code)
     return code, found[code]
+
+
+def walk(frequency, first=FIRST_CODE, codes=4):
+    """Codes from first towards the centre until one falls on its other side; False where the walk cannot decide."""
+    previous = frequency(first)
+    if previous is None:
+        return False
+    step = 1 if previous > CENTRE else -1
+    code = first + step
+    while 0 <= code < codes:
+        current = frequency(code)
+        if current is None or (current - previous) * step >= 0:
+            return False
+        if (current - CENTRE) * step <= 0:
+            break
+        previous, code = current, code + step
+    return True
 
 
 def steady_frequencies(runs, stop):
@@ -214,41 +270,61 @@ def nearest_code(found):
     return min(found, key=lambda one: abs(found[one] - CENTRE))
 
 
-def edges(is_locked, centre, bisections, brackets=None, search=SEARCH):
-    """Both locking edges of the output frequency, bisected from centre towards each end of the search.
+# LOCK SEARCH
 
-    With brackets, each edge is first looked for between the bracket's inner and outer frequency, and
-    the search falls back to the whole way from centre or to the end of the search range where the edge
-    lies outside.
+def cached(is_locked):
+    """is_locked that runs each frequency once."""
+    seen = {}
+
+    def once(frequency):
+        if frequency not in seen:
+            seen[frequency] = is_locked(frequency)
+        return seen[frequency]
+    return once
+
+
+def edge(is_locked, centre, far, resolution, guess=None, width=None):
+    """The last locked frequency from centre towards far, to within resolution.
+
+    Without a guess the edge is bisected between centre and far. With one, steps that start at width
+    and double walk from the guess, outwards while it locks and inwards while it does not, until they
+    bracket the edge, and the bracket is then bisected. Only where no locked frequency turns up is the
+    centre itself run, and it must lock.
     """
-    if not is_locked(centre):
-        raise BenchError(f"no lock at the free-running frequency, {centre / 1e9:.4f} GHz")
-    found = []
-    for side, far in enumerate(search):
-        inside, outside, steps = centre, far, bisections
-        if brackets is not None:
-            inner, outer = brackets[side]
-            if not is_locked(inner):
-                outside = inner
-            elif is_locked(outer):
-                inside = outer
+    direction = 1 if far > centre else -1
+
+    def clip(frequency):
+        return centre + direction * min(max((frequency - centre) * direction, 0.0), (far - centre) * direction)
+
+    inside, outside = centre, far
+    if guess is not None and clip(guess) != centre:
+        if not width > 0:
+            raise BenchError(f"a guessed edge needs a positive first step, not {width}")
+        start, step = clip(guess), width
+        if is_locked(start):
+            inside = start
+            while inside != far:
+                outside = clip(inside + direction * step)
+                if not is_locked(outside):
+                    break
+                inside, step = outside, 2 * step
             else:
-                inside, outside, steps = inner, outer, BRACKET_BISECTIONS
-        if outside == far and is_locked(far):
-            found.append(far)
-            continue
-        found.append(bisect(is_locked, inside, outside, steps))
-    return found
-
-
-def bisect(is_locked, inside, outside, steps):
-    """The last locked frequency after halving the step between a locked and an unlocked one."""
-    for _ in range(steps):
+                return far
+        else:
+            outside = start
+            while True:
+                inside = clip(outside - direction * step)
+                if inside == centre or is_locked(inside):
+                    break
+                outside, step = inside, 2 * step
+    while abs(outside - inside) > resolution:
         middle = (inside + outside) / 2
         if is_locked(middle):
             inside = middle
         else:
             outside = middle
+    if inside == centre and not is_locked(centre):
+        raise BenchError(f"no lock at the free-running frequency, {centre / 1e9:.4f} GHz")
     return inside
 
 
@@ -262,11 +338,12 @@ def single_sided(low, high):
 # BENCHES
 
 def freerun(arguments):
-    """Each code started from the enable edge with no drive, 300 ns, read over the last 50 ns."""
-    stop, edge = 300e-9, 5e-9
+    """Each code started from the enable edge with no drive, read over the last 50 ns."""
+    stop, enable = FREERUN_STOP, 5e-9
     started, swings, found = 1, [], {}
     for code in range(4):
-        waves = simulate(f"freerun{code}", stop, dict(code=code, ain=0, en0=0, ton=edge), OUTPUTS, save_from=150e-9)
+        waves = simulate(f"freerun{code}", stop, dict(code=code, ain=0, en0=0, ton=enable), OUTPUTS,
+                         save_from=stop - 60e-9, step=SEARCH_STEP)
         time, out = differential(waves)
         steady, _ = measure.steady(time, out, stop)
         if not steady:
@@ -283,7 +360,7 @@ def freerun(arguments):
         show("band_code", nearest_code(found))
 
 
-def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=4e-12, drive=None):
+def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=FIGURE_STEP, drive=None):
     # Without a drive no .param line is added, and the deck's own ain of 0.15 V stands.
     params = dict(code=code, fin=f_in) | ({} if drive is None else dict(ain=drive))
     waves = simulate(name, stop, params, probes, save_from=stop - LOCK_WINDOW - 10e-9, step=step, fixture=fixture)
@@ -300,7 +377,7 @@ def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=4e-12,
 def locked(arguments):
     """Trim, then 1.19, 1.22 and 1.25 GHz in; every figure is the worst of the three channels."""
     code, _ = trim(arguments.verbose)
-    stop = 200e-9
+    stop = LOCKED_STOP
     _, netlist, _ = environment()
     injected = core_devices(netlist, INJECTED[0], INJECTED[1])
     oscillator = core_devices(netlist, OSCILLATOR[0], OSCILLATOR[1])
@@ -340,20 +417,26 @@ def locked(arguments):
 
 
 def lock(arguments):
-    """Trim, then bisect each locking edge between the trimmed frequency and the ends of the search range."""
+    """Trim, then each locking edge between the trimmed frequency and the ends of the search range.
+
+    The low edge is bisected. The high edge is first looked for at the low one's mirror image about
+    the trimmed frequency, where a lock range close to symmetric puts it.
+    """
     code, free = trim(arguments.verbose)
-    stop = 250e-9
     runs = 0
 
     def is_locked(f_out):
         nonlocal runs
         runs += 1
-        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, stop, step=SEARCH_STEP, drive=getattr(arguments, "drive", None))
+        _, state = locked_at(f"lock{runs:02d}", code, f_out / 2, LOCK_STOP, step=SEARCH_STEP,
+                             drive=getattr(arguments, "drive", None))
         if arguments.verbose:
             print(f"lock run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
 
-    low, high = edges(is_locked, free, BISECTIONS)
+    is_locked = cached(is_locked)
+    low = edge(is_locked, free, SEARCH[0], LOCK_RESOLUTION)
+    high = edge(is_locked, free, SEARCH[1], LOCK_RESOLUTION, guess=2 * free - low, width=2 * LOCK_RESOLUTION)
     show("low_ghz", low / 1e9)
     show("high_ghz", high / 1e9)
     show("single_sided_pct", single_sided(low, high))
@@ -362,13 +445,14 @@ def lock(arguments):
 def wake(arguments):
     """Trim, then three wake-ups from power-down with the drive on; the worst channel's settling time."""
     code, _ = trim(arguments.verbose)
-    stop, edge = 500e-9, 20e-9
+    stop, enable = WAKE_STOP, WAKE_EDGE
     times, gates = [], []
     for f_in in CHANNELS:
-        waves = simulate(f"wake{f_in / 1e9:.2f}", stop, dict(code=code, fin=f_in, en0=0, ton=edge), OUTPUTS + GATES)
+        waves = simulate(f"wake{f_in / 1e9:.2f}", stop, dict(code=code, fin=f_in, en0=0, ton=enable), OUTPUTS + GATES,
+                         step=SEARCH_STEP)
         time, out = differential(waves)
-        times.append(measure.settle_time(time, out, 2 * f_in, edge, stop))
-        gates.append(max(bias_settle_time(time, waves[gate], f_in, edge, stop) for gate in GATES))
+        times.append(measure.settle_time(time, out, 2 * f_in, enable, stop))
+        gates.append(max(bias_settle_time(time, waves[gate], f_in, enable, stop) for gate in GATES))
         if arguments.verbose:
             print(f"channel {f_in / 1e9:.2f} GHz in: {times[-1] * 1e9:.2f} ns, gate bias {gates[-1] * 1e9:.2f} ns", flush=True)
     show("time_ns", max(times) * 1e9)
@@ -429,13 +513,24 @@ def main():
 
 
 def guarded(action, *arguments):
-    """Runs a bench and turns a failed run or measurement into its message and exit status 1."""
+    """Runs a bench and turns a failed run or measurement into its message and exit status 1.
+
+    The bench's CPU time, its own and that of every ngspice run, is printed last either way.
+    """
     try:
         action(*arguments)
     except (BenchError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
+    finally:
+        print(f"cpu time {cpu_seconds():.1f} s", flush=True)
     return 0
+
+
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs that it has waited for."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ CORE = bench.Fixture(("benches/core.sp",), ("v(v1)", "v(v2)"))
 def core(arguments):
     """The core alone: band trim on its own free run, then locked at 1.19, 1.22 and 1.25 GHz in."""
     code, _ = bench.trim(arguments.verbose, fixture=CORE)
-    stop = 200e-9
+    stop = bench.LOCKED_STOP
     states = []
     for f_in in bench.CHANNELS:
         waves, is_locked = bench.locked_at(f"core{f_in / 1e9:.2f}", code, f_in, stop, list(CORE.outputs), fixture=CORE)
@@ -26,12 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description="Runs the core's bench in ngspice and prints its figures.")
     parser.add_argument("-v", "--verbose", action="store_true", help="print each run's figures too")
     arguments = parser.parse_args()
-    try:
-        core(arguments)
-    except (bench.BenchError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return bench.guarded(core, arguments)
 
 
 if __name__ == "__main__":

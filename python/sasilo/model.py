@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import bench, measure, pinet, tank
-from .bench import CENTRE, MACRO, ROOT, SEARCH, SEARCH_STEP, BenchError, Fixture, show
+from .bench import CENTRE, LOCK_STOP, MACRO, ROOT, SEARCH, SEARCH_STEP, BenchError, Fixture, show
 
 OSDI = ROOT / "build/model/sasilo.osdi"
 NOMINAL_IN = CENTRE / 2
@@ -17,18 +17,19 @@ SOURCE_BAND = (10e6, 1e9, 100)
 HOLD = Fixture(MACRO.files + ("benches/hold.sp",), MACRO.outputs)
 TANK = ("v(xdut.v1)", "v(xdut.v2)")
 MODEL_STEP = 20e6
-MODEL_BISECTIONS = 5
+# Each edge, the model's and the transistors', to within 2.5 MHz. The transistors' range is then known
+# to within 5 MHz, 1.5 % of the narrowest range so far (7 % single-sided, 340 MHz) and under a sixth of the
+# row's 10 %.
+RESOLUTION = 2.5e6
 # The model is searched wider than the transistors, so that its own edges are found wherever they are.
 MODEL_SEARCH = (1.90e9, 3.10e9)
-# Transistor edges are first tried this fraction of the model's half range either side of the model's edge.
-BRACKET = 0.08
 
 
 # BLOCK RUNS
 
 def code_frequencies(verbose):
     """The band trim of the lock bench, and every code's free-running frequency, steady or not."""
-    code, free = bench.trim(verbose)
+    code, free = bench.trim(verbose, every=True)
     _, _, folder = bench.environment()
     found = {}
     for one in range(4):
@@ -40,11 +41,11 @@ def code_frequencies(verbose):
 
 def free_running(code, f0):
     """Amplitude, follower gain, output level, M1's current and supply current of the chosen code running free."""
-    stop = 200e-9
+    stop = bench.TRIM_STOP
     _, netlist, _ = bench.environment()
     oscillator = bench.core_devices(netlist, bench.OSCILLATOR[0], bench.OSCILLATOR[1])
     probes = list(MACRO.outputs) + list(TANK) + ["i(vsupply)"] + bench.current_probes(oscillator)
-    waves = bench.simulate("free", stop, dict(code=code, ain=0, kick=1e-3), probes, save_from=100e-9)
+    waves = bench.simulate("free", stop, dict(code=code, ain=0, kick=1e-3), probes, save_from=stop - 60e-9)
     time = waves["time"]
     tank_voltage = waves[TANK[0]] - waves[TANK[1]]
     steady, _ = measure.steady(time, tank_voltage, stop)
@@ -180,8 +181,8 @@ def model_fixture(values, folder):
     return Fixture((str(wrapper), "benches/macro.sp"), MACRO.outputs, osdi=str(OSDI))
 
 
-def contiguous_edges(is_locked, centre, step, bisections, search=MODEL_SEARCH):
-    """Edges of the locked band that holds centre, marched outwards in steps and then bisected.
+def contiguous_edges(is_locked, centre, step, resolution, search=MODEL_SEARCH):
+    """Edges of the locked band that holds centre, marched outwards in steps and then bisected to resolution.
 
     Far from the band a strong forced tone can quench the free-running one, which also reads as locked,
     so the band is followed outwards from its centre instead of tested at the ends of the search.
@@ -199,7 +200,7 @@ def contiguous_edges(is_locked, centre, step, bisections, search=MODEL_SEARCH):
             if not is_locked(outside):
                 break
             inside = outside
-        found.append(bench.bisect(is_locked, inside, outside, bisections))
+        found.append(bench.edge(is_locked, inside, outside, resolution))
     return found
 
 
@@ -250,12 +251,12 @@ def run(arguments):
     def model_locked(f_out):
         nonlocal runs
         runs += 1
-        _, state = bench.locked_at(f"model{runs:02d}", code, f_out / 2, 250e-9, fixture=fixture, step=SEARCH_STEP)
+        _, state = bench.locked_at(f"model{runs:02d}", code, f_out / 2, LOCK_STOP, fixture=fixture, step=SEARCH_STEP)
         if arguments.verbose:
             print(f"model run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
 
-    model_low, model_high = contiguous_edges(model_locked, f0, MODEL_STEP, MODEL_BISECTIONS)
+    model_low, model_high = contiguous_edges(bench.cached(model_locked), f0, MODEL_STEP, RESOLUTION)
     model_range = bench.single_sided(model_low, model_high)
     show("model_low_ghz", model_low / 1e9)
     show("model_high_ghz", model_high / 1e9)
@@ -267,16 +268,16 @@ def run(arguments):
     def transistors_locked(f_out):
         nonlocal runs
         runs += 1
-        _, state = bench.locked_at(f"lock{runs:02d}", code, f_out / 2, 250e-9, step=SEARCH_STEP)
+        _, state = bench.locked_at(f"lock{runs:02d}", code, f_out / 2, LOCK_STOP, step=SEARCH_STEP)
         if arguments.verbose:
             print(f"transistor run {runs}: {f_out / 1e9:.5f} GHz out, {'locked' if state else 'not locked'}", flush=True)
         return state
 
-    half = (model_high - model_low) / 2
-    brackets = [tuple(min(max(one, SEARCH[0]), SEARCH[1]) for one in pair)
-                for pair in ((model_low + BRACKET * half, model_low - BRACKET * half),
-                             (model_high - BRACKET * half, model_high + BRACKET * half))]
-    low, high = bench.edges(transistors_locked, f0, bench.BISECTIONS, brackets)
+    # The low edge is looked for from the model's, the high edge from the mirror image of the transistors'
+    # low edge about f0, which is the nearer guess while the model is wider on both sides.
+    transistors_locked = bench.cached(transistors_locked)
+    low = bench.edge(transistors_locked, f0, SEARCH[0], RESOLUTION, guess=model_low, width=4 * RESOLUTION)
+    high = bench.edge(transistors_locked, f0, SEARCH[1], RESOLUTION, guess=2 * f0 - low, width=4 * RESOLUTION)
     transistor_range = bench.single_sided(low, high)
     show("low_ghz", low / 1e9)
     show("high_ghz", high / 1e9)

@@ -101,7 +101,7 @@ def drive_sweep(corner, record):
         # A weak drive can need longer than a run to pull the model in even at its own frequency, and a
         # strong one can hold it beyond the search.
         try:
-            low, high = model.contiguous_edges(locked, record["f0"], model.MODEL_STEP, model.MODEL_BISECTIONS)
+            low, high = model.contiguous_edges(bench.cached(locked), record["f0"], model.MODEL_STEP, model.RESOLUTION)
         except bench.BenchError as error:
             rows.append((drive, math.nan, math.nan, math.nan, str(error)))
             continue

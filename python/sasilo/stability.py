@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import ERRORS, BenchError, environment
+from .bench import ERRORS, BenchError, environment, guarded
 
 ROOT = Path(__file__).resolve().parents[2]
 SWEEP = (10.0, 100e9, 40)  # start and stop in Hz, points per decade
@@ -477,12 +477,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return guarded(run)
 
 
 if __name__ == "__main__":

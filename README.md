@@ -141,17 +141,17 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 
 | bench | configuration | what it runs | figures |
 |---|---|---|---|
-| freerun | sasilo | each band code for 300 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv, band_code |
-| lock | sasilo | band trim, then two bisections of 6 steps between the trimmed frequency and 2.20 or 2.70 GHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
-| locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 200 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
-| wake | sasilo | band trim, then three wake-ups of 500 ns from power-down with the drive on | time_ns, gate_settle_ns |
+| freerun | sasilo | each band code for 200 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv, band_code |
+| lock | sasilo | band trim, then the low edge bisected between the trimmed frequency and 2.20 GHz and the high edge searched from the low edge's mirror image towards 2.70 GHz, each to 5 MHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
+| locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 130 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
+| wake | sasilo | band trim, then three wake-ups of 300 ns from power-down with the drive on | time_ns, gate_settle_ns |
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
-| model | sasilo | band trim, a free run of the chosen code, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre and the transistors' edges searched around the model's | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
+| model | sasilo | band trim, a free run of the chosen code, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
-A trim free-runs every code for 200 ns from the operating point with en high and a 100 ps current kick on v1. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Trims and lock searches run at an 8 ps step, and every figure at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
+A trim free-runs a code for 100 ns from the operating point with en high and a 100 ps current kick on v1. The oscillator is steady within 10 ns of the kick. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Each code adds bank capacitance, so the frequency falls from code to code, and the trim runs code 10 first and walks towards 2.44 GHz until it has passed it, which takes two runs at every corner. A code that is not steady, or frequencies out of that order, send the trim through all four codes, and the model bench always runs all four because its model takes every code's frequency. Trims, lock searches, free runs and wake-ups run at an 8 ps step, and the locked, swing and model block runs at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
 
 Locked means that the zero crossings of outp - outn count twice the input frequency within 0.2 %, that its phase against the input's second harmonic moves less than 5 degrees over four sub-windows, and that no tone other than a harmonic of the input comes within 40 dB of the carrier, all over the last 100 ns of the run. The tone test reads a Hann-windowed spectrum over whole input periods, so every harmonic of the input falls on a bin. Near the lower lock edge the oscillator can keep its own tone beside a strong forced carrier, which the crossings and the phase alone do not show. The measurements (python/sasilo/measure.py) read the waveforms that ngspice writes and have their own pytest cases in tests/, among them the signals that passed the earlier crossing-and-phase test.
 
