@@ -86,9 +86,9 @@ The plan was read against the specification by reviewers who had no part in it. 
      - CI failed on a clean clone on another x86 host. The pi-network fit rejected C12 = -1.2e-30 F, the round-off of a zero element in that host's BLAS, as a negative capacitance, and the pytest case on the wrong inductors stopped there.
      - high
      - A fitted C_ct or C12 counts as negative only below 256 times the machine epsilon of the network's largest capacitance, about 1e-25 F here, so the round-off of a zero element passes with either sign and -1 fF still fails. Every comparison of floating results in the tests holds a tolerance with its reason beside it, or is exact by construction and says so.
-     - pytest cases: a zero C12 or C_ct at -1e-30 F passes, at -1 fF or -1e-24 F fails, and node fits of a zero element with the last bit of every entry of Z moved, 16 draws, all pass
+     - pytest cases: a zero C12 or C_ct at -1e-30 F passes, at -1 fF or -1e-24 F fails, and node fits of a zero element with the last bit of every entry of Z moved, 16 draws, all pass (378 passed in .ci/run on a clean clone of 3703133; not run on another host)
    * - DR17
      - CI took 50 minutes on 8 cores, and a clean-clone sign-off took 3.6 CPU-hours, so .ci/run needs 110 minutes or more on a 2-core host against CI's 120. The model bench alone took 9 to 13 minutes a corner.
      - high
      - Each search stops at the resolution that its row needs, and each run is as long as the window that it reads plus the settling before it. Trims walk from code 10 towards 2.44 GHz for 100 ns a code. Lock runs keep their 250 ns, which the edges need, and each edge is found to 5 MHz in the lock bench and 2.5 MHz in the model bench, with the high edge searched from the low edge's mirror image and the model bench's low edge from the model's. Locked runs last 130 ns, wake-ups 300 ns and free runs 200 ns, the last two at the search step. Corners, samples, rows and faults are unchanged, and each bench still runs its own trim.
-     - user plus system time of a whole .ci/run under /usr/bin/time, and the CPU time of each bench from the sign-off's logs, in the README; pytest cases of the walking trim against the trim of every code, including a squegging code and frequencies out of order, and of the edge search's resolution and run count
+     - .ci/run on a clean clone of 3703133 with an empty HOME: 1.66 CPU-hours of user plus system time under /usr/bin/time and 18.8 minutes on 8 cores, with the CPU time of each bench from the sign-off's logs, in the README; pytest cases of the walking trim against the trim of every code, including a squegging code and frequencies out of order, and of the edge search's resolution and run count
