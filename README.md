@@ -104,7 +104,7 @@ Every figure comes from the extracted core (the project's merge of Magic's extra
 
 ## Release
 
-We ran `signoff run signoff/sasilo.toml --release` once outside CI, on 467769d (2026-12-21). The commits after it change documents, the plotting of the model's records, a test, the wording of the pending list and one shared bisection in the edge searches with the same steps, and no circuit, bench figure or limit. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 19 of 20 rows. model_agreement failed with 43.04 % at ss_cold (16.4 % at tt, 9.4 % at ss_hot and 19.3 % at ff_hot), because a release counts an open row as failed. A binding row that stands open blocks a release, so no release can be cut from this design. The benches have changed since that run (their searches and runs were cut for CI's CPU time, see Tools and set-up), and the release run was not repeated on them. That takes a model that agrees within 10 % at every corner, or an out-of-reach record for the row in the locked limits file, which only the lock's owner can add after reading the six attempts.
+We ran `signoff run signoff/sasilo.toml --release` once outside CI, on 467769d (2026-12-21). The commits after it up to ca8890b change documents, the plotting of the model's records, a test, the wording of the pending list and one shared bisection in the edge searches with the same steps, and no circuit, bench figure or limit. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 19 of 20 rows. model_agreement failed with 43.04 % at ss_cold (16.4 % at tt, 9.4 % at ss_hot and 19.3 % at ff_hot), because a release counts an open row as failed. A binding row that stands open blocks a release, so no release can be cut from this design. That takes a model that agrees within 10 % at every corner, or an out-of-reach record for the row in the locked limits file, which only the lock's owner can add after reading the six attempts. The benches have changed since that run (their searches and runs were cut for CI's CPU time, see Tools and set-up), and the release run was not repeated on them.
 
 ## Layout
 
