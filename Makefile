@@ -71,10 +71,12 @@ signoff: all
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # RUN and CORE_RUN are the two sign-off runs' folders, and README_RUN names them in the README.
+# The corner table reads the bench logs of RUN at the corners of signoff/sasilo.toml.
 CORE_RUN ?= build/signoff/sasilo_core
 README_RUN ?= make test in build/signoff
 readme: deps
-	$(PYTHON) -m sasilo.results $(RUN)/spec/values.csv README.md --cpu $(RUN) $(CORE_RUN) --run "$(README_RUN)"
+	$(PYTHON) -m sasilo.results $(RUN)/spec/values.csv README.md --cpu $(RUN) $(CORE_RUN) --corners $(RUN) \
+		--run "$(README_RUN)"
 
 clean:
 	rm -rf build spec

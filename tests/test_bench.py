@@ -200,3 +200,146 @@ def test_terminal_stress_leaves_out_a_switch_gate_at_the_supply():
     waves["v(vdd)"] = np.full_like(waves["v(vdd)"], 1.98)
     stress, device = bench.terminal_stress(waves)
     assert stress < 1.95
+
+
+# DEVICE VOLTAGES OVER A WAKE-UP
+
+def wake_waves(levels=None, start=20e-9, stop=40e-9):
+    """Every probed node at 0 V from 0 to stop, with the given nodes at their levels from start on."""
+    time = np.linspace(0, stop, 401)
+    waves = {"time": time, **{probe: np.zeros_like(time) for probe in bench.STRESS_NODES}}
+    for probe, level in (levels or {}).items():
+        waves[probe] = np.where(time >= start, level, 0.0)
+    return waves
+
+
+def test_wake_stress_of_m1_with_a_known_answer():
+    # M1 on (gate-source 0.8 V) with 1.8 V from drain to source; the cascode on v1 sees less.
+    waves = wake_waves({"v(xdut.v1)": 0.9, "v(xdut.s1)": 0.1, "v(xdut.v2)": 1.9})
+    found = bench.wake_stress(waves, 20e-9)
+    assert found["M1"][:2] == (pytest.approx(1.8), "ds")
+    assert found["M1"][2] == pytest.approx(20e-9)
+    assert found["cascode"][:2] == (pytest.approx(0.9), "gd")
+    assert found["bank switch 0a"][:2] == (0.0, "junction")
+    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[3] == "M1"
+
+
+def test_wake_stress_reads_from_the_start_only():
+    waves = wake_waves({"v(xdut.v1)": 0.9, "v(xdut.s1)": 0.1, "v(xdut.v2)": 1.9})
+    waves["v(xdut.v2)"][50] = 2.5        # at 5 ns, before the enable edge
+    assert bench.wake_stress(waves, 20e-9)["M1"][0] == pytest.approx(1.8)
+    assert bench.wake_stress(waves, 0.0)["M1"][:2] == (pytest.approx(2.5), "gd")
+
+
+def follower_at_the_supply(gate):
+    """Power-down at 1.98 V, with follower p's source still at vss and its gate at gate.
+
+    The resonator sits at the supply, M1's source and the cascode's one threshold below it, and the pair's
+    gates and source at vss.
+    """
+    return wake_waves({"v(vdd)": 1.98, "v(xdut.v1)": 1.98, "v(xdut.v2)": 1.98, "v(xdut.s1)": 1.5,
+                       "v(xdut.xcore.pd)": 1.5, "v(xdut.xbuf.gatep)": gate, "v(xdut.xbuf.gaten)": 0.3})
+
+
+def test_wake_stress_leaves_out_an_off_device_at_the_supply():
+    found = bench.wake_stress(follower_at_the_supply(0.2), 20e-9)
+    volts, pair, _ = found["follower p"]
+    assert pair == "gd" and volts == pytest.approx(1.78)
+    volts, _, _, device, _ = bench.worst_stress([(F_IN, found)], list(bench.STRESSED))
+    assert device == "follower p" and volts == pytest.approx(1.78)
+
+
+def test_wake_stress_counts_the_same_drain_source_with_the_gate_on():
+    found = bench.wake_stress(follower_at_the_supply(0.5), 20e-9)
+    assert found["follower p"][:2] == (pytest.approx(1.98), "ds")
+    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(1.98), "follower p")
+
+
+def test_wake_stress_counts_gate_drain_of_an_off_device():
+    # Gate at vss and drain at the supply: drain-source is left out, gate-drain is not, and it sets the figure.
+    found = bench.wake_stress(follower_at_the_supply(0.0), 20e-9)
+    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(1.98), "follower p")
+    assert found["follower p"][1] == "gd"
+
+
+def test_wake_stress_at_the_gate_threshold_leaves_drain_source_out():
+    found = bench.wake_stress(follower_at_the_supply(bench.GATE_ON), 20e-9)
+    assert found["follower p"][1] == "gd"
+
+
+def test_wake_stress_counts_a_bank_switch_junction_throughout():
+    found = bench.wake_stress(wake_waves({"v(xdut.xcore.b1c)": -0.7}), 20e-9)
+    assert found["bank switch 1c"][:2] == (pytest.approx(0.7), "junction")
+
+
+@pytest.mark.parametrize("m1, cascode, device", [(1.5, 1.2, "M1"), (1.2, 1.5, "cascode")])
+def test_wake_stress_picks_the_worse_device_in_either_order(m1, cascode, device):
+    # M1's gate-source and the cascode's gate-source, with vdd as the cascode's gate.
+    found = bench.wake_stress(wake_waves({"v(xdut.v1)": m1, "v(vdd)": cascode}), 20e-9)
+    assert found["M1"][:2] == (pytest.approx(m1), "gs")
+    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(max(m1, cascode)), device)
+
+
+@pytest.mark.parametrize("gate, drain, volts, pair", [(1.6, 0.5, 1.6, "gs"), (0.2, 1.6, 1.4, "gd"), (0.5, 1.6, 1.6, "ds")])
+def test_wake_stress_picks_the_worse_pair_in_either_order(gate, drain, volts, pair):
+    # The pair's M2 with its source at vss: gate-source above gate-drain, then below it with the device
+    # off, so that its larger drain-source is left out, then on, so that it counts.
+    found = bench.wake_stress(wake_waves({"v(xdut.gp)": gate, "v(xdut.xcore.pd)": drain}), 20e-9)
+    assert found["M2"][:2] == (pytest.approx(volts), pair)
+
+
+@pytest.mark.parametrize("first, second, f_in", [(1.7, 1.9, 1.25e9), (1.9, 1.7, 1.19e9)])
+def test_worst_stress_over_channels_in_either_order(first, second, f_in):
+    runs = [(1.19e9, bench.wake_stress(wake_waves({"v(xdut.v1)": first}), 20e-9)),
+            (1.25e9, bench.wake_stress(wake_waves({"v(xdut.v1)": second}), 20e-9))]
+    volts, pair, _, device, picked = bench.worst_stress(runs, ["M1"])
+    assert (volts, pair, device, picked) == (pytest.approx(1.9), "gs", "M1", f_in)
+
+
+def test_worst_stress_of_a_device_missing_fails():
+    found = bench.wake_stress(wake_waves(), 20e-9)
+    del found["M1"]
+    with pytest.raises(bench.BenchError):
+        bench.worst_stress([(F_IN, found)], ["M1"])
+    with pytest.raises(bench.BenchError):
+        bench.worst_stress([], ["M1"])
+
+
+def garbled(kind):
+    waves = wake_waves({"v(xdut.v1)": 1.0})
+    if kind == "missing node":
+        del waves["v(xdut.xcore.pd)"]
+    elif kind == "missing time":
+        del waves["time"]
+    elif kind == "short node":
+        waves["v(outp)"] = waves["v(outp)"][:-1]
+    elif kind == "nan":
+        waves["v(xdut.v2)"][300] = np.nan
+    elif kind == "time backwards":
+        waves["time"] = waves["time"][::-1].copy()
+    elif kind == "text":
+        waves["v(vdd)"] = np.array(["1.8"] * len(waves["time"]), dtype=object)
+        waves["v(vdd)"][3] = "high"
+    return waves
+
+
+@pytest.mark.parametrize("kind", ["missing node", "missing time", "short node", "nan", "time backwards", "text"])
+def test_wake_stress_of_garbled_waves_fails(kind):
+    with pytest.raises(bench.BenchError):
+        bench.wake_stress(garbled(kind), 20e-9)
+
+
+def test_wake_stress_after_the_run_fails():
+    with pytest.raises(bench.BenchError):
+        bench.wake_stress(wake_waves(), 50e-9)
+
+
+@pytest.mark.parametrize("gate, drain, source, counted", [
+    (0.0, 1.98, 0.0, {"gs": 0.0, "gd": -1.98, "ds": 0.0}),       # off at the supply: drain-source left out
+    (0.5, 1.98, 0.0, {"gs": 0.5, "gd": -1.48, "ds": 1.98}),      # on: the same drain-source counts
+    (0.3, 1.98, 0.0, {"gs": 0.3, "gd": -1.68, "ds": 0.0}),       # at gate_on exactly: still off
+    (None, -0.7, 0.0, {"junction": -0.7}),                       # a bank switch
+])
+def test_wake_pairs_rule(gate, drain, source, counted):
+    found = bench.wake_pairs(*(None if value is None else np.array([value]) for value in (gate, drain, source)))
+    assert {pair: float(value[0]) for pair, value in found.items()} == pytest.approx(counted)

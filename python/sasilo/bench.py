@@ -47,6 +47,10 @@ LOCKED_STOP = 130e-9
 WAKE_EDGE = 20e-9
 WAKE_STOP = 300e-9
 
+# DRIVE MARGIN
+# 3 dB under the deck's 0.15 V peak a side, for a synthesizer output that falls short of its nominal level.
+LOW_DRIVE = 0.15 / math.sqrt(2)
+
 OUTPUTS = ["v(outp)", "v(outn)"]
 GATES = ["v(xdut.gp)", "v(xdut.gn)"]
 LOCK_WINDOW = 100e-9
@@ -64,6 +68,9 @@ STRESSED = {
     **{f"bank switch {bit}{side}": (None, f"xdut.xcore.b{bit}{side}", "0") for bit in "01" for side in "abc"},
 }
 STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node in terminals if node not in (None, "0")})
+# In a wake-up, a device's drain-source voltage counts while its gate-source voltage is above this, which
+# is below the nfet's threshold at every corner, so a device in weak inversion still counts.
+GATE_ON = 0.3
 
 # M1's channel (the oscillator's current) and the cascode's (the injected current), by their nets in the core.
 OSCILLATOR = ("v1", ("v2", "s1"))
@@ -191,6 +198,91 @@ def terminal_stress(waves):
         worst[device] = float(max(np.max(np.abs(pair)) for pair in pairs))
     device = max(worst, key=worst.get)
     return worst[device], device
+
+
+PAIRS = {"gs": "gate-source", "gd": "gate-drain", "ds": "drain-source", "junction": "drain junction"}
+
+
+def wake_pairs(gate, drain, source, gate_on=GATE_ON):
+    """The terminal voltages of one device that count in a wake-up, by the keys of PAIRS.
+
+    Gate-source and gate-drain voltages always count. Drain-source voltage counts only at the instants
+    when gate-source is above gate_on, and is 0 elsewhere: in power-down a device that is off holds up
+    to the whole supply from drain to source, which is the normal off state of a 1.8 V device at the
+    top of the supply range and no stress of the running circuit. gate_on is below the threshold, so a
+    device in weak inversion still counts. A device with no gate (None), a bank switch, counts its
+    drain junction throughout.
+    """
+    if gate is None:
+        return {"junction": drain - source}
+    return {"gs": gate - source, "gd": gate - drain, "ds": np.where(gate - source > gate_on, drain - source, 0.0)}
+
+
+def wake_stress(waves, start, gate_on=GATE_ON):
+    """Largest terminal voltage of each device of STRESSED from start to the run's end, as wake_pairs counts them.
+
+    Returns {device: (volts, pair, time)}, with pair a key of PAIRS and time the instant of the largest
+    magnitude. A missing or unequal node, a value that is not a finite number, time that does not
+    increase or a window with no sample fails.
+    """
+    def series(probe):
+        if probe not in waves:
+            raise BenchError(f"the wake-up run wrote no {probe}")
+        try:
+            return np.asarray(waves[probe], dtype=float)
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"{probe} holds a value that is not a number: {error}") from None
+
+    time = series("time")
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise BenchError("the wake-up run's time is not a strictly increasing series of finite values")
+    inside = time >= start
+    if not np.any(inside):
+        raise BenchError(f"the wake-up run ends at {time[-1]:g} s, before {start:g} s")
+
+    def node(name):
+        if name is None:
+            return None
+        if name == "0":
+            return np.zeros(int(np.count_nonzero(inside)))
+        probe = f"v({name})"
+        values = series(probe)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise BenchError(f"{probe} is not a finite series as long as the run's time")
+        return values[inside]
+
+    moments = time[inside]
+    found = {}
+    for device, terminals in STRESSED.items():
+        worst = None
+        for pair, voltage in wake_pairs(*(node(name) for name in terminals), gate_on=gate_on).items():
+            index = int(np.argmax(np.abs(voltage)))
+            if worst is None or abs(voltage[index]) > worst[0]:
+                worst = (float(abs(voltage[index])), pair, float(moments[index]))
+        found[device] = worst
+    return found
+
+
+def worst_stress(runs, devices):
+    """The largest of wake_stress's figures over runs, a list of (f_in, figures), among devices.
+
+    Returns (volts, pair, time, device, f_in); a device missing from a run fails.
+    """
+    found = []
+    for f_in, figures in runs:
+        for device in devices:
+            if device not in figures:
+                raise BenchError(f"no terminal voltage of {device} with {f_in / 1e9:.2f} GHz in")
+            found.append((*figures[device], device, f_in))
+    if not found:
+        raise BenchError("no terminal voltage to pick from")
+    return max(found, key=lambda one: one[0])
+
+
+def side_swing(waves, carrier, stop, window=40e-9):
+    """The smaller of the two outputs' peak swing at the carrier over the last window before stop."""
+    time = waves["time"]
+    return min(measure.swing(time, waves[probe], carrier, stop - window, stop) for probe in OUTPUTS)
 
 
 def differential(waves, fixture=MACRO):
@@ -338,9 +430,12 @@ def single_sided(low, high):
 # BENCHES
 
 def freerun(arguments):
-    """Each code started from the enable edge with no drive, read over the last 50 ns."""
+    """Each code started from the enable edge with no drive, read over the last 50 ns.
+
+    swing_mv is the smallest swing of every code, chosen_swing_mv that of the code nearest the centre.
+    """
     stop, enable = FREERUN_STOP, 5e-9
-    started, swings, found = 1, [], {}
+    started, swings, found = 1, {}, {}
     for code in range(4):
         waves = simulate(f"freerun{code}", stop, dict(code=code, ain=0, en0=0, ton=enable), OUTPUTS,
                          save_from=stop - 60e-9, step=SEARCH_STEP)
@@ -351,13 +446,15 @@ def freerun(arguments):
             print(f"code {code} did not reach a steady amplitude", flush=True)
             continue
         found[code] = measure.frequency(time, out, stop - 50e-9, stop)
-        swings.append(min(measure.swing(time, waves[probe], found[code], stop - 50e-9, stop) for probe in OUTPUTS))
+        swings[code] = min(measure.swing(time, waves[probe], found[code], stop - 50e-9, stop) for probe in OUTPUTS)
         show(f"f_code{code}_ghz", found[code] / 1e9)
     show("started", started)
     if swings:
-        show("swing_mv", min(swings) * 1e3)
+        show("swing_mv", min(swings.values()) * 1e3)
     if found:
-        show("band_code", nearest_code(found))
+        code = nearest_code(found)
+        show("chosen_swing_mv", swings[code] * 1e3)
+        show("band_code", code)
 
 
 def locked_at(name, code, f_in, stop, probes=OUTPUTS, fixture=MACRO, step=FIGURE_STEP, drive=None):
@@ -393,7 +490,7 @@ def locked(arguments):
         window = measure.uniform(time, -waves["i(vsupply)"], start, stop)
         results.append(dict(
             f_in=f_in, locked=int(is_locked),
-            swing=min(measure.swing(time, waves[probe], carrier, start, stop) for probe in OUTPUTS),
+            swing=side_swing(waves, carrier, stop),
             imbalance=imbalance, phase=phase,
             spur=measure.spur(time, waves["v(outp)"], waves["v(outn)"], f_in, start, stop),
             power=float(np.mean(window[1])) * float(os.environ.get("SIGNOFF_VDD", "nan")),
@@ -443,20 +540,31 @@ def lock(arguments):
 
 
 def wake(arguments):
-    """Trim, then three wake-ups from power-down with the drive on; the worst channel's settling time."""
+    """Trim, then three wake-ups from power-down with the drive on; the worst channel's settling time and terminal voltages.
+
+    The terminal voltages are read from the enable edge to the run's end by wake_stress.
+    """
     code, _ = trim(arguments.verbose)
     stop, enable = WAKE_STOP, WAKE_EDGE
-    times, gates = [], []
+    probes = list(dict.fromkeys(OUTPUTS + GATES + STRESS_NODES))
+    times, gates, stresses = [], [], []
     for f_in in CHANNELS:
-        waves = simulate(f"wake{f_in / 1e9:.2f}", stop, dict(code=code, fin=f_in, en0=0, ton=enable), OUTPUTS + GATES,
+        waves = simulate(f"wake{f_in / 1e9:.2f}", stop, dict(code=code, fin=f_in, en0=0, ton=enable), probes,
                          step=SEARCH_STEP)
         time, out = differential(waves)
         times.append(measure.settle_time(time, out, 2 * f_in, enable, stop))
         gates.append(max(bias_settle_time(time, waves[gate], f_in, enable, stop) for gate in GATES))
+        stresses.append((f_in, wake_stress(waves, enable)))
         if arguments.verbose:
             print(f"channel {f_in / 1e9:.2f} GHz in: {times[-1] * 1e9:.2f} ns, gate bias {gates[-1] * 1e9:.2f} ns", flush=True)
     show("time_ns", max(times) * 1e9)
     show("gate_settle_ns", max(gates) * 1e9)
+    for name, devices in (("terminal_max_v", list(STRESSED)), ("m1_terminal_max_v", ["M1"])):
+        volts, pair, moment, device, f_in = worst_stress(stresses, devices)
+        show(name, volts)
+        if arguments.verbose:
+            print(f"{name} set by {device}, {PAIRS[pair]}, at {moment * 1e9:.2f} ns "
+                  f"({(moment - enable) * 1e9:.2f} ns after the enable edge) with {f_in / 1e9:.2f} GHz in", flush=True)
 
 
 def bias_settle_time(time, gate, f_in, start, stop, tolerance=0.01):
@@ -469,6 +577,43 @@ def bias_settle_time(time, gate, f_in, start, stop, tolerance=0.01):
         raise BenchError(f"the pair's gate bias ends at {final:.3f} V, so it never came up")
     outside = np.nonzero(np.abs(mean - final) > tolerance * final)[0]
     return float(grid[outside[-1] + period // 2] - start) if len(outside) else 0.0
+
+
+def drive(arguments):
+    """Trim, then the three channels at LOW_DRIVE and 1.22 GHz in at the deck's drive; the swing's fall between them.
+
+    1.19 and 1.25 GHz in are judged as the lock bench judges a frequency. 1.22 GHz in runs as the locked
+    bench runs it, at either drive, and gives both swings. locked is 1 only where all three channels lock
+    at LOW_DRIVE.
+    """
+    code, _ = trim(arguments.verbose)
+    states, middle = {}, CHANNELS[1]
+    for f_in in CHANNELS:
+        if f_in == middle:
+            low, states[f_in] = locked_at(f"drive_low{f_in / 1e9:.2f}", code, f_in, LOCKED_STOP, drive=LOW_DRIVE)
+        else:
+            _, states[f_in] = locked_at(f"drive_low{f_in / 1e9:.2f}", code, f_in, LOCK_STOP, step=SEARCH_STEP,
+                                        drive=LOW_DRIVE)
+    nominal, nominal_locked = locked_at(f"drive_nominal{middle / 1e9:.2f}", code, middle, LOCKED_STOP)
+    if arguments.verbose:
+        for f_in in CHANNELS:
+            print(f"channel {f_in / 1e9:.2f} GHz in at {LOW_DRIVE:.4f} V: {'locked' if states[f_in] else 'not locked'}",
+                  flush=True)
+        print(f"channel {middle / 1e9:.2f} GHz in at the deck's drive: {'locked' if nominal_locked else 'not locked'}",
+              flush=True)
+    for state, drive_name in ((nominal_locked, "the deck's drive"), (states[middle], f"{LOW_DRIVE:.4f} V")):
+        if not state:
+            print(f"{middle / 1e9:.2f} GHz in at {drive_name} is not locked, so its swing is that of an unlocked output",
+                  flush=True)
+    swing_nominal = side_swing(nominal, 2 * middle, LOCKED_STOP)
+    swing_low = side_swing(low, 2 * middle, LOCKED_STOP)
+    if not (swing_nominal > 0 and swing_low > 0):
+        raise BenchError(f"no swing at {2 * middle / 1e9:.2f} GHz out, {swing_nominal * 1e3:.3g} mV at the deck's drive "
+                         f"and {swing_low * 1e3:.3g} mV at {LOW_DRIVE:.4f} V")
+    show("locked", int(all(states.values())))
+    show("swing_mv", swing_nominal * 1e3)
+    show("swing_low_mv", swing_low * 1e3)
+    show("swing_fall_db", 20 * math.log10(swing_nominal / swing_low))
 
 
 def swing(arguments):
@@ -489,7 +634,7 @@ def swing(arguments):
     show("swing_mv", min(swings) * 1e3)
 
 
-BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake, "swing": swing}
+BENCHES = {"freerun": freerun, "locked": locked, "lock": lock, "wake": wake, "drive": drive, "swing": swing}
 
 
 def drive_level(text):
