@@ -18,9 +18,14 @@ xband1b_n bit1 band1_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 xband1b_p bit1 band1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * REFERENCE
-* The resistor current is fed back through xm5 and the pfet mirror, so ref settles at Vgs of xm1 and the unit is Vgs/R.
-xm1 sense ref vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 3 uA/um, where Vgs tracks the resistor best over the corners
-xr1 ref vss vss sky130_fd_pr__res_high_po w=1 l=39.4 ; 50 uA at tt
+* The current into ref is fed back through xm5 and the pfet mirror, so ref settles at Vgs of xm1.
+* Vgs/R alone fell by 19 % from -40 to 85 C, and the tank's amplitude grew towards cold with it. A second
+* branch adds Vgs of xm1 less Vgs of a wide diode in weak inversion, over its own resistor, which grows with
+* temperature. The unit now rises by 6 to 15 % from -40 to 85 C at each process corner.
+xm1 sense ref vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 ; 1.5 uA/um
+xr1 ref vss vss sky130_fd_pr__res_high_po w=1 l=330 ; Vgs/R part, about 6 uA at tt
+xr_ptat ref ptat vss sky130_fd_pr__res_high_po w=1 l=6.5 ; difference part, about 44 uA at tt
+xptat ptat ptat vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09 m=2 ; 0.11 uA/um, deep in weak inversion against xm1
 xm2 ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 2.5 uA/um, short so that the pole on pbias stays high
 xm4 sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; one unit into xm1
 xm5 pbias sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 5 uA/um, keeps sense low for headroom under xm4
@@ -55,7 +60,7 @@ xm14 fb_drain pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 a
 xdrop_fb fb_drain pbias_fb vss sky130_fd_pr__res_high_po w=1 l=36 ; xm14 at 0.28 to 0.6 V, clear of triode at ss and fs hot
 
 * TAILS
-xs1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=7 ; 7 units of 50 uA, 0.35 mA holds M1's gate-drain peak near 1.84 V at the slow cold crossing with low passives
+xs1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=21 ; 21 units of 50 uA, so that the oscillator leads its injection (I_inj/I_osc 0.4 to 0.8)
 xs2 s2 nbias_low vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=40 ; 40 units of 50 uA, 2 mA
 xtp tp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=30 ; 30 units of 50 uA
 xtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=30 ; 30 units of 50 uA

@@ -9,6 +9,12 @@ xcfn gaten v2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbp vfb gatep vss sky130_fd_pr__res_high_po w=1 l=14.2 ; 5 kohm, Rb(Cf+Cg) near 10 ns
 xrbn vfb gaten vss sky130_fd_pr__res_high_po w=1 l=14.2
 
+* TANK SHUNT
+* Lowers the loaded Q so that the lock holds with 3 dB less drive at every corner. Both ends sit at the
+* resonator's DC, so it draws no DC current. Cutting the gate-bias resistors to the same shunt instead took
+* the follower bias buffer's phase margin down to 36 degrees at ff_hot.
+xshunt v1 v2 vss sky130_fd_pr__res_high_po w=1 l=9.2 ; about 3.2 kohm, 2.4 kohm across the tank with the two Rb
+
 * FOLLOWERS
 * Each follower sits in its own p-well over deep n-well with the body on its source.
 * With the body on vss the gate would need more than vdd - 0.15 V at ss_cold for a 0.65 V output.

@@ -1,7 +1,7 @@
 .subckt sasilo_core vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0
 
 * PIERCE DEVICE
-* gm/ID about 15.6 at 0.35 mA (5 uA/um), gm about 5.5 mS; every code still starts at ss_hot, code 11 with the switch loss
+* gm/ID about 12.2 at 1.0 mA (14 uA/um), gm about 12 mS, so that the oscillator leads the pair; every code starts at every corner
 xm1 v2 v1 s1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
 * PUSH-PUSH PAIR
@@ -16,29 +16,30 @@ xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=
 
 * RESONATOR CAPACITORS
 * C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
-* Sized with the bank on the extracted core, so that each process corner lands within about 1 % of a code (ss on 01, tt on 10, ff on 11)
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
+* Sized on the whole macro with the extracted core, so that each sign-off corner's code free-runs within 1 % of 2.44 GHz (ss on 01, tt on 10, ff on 11)
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=10.73 l=10.73
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=12.53 l=12.53 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
 * 2C plus 1/(w0^2 Lck) for the choke in parallel; with the ct bank and wiring about 15 % above the balancing value
-xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * BAND BANK, BIT 0
-* unit about 60 fF, 8 % of the node capacitance; switch Q above 40 at 2.4 GHz
-xcb0a v1 b0a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcb0b v2 b0b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcb0c ct b0c sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* unit about 105 fF of MIM, a step of about 4.7 %; switch Q above 40 at 2.4 GHz
+xcb0a v1 b0a sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09
+xcb0b v2 b0b sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09
+xcb0c ct b0c sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
 xsb0a b0a bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xsb0b b0b bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xsb0c1 b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; twice the side switch, in two halves about the axis
 xsb0c2 b0c bit0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * BAND BANK, BIT 1
-xcb1a v1 b1a sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcb1b v2 b1b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcb1c ct b1c sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Two steps cover the 9.5 % from ss_cold to ff_hot, so both land within 1 % of 2.44 GHz
+xcb1a v1 b1a sky130_fd_pr__cap_mim_m3_1 w=9.73 l=9.73
+xcb1b v2 b1b sky130_fd_pr__cap_mim_m3_1 w=9.73 l=9.73
+xcb1c ct b1c sky130_fd_pr__cap_mim_m3_1 w=13.74 l=13.74
 xsb1a b1a bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xsb1b b1b bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xsb1c1 b1c bit1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; as xsb0c1

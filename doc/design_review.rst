@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. Every fix below is in the circuits or the benches, and no limit was eased.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. A reading of the drawn core added DR15 to DR18 and DR24, and a reading of a proposed amplitude loop added DR19 to DR23, which led us to set the loop aside. Every fix below is in the circuits or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The plan was read against the specification by reviewers who had no part in it. 
      - low
      - The trim applies the free run's steadiness test (cycle amplitudes within 1 dB over the last 50 ns), and a code that fails it cannot be chosen.
      - pytest cases of the trim's choice with a growing and a squegging code, in both orders; trims at every corner
+   * - DR15
+     - The oscillator was weaker than its injection. I_inj/I_osc was 1.35 to 1.71 at the sign-off corners and up to 1.87 at the crossings, the chosen code free-ran at 130 to 185 mV at the output against 347 to 468 mV locked, and at tt the locked swing fell by 1.2 dB for 3 dB less drive. The ratio above 1 also put the transistors outside equation (4.7) and Adler's equation.
+     - high
+     - M1's tail rose from 0.35 to 1.0 mA with the pair kept at 2 mA, the reference's unit now rises with temperature (a branch that grows with temperature added to Vgs/R), and a 3.2 kohm poly shunt across the tank lowers the loaded Q so that the lock holds with less drive. The band plan was re-centred on the macro. I_inj/I_osc is RATIO_RANGE.
+     - project rows inj_ratio (locked bench, at most 0.9), swing_drive (at most 1 dB for 3 dB less drive at 1.22 GHz in) and lock_drive (all three channels with 3 dB less drive), at every corner in CIRUN; free-running and locked swing side by side in the README's per-corner table
    * - DR16
      - CI failed on a clean clone on another x86 host. The pi-network fit rejected C12 = -1.2e-30 F, the round-off of a zero element in that host's BLAS, as a negative capacitance, and the pytest case on the wrong inductors stopped there.
      - high
@@ -92,3 +97,38 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - Each search stops at the resolution that its row needs, and each run is as long as the window that it reads plus the settling before it. Trims walk from code 10 towards 2.44 GHz for 100 ns a code. Lock runs keep their 250 ns, which the edges need, and each edge is found to 5 MHz in the lock bench and 2.5 MHz in the model bench, with the high edge searched from the low edge's mirror image and the model bench's low edge from the model's. Locked runs last 130 ns, wake-ups 300 ns and free runs 200 ns, the last two at the search step. Corners, samples, rows and faults are unchanged, and each bench still runs its own trim.
      - .ci/run on a clean clone of 3703133 with an empty HOME: 1.66 CPU-hours of user plus system time under /usr/bin/time and 18.8 minutes on 8 cores, with the CPU time of each bench from the sign-off's logs, in the README; pytest cases of the walking trim against the trim of every code, including a squegging code and frequencies out of order, and of the edge search's resolution and run count
+   * - DR18
+     - The terminal-voltage row read only the last window of the locked runs, so the wake-up from power-down, where the amplitude can peak before the bias settles, was not read.
+     - medium
+     - The wake bench prints terminal_max_v over the whole of each wake-up. Each device is read from the instant its drain current first reaches 10 % of its settled value, because before that it holds its power-down state, and at 1.98 V every off device has the supply across it. M1 is also printed on its own.
+     - project row terminal_voltage_wake (at most 1.95 V) at every corner in CIRUN, and at every crossing in the crossings record; pytest cases of the counting rule, including a follower turning on at the supply
+   * - DR19
+     - M1's tail line also biases the follower tails and the feeds of both gate biases, so a loop that swings it 5:1 would starve the followers and drop the pair's gate bias by about 0.3 V.
+     - high
+     - The amplitude loop was set aside. A later loop would drive a gate line of its own.
+     - no loop in the design
+   * - DR20
+     - With the amplitude held, the single-sided range falls from equation (4.7)'s r/(2Q sqrt(1 - r^2)) to r/(2Q), 40 % narrower at r = 0.8.
+     - high
+     - The loop was set aside. The range is budgeted between the two, the band plan was re-centred to within 1 % at the sign-off corners, and the lock rows run at the crossings.
+     - lock rows at every corner; crossings record
+   * - DR21
+     - A loop that starts at its largest tail overstresses M1 until it acts, 2.13 to 2.21 V gate to drain at the slow cold crossing.
+     - high
+     - The loop was set aside, and the wake-up's terminal voltages are read over the whole run (DR18).
+     - terminal_voltage_wake at every corner and crossing
+   * - DR22
+     - A detector whose hold capacitor sets the dominant pole releases in about 190 ns, which with the bias's 90 ns passes the 250 ns wake-up.
+     - medium
+     - The loop was set aside.
+     - wake row at every corner
+   * - DR23
+     - A loop at rest at the start of a lock or locked run would still move the amplitude and the phase in the window that judges lock, and settled runs would cost about 350 ns each.
+     - medium
+     - The loop was set aside, and the CPU budget holds as in DR17.
+     - CPU time of .ci/run in the README
+   * - DR24
+     - The inductor models held Q = 8 at every temperature, where the top metal's series resistance has a coefficient of 3.5e-3/K (Q about 10.5 at -40 C and 6.6 at 85 C). In a scratch run of a rebalanced design the coefficient narrowed ss_cold's range from 5.55 to 4.65 % and raised M1's worst terminal voltage there from 1.59 to 1.85 V.
+     - high
+     - models/inductors.spice gives each series resistance tc1 = 3.5e-3/K with Q = 8 at 27 C, and every row is judged with it. The datasheet states Q over temperature.
+     - every row at every corner in CIRUN and at every crossing in the crossings record

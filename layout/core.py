@@ -364,7 +364,8 @@ def draw(netlist, name="sasilo_core"):
     if square("xcb0b") != b0 or square("xcb1b") != b1:
         raise ValueError("the bank's v1 and v2 sections must be equal")
     inner = pair_ring[2] + 1.0
-    column = max(c1, c2) + 2 * MIM_EDGE
+    # b1 hangs from the outer edge, so the column keeps 4.8 um beside it for the drop from b0a's switch to its plate
+    column = max(c1, c2, b1 + 4.8) + 2 * MIM_EDGE
     outer = inner + column
     y_cap = bottom_edge + RING + 0.5
     tops = {}

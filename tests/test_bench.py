@@ -204,100 +204,143 @@ def test_terminal_stress_leaves_out_a_switch_gate_at_the_supply():
 
 # DEVICE VOLTAGES OVER A WAKE-UP
 
+# Every gated device on from 20 ns, 0.8 V from gate to source: the cascode's gate (vdd) at 1 V and the other
+# gates at 0.8 V, with every source and drain at 0 V.
+ALL_ON = {"v(vdd)": 1.0, "v(xdut.v1)": 0.8, "v(xdut.gp)": 0.8, "v(xdut.gn)": 0.8,
+          "v(xdut.xbuf.gatep)": 0.8, "v(xdut.xbuf.gaten)": 0.8}
+
+
 def wake_waves(levels=None, start=20e-9, stop=40e-9):
-    """Every probed node at 0 V from 0 to stop, with the given nodes at their levels from start on."""
+    """Every probed node at 0 V up to start and at ALL_ON's level, or the given one, from start to stop."""
     time = np.linspace(0, stop, 401)
     waves = {"time": time, **{probe: np.zeros_like(time) for probe in bench.STRESS_NODES}}
-    for probe, level in (levels or {}).items():
+    for probe, level in (ALL_ON | (levels or {})).items():
         waves[probe] = np.where(time >= start, level, 0.0)
     return waves
+
+
+def currents_on(waves, start=20e-9, level=1e-3, **given):
+    """Drain current of every gated device, 0 up to start and level from it, or the given series."""
+    time = waves["time"]
+    return {device: given.get(device, np.where(time >= start, level, 0.0))
+            for device, terminals in bench.STRESSED.items() if terminals[0] is not None}
+
+
+def stress(waves, start=20e-9, **given):
+    return bench.wake_stress(waves, start, currents_on(waves, **given))
 
 
 def test_wake_stress_of_m1_with_a_known_answer():
     # M1 on (gate-source 0.8 V) with 1.8 V from drain to source; the cascode on v1 sees less.
     waves = wake_waves({"v(xdut.v1)": 0.9, "v(xdut.s1)": 0.1, "v(xdut.v2)": 1.9})
-    found = bench.wake_stress(waves, 20e-9)
+    found = stress(waves)
     assert found["M1"][:2] == (pytest.approx(1.8), "ds")
     assert found["M1"][2] == pytest.approx(20e-9)
-    assert found["cascode"][:2] == (pytest.approx(0.9), "gd")
+    assert found["cascode"][:2] == (pytest.approx(1.0), "gs")
     assert found["bank switch 0a"][:2] == (0.0, "junction")
     assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[3] == "M1"
 
 
 def test_wake_stress_reads_from_the_start_only():
     waves = wake_waves({"v(xdut.v1)": 0.9, "v(xdut.s1)": 0.1, "v(xdut.v2)": 1.9})
-    waves["v(xdut.v2)"][50] = 2.5        # at 5 ns, before the enable edge
-    assert bench.wake_stress(waves, 20e-9)["M1"][0] == pytest.approx(1.8)
-    assert bench.wake_stress(waves, 0.0)["M1"][:2] == (pytest.approx(2.5), "gd")
+    waves["v(xdut.v1)"][50] = 2.5        # at 5 ns, before the enable edge
+    assert stress(waves)["M1"][0] == pytest.approx(1.8)
+    assert stress(waves, start=0.0, level=1e-3)["M1"][0] == pytest.approx(1.8)  # M1's current is 0 at 5 ns
+    on_early = currents_on(waves, start=0.0)
+    assert bench.wake_stress(waves, 0.0, on_early)["M1"][:2] == (pytest.approx(2.5), "gs")
 
 
-def follower_at_the_supply(gate):
-    """Power-down at 1.98 V, with follower p's source still at vss and its gate at gate.
+def follower_turning_on(early_fraction):
+    """Follower p at 1.98 V: power-down up to 30 ns, turning on from 30 to 32 ns, settled from 32 ns.
 
-    The resonator sits at the supply, M1's source and the cascode's one threshold below it, and the pair's
-    gates and source at vss.
+    Up to 30 ns its gate and source sit at vss with no current. From 30 to 32 ns its gate is at 0.6 V and
+    its source at 20 mV, so 1.96 V lies from drain to source, and it carries early_fraction of its settled
+    1.5 mA. From 32 ns its gate is at 1.2 V and its source at 0.5 V. The other devices are on from 20 ns,
+    each with at most 1 V across it.
     """
-    return wake_waves({"v(vdd)": 1.98, "v(xdut.v1)": 1.98, "v(xdut.v2)": 1.98, "v(xdut.s1)": 1.5,
-                       "v(xdut.xcore.pd)": 1.5, "v(xdut.xbuf.gatep)": gate, "v(xdut.xbuf.gaten)": 0.3})
+    waves = wake_waves({"v(vdd)": 1.98, "v(xdut.v1)": 1.0, "v(xdut.v2)": 1.0, "v(xdut.s1)": 0.2,
+                        "v(xdut.xcore.pd)": 1.0, "v(xdut.gp)": 1.2, "v(xdut.gn)": 1.2, "v(xdut.xcore.s2)": 0.4,
+                        "v(xdut.xbuf.gaten)": 1.2, "v(outn)": 0.5}, start=0.0)
+    time = waves["time"]
+    turning, settled = (time >= 30e-9) & (time < 32e-9), time >= 32e-9
+    waves["v(xdut.xbuf.gatep)"] = np.select([turning, settled], [0.6, 1.2], 0.0)
+    waves["v(outp)"] = np.select([turning, settled], [0.02, 0.5], 0.0)
+    current = np.select([turning, settled], [early_fraction * 1.5e-3, 1.5e-3], 0.0)
+    return waves, currents_on(waves, start=0.0, **{"follower p": current})
 
 
-def test_wake_stress_leaves_out_an_off_device_at_the_supply():
-    found = bench.wake_stress(follower_at_the_supply(0.2), 20e-9)
-    volts, pair, _ = found["follower p"]
-    assert pair == "gd" and volts == pytest.approx(1.78)
-    volts, _, _, device, _ = bench.worst_stress([(F_IN, found)], list(bench.STRESSED))
-    assert device == "follower p" and volts == pytest.approx(1.78)
+def test_wake_stress_leaves_out_a_follower_turning_on_at_the_supply():
+    # 1 % of its current while 1.96 V lies across it: the figure is read from 32 ns, 1.48 V drain to source.
+    waves, currents = follower_turning_on(0.01)
+    volts, pair, moment = bench.wake_stress(waves, 20e-9, currents)["follower p"]
+    assert (volts, pair) == (pytest.approx(1.48), "ds") and moment == pytest.approx(32e-9)
 
 
-def test_wake_stress_counts_the_same_drain_source_with_the_gate_on():
-    found = bench.wake_stress(follower_at_the_supply(0.5), 20e-9)
-    assert found["follower p"][:2] == (pytest.approx(1.98), "ds")
-    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(1.98), "follower p")
+def test_wake_stress_counts_the_same_drain_source_with_a_tenth_of_the_current():
+    waves, currents = follower_turning_on(0.1)
+    found = bench.wake_stress(waves, 20e-9, currents)
+    assert found["follower p"] == (pytest.approx(1.96), "ds", pytest.approx(30e-9))
+    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(1.96), "follower p")
 
 
-def test_wake_stress_counts_gate_drain_of_an_off_device():
-    # Gate at vss and drain at the supply: drain-source is left out, gate-drain is not, and it sets the figure.
-    found = bench.wake_stress(follower_at_the_supply(0.0), 20e-9)
-    assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(1.98), "follower p")
-    assert found["follower p"][1] == "gd"
+def test_wake_stress_of_a_device_that_never_turns_on_fails():
+    waves, currents = follower_turning_on(0.01)
+    currents["follower p"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.BenchError, match="follower p"):
+        bench.wake_stress(waves, 20e-9, currents)
 
 
-def test_wake_stress_at_the_gate_threshold_leaves_drain_source_out():
-    found = bench.wake_stress(follower_at_the_supply(bench.GATE_ON), 20e-9)
-    assert found["follower p"][1] == "gd"
+def test_wake_stress_without_a_current_fails():
+    waves, currents = follower_turning_on(0.01)
+    del currents["M2'"]
+    with pytest.raises(bench.BenchError, match="M2'"):
+        bench.wake_stress(waves, 20e-9, currents)
+    currents["M2'"] = np.ones(5)
+    with pytest.raises(bench.BenchError):
+        bench.wake_stress(waves, 20e-9, currents)
+
+
+def test_wake_stress_keeps_counting_after_a_device_turns_off_again():
+    # M1 on from 20 ns, then its gate falls to 0.2 V at 30 ns with the drain at 2 V: gate-drain counts.
+    waves = wake_waves({"v(xdut.v1)": 0.8})
+    waves["v(xdut.v1)"] = np.where(waves["time"] >= 30e-9, 0.2, waves["v(xdut.v1)"])
+    waves["v(xdut.v2)"] = np.where(waves["time"] >= 30e-9, 2.0, 0.0)
+    assert stress(waves)["M1"][:2] == (pytest.approx(2.0), "ds")
+    waves["v(xdut.s1)"] = np.where(waves["time"] >= 30e-9, 0.6, 0.0)
+    assert stress(waves)["M1"][:2] == (pytest.approx(1.8), "gd")
 
 
 def test_wake_stress_counts_a_bank_switch_junction_throughout():
-    found = bench.wake_stress(wake_waves({"v(xdut.xcore.b1c)": -0.7}), 20e-9)
+    found = stress(wake_waves({"v(xdut.xcore.b1c)": -0.7}))
     assert found["bank switch 1c"][:2] == (pytest.approx(0.7), "junction")
 
 
 @pytest.mark.parametrize("m1, cascode, device", [(1.5, 1.2, "M1"), (1.2, 1.5, "cascode")])
 def test_wake_stress_picks_the_worse_device_in_either_order(m1, cascode, device):
     # M1's gate-source and the cascode's gate-source, with vdd as the cascode's gate.
-    found = bench.wake_stress(wake_waves({"v(xdut.v1)": m1, "v(vdd)": cascode}), 20e-9)
+    found = stress(wake_waves({"v(xdut.v1)": m1, "v(vdd)": cascode}))
     assert found["M1"][:2] == (pytest.approx(m1), "gs")
     assert bench.worst_stress([(F_IN, found)], list(bench.STRESSED))[::3] == (pytest.approx(max(m1, cascode)), device)
 
 
-@pytest.mark.parametrize("gate, drain, volts, pair", [(1.6, 0.5, 1.6, "gs"), (0.2, 1.6, 1.4, "gd"), (0.5, 1.6, 1.6, "ds")])
+@pytest.mark.parametrize("gate, drain, volts, pair", [(1.6, 0.5, 1.6, "gs"), (0.6, 1.7, 1.7, "ds"),
+                                                      (0.6, -1.3, 1.9, "gd")])
 def test_wake_stress_picks_the_worse_pair_in_either_order(gate, drain, volts, pair):
-    # The pair's M2 with its source at vss: gate-source above gate-drain, then below it with the device
-    # off, so that its larger drain-source is left out, then on, so that it counts.
-    found = bench.wake_stress(wake_waves({"v(xdut.gp)": gate, "v(xdut.xcore.pd)": drain}), 20e-9)
+    # The pair's M2 on with its source at vss: gate-source, drain-source and gate-drain each largest in turn.
+    # vdd at 2.5 V keeps the cascode above pd turned on.
+    found = stress(wake_waves({"v(xdut.gp)": gate, "v(xdut.xcore.pd)": drain, "v(vdd)": 2.5}))
     assert found["M2"][:2] == (pytest.approx(volts), pair)
 
 
 @pytest.mark.parametrize("first, second, f_in", [(1.7, 1.9, 1.25e9), (1.9, 1.7, 1.19e9)])
 def test_worst_stress_over_channels_in_either_order(first, second, f_in):
-    runs = [(1.19e9, bench.wake_stress(wake_waves({"v(xdut.v1)": first}), 20e-9)),
-            (1.25e9, bench.wake_stress(wake_waves({"v(xdut.v1)": second}), 20e-9))]
+    runs = [(1.19e9, stress(wake_waves({"v(xdut.v1)": first}))), (1.25e9, stress(wake_waves({"v(xdut.v1)": second})))]
     volts, pair, _, device, picked = bench.worst_stress(runs, ["M1"])
     assert (volts, pair, device, picked) == (pytest.approx(1.9), "gs", "M1", f_in)
 
 
 def test_worst_stress_of_a_device_missing_fails():
-    found = bench.wake_stress(wake_waves(), 20e-9)
+    found = stress(wake_waves())
     del found["M1"]
     with pytest.raises(bench.BenchError):
         bench.worst_stress([(F_IN, found)], ["M1"])
@@ -325,21 +368,42 @@ def garbled(kind):
 
 @pytest.mark.parametrize("kind", ["missing node", "missing time", "short node", "nan", "time backwards", "text"])
 def test_wake_stress_of_garbled_waves_fails(kind):
+    waves = garbled(kind)
+    currents = currents_on(wake_waves())
     with pytest.raises(bench.BenchError):
-        bench.wake_stress(garbled(kind), 20e-9)
+        bench.wake_stress(waves, 20e-9, currents)
 
 
 def test_wake_stress_after_the_run_fails():
     with pytest.raises(bench.BenchError):
-        bench.wake_stress(wake_waves(), 50e-9)
+        stress(wake_waves(), start=50e-9)
 
 
-@pytest.mark.parametrize("gate, drain, source, counted", [
-    (0.0, 1.98, 0.0, {"gs": 0.0, "gd": -1.98, "ds": 0.0}),       # off at the supply: drain-source left out
-    (0.5, 1.98, 0.0, {"gs": 0.5, "gd": -1.48, "ds": 1.98}),      # on: the same drain-source counts
-    (0.3, 1.98, 0.0, {"gs": 0.3, "gd": -1.68, "ds": 0.0}),       # at gate_on exactly: still off
-    (None, -0.7, 0.0, {"junction": -0.7}),                       # a bank switch
+@pytest.mark.parametrize("gate, drain, source, current, counted", [
+    ([0.0, 0.6], [1.98, 1.98], [0.0, 0.0], [0.0, 0.0], None),                     # never conducts: fails
+    ([0.0, 0.6], [1.98, 1.98], [0.0, 0.0], [0.0, 0.1e-3],
+     {"gs": [0, 0.6], "gd": [0, -1.38], "ds": [0, 1.98]}),                          # on from the second instant
+    ([0.0, 0.6], [1.98, 1.98], [0.0, 0.0], [0.0, 0.09e-3],
+     None),                                                                         # 9 % of its current: never on
+    ([0.6, 0.0], [1.98, 2.0], [0.0, 0.0], [1e-3, 0.0],
+     {"gs": [0.6, 0], "gd": [-1.38, -2.0], "ds": [1.98, 2.0]}),                     # stays counted once on
+    ([0.6, 0.6], [1.5, 1.5], [0.0, 0.0], [-1e-3, -1e-3],
+     {"gs": [0.6, 0.6], "gd": [-0.9, -0.9], "ds": [1.5, 1.5]}),                     # a current drawn the other way
+    (None, [-0.7, 0.1], [0.0, 0.0], None, {"junction": [-0.7, 0.1]}),              # a bank switch
 ])
-def test_wake_pairs_rule(gate, drain, source, counted):
-    found = bench.wake_pairs(*(None if value is None else np.array([value]) for value in (gate, drain, source)))
-    assert {pair: float(value[0]) for pair, value in found.items()} == pytest.approx(counted)
+def test_wake_pairs_rule(gate, drain, source, current, counted):
+    arrays = [None if value is None else np.array(value) for value in (gate, drain, source, current)]
+    settled = 1e-3 if current is not None else None
+    if counted is None:
+        with pytest.raises(bench.BenchError):
+            bench.wake_pairs(*arrays, settled)
+        return
+    found = bench.wake_pairs(*arrays, settled)
+    assert {pair: list(value) for pair, value in found.items()} == {pair: pytest.approx(value) for pair, value in counted.items()}
+
+
+def test_wake_pairs_of_a_gated_device_without_its_current_fails():
+    with pytest.raises(bench.BenchError):
+        bench.wake_pairs(np.array([0.6]), np.array([1.5]), np.array([0.0]))
+    with pytest.raises(bench.BenchError):
+        bench.wake_pairs(np.array([0.6]), np.array([1.5]), np.array([0.0]), np.array([1e-3]), 0.0)

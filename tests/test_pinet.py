@@ -313,9 +313,11 @@ def test_inductors_from_the_project_netlists():
     assert found["lchoke"] == pytest.approx(10e-9, rel=1e-12, abs=0)
     assert found["q"] == 8  # exact: parsed from text
     assert found["q_frequency"] == pytest.approx(2.44e9)
+    assert found["tc1"] == pytest.approx(3.5e-3, rel=1e-12, abs=0)  # met5's coefficient, parsed from text
 
 
-@pytest.mark.parametrize("models", ["inductors_lossless.spice", "inductors_other_q.spice", "empty.txt"])
+@pytest.mark.parametrize("models", ["inductors_lossless.spice", "inductors_other_q.spice", "inductors_other_tc.spice",
+                                    "empty.txt"])
 def test_inductor_models_that_do_not_fit_fail(models):
     with pytest.raises(BenchError):
         pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (CASES / models).read_text())

@@ -68,9 +68,20 @@ STRESSED = {
     **{f"bank switch {bit}{side}": (None, f"xdut.xcore.b{bit}{side}", "0") for bit in "01" for side in "abc"},
 }
 STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node in terminals if node not in (None, "0")})
-# In a wake-up, a device's drain-source voltage counts while its gate-source voltage is above this, which
-# is below the nfet's threshold at every corner, so a device in weak inversion still counts.
-GATE_ON = 0.3
+# A device counts in a wake-up from the first instant its drain current reaches this fraction of its settled
+# value. Until then it holds its power-down state or is being biased up from the rails, and at 1.98 V a
+# follower turning on into its grounded load has nearly the whole supply from drain to source.
+ON_CURRENT = 0.1
+SETTLED_WINDOW = 10e-9
+# Drain current of each gated device of STRESSED: a channel of the core found by its nets, or a buffer device.
+STRESS_CURRENTS = {
+    "M1": ("v1", ("v2", "s1")),
+    "cascode": ("vdd", ("v1", "pd")),
+    "M2": ("gp", ("pd", "s2")),
+    "M2'": ("gn", ("pd", "s2")),
+    "follower p": "@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id]",
+    "follower n": "@m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id]",
+}
 
 # M1's channel (the oscillator's current) and the cascode's (the injected current), by their nets in the core.
 OSCILLATOR = ("v1", ("v2", "s1"))
@@ -203,42 +214,59 @@ def terminal_stress(waves):
 PAIRS = {"gs": "gate-source", "gd": "gate-drain", "ds": "drain-source", "junction": "drain junction"}
 
 
-def wake_pairs(gate, drain, source, gate_on=GATE_ON):
+def wake_pairs(gate, drain, source, current=None, settled=None, fraction=ON_CURRENT):
     """The terminal voltages of one device that count in a wake-up, by the keys of PAIRS.
 
-    Gate-source and gate-drain voltages always count. Drain-source voltage counts only at the instants
-    when gate-source is above gate_on, and is 0 elsewhere: in power-down a device that is off holds up
-    to the whole supply from drain to source, which is the normal off state of a 1.8 V device at the
-    top of the supply range and no stress of the running circuit. gate_on is below the threshold, so a
-    device in weak inversion still counts. A device with no gate (None), a bank switch, counts its
-    drain junction throughout.
+    A gated device counts from the first instant the magnitude of its drain current reaches fraction of
+    settled, the magnitude of its mean current at the end of the run, and every pair is 0 before it.
+    Until then the device holds its power-down state or is still being biased up, with its terminals at
+    the rails or on its own bias ramp: at 1.98 V an off device has the whole supply across it, as every
+    switch and buffer of the macro has, and so has a follower that starts to conduct into its grounded
+    load. Once on, gate-source, gate-drain and drain-source all count to the end, so a trough that turns
+    the device off again is still read. A device with no gate (None), a bank switch, counts its drain
+    junction throughout. A gated device with no current, or one that never reaches the fraction, fails.
     """
     if gate is None:
         return {"junction": drain - source}
-    return {"gs": gate - source, "gd": gate - drain, "ds": np.where(gate - source > gate_on, drain - source, 0.0)}
+    if current is None or settled is None or not settled > 0:
+        raise BenchError(f"a gated device needs its drain current and a settled current above 0, not {settled}")
+    on = np.nonzero(np.abs(current) >= fraction * settled)[0]
+    if not len(on):
+        raise BenchError(f"the drain current never reaches {fraction:g} of its settled {settled:.3g} A")
+    counted = np.arange(len(gate)) >= on[0]
+    return {pair: np.where(counted, voltage, 0.0)
+            for pair, voltage in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source))}
 
 
-def wake_stress(waves, start, gate_on=GATE_ON):
+def wake_stress(waves, start, currents, fraction=ON_CURRENT, window=SETTLED_WINDOW):
     """Largest terminal voltage of each device of STRESSED from start to the run's end, as wake_pairs counts them.
 
-    Returns {device: (volts, pair, time)}, with pair a key of PAIRS and time the instant of the largest
-    magnitude. A missing or unequal node, a value that is not a finite number, time that does not
-    increase or a window with no sample fails.
+    currents holds the drain current of every gated device over the run's time, and its settled value
+    is the magnitude of its mean over the last window. Returns {device: (volts, pair, time)}, with pair a
+    key of PAIRS and time the instant of the largest magnitude. A missing or unequal node or current, a
+    value that is not a finite number, time that does not increase or a window with no sample fails.
     """
-    def series(probe):
-        if probe not in waves:
-            raise BenchError(f"the wake-up run wrote no {probe}")
+    def checked(name, values):
         try:
-            return np.asarray(waves[probe], dtype=float)
+            values = np.asarray(values, dtype=float)
         except (TypeError, ValueError) as error:
-            raise BenchError(f"{probe} holds a value that is not a number: {error}") from None
+            raise BenchError(f"{name} holds a value that is not a number: {error}") from None
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise BenchError(f"{name} is not a finite series as long as the run's time")
+        return values
 
-    time = series("time")
+    if "time" not in waves:
+        raise BenchError("the wake-up run wrote no time")
+    try:
+        time = np.asarray(waves["time"], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"the wake-up run's time is not a number: {error}") from None
     if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise BenchError("the wake-up run's time is not a strictly increasing series of finite values")
     inside = time >= start
     if not np.any(inside):
         raise BenchError(f"the wake-up run ends at {time[-1]:g} s, before {start:g} s")
+    end = time >= time[-1] - window
 
     def node(name):
         if name is None:
@@ -246,20 +274,53 @@ def wake_stress(waves, start, gate_on=GATE_ON):
         if name == "0":
             return np.zeros(int(np.count_nonzero(inside)))
         probe = f"v({name})"
-        values = series(probe)
-        if values.shape != time.shape or not np.all(np.isfinite(values)):
-            raise BenchError(f"{probe} is not a finite series as long as the run's time")
-        return values[inside]
+        if probe not in waves:
+            raise BenchError(f"the wake-up run wrote no {probe}")
+        return checked(probe, waves[probe])[inside]
 
     moments = time[inside]
     found = {}
     for device, terminals in STRESSED.items():
+        current = settled = None
+        if terminals[0] is not None:
+            if device not in currents:
+                raise BenchError(f"no drain current of {device} in the wake-up run")
+            current = checked(f"the drain current of {device}", currents[device])
+            settled = abs(float(np.mean(current[end])))
+            current = current[inside]
+        try:
+            pairs = wake_pairs(*(node(name) for name in terminals), current, settled, fraction)
+        except BenchError as error:
+            raise BenchError(f"{device}: {error}") from None
         worst = None
-        for pair, voltage in wake_pairs(*(node(name) for name in terminals), gate_on=gate_on).items():
+        for pair, voltage in pairs.items():
             index = int(np.argmax(np.abs(voltage)))
             if worst is None or abs(voltage[index]) > worst[0]:
                 worst = (float(abs(voltage[index])), pair, float(moments[index]))
         found[device] = worst
+    return found
+
+
+def stress_probes(netlist):
+    """The current probes of each gated device of STRESSED, each with its sign, for drain_currents."""
+    found = {}
+    for device, where in STRESS_CURRENTS.items():
+        if isinstance(where, str):
+            found[device] = [(where, 1)]
+        else:
+            devices = core_devices(netlist, where[0], where[1])
+            found[device] = [(probe, sign) for (_, sign, _), probe in zip(devices, current_probes(devices))]
+    return found
+
+
+def drain_currents(waves, probes):
+    """Each device's drain current, the signed sum of its probes."""
+    found = {}
+    for device, terms in probes.items():
+        missing = [probe for probe, _ in terms if probe not in waves]
+        if missing:
+            raise BenchError(f"the wake-up run wrote no {', '.join(missing)}")
+        found[device] = sum(sign * np.asarray(waves[probe], dtype=float) for probe, sign in terms)
     return found
 
 
@@ -546,7 +607,9 @@ def wake(arguments):
     """
     code, _ = trim(arguments.verbose)
     stop, enable = WAKE_STOP, WAKE_EDGE
-    probes = list(dict.fromkeys(OUTPUTS + GATES + STRESS_NODES))
+    _, netlist, _ = environment()
+    currents = stress_probes(netlist)
+    probes = list(dict.fromkeys(OUTPUTS + GATES + STRESS_NODES + [probe for terms in currents.values() for probe, _ in terms]))
     times, gates, stresses = [], [], []
     for f_in in CHANNELS:
         waves = simulate(f"wake{f_in / 1e9:.2f}", stop, dict(code=code, fin=f_in, en0=0, ton=enable), probes,
@@ -554,7 +617,7 @@ def wake(arguments):
         time, out = differential(waves)
         times.append(measure.settle_time(time, out, 2 * f_in, enable, stop))
         gates.append(max(bias_settle_time(time, waves[gate], f_in, enable, stop) for gate in GATES))
-        stresses.append((f_in, wake_stress(waves, enable)))
+        stresses.append((f_in, wake_stress(waves, enable, drain_currents(waves, currents))))
         if arguments.verbose:
             print(f"channel {f_in / 1e9:.2f} GHz in: {times[-1] * 1e9:.2f} ns, gate bias {gates[-1] * 1e9:.2f} ns", flush=True)
     show("time_ns", max(times) * 1e9)

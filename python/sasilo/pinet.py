@@ -218,7 +218,7 @@ def parameters(text, cell, model):
 
 
 def inductors(top_text, model_text):
-    """L/2, the choke, Q and the frequency at which each model's series resistance gives that Q."""
+    """L/2, the choke, Q at 27 C, the frequency at which each model's series resistance gives that Q, and its tc1."""
     text = top_text + "\n" + model_text
     values = {}
     for cell, key in (("sasilo_tank", "lhalf"), ("sasilo_choke", "lchoke")):
@@ -228,14 +228,16 @@ def inductors(top_text, model_text):
         lines = logical_lines(model_text)
         start, end = subcircuit_span(lines, cell)
         found = {re.sub(r"\s", "", line.split(None, 3)[3]) for line in lines[start + 1:end] if first(line).startswith("r")}
-        losses = [re.fullmatch(r"\{2\*3\.14159265\*([^*]+)\*" + key + r"/([^}]+)\}", one) for one in found]
+        losses = [re.fullmatch(r"\{2\*3\.14159265\*([^*]+)\*" + key + r"/([^}]+)\}(?:tc1=(\S+))?", one) for one in found]
         if len(losses) != 1 or not losses[0]:
             raise BenchError(f"{cell}'s series resistance is not one 2 pi f {key} / Q: {sorted(found)}")
-        values[key] = (inductance, number(losses[0].group(2)), number(losses[0].group(1)))
+        coefficient = losses[0].group(3)
+        values[key] = (inductance, number(losses[0].group(2)), number(losses[0].group(1)),
+                       number(coefficient) if coefficient else 0.0)
     if values["lhalf"][1:] != values["lchoke"][1:]:
-        raise BenchError("the tank and the choke have different Q or Q frequencies")
-    (lhalf, q, q_frequency), (lchoke, _, _) = values["lhalf"], values["lchoke"]
-    return dict(lhalf=lhalf, lchoke=lchoke, q=q, q_frequency=q_frequency)
+        raise BenchError("the tank and the choke have different Q, Q frequencies or temperature coefficients")
+    (lhalf, q, q_frequency, tc1), (lchoke, *_) = values["lhalf"], values["lchoke"]
+    return dict(lhalf=lhalf, lchoke=lchoke, q=q, q_frequency=q_frequency, tc1=tc1)
 
 
 def without_centre_capacitors(text, cell="sasilo_core"):

@@ -40,8 +40,9 @@ LOOPS = (
     Loop("pair_replica", "sasilo_inbias", "xmtail", 1),  # xmrep over its triode tail, gated from irep
 )
 
-# The reference current is read through a 0 V source in series with xr1.
-REFERENCE_SENSE = Loop("reference_current", "sasilo_bias", "xr1", 0)
+# The reference current is read through a 0 V source in series with the drain of xm1, which carries one unit
+# (the resistor xr1 carries only the reference's Vgs/R part).
+REFERENCE_SENSE = Loop("reference_current", "sasilo_bias", "xm1", 0)
 
 
 # NETLIST SURGERY

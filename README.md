@@ -27,7 +27,7 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 | sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
 | model | model/sasilo.va | behavioural model with the macro's pins, compiled by OpenVAF |
 
-The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models with a Q of 8 in models/inductors.spice and sit outside the drawn core.
+The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models in models/inductors.spice with a Q of 8 at 27 C, which carry the top metal's temperature coefficient (Q about 10.5 at -40 C and 6.6 at 85 C), and sit outside the drawn core.
 
 The macro has no logic. Enable and band code are pins driven from outside, so there is no logic bench, OpenROAD flow or logic fault.
 
@@ -46,16 +46,19 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 
 | item | value |
 |---|---|
-| M1 | 70 um, 0.35 mA tail, source bypass 1.7 pF |
-| pair M2, M2' | 200 um each, 2 mA tail, source bypass 10 pF |
+| M1 | 70 um, 1.0 mA tail at tt, source bypass 1.7 pF |
+| pair M2, M2' | 200 um each, 2 mA tail at tt, source bypass 10 pF |
 | cascode | 100 um, gate at vdd |
 | followers | 160 um each, AC-coupled, each in its own p-well over deep n-well |
-| C1, C2, C_CM | MIM squares of 11.05, 12.8 and two of 20.05 um |
-| tank | 12 nH in two uncoupled halves, choke 10 nH, Q of 8 |
+| C1, C2, C_CM | MIM squares of 11.22, 12.95 and two of 20.13 um |
+| band bank | MIM squares of 6.55 (bit 0) and 9.28 um (bit 1) on v1 and v2, 9.28 and 13.1 um on ct |
+| tank shunt | poly resistor of about 3.2 kohm across v1 and v2, in the buffer block |
+| reference | 50 uA unit at tt, rising by 6 to 15 % from -40 to 85 C at each process corner |
+| tank | 12 nH in two uncoupled halves, choke 10 nH, Q of 8 at 27 C, 10.5 at -40 C, 6.6 at 85 C |
 
 The internal enable line enb, loaded by every power-down switch, switches within 0.6 ns (10 to 90 %, either edge) at the four corners, and the supply current falls below 20 uA 33 to 49 ns after en goes low (benches/enable.sp at the sign-off corners, run through signoff sim).
 
-In lock the amplitude is voltage-limited. The trough of v2 stops near M1's source, which sits one effective gate-source voltage below the resonator's DC, so the amplitude follows M1's threshold and is largest at slow and cold. M1 runs at 0.35 mA to hold its gate-drain peak below 1.95 V at the slow cold crossings, and the injected current is then larger than the oscillator's own (I_inj/I_osc of 1.3 to 1.7 over the corners). The drive therefore sets part of the locked swing: at tt with 1.22 GHz in, the output fell from 476 to 414 and 327 mV peak for 3 and 6 dB less drive (locked bench at 0, -3 and -6 dB in `make drive-sweep`).
+OPERATING_PARAGRAPH
 
 ## Results
 
@@ -150,7 +153,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | freerun | sasilo | each band code for 200 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv (smallest of every code), chosen_swing_mv (the code nearest 2.44 GHz), band_code |
 | lock | sasilo | band trim, then the low edge bisected between the trimmed frequency and 2.20 GHz and the high edge searched from the low edge's mirror image towards 2.70 GHz, each to 5 MHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
 | locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 130 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
-| wake | sasilo | band trim, then three wake-ups of 300 ns from power-down with the drive on; terminal voltages from the enable edge to the end of each run, a drain-source voltage only while gate-source is above 0.3 V | time_ns, gate_settle_ns, terminal_max_v, m1_terminal_max_v, band_code |
+| wake | sasilo | band trim, then three wake-ups of 300 ns from power-down with the drive on; terminal voltages of each device from the instant its drain current first reaches 10 % of its settled value to the end of each run | time_ns, gate_settle_ns, terminal_max_v, m1_terminal_max_v, band_code |
 | drive | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in at 3 dB less drive (106 mV peak a side), 1.19 and 1.25 GHz judged as the lock bench judges a frequency and 1.22 GHz run as the locked bench runs it, then 1.22 GHz in at the nominal drive | locked (all three at 3 dB less), swing_mv, swing_low_mv, swing_fall_db, band_code |
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
@@ -164,7 +167,7 @@ Locked means that the zero crossings of outp - outn count twice the input freque
 
 The stability bench cuts the bias reference at xm5's gate, the follower bias buffer at xm2's gate, the four gate-line diodes behind their poly drops and the pair's replica at its tail gate. A loop's margin is 180 degrees less the magnitude of its phase, unwrapped from 10 Hz, at its worst unity crossing, and a loop with no crossing, or with positive feedback at 10 Hz, fails the run.
 
-The project adds six rows of its own, each at every corner. terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source voltage of M1, the cascode, the pair and the followers, and the drain junction of each bank switch, to 1.95 V, the range of the kit's nfet_01v8 model, over the locked runs from 20 ns to their end at 130 ns. terminal_voltage_wake holds the same devices to 1.95 V over the whole wake-up from the enable edge, worst channel, where a device's drain-source voltage counts only at the instants when its gate-source voltage is above 0.3 V: in power-down an off device holds up to the supply from drain to source, the normal off state of a 1.8 V device at 1.98 V, and 0.3 V is below the threshold, so a device in weak inversion still counts. Gate-source and gate-drain voltages and the bank switches' junctions count throughout. gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable. inj_ratio holds the 2f_in current of the cascode to at most 0.9 of M1's, locked at 1.22 GHz in (locked bench). swing_drive holds the fall of the smaller side's swing at 1.22 GHz in, from the nominal drive to 3 dB less, to 1 dB, and lock_drive needs lock at all three channel frequencies with 3 dB less drive (drive bench). The drive bench runs at the corners only, with no row under mismatch.
+The project adds six rows of its own, each at every corner. terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source voltage of M1, the cascode, the pair and the followers, and the drain junction of each bank switch, to 1.95 V, the range of the kit's nfet_01v8 model, over the locked runs from 20 ns to their end at 130 ns. terminal_voltage_wake holds the same devices to 1.95 V over the wake-up, worst channel. Each device is read from the first instant after the enable edge at which its drain current reaches 10 % of its settled value (its mean over the last 10 ns) to the end of the run, so a later trough that turns it off again still counts. Before that a device holds its power-down state or is still being biased up, with its terminals at the rails or on its own bias ramp. At 1.98 V an off device has the whole supply across it, as every switch and buffer of the macro has, and so has a follower that starts to conduct into its grounded load, 1.93 to 1.95 V at the slow cold crossing at 1.98 V while it carries about 2 % of its current. The bank switches' junctions count throughout. gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable. inj_ratio holds the 2f_in current of the cascode to at most 0.9 of M1's, locked at 1.22 GHz in (locked bench). swing_drive holds the fall of the smaller side's swing at 1.22 GHz in, from the nominal drive to 3 dB less, to 1 dB, and lock_drive needs lock at all three channel frequencies with 3 dB less drive (drive bench). The drive bench runs at the corners only, with no row under mismatch.
 
 Three planted faults come with the parts they test. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down and must fail off_current. tests/faults/pair_source_via_missing.patch leaves out the via stack on the pair's common source in the layout script and must fail LVS. tests/faults/pair_tail_ratio.patch gives the pair's tail mirror 4 units instead of 40 and must fail function_tt, the locked bench at tt. It moves the model's injected current: the model bench's block run of the pair gave 0.104 mA against 1.05 mA into the held resonator at tt, with the tail at 0.214 mA against 2.08 mA (scratch runs of that block on the patched and unpatched netlist). On the transistors the locked bench at tt lost lock, with i_inj_ma 0.112 and a swing of 47 mV (signoff sim of the locked bench on a patched copy).
 
