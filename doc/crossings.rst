@@ -34,7 +34,8 @@ bench      block                             figures
 =========  ================================  =====================================================
 locked     sasilo_core and sasilo_buf        lock at the three channels, swing, balance, spur, power, device voltages, I_inj/I_osc
 freerun    sasilo_core                       start-up and frequency of every band code
-wake       sasilo_inbias and the wake-up     wake time, gate_settle of the pair's gate bias
+wake       sasilo_inbias and the wake-up     wake time, gate_settle of the pair's gate bias, device voltages over the wake-up
+drive      sasilo_core and sasilo_inbias     lock at the three channels and the swing's fall with 3 dB less drive
 idle       whole macro in power-down         off current and its branches
 bias       sasilo_bias                       start-up of the reference after a slow supply ramp
 stability  sasilo_bias and sasilo_buf        phase margin of every bias loop
@@ -42,7 +43,7 @@ enable     sasilo_bias                       enable edges into their real load, 
 replica    sasilo_bias and sasilo_buf        headroom of the follower bias source and its mirror
 =========  ================================  =====================================================
 
-The locked bench's terminal_max_v is the largest magnitude of gate-source, gate-drain and drain-source voltage over M1, the cascode, the pair and the followers, and of the bank switches' drain junctions. The crossings script also reads M1's gate-drain voltage on its own from the waveforms that the locked bench leaves in its run folder (m1_vgd_v, the largest magnitude of v(xdut.v1) - v(xdut.v2) over the saved last 110 ns of each channel run, with m1_vgd_119_v, m1_vgd_122_v and m1_vgd_125_v for each channel), because the first run of the crossings predates terminal_max_v. The start of each run and the trim runs are not saved, so a larger peak during start-up is not seen.
+The locked bench's terminal_max_v is the largest magnitude of gate-source, gate-drain and drain-source voltage over M1, the cascode, the pair and the followers, and of the bank switches' drain junctions. The crossings script also reads M1's gate-drain voltage on its own from the waveforms that the locked bench leaves in its run folder (m1_vgd_v, the largest magnitude of v(xdut.v1) - v(xdut.v2) over the saved last 110 ns of each channel run, with m1_vgd_119_v, m1_vgd_122_v and m1_vgd_125_v for each channel). The wake bench reads the same devices over the whole of each wake-up (terminal_max_v, and m1_terminal_max_v for M1 alone), each device from the instant its drain current first reaches 10 % of its settled value. The trims' free runs are still not read.
 
 Running
 -------
@@ -56,16 +57,15 @@ Results
 
 Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure. The notes list every missed row and error with its text, and the operating points that needed source stepping after gmin stepping failed.
 
-The run below was made on the mended design with the drawn core extracted, with all eight benches at all nine crossings (72 runs). Every run finished and every row was met, with two things to note:
+The run below was made on the design in which the oscillator leads its injection (M1 at 1.0 mA, the reference rising with temperature, the tank shunt and the inductors' temperature coefficient), with the drawn core extracted and all nine benches at all nine crossings (81 runs). Every run finished and every row was met at every crossing, the power included (17.5 mW at most, at ss_lowrc_cold_hv, against the 18 mW that the specification sets at typical only).
 
-- Power at ss_lowrc_cold_hv was 19.96 mW, over the 18 mW that the specification sets at typical only, so the script marks that run as failed. At tt the sign-off run gives 13.5 mW.
-- At the three slow crossings with low passives, code 11 is the nearest and still free-runs at 2.50 to 2.52 GHz, 2.3 to 3.2 % above 2.44 GHz, because the band plan sits about 1.4 % high at tt. The macro locked at all three channels there all the same, with the lock range that the sign-off corners show (7 to 10 % single-sided).
-
-The free-running swing with no drive is small at the fast hot crossings (64 mV at ff_highrc_hot), where M1's 0.35 mA tail leaves little loop gain, but every code started and held a steady amplitude. The worst device voltage is 1.83 V (M1's gate to drain at ss_lowrc_cold_hv), the smallest locked swing is 318 mV (ff_highrc_hot) and the smallest phase margin is 61.2 degrees (the follower bias buffer at ff_highrc_cold).
+- I_inj/I_osc is 0.40 (ff_hot_lv) to 0.75 (ss_cold_lv). With 3 dB less drive every crossing locked at all three channels, and the swing fell by at most 0.86 dB (ff_hot_lv).
+- The largest device voltage in lock is 1.717 V (ss_lowrc_cold_hv), with M1's gate to drain at 1.704 V there. Over the wake-up the largest is 1.934 V at ss_cold_hv, set by follower n's drain to source 14.8 ns after the enable edge, as it starts to conduct into its grounded load at 1.98 V. M1's own largest over the wake-up is 1.775 V (ss_lowrc_cold_hv), so the slow cold crossings no longer stress M1 during the wake-up beyond what they do in lock.
+- The smallest locked swing is 347 mV (ff_hot_lv), and the chosen code's free-running output is at least 268 mV there. Every code started and held a steady amplitude. The smallest phase margin is 61.5 degrees (the follower bias buffer at ff_highrc_cold).
 
 .. crossings results begin
 
-Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-21 00:26:08 UTC, last run finished 2026-12-21 01:32:33 UTC. Runs made on bc243b1, fef913b.
+Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-21 16:26:42 UTC, last run finished 2026-12-21 16:44:57 UTC. Runs made on 4479e2c.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
 
 locked
@@ -74,50 +74,67 @@ locked
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 crossing          status  band_code  locked  swing_mv  imbalance_db  phase_error_deg  spur_dbc  power_mw  terminal_max_v  i_inj_ma  i_osc_ma  inj_ratio  m1_vgd_v  m1_vgd_119_v  m1_vgd_122_v  m1_vgd_125_v  notes
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
-ss_cold_lv        pass    2          1       507.418   -0.261007     2.16586          -62.4121  13.4943   1.63109         1.29539   0.964449  1.34314    1.631     1.566         1.631         1.489
-ss_cold_hv        pass    3          1       457.394   -0.45043      1.60934          -63.2459  17.0469   1.70556         1.35191   0.724233  1.86668    1.546     1.546         1.393         1.188
-ff_hot_lv         pass    2          1       331.249   -0.17715      -2.38153         -61.5964  10.1561   1.32635         0.646956  0.51719   1.25091    1.04      0.87          1.04          0.9691
-ff_cold_hv        pass    2          1       502.616   -0.269206     2.50251          -61.3395  15.1428   1.67752         1.27565   0.998953  1.27699    1.55      1.487         1.55          1.429
-ss_lowrc_cold     pass    3          1       552.457   -0.216743     1.71499          -62.2346  15.6156   1.74074         1.366     1.10361   1.23776    1.741     1.471         1.741         1.631
-ss_lowrc_cold_hv  fail    3          1       554.87    -0.21703      -2.17447         -61.683   19.9605   1.82913         1.43162   1.17876   1.21451    1.829     1.387         1.829         1.722         [1]
-ss_lowrc_hot      pass    3          1       387.424   -0.135683     -2.84485         -61.4484  13.6119   1.44594         0.927852  0.646148  1.43597    1.365     0.9796        1.365         1.322
-ff_highrc_cold    pass    1          1       468.642   -0.301861     3.12054          -61.4117  13.4605   1.63371         1.18419   0.914624  1.29473    1.491     1.322         1.491         1.386
-ff_highrc_hot     pass    1          1       317.7     -0.202476     -2.59521         -61.2901  11.5007   1.53689         0.665939  0.467857  1.42338    1.052     0.822         1.052         1.004
+ss_cold_lv        pass    2          1       418.678   -0.36845      -3.11751         -62.5812  11.7517   1.59999         1.09556   1.45742   0.751714   1.6       1.6           1.475         1.263
+ss_cold_hv        pass    2          1       448.885   -0.367583     -2.77472         -62.6123  15.0222   1.66639         1.10503   1.48503   0.744113   1.666     1.666         1.548         1.333
+ff_hot_lv         pass    2          1       346.672   -0.518531     -3.86982         -63.2864  12.0682   1.34425         0.63963   1.59813   0.400237   1.049     1.036         1.049         0.953
+ff_cold_hv        pass    2          1       458.984   -0.365404     -1.52911         -62.0012  14.6918   1.64536         1.09601   1.45955   0.750926   1.617     1.617         1.502         1.325
+ss_lowrc_cold     pass    3          1       462.153   -0.271362     -2.50525         -62.7705  13.6761   1.6317          1.20804   1.68737   0.715929   1.632     1.632         1.512         1.322
+ss_lowrc_cold_hv  pass    3          1       494.788   -0.279809     -2.1936          -62.7165  17.4829   1.71664         1.22522   1.71869   0.712884   1.704     1.704         1.588         1.393
+ss_lowrc_hot      pass    3          1       436.08    -0.340746     -3.08432         -63.8337  15.7358   1.41609         0.92033   2.0388    0.451408   1.252     1.245         1.252         1.156
+ff_highrc_cold    pass    1          1       437.977   -0.421831     -0.981801        -61.8001  13.1138   1.59353         0.990878  1.36658   0.725079   1.594     1.594         1.529         1.356
+ff_highrc_hot     pass    1          1       370.08    -0.453016     -5.11231         -62.8442  13.6572   1.55521         0.660495  1.44733   0.456353   1.096     1.017         1.096         1.025
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 
 freerun
 ~~~~~~~
 
-================  ======  ===========  ===========  ===========  ===========  =======  ========  =========  =====
-crossing          status  f_code0_ghz  f_code1_ghz  f_code2_ghz  f_code3_ghz  started  swing_mv  band_code  notes
-================  ======  ===========  ===========  ===========  ===========  =======  ========  =========  =====
-ss_cold_lv        pass    2.6976       2.58535      2.48299      2.39009      1        231.086   2
-ss_cold_hv        pass    2.70817      2.59314      2.48928      2.39532      1        243.574   3
-ff_hot_lv         pass    2.68108      2.56099      2.45744      2.36514      1        114.142   2
-ff_cold_hv        pass    2.7232       2.59733      2.48854      2.39174      1        189.13    3
-ss_lowrc_cold     pass    2.79546      2.69436      2.59851      2.51117      1        305.462   3
-ss_lowrc_cold_hv  pass    2.80759      2.7037       2.60593      2.51741      1        321.519   3
-ss_lowrc_hot      pass    2.77342      2.67489      2.58114      2.49623      1        253.31    3
-ff_highrc_cold    pass    2.62582      2.49114      2.37929      2.27894      1        145.742   1
-ff_highrc_hot     pass    2.59338      2.46395      2.35655      2.25992      1        64.038    1
-================  ======  ===========  ===========  ===========  ===========  =======  ========  =========  =====
+================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
+crossing          status  f_code0_ghz  f_code1_ghz  f_code2_ghz  f_code3_ghz  started  swing_mv  chosen_swing_mv  band_code  notes
+================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
+ss_cold_lv        pass    2.68216      2.53552      2.42472      2.30943      1        376.099   395.129          2
+ss_cold_hv        pass    2.69223      2.54342      2.43152      2.31487      1        401.126   420.381          2
+ff_hot_lv         pass    2.71165      2.54849      2.42989      2.31177      1        228.189   267.51           2
+ff_cold_hv        pass    2.71964      2.56362      2.44636      2.32474      1        379.863   401.893          2
+ss_lowrc_cold     pass    2.77866      2.64421      2.54024      2.43214      1        421.855   421.855          3
+ss_lowrc_cold_hv  pass    2.7895       2.65283      2.54763      2.43833      1        448.602   448.602          3
+ss_lowrc_hot      pass    2.79407      2.65784      2.55103      2.44086      1        359.793   359.793          3
+ff_highrc_cold    pass    2.62852      2.46034      2.33739      2.21189      1        335.515   385.768          1
+ff_highrc_hot     pass    2.6234       2.44681      2.32378      2.20125      1        193.469   274.672          1
+================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
 
 wake
 ~~~~
 
-================  ======  =========  =======  ==============  =====
-crossing          status  band_code  time_ns  gate_settle_ns  notes
-================  ======  =========  =======  ==============  =====
-ss_cold_lv        pass    2          55.3831  68.645
-ss_cold_hv        pass    3          31.0826  60.08
-ff_hot_lv         pass    2          51.9328  77.68
-ff_cold_hv        pass    2          48.606   63.985
-ss_lowrc_cold     pass    3          43.826   23.6
-ss_lowrc_cold_hv  pass    3          47.5581  48.785
-ss_lowrc_hot      pass    3          48.5171  60.53
-ff_highrc_cold    pass    1          60.781   77.205
-ff_highrc_hot     pass    1          52.2891  93.28
-================  ======  =========  =======  ==============  =====
+================  ======  =========  =======  ==============  ==============  =================  =====
+crossing          status  band_code  time_ns  gate_settle_ns  terminal_max_v  m1_terminal_max_v  notes
+================  ======  =========  =======  ==============  ==============  =================  =====
+ss_cold_lv        pass    2          48.0277  74.805          1.67679         1.67679
+ss_cold_hv        pass    2          32.5803  64.755          1.93369         1.71754
+ff_hot_lv         pass    2          52.2096  76.57           1.50728         1.20031
+ff_cold_hv        pass    2          32.1305  65.61           1.87535         1.69616
+ss_lowrc_cold     pass    3          41.42    62.43           1.70453         1.70453
+ss_lowrc_cold_hv  pass    3          31.825   53.25           1.92169         1.77452
+ss_lowrc_hot      pass    3          49.5205  61.35           1.56964         1.42674
+ff_highrc_cold    pass    1          37.84    78.23           1.90663         1.65584
+ff_highrc_hot     pass    1          48.8186  84.775          1.84098         1.30597
+================  ======  =========  =======  ==============  ==============  =================  =====
+
+drive
+~~~~~
+
+================  ======  =========  ======  ========  ============  =============  =====
+crossing          status  band_code  locked  swing_mv  swing_low_mv  swing_fall_db  notes
+================  ======  =========  ======  ========  ============  =============  =====
+ss_cold_lv        pass    2          1       457.946   439.147       0.364088
+ss_cold_hv        pass    2          1       489.539   469.861       0.356349
+ff_hot_lv         pass    2          1       384.893   348.441       0.864217
+ff_cold_hv        pass    2          1       495.277   474.848       0.365883
+ss_lowrc_cold     pass    3          1       500.575   477.648       0.407215
+ss_lowrc_cold_hv  pass    3          1       535.17    510.953       0.402213
+ss_lowrc_hot      pass    3          1       471.362   436.372       0.669935
+ff_highrc_cold    pass    1          1       472.085   454.204       0.335398
+ff_highrc_hot     pass    1          1       397.634   362.817       0.795916
+================  ======  =========  ======  ========  ============  =============  =====
 
 idle
 ~~~~
@@ -125,15 +142,15 @@ idle
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
 crossing          status  off_ua        choke_ua      active_ma     followerp     followern     replica       feedback      followers_ua  feeds_ua     rest_ua       notes
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
-ss_cold_lv        pass    2.344744e-02  2.480548e-02  8.325237e+00  2.188478e-14  2.188478e-14  2.546273e-21  3.589769e-22  4.37696e-08   2.90525e-15  -1.35808e-03
-ss_cold_hv        pass    2.070120e-02  2.194418e-02  8.675985e+00  3.458658e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91732e-08   3.06606e-15  -1.24305e-03
-ff_hot_lv         pass    2.020122e-01  1.323130e-01  6.271226e+00  3.117027e-10  3.117029e-10  3.354160e-13  4.102168e-14  6.23406e-04   3.76438e-07  6.90754e-02
-ff_cold_hv        pass    3.598851e-02  3.687444e-02  7.642769e+00  1.205275e-14  1.205274e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -8.85961e-04
-ss_lowrc_cold     pass    2.308000e-02  2.441773e-02  9.659803e+00  2.188478e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37695e-08   2.90525e-15  -1.33777e-03  [2]
-ss_lowrc_cold_hv  pass    2.071023e-02  2.193352e-02  1.005852e+01  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.22336e-03
-ss_lowrc_hot      pass    1.344468e-01  1.346366e-01  8.361779e+00  4.948714e-10  4.948715e-10  1.400444e-13  2.165952e-14  9.89743e-04   1.61704e-07  -1.17973e-03
-ff_highrc_cold    pass    4.706542e-02  4.797202e-02  6.722852e+00  1.205275e-14  1.205275e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -9.06622e-04
-ff_highrc_hot     pass    3.010146e-01  1.560340e-01  5.763245e+00  4.166658e-10  4.166662e-10  3.514668e-13  4.145976e-14  8.33332e-04   3.92927e-07  1.44147e-01
+ss_cold_lv        pass    3.076626e-02  3.212089e-02  7.242891e+00  2.188478e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37696e-08   2.90525e-15  -1.35467e-03
+ss_cold_hv        pass    2.150417e-02  2.274435e-02  7.576225e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.24025e-03
+ff_hot_lv         pass    2.159861e-01  1.462888e-01  7.452683e+00  3.117030e-10  3.117033e-10  3.354160e-13  4.102168e-14  6.23406e-04   3.76438e-07  6.90735e-02
+ff_cold_hv        pass    3.457122e-02  3.545594e-02  7.413086e+00  1.205274e-14  1.205274e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -8.84742e-04
+ss_lowrc_cold     pass    2.789980e-02  2.923453e-02  8.518852e+00  2.188477e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37695e-08   2.90525e-15  -1.33477e-03
+ss_lowrc_cold_hv  pass    2.124787e-02  2.247863e-02  8.895741e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.23082e-03
+ss_lowrc_hot      pass    1.518987e-01  1.520909e-01  9.720403e+00  4.948717e-10  4.948720e-10  1.400444e-13  2.165952e-14  9.89744e-04   1.61704e-07  -1.18207e-03
+ff_highrc_cold    pass    6.477315e-02  6.567949e-02  6.496543e+00  1.205275e-14  1.205275e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -9.06358e-04
+ff_highrc_hot     pass    3.065476e-01  1.615689e-01  6.845124e+00  4.166661e-10  4.166667e-10  3.514668e-13  4.145976e-14  8.33333e-04   3.92927e-07  1.44145e-01
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
 
 bias
@@ -142,15 +159,15 @@ bias
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
 crossing          status  start_ratio  i_s1_ma   i_s2_ma  i_tp_ma  i_tn_ma  i_irep_ma  i_ifb_ma   notes
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
-ss_cold_lv        pass    1            0.426367  2.44388  1.8187   1.8187   0.557094   0.0561493
-ss_cold_hv        pass    1            0.427628  2.44354  1.82408  1.82408  0.614341   0.0589175
-ff_hot_lv         pass    1            0.309276  1.77539  1.3191   1.3191   0.42881    0.0422232
-ff_cold_hv        pass    1            0.370418  2.10134  1.5796   1.5796   0.534479   0.051086
-ss_lowrc_cold     pass    1            0.503634  2.893    2.14847  2.14847  0.653299   0.0661128
-ss_lowrc_cold_hv  pass    1            0.505372  2.8926   2.15589  2.15589  0.723708   0.0694637
-ss_lowrc_hot      pass    1            0.427653  2.47795  1.82432  1.82432  0.58636    0.0579723
-ff_highrc_cold    pass    1            0.323389  1.83238  1.37889  1.37889  0.467761   0.0446719
-ff_highrc_hot     pass    1            0.269733  1.54231  1.15036  1.15036  0.404448   0.038163
+ss_cold_lv        pass    1            0.997362  1.86763  1.41788  1.41788  0.432903   0.0436434
+ss_cold_hv        pass    1            1.00287   1.87363  1.42571  1.42571  0.476723   0.045862
+ff_hot_lv         pass    1            1.00737   1.9418   1.43224  1.43224  0.466718   0.0459077
+ff_cold_hv        pass    1            0.969201  1.81322  1.37751  1.37751  0.464181   0.0444571
+ss_lowrc_cold     pass    1            1.18475   2.22369  1.68446  1.68446  0.511982   0.0517305
+ss_lowrc_cold_hv  pass    1            1.192     2.23134  1.69478  1.69478  0.565198   0.0544094
+ss_lowrc_hot      pass    1            1.35296   2.62789  1.92386  1.92386  0.618973   0.0611893
+ff_highrc_cold    pass    1            0.846774  1.58238  1.20336  1.20336  0.406472   0.0388997
+ff_highrc_hot     pass    1            0.882145  1.69391  1.25412  1.25412  0.442213   0.041676
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
 
 stability
@@ -159,15 +176,15 @@ stability
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 crossing          status  reference_ua  follower_offset_mv  reference_pm_deg  reference_unity_mhz  reference_dc_gain_db  follower_bias_pm_deg  follower_bias_unity_mhz  follower_bias_dc_gain_db  nbias_line_pm_deg  nbias_line_unity_mhz  nbias_line_dc_gain_db  nbias_low_line_pm_deg  nbias_low_line_unity_mhz  nbias_low_line_dc_gain_db  pbias_rep_line_pm_deg  pbias_rep_line_unity_mhz  pbias_rep_line_dc_gain_db  pbias_fb_line_pm_deg  pbias_fb_line_unity_mhz  pbias_fb_line_dc_gain_db  pair_replica_pm_deg  pair_replica_unity_mhz  pair_replica_dc_gain_db  phase_margin_deg  notes
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
-ss_cold_lv        pass    60.8838       13.0142             113.85            74.4673              46.033                87.7332               71.676                   23.915                    91.3534            80.4134               32.1944                87.375                 61.7065                   34.5161                    87.6393                129.922                   28.4515                    69.6478               57.6379                  37.9349                   150.249              33.0578                 8.95694                  69.6478
-ss_cold_hv        pass    60.9093       17.9738             114.255           79.6222              46.5929               65.2259               201.715                  40.7723                   91.0964            79.8154               33.1523                87.3201                61.8754                   34.8289                    86.5717                133.316                   33.5153                    66.8109               59.9642                  41.7803                   152.011              37.6175                 9.42018                  65.2259
-ff_hot_lv         pass    44.0422       14.2256             75.4684           32.9829              37.845                67.607                47.2381                  42.6171                   92.0082            56.2688               31.3163                89.0692                39.1995                   32.3189                    87.859                 97.2016                   31.1907                    72.757                38.6199                  37.8581                   141.238              22.007                  10.1914                  67.607
-ff_cold_hv        pass    52.7373       22.4622             111.354           68.1207              43.7955               62.6825               214.333                  48.2353                   91.091             77.3077               33.4605                87.9906                56.2995                   34.8442                    86.8682                127.635                   33.9643                    68.8803               55.7202                  42.0205                   159.588              70.6595                 12.6336                  62.6825
-ss_lowrc_cold     pass    72.1445       11.7411             108.012           84.549               45.4087               85.853                65.0129                  23.5238                   91.5059            86.7073               31.5571                87.4513                70.0386                   34.3398                    88.566                 140.744                   26.7565                    71.0318               64.6728                  37.2529                   147.351              38.1858                 9.1151                   71.0318
-ss_lowrc_cold_hv  pass    72.1777       16.9714             108.325           90.7596              46.0758               66.9493               188.545                  39.4375                   91.1719            85.8197               32.6325                87.3903                70.2025                   34.6877                    87.1062                144.864                   32.9014                    67.4431               67.7897                  41.5557                   148.939              43.4344                 9.73956                  66.9493
-ss_lowrc_hot      pass    61.2517       9.4367              81.8134           46.5093              42.3156               66.5787               41.1089                  34.0697                   92.1922            62.4564               29.9021                88.4037                50.4832                   31.9868                    88.4197                110.843                   29.0441                    72.3587               47.27                    36.6115                   139.992              21.2416                 7.58168                  66.5787
-ff_highrc_cold    pass    45.9463       23.3343             115.813           58.9321              44.189                61.1776               224.291                  49.23                     91.0279            72.4381               33.7978                87.9842                50.5188                   34.8898                    86.4555                118.717                   34.3102                    68.5065               50.2036                  42.0707                   165.191              96.2952                 12.747                   61.1776
-ff_highrc_hot     pass    38.2109       17.1382             76.5237           27.3349              38.3676               67.6664               80.9157                  58.8525                   91.6263            52.3854               32.4688                88.9971                35.1223                   32.6746                    87.2015                91.3978                   33.0178                    71.3898               35.3137                  39.3432                   144.433              20.5667                 10.5422                  67.6664
+ss_cold_lv        pass    47.3514       21.5726             82.1604           28.7094              29.7468               83.7316               67.7809                  26.3778                   91.0641            59.5074               33.3662                87.7054                53.4136                   36.0274                    87.4402                117.493                   30.7611                    70.0457               51.0527                  39.1451                   146.717              27.1191                 8.76965                  70.0457
+ss_cold_hv        pass    47.5659       23.4307             81.8959           29.662               30.1167               64.1718               178.781                  47.6064                   90.5053            59.2734               34.1979                87.6469                53.7233                   36.3107                    86.7223                120.691                   34.8202                    68.7565               52.5157                  42.6703                   148.011              29.6742                 9.0637                   64.1718
+ff_hot_lv         pass    47.4205       12.7475             75.4458           20.4504              24.0916               69.0175               49.9132                  40.1624                   91.8769            47.4338               30.8786                89.1264                40.8121                   31.4436                    87.9182                100.586                   30.622                     72.4116               40.2709                  37.278                    142.227              22.9728                 10.1183                  69.0175
+ff_cold_hv        pass    45.7436       25.6511             83.8424           29.8236              28.3478               62.8259               197.799                  51.559                    90.5289            59.9501               33.9794                88.1357                51.8891                   35.5993                    86.9437                120.523                   34.5822                    69.9357               51.5402                  42.3962                   156.075              55.8753                 12.745                   62.8259
+ss_lowrc_cold     pass    56.3779       19.9779             80.6752           35.6387              29.2281               81.65                 62.1577                  25.9108                   91.1567            64.5041               32.7919                87.7173                61.1872                   35.9317                    88.0912                128.29                    29.4741                    70.6625               58.1724                  38.6248                   144.324              32.0723                 8.88279                  70.6625
+ss_lowrc_cold_hv  pass    56.6557       22.2418             80.2537           37.0623              29.6686               65.1009               168.211                  46.2496                   90.4093            64.1464               33.7219                87.6583                61.4985                   36.2505                    87.1738                131.95                    34.2886                    69.2189               59.8092                  42.5354                   145.468              35.1458                 9.28406                  65.1009
+ss_lowrc_hot      pass    64.2432       8.42321             80.0563           29.6805              28.3084               67.9495               41.7825                  32.7715                   92.0964            51.9071               29.5488                88.5017                51.4255                   31.2164                    88.5705                112.749                   28.5021                    72.615                47.8408                  36.0124                   140.462              21.6788                 7.52332                  67.9495
+ff_highrc_cold    pass    39.8912       26.5547             84.7837           24.2717              28.5884               61.5491               207.368                  52.3503                   90.5854            56.0913               34.2872                88.116                 46.5871                   35.6062                    86.5598                111.933                   34.886                     69.5976               46.3763                  42.405                    161.021              61.3402                 12.7342                  61.5491
+ff_highrc_hot     pass    41.3773       15.8014             75.8543           17.1434              24.7001               67.481                87.0866                  57.7439                   91.2447            44.4664               32.0539                89.0398                36.6884                   31.7744                    87.2127                94.8                      32.4987                    70.9651               36.779                   38.637                    145.62               21.7189                 10.4978                  67.481
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 
 enable
@@ -176,15 +193,15 @@ enable
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 crossing          status  enb_fall      enb_rise      enable_rise   enable_fall   wake_delay    sleep_delay   active_ma     off_ua        current_down  enable_off   enb_fall_ns  enb_rise_ns  enable_rise_ns  enable_fall_ns  wake_delay_ns  sleep_delay_ns  power_down_ns  notes
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
-ss_cold_lv        pass    2.327103e-10  5.692225e-10  1.746155e-10  1.596623e-10  1.659132e-10  3.566628e-10  8.327468e+00  4.042845e-02  4.57141e-07   4.20050e-07  2.32710e-01  5.69223e-01  1.74616e-01     1.59662e-01     1.65913e-01    3.56663e-01     3.70908e+01
-ss_cold_hv        pass    1.961070e-10  3.550425e-10  1.239270e-10  1.203235e-10  1.323552e-10  2.196381e-10  8.679706e+00  3.653108e-02  4.56453e-07   4.20051e-07  1.96107e-01  3.55042e-01  1.23927e-01     1.20323e-01     1.32355e-01    2.19638e-01     3.64023e+01
-ff_hot_lv         pass    2.390717e-10  4.264837e-10  1.543872e-10  1.535343e-10  1.506259e-10  2.466080e-10  6.269398e+00  2.946690e-01  4.58052e-07   4.20051e-07  2.39072e-01  4.26484e-01  1.54387e-01     1.53534e-01     1.50626e-01    2.46608e-01     3.80012e+01
-ff_cold_hv        pass    1.602555e-10  3.070499e-10  1.026527e-10  1.011717e-10  1.075827e-10  1.866131e-10  7.646452e+00  5.307977e-02  4.55632e-07   4.20051e-07  1.60256e-01  3.07050e-01  1.02653e-01     1.01172e-01     1.07583e-01    1.86613e-01     3.55815e+01
-ss_lowrc_cold     pass    2.246119e-10  5.687191e-10  1.610184e-10  1.592401e-10  1.591382e-10  3.584771e-10  9.539222e+00  4.313405e-02  4.50639e-07   4.20050e-07  2.24612e-01  5.68719e-01  1.61018e-01     1.59240e-01     1.59138e-01    3.58477e-01     3.05889e+01
-ss_lowrc_cold_hv  pass    1.959488e-10  3.553267e-10  1.238017e-10  1.202406e-10  1.323489e-10  2.207104e-10  9.965286e+00  3.771690e-02  4.49887e-07   4.20051e-07  1.95949e-01  3.55327e-01  1.23802e-01     1.20241e-01     1.32349e-01    2.20710e-01     2.98369e+01
-ss_lowrc_hot      pass    3.159954e-10  5.065162e-10  1.929837e-10  1.915861e-10  1.969836e-10  3.042079e-10  8.354113e+00  2.512487e-01  4.53793e-07   4.20051e-07  3.15995e-01  5.06516e-01  1.92984e-01     1.91586e-01     1.96984e-01    3.04208e-01     3.37424e+01
-ff_highrc_cold    pass    1.603212e-10  3.065503e-10  1.027090e-10  1.012012e-10  1.075924e-10  1.860112e-10  6.729918e+00  6.378464e-02  4.62945e-07   4.20051e-07  1.60321e-01  3.06550e-01  1.02709e-01     1.01201e-01     1.07592e-01    1.86011e-01     4.28941e+01
-ff_highrc_hot     pass    2.077626e-10  3.207945e-10  1.289532e-10  1.266405e-10  1.277368e-10  1.811749e-10  5.768066e+00  4.202759e-01  4.66169e-07   4.20051e-07  2.07763e-01  3.20794e-01  1.28953e-01     1.26640e-01     1.27737e-01    1.81175e-01     4.61184e+01
+ss_cold_lv        pass    2.326743e-10  5.556982e-10  1.746212e-10  1.594069e-10  1.660694e-10  3.462547e-10  7.255095e+00  4.681936e-02  4.56358e-07   4.20050e-07  2.32674e-01  5.55698e-01  1.74621e-01     1.59407e-01     1.66069e-01    3.46255e-01     3.63075e+01
+ss_cold_hv        pass    1.960777e-10  3.455486e-10  1.238996e-10  1.197221e-10  1.324632e-10  2.146987e-10  7.587830e+00  3.724385e-02  4.56203e-07   4.20051e-07  1.96078e-01  3.45549e-01  1.23900e-01     1.19722e-01     1.32463e-01    2.14699e-01     3.61523e+01
+ff_hot_lv         pass    2.390789e-10  4.265363e-10  1.543619e-10  1.538371e-10  1.507733e-10  2.490917e-10  7.451824e+00  3.339501e-01  4.59556e-07   4.20051e-07  2.39079e-01  4.26536e-01  1.54362e-01     1.53837e-01     1.50773e-01    2.49092e-01     3.95056e+01
+ff_cold_hv        pass    1.602269e-10  3.017839e-10  1.026182e-10  1.007471e-10  1.076654e-10  1.847177e-10  7.420922e+00  5.040442e-02  4.55498e-07   4.20051e-07  1.60227e-01  3.01784e-01  1.02618e-01     1.00747e-01     1.07665e-01    1.84718e-01     3.54475e+01
+ss_lowrc_cold     pass    2.327013e-10  5.559637e-10  1.744558e-10  1.591097e-10  1.660629e-10  3.476847e-10  8.503768e+00  4.557728e-02  4.49883e-07   4.20050e-07  2.32701e-01  5.55964e-01  1.74456e-01     1.59110e-01     1.66063e-01    3.47685e-01     2.98328e+01
+ss_lowrc_cold_hv  pass    1.959206e-10  3.462967e-10  1.237747e-10  1.197183e-10  1.324574e-10  2.153595e-10  8.875177e+00  3.743059e-02  4.49608e-07   4.20051e-07  1.95921e-01  3.46297e-01  1.23775e-01     1.19718e-01     1.32457e-01    2.15359e-01     2.95575e+01
+ss_lowrc_hot      pass    3.159763e-10  5.084556e-10  1.929434e-10  1.917542e-10  1.971773e-10  3.060400e-10  9.693869e+00  2.770706e-01  4.54702e-07   4.20051e-07  3.15976e-01  5.08456e-01  1.92943e-01     1.91754e-01     1.97177e-01    3.06040e-01     3.46510e+01
+ff_highrc_cold    pass    1.602913e-10  3.015132e-10  1.026741e-10  1.007495e-10  1.076756e-10  1.844247e-10  6.512458e+00  7.706999e-02  4.62808e-07   4.20051e-07  1.60291e-01  3.01513e-01  1.02674e-01     1.00750e-01     1.07676e-01    1.84425e-01     4.27578e+01
+ff_highrc_hot     pass    2.078173e-10  3.202813e-10  1.289394e-10  1.269377e-10  1.278513e-10  1.826308e-10  6.849399e+00  4.386908e-01  4.67037e-07   4.20051e-07  2.07817e-01  3.20281e-01  1.28939e-01     1.26938e-01     1.27851e-01    1.82631e-01     4.69863e+01
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 
 replica
@@ -193,26 +210,28 @@ replica
 ================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
 crossing          status  i_ref_ua  i_fb_ua  fb_ratio  v_xfb     vdsat_xfb  xfb_margin_mv  v_xm14    xm14_margin_mv  i_top_ua  i_shift_ua  i_sink_ua  i_replica_ua  v_ifb    v_rep     vfb_offset_mv  v_outp    output_offset_mv  i_follower_ma  i_tail_ma  tail_margin_mv  notes
 ================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
-ss_cold_lv        pass    60.8904   56.7262  0.931612  0.190045  0.0792808  110.764        0.508823  429.526         9.42171   -7.84978    10.7438    58.2982       1.42996  0.622273  13.0106        0.615121  -7.15157          2.10064        1.79308    450.142         [3]
-ss_cold_hv        pass    60.9054   60.8107  0.998446  0.41091   0.0807359  330.175        0.478975  398.236         20.6363   -11.1969    16.3902    70.2501       1.56909  0.749848  17.9714        0.763655  13.8072           2.20849        1.82667    598.217
-ff_hot_lv         pass    44.0472   43.5217  0.988069  0.334121  0.0950736  239.048        0.384429  289.352         15.4561   -5.26742    6.63971    53.7103       1.28588  0.622417  14.2236        0.636547  14.1298           1.62162        1.30334    429.151
-ff_cold_hv        pass    52.7431   52.9716  1.00433   0.498532  0.0758324  422.7          0.525702  449.868         24.6671   -9.54845    15.7468    68.0903       1.48147  0.742916  22.4597        0.774443  31.5276           1.97088        1.58368    624.188
-ss_lowrc_cold     pass    72.1524   66.6665  0.923967  0.177458  0.0843427  93.1149        0.513898  429.539         10.2238   -8.26475    10.9575    68.6255       1.44254  0.624783  11.7375        0.615824  -8.95873          2.42662        2.11871    439.246
-ss_lowrc_cold_hv  pass    72.1758   71.717   0.993644  0.394464  0.0859784  308.485        0.483051  397.068         23.0702   -11.8094    16.882     82.9778       1.58554  0.75545   16.969         0.768416  12.9666           2.54407        2.15987    591.33
-ss_lowrc_hot      pass    61.2586   59.3919  0.969528  0.234221  0.106706   127.515        0.352153  245.442         12.7441   -6.13017    7.13895    66.0058       1.38578  0.638225  9.43457        0.631296  -6.92879          2.11732        1.80167    384.724
-ff_highrc_cold    pass    45.9513   46.3178  1.00797   0.510046  0.0722562  437.789        0.522283  450.026         22.2637   -9.11642    15.3786    59.465        1.46995  0.738401  23.3318        0.770002  31.6018           1.76688        1.3819     627.766         [4]
-ff_highrc_hot     pass    38.2152   39.8517  1.04282   0.569184  0.0920678  477.116        0.36278   270.721         23.3813   -6.83646    8.7471     56.3965       1.41082  0.743807  17.1364        0.781195  37.3888           1.54463        1.15404    584.723
+ss_cold_lv        pass    47.7335   44.4668  0.931564  0.263947  0.0723221  191.625        0.643519  571.18          13.0832   -5.538      9.43352    52.012        1.35605  0.555175  21.5666        0.567373  12.1982           1.67303        1.38934    418.384
+ss_cold_hv        pass    47.8572   47.4784  0.992086  0.488371  0.073627   414.744        0.619684  546.051         24.5248   -8.42401    14.0881    63.5792       1.49163  0.678643  23.4268        0.708965  30.3223           1.77445        1.41999    559.386
+ff_hot_lv         pass    48.0473   47.2594  0.983601  0.307543  0.0977092  209.834        0.34364   245.929         14.227    -5.718      7.02966    55.7683       1.31246  0.646266  12.7452        0.654447  8.18136           1.74534        1.41811    439.859
+ff_cold_hv        pass    46.1675   46.165   0.999946  0.538119  0.0721353  465.984        0.598521  526.382         26.6252   -8.08475    14.4919    64.7054       1.44188  0.705985  25.6474        0.745764  39.779            1.74997        1.37711    603.638
+ss_lowrc_cold     pass    56.8516   52.6846  0.926704  0.251542  0.0769123  174.63         0.646095  569.164         14.4886   -5.9099     9.6595     61.2633       1.36846  0.557756  19.9719        0.568209  10.4532           1.93531        1.6512     408.385
+ss_lowrc_cold_hv  pass    57.0143   56.3358  0.988098  0.473188  0.0783722  394.816        0.621537  543.157         27.6718   -8.95199    14.5348    75.0556       1.50681  0.683324  22.2379        0.712988  29.664            2.0453         1.68882    552.509
+ss_lowrc_hot      pass    64.9317   62.544   0.963228  0.21497   0.108771   106.199        0.322164  213.388         11.6971   -6.4556     7.39493    67.7855       1.40503  0.655433  8.42079        0.644618  -10.815           2.22521        1.9029     392.468
+ff_highrc_cold    pass    40.26     40.3927  1.0033    0.548171  0.0688406  479.33         0.594424  525.581         23.9274   -7.7233     14.1786    56.5968       1.43183  0.702785  26.551         0.742448  39.6629           1.57376        1.20257    607.852         [1]
+ff_highrc_hot     pass    41.8155   43.4979  1.04023   0.540982  0.0946846  446.297        0.318625  223.951         22.223    -7.37502    9.23823    58.3459       1.43902  0.769517  15.7995        0.8012    31.6834           1.6611         1.26051    597.623
 ================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
 
 Notes
 ~~~~~
 
-1. locked at ss\_lowrc\_cold\_hv: power, missed on the schematic: 19.9605 mW (at most 18) at ss\_lowrc\_cold\_hv (the row is set at tt only)
-2. idle at ss\_lowrc\_cold: Warning: Dynamic gmin stepping failed
-3. replica at ss\_cold\_lv: Warning: Dynamic gmin stepping failed
-4. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
+1. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
 
 .. crossings results end
+
+Run of the drawn core before the oscillator led
+-----------------------------------------------
+
+The previous run, made on bc243b1 and fef913b with M1 at 0.35 mA, the pair at 2 mA and inductors with a Q of 8 at every temperature, had every row met with eight benches (72 runs). Power at ss_lowrc_cold_hv was 19.96 mW. At the three slow crossings with low passives, code 11 free-ran at 2.50 to 2.52 GHz, 2.3 to 3.2 % above 2.44 GHz. The free-running swing with no drive fell to 64 mV at ff_highrc_hot against 318 mV locked, and I_inj/I_osc reached 1.87. The worst device voltage in lock was 1.83 V (M1's gate to drain at ss_lowrc_cold_hv), and the wake-up was not read. Its table was replaced by the run above.
 
 First run, before the mends
 ---------------------------

@@ -14,14 +14,14 @@ Core
 - **M1 saw 2.05 V drain to source at ss_cold.** With drive, the injected current adds to the oscillator's, and v1 and v2 swung about 1 V peak about 1.6 V. M1's tail was lowered from 1.0 to 0.8 mA, which cut the worst drain-source voltage to 1.82 V and raised I_inj/I_osc to 0.54 to 0.80 over the corners (locked bench at each corner).
 - **At ss_cold and ss_hot, code 11 free-ran with 18 % amplitude modulation at 90 MHz.** The 10 pF bypass on M1's source made the oscillator squeg: the self-bias on s1 and the amplitude chased each other through that capacitor. The free run's steadiness test caught it (freerun bench at ss_hot, started = 0 with a steady 25 ns peak-to-peak but 1.1 dB cycle to cycle). The bypass is now 3.4 pF, still 20 ohm at 2.3 GHz, and the same run is steady with no tone below 300 MHz.
 - **M1's gate-drain voltage reached 2.21 V at the slow cold crossing with low passives and 1.98 V supply.** In lock the amplitude is voltage-limited: the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator DC, and the trough of v1 near the cascode's source. That voltage follows the threshold, so the amplitude grows towards slow and cold, and the reference's current grows the same way (0.58 mA at ss_hot against 0.94 mA at that crossing for a 0.65 mA tail). Lowering the tail lowers the effective gate-source voltage. Locked bench at ss_lowrc_cold_hv, M1's worst terminal voltage: 2.21 V with a 0.65 mA tail, 2.13 V with the pair also at 2 mA, 2.06 V with a 0.5 mA tail, 1.83 V with 0.35 mA and the pair at 2 mA. The swing at ss_hot moved only from 418 to 385 mV over the same range, because the injected current sets most of it. M1 now runs at 0.35 mA and the pair at 2 mA. I_inj/I_osc is now above 1 at every corner, so the drive sets more of the locked swing than before.
-- **With M1 at 0.35 mA, code 00 squegged at 110 MHz at ss_hot.** The spectrum of the free run showed sidebands at 110 MHz of -16.5 and -18 dBc, and the steadiness test failed. The self-bias on s1 charges its bypass through M1, and the lower current slowed that loop. The bypass is now 1.7 pF (40 ohm at 2.3 GHz), and every code starts and holds a steady amplitude at ss_hot and ss_cold (freerun bench).
+- **With M1 at 0.35 mA, code 00 squegged at 110 MHz at ss_hot.** The spectrum of the free run showed sidebands at 110 MHz of -16.5 and -18 dBc, and the steadiness test failed. The self-bias on s1 charges its bypass through M1, and the lower current slowed that loop. The bypass is now 1.7 pF (40 ohm at 2.3 GHz), and every code starts and holds a steady amplitude at ss_hot and ss_cold (freerun bench). With M1 at 1.0 mA its source follows faster still. A 500 ns free run of every code at the four corners (scratch runs on 4479e2c) held a steady amplitude, with no tone within 600 MHz of the carrier above -52.8 dBc beyond 15 MHz from it, where the Hann window's skirt of the carrier itself sets the level.
 - **The extracted core ran about 4 % below the schematic, one code step.** MIM bottom plates, the pair's drain strips (about 18 fF from the cascode source to v1) and Magic's plate-to-plate wiring capacitance over every MIM (about 4 % of each MIM) were not in the schematic. C1, C2 and each C_CM half were cut to 11.5, 12.4 and 20.05 um sides, which put code 10 at 2.443 GHz at tt in the core bench (extracted, 0.35 mA tail).
 - **On the extracted core the output phase error reached -2.9 degrees at 2.38 GHz out at tt and -3.2 degrees at ff_hot, against about 0 at 2.50 GHz.** Away from the free-running frequency the pi network's transfer from v1 to v2 departs from 180 degrees, and the extraction had shifted the balance of C1 against C2, so the zero of the phase error sat near 2.48 GHz. C_CM does not move it (core bench at tt with C_CM 3 and 6 % larger: no change). Moving 21 fF from C1 to C2 centred it, -1.27, 0.11 and 1.28 degrees across the three channels in the core bench at tt, and the locked bench at tt then gave -2.25 degrees at worst.
 - **C_CM is about 15 % larger than the value that balances the passive pi network at tt with code 10.** With the ct bank and the extracted wiring, C_ct is 2.07 pF against 1.79 pF, so the lossless common-mode null sits near 2.30 GHz instead of on the differential resonance at 2.475 GHz (pi-network run at tt, datasheet). The balance rows are met at every corner and under mismatch, so the capacitor was kept, and its comment in cells/sasilo_core.spice now says so. A balancing C_CM would shift the output phase error by about +3 degrees at every channel in the closed form, which is where to look first if the phase row tightens.
 
-- **With M1 at 0.35 mA the oscillator was weaker than its injection.** I_inj/I_osc was 1.35 to 1.71 at the sign-off corners, the chosen code free-ran at 130 to 185 mV at the output against 347 to 468 mV locked, and the drive set most of the swing (sign-off run of 3703133). A first rebalance moved current from the pair to M1 (0.55 and 1.4 mA) and gave a ratio of 0.69 to 0.82, but with 3 dB less drive the macro lost 2.38 GHz at tt, ss_cold and ff_hot, and the swing at ff_hot fell by 2.1 dB (scratch locked runs at 0 and -3 dB at the four corners, with the inductors' temperature coefficient and the new reference). The lock range goes as the ratio over the loaded Q, and the swing's fall grows with the ratio, so the range was won back by a shunt loss instead (below). M1 now runs at 1.0 mA and the pair at 2 mA, and the ratio is 0.41 to 0.82.
-- **The band plan sat 1 to 2 % above 2.44 GHz on the macro.** It had been centred on the core bench, whose estimated loads run 1.2 % low. Resizing C1, C2 and C_CM on the whole macro brought tt and ss within 0.8 %, but left ff_hot's code 11 1.1 % high while ss_cold's code 01 sat 0.8 % low, because the codes stepped 7.5 % over two codes against the 9 % from ss_cold to ff_hot (scratch free runs at the four corners). Both bank bits were enlarged by about 18 % in area over two steps and C1, C2 and C_CM trimmed again, which put the chosen codes at -0.6 (tt), -0.7 (ss_cold), -0.5 (ss_hot) and +0.5 % (ff_hot).
-- **The locked swing at ff_hot fell by 1.15 dB for 3 dB less drive once the others held.** At ff_hot the amplitude is current-limited, so the injection adds to it in proportion to the ratio, while at the cold corners the amplitude is voltage-limited and the fall was 0.3 dB. A shunt of about 2.4 kohm across v1 and v2 lowers the loaded Q and widens the lock (ss_cold from 4.4 to 6.0 % single-sided), and M1's current now rises towards hot with the reference (Bias). The shunt was first made by cutting the follower gate-bias resistors from 5 to 1.2 kohm, which load the tank through the coupling MIMs, but that took the follower bias buffer's phase margin down to 36.4 degrees at ff_hot (stability bench), so it is now a poly resistor of its own across v1 and v2 in the buffer block, with both ends at the resonator's DC. The fall is now at most 0.91 dB, at ff_hot (scratch drive bench at the four corners).
+- **With M1 at 0.35 mA the oscillator was weaker than its injection.** I_inj/I_osc was 1.35 to 1.71 at the sign-off corners, the chosen code free-ran at 130 to 185 mV at the output against 347 to 468 mV locked, and the drive set most of the swing (sign-off run of 3703133). A first rebalance moved current from the pair to M1 (0.55 and 1.4 mA) and gave a ratio of 0.69 to 0.82, but with 3 dB less drive the macro lost 2.38 GHz at tt, ss_cold and ff_hot, and the swing at ff_hot fell by 2.1 dB (scratch locked runs at 0 and -3 dB at the four corners, with the inductors' temperature coefficient and the new reference). The lock range goes as the ratio over the loaded Q, and the swing's fall grows with the ratio, so the range was won back by a shunt loss instead (below). M1 now runs at 1.0 mA and the pair at 2 mA, and the ratio is 0.39 to 0.78 (locked bench in the sign-off run in .ci/run on 4479e2c).
+- **The band plan sat 1 to 2 % above 2.44 GHz on the macro.** It had been centred on the core bench, whose estimated loads run 1.2 % low. Resizing C1, C2 and C_CM on the whole macro brought tt and ss within 0.8 %, but left ff_hot's code 11 1.1 % high while ss_cold's code 01 sat 0.8 % low, because the codes stepped 7.5 % over two codes against the 9 % from ss_cold to ff_hot (scratch free runs at the four corners). The bank was enlarged in steps. With both bits about 19 % larger in area, ff_hot's code 11 still sat 0.6 % high and tt and ss 0.5 to 0.7 % low, and with 3 dB less drive ff_hot held 2.38 GHz with only 5 MHz to spare (lock bench with `--drive 0.1061`). Bit 0 is now 40 % and bit 1 31 % larger in area than before, so that two steps of about 4.7 % cover the 9.5 % from ss_cold to ff_hot, and C1, C2 and C_CM were trimmed again. The chosen codes now free-run at 2.434 (tt), 2.434 (ss_cold), 2.439 (ss_hot) and 2.443 GHz (ff_hot), and the narrowest edge at 3 dB less drive keeps 7.7 MHz (sign-off run in .ci/run on 4479e2c, and the lock bench at -3 dB on the same design).
+- **The locked swing at ff_hot fell by 1.15 dB for 3 dB less drive once the others held.** At ff_hot the amplitude is current-limited, so the injection adds to it in proportion to the ratio, while at the cold corners the amplitude is voltage-limited and the fall was 0.3 dB. A shunt of about 2.4 kohm across v1 and v2 lowers the loaded Q and widens the lock (ss_cold from 4.4 to 5.8 % single-sided, lock bench), and M1's current now rises towards hot with the reference (Bias). The shunt was first made by cutting the follower gate-bias resistors from 5 to 1.2 kohm, which load the tank through the coupling MIMs, but that took the follower bias buffer's phase margin down to 36.4 degrees at ff_hot (stability bench), so it is now a poly resistor of its own across v1 and v2 in the buffer block, with both ends at the resonator's DC. With M1 at 21 units the fall is at most 0.93 dB, at ff_hot (drive bench in the sign-off run in .ci/run on 4479e2c).
 Bias
 ----
 
@@ -69,7 +69,7 @@ Benches
 - **The shortened trims read a window that began before their data.** ngspice writes the first saved point one step after the start of the save, so a 100 ns trim saved from 50 ns left the 50 ns steadiness window 4 ps outside its data, and the bench failed (lock and locked benches at tt, first cut of the shortened runs). The short runs now save from 60 ns before their end, and the trim's pytest cases start their data one step late as ngspice does.
 - **Lock runs cut from 250 to 200 ns moved the lock edges inwards by up to 5.4 MHz.** Near either edge the oscillator's own tone beside the forced carrier dies away over about 200 ns. At 2.2296 GHz out at tt and 2.2821 GHz at ss_hot the 200 ns runs still carried it at -38.6 and -38.9 dBc against the measure's -40 dBc, and 2.6440 GHz at ss_hot read -35.3 dBc, where the 250 ns runs had locked (lock bench at each corner, each lock run read again). The high edge at ss_hot fell from 2.6444 to 2.6390 GHz, beyond the search's 5 MHz. Lock runs were put back to 250 ns, and the cuts were made in the number of runs instead.
 
-- **The wake-up's terminal voltage first read the power-down state.** In power-down at 1.98 V a follower has its gate and source at vss and its drain at vdd, so the first cut of terminal_max_v in the wake bench read 1.98 V at ff_hot a few ps after the enable edge (wake bench at ff_hot). A rule that counted each device from its first 0.5 V of gate-source still read 1.946 V at the slow cold crossing at 1.98 V, where the follower starts to conduct into its grounded load with its source near vss and about 2 % of its current (crossings run of the wake bench at ss_cold_hv). A device now counts from the first instant its drain current reaches 10 % of its settled value, and that crossing reads 1.89 V.
+- **The wake-up's terminal voltage first read the power-down state.** In power-down at 1.98 V a follower has its gate and source at vss and its drain at vdd, so the first cut of terminal_max_v in the wake bench read 1.98 V at ff_hot a few ps after the enable edge (wake bench at ff_hot). A rule that counted each device from its first 0.5 V of gate-source still read 1.946 V at the slow cold crossing at 1.98 V, where the follower starts to conduct into its grounded load with its source near vss and about 2 % of its current (crossings run of the wake bench at ss_cold_hv). A device now counts from the first instant its drain current reaches 10 % of its settled value. On the final design the same crossing reads 1.934 V, still set by follower n turning on, 14.8 ns after the enable edge, and M1's own largest is 1.78 V at the slow cold crossings (crossings run on 4479e2c).
 - **The pi-network script rejected the inductor models once they carried a temperature coefficient.** It read the series resistance as one expression and found ``tc1=3.5e-3`` after it. It now reads the coefficient too, requires the same one on the tank and the choke, and has a pytest case with the choke's left out.
 Model
 -----
@@ -89,3 +89,5 @@ Model
   6. The model as built with a steep loss above 1.0 or 1.2 V of v1 - v2 at ss_cold, where the locked amplitude is voltage-limited on the transistors: the output at 2.44 GHz fell from 675 to 466 or 407 mV per side, but the range grew from 10.08 to 10.43 or 10.97 % (scratch runs with the parameters of the ss_cold model bench run). The voltage limit is therefore not what narrows the transistors' range at ss_cold, and we have not found what does.
 
   The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
+
+- **On the design in which the oscillator leads, the model bench gives no figure at ss_cold and ff_hot.** At ss_cold the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second, about 3.3 GHz, so not the tank's), and at ff_hot the model stays locked up to 3.08 GHz, the end of its search. At tt it is 29.8 % wider than the transistors and at ss_hot within 9.6 % (sign-off run in .ci/run on 4479e2c). The model is still fitted as for the earlier design, and the row stays open until it is fitted to this one.

@@ -85,8 +85,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR15
      - The oscillator was weaker than its injection. I_inj/I_osc was 1.35 to 1.71 at the sign-off corners and up to 1.87 at the crossings, the chosen code free-ran at 130 to 185 mV at the output against 347 to 468 mV locked, and at tt the locked swing fell by 1.2 dB for 3 dB less drive. The ratio above 1 also put the transistors outside equation (4.7) and Adler's equation.
      - high
-     - M1's tail rose from 0.35 to 1.0 mA with the pair kept at 2 mA, the reference's unit now rises with temperature (a branch that grows with temperature added to Vgs/R), and a 3.2 kohm poly shunt across the tank lowers the loaded Q so that the lock holds with less drive. The band plan was re-centred on the macro. I_inj/I_osc is RATIO_RANGE.
-     - project rows inj_ratio (locked bench, at most 0.9), swing_drive (at most 1 dB for 3 dB less drive at 1.22 GHz in) and lock_drive (all three channels with 3 dB less drive), at every corner in CIRUN; free-running and locked swing side by side in the README's per-corner table
+     - M1's tail rose from 0.35 to 1.0 mA with the pair kept at 2 mA, the reference's unit now rises with temperature (a branch that grows with temperature added to Vgs/R), and a 3.2 kohm poly shunt across the tank lowers the loaded Q so that the lock holds with less drive. The band plan was re-centred on the macro. I_inj/I_osc is 0.39 (ff_hot) to 0.78 (ss_cold), the locked swing falls by at most 0.93 dB (ff_hot) for 3 dB less drive, and the chosen code free-runs at 302 to 372 mV at the output against 389 to 415 mV locked.
+     - project rows inj_ratio (locked bench, at most 0.9), swing_drive (at most 1 dB for 3 dB less drive at 1.22 GHz in) and lock_drive (all three channels with 3 dB less drive), at every corner in the sign-off run of .ci/run on a clean clone of 4479e2c; free-running and locked swing side by side in the README's per-corner table
    * - DR16
      - CI failed on a clean clone on another x86 host. The pi-network fit rejected C12 = -1.2e-30 F, the round-off of a zero element in that host's BLAS, as a negative capacitance, and the pytest case on the wrong inductors stopped there.
      - high
@@ -101,7 +101,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The terminal-voltage row read only the last window of the locked runs, so the wake-up from power-down, where the amplitude can peak before the bias settles, was not read.
      - medium
      - The wake bench prints terminal_max_v over the whole of each wake-up. Each device is read from the instant its drain current first reaches 10 % of its settled value, because before that it holds its power-down state, and at 1.98 V every off device has the supply across it. M1 is also printed on its own.
-     - project row terminal_voltage_wake (at most 1.95 V) at every corner in CIRUN, and at every crossing in the crossings record; pytest cases of the counting rule, including a follower turning on at the supply
+     - project row terminal_voltage_wake (at most 1.95 V) at every corner in the sign-off run of .ci/run on a clean clone of 4479e2c, and at every crossing in the crossings record; pytest cases of the counting rule, including a follower turning on at the supply
    * - DR19
      - M1's tail line also biases the follower tails and the feeds of both gate biases, so a loop that swings it 5:1 would starve the followers and drop the pair's gate bias by about 0.3 V.
      - high
@@ -131,4 +131,4 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The inductor models held Q = 8 at every temperature, where the top metal's series resistance has a coefficient of 3.5e-3/K (Q about 10.5 at -40 C and 6.6 at 85 C). In a scratch run of a rebalanced design the coefficient narrowed ss_cold's range from 5.55 to 4.65 % and raised M1's worst terminal voltage there from 1.59 to 1.85 V.
      - high
      - models/inductors.spice gives each series resistance tc1 = 3.5e-3/K with Q = 8 at 27 C, and every row is judged with it. The datasheet states Q over temperature.
-     - every row at every corner in CIRUN and at every crossing in the crossings record
+     - every row at every corner in the sign-off run of .ci/run on a clean clone of 4479e2c and at every crossing in the crossings record
