@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure  # noqa: E402
+from . import results  # noqa: E402
 from .results import limit, margin  # noqa: E402
 
 SCRIPT = "python/sasilo/datasheet.py"
@@ -24,7 +25,6 @@ END = ".. end {block}"
 OUTPUTS = ("v(outp)", "v(outn)")
 BAND = (2.38, 2.50)
 TYPICAL = "tt"
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S.*?)\s*$")
 MOST_BYTES = 100_000
 
 
@@ -36,25 +36,7 @@ class DatasheetError(RuntimeError):
 
 def read_figures(path):
     """The `name = value` lines of a bench's command.log; other lines are the bench's remarks."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        found = FIGURE.match(line)
-        if not found:
-            continue
-        name, text = found.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path} line {number}: {name} is not finite")
-        if name in figures:
-            raise DatasheetError(f"{path}: {name} is printed twice")
-        figures[name] = value
-    return figures
+    return results.read_figures(path, DatasheetError)
 
 
 def figure(figures, name, path):

@@ -19,7 +19,7 @@ COMMAND_CPU = re.compile(r"^cpu time ([0-9.]+) s$", re.M)
 DECK_ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
 SAMPLE = re.compile(r"_sample_\d+$")
 # A bench's figures are its `name = number` lines; its other lines are remarks.
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S.*?)\s*$")
 # The benches whose band trim picks a code, beside the free runs' own choice.
 TRIMMED = ("lock", "locked", "drive", "wake")
 
@@ -127,11 +127,12 @@ def cpu_table(folders, run):
     return "\n".join(lines)
 
 
-def read_figures(path):
-    """The figures that a bench printed in its command.log; a figure printed twice or not a number fails."""
+def read_figures(path, error=SystemExit):
+    """The figures that a bench printed in its command.log; a missing log, a figure printed twice or one that
+    is not a number raises error."""
     path = Path(path)
     if not path.is_file():
-        raise SystemExit(f"{path} is missing")
+        raise error(f"{path} is missing")
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         found = FIGURE.match(line)
@@ -141,11 +142,11 @@ def read_figures(path):
         try:
             value = float(text)
         except ValueError:
-            raise SystemExit(f"{path} line {number}: {name} = {text!r} is not a number") from None
+            raise error(f"{path} line {number}: {name} = {text!r} is not a number") from None
         if not math.isfinite(value):
-            raise SystemExit(f"{path} line {number}: {name} is not finite")
+            raise error(f"{path} line {number}: {name} is not finite")
         if name in figures:
-            raise SystemExit(f"{path}: {name} is printed twice")
+            raise error(f"{path}: {name} is printed twice")
         figures[name] = value
     return figures
 
