@@ -1,6 +1,6 @@
 * DEFAULTS
 .param fin=1.22e9 ain=0.15 code=2 kick=0
-.param itail_osc=0.35m itail_pair=2m irep=0.5m
+.param itail_osc=1.0m itail_pair=2m irep=0.5m
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -15,11 +15,13 @@ cbuffer2 v2 0 60f
 croute1 v1 0 25f
 croute2 v2 0 25f
 croute_ct ct 0 20f
+* The buffer block's shunt across the tank
+rshunt v1 v2 3.2k
 
 * TAIL CURRENTS WITH THE BIAS BLOCK'S BYPASS
 itail_osc s1 0 {itail_osc}
 itail_pair s2 0 {itail_pair}
-cbypass_osc s1 0 3.4p
+cbypass_osc s1 0 1.7p
 cbypass_pair s2 0 10p
 
 * PAIR GATE BIAS
