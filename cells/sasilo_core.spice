@@ -26,7 +26,7 @@ xccm1 ct vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xccm2 ct vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * BAND BANK, BIT 0
-* unit about 105 fF of MIM, a step of about 4.7 %; switch Q above 40 at 2.4 GHz
+* unit about 105 fF of MIM, a step of about 4.7 %; switch Q about 24 at 2.44 GHz (25.6 ohm on at tt)
 xcb0a v1 b0a sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09
 xcb0b v2 b0b sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09
 xcb0c ct b0c sky130_fd_pr__cap_mim_m3_1 w=10.04 l=10.04
