@@ -20,7 +20,7 @@ Core
 - **C_CM is about 15 % larger than the value that balances the passive pi network at tt with code 10.** With the ct bank and the extracted wiring, C_ct is 2.07 pF against 1.79 pF, so the lossless common-mode null sits near 2.30 GHz instead of on the differential resonance at 2.475 GHz (pi-network run at tt, datasheet). The balance rows are met at every corner and under mismatch, so the capacitor was kept, and its comment in cells/sasilo_core.spice now says so. A balancing C_CM would shift the output phase error by about +3 degrees at every channel in the closed form, which is where to look first if the phase row tightens.
 - **With M1 at 0.35 mA the oscillator was weaker than its injection.** I_inj/I_osc was 1.35 to 1.71 at the sign-off corners, the chosen code free-ran at 130 to 185 mV at the output against 347 to 468 mV locked, and the drive set most of the swing (sign-off run of 3703133). A first rebalance moved current from the pair to M1 (0.55 and 1.4 mA) and gave a ratio of 0.69 to 0.82, but with 3 dB less drive the macro lost 2.38 GHz at tt, ss_cold and ff_hot, and the swing at ff_hot fell by 2.1 dB (scratch locked runs at 0 and -3 dB at the four corners, with the inductors' temperature coefficient and the new reference). The lock range goes as the ratio over the loaded Q, and the swing's fall grows with the ratio, so the range was won back by a shunt loss instead (below). M1 now runs at 1.0 mA and the pair at 2 mA, and the ratio is 0.39 to 0.78 (locked bench in the sign-off run in .ci/run on 4479e2c).
 - **The band plan sat 1 to 2 % above 2.44 GHz on the macro.** It had been centred on the core bench, whose estimated loads run 1.2 % low. Resizing C1, C2 and C_CM on the whole macro brought tt and ss within 0.8 %, but left ff_hot's code 11 1.1 % high while ss_cold's code 01 sat 0.8 % low, because the codes stepped 7.5 % over two codes against the 9 % from ss_cold to ff_hot (scratch free runs at the four corners). The bank was enlarged in steps. With both bits about 19 % larger in area, ff_hot's code 11 still sat 0.6 % high and tt and ss 0.5 to 0.7 % low, and with 3 dB less drive ff_hot held 2.38 GHz with only 5 MHz to spare (lock bench with `--drive 0.1061`). Bit 0 is now 40 % and bit 1 31 % larger in area than before, so that two steps of about 4.7 % cover the 9.5 % from ss_cold to ff_hot, and C1, C2 and C_CM were trimmed again. The chosen codes now free-run at 2.434 (tt), 2.434 (ss_cold), 2.439 (ss_hot) and 2.443 GHz (ff_hot), and the narrowest edge at 3 dB less drive keeps 7.7 MHz (sign-off run in .ci/run on 4479e2c, and the lock bench at -3 dB on the same design).
-- **The locked swing at ff_hot fell by 1.15 dB for 3 dB less drive once the others held.** At ff_hot the amplitude is current-limited, so the injection adds to it in proportion to the ratio, while at the cold corners the amplitude is voltage-limited and the fall was 0.3 dB. A shunt of about 2.4 kohm across v1 and v2 lowers the loaded Q and widens the lock (ss_cold from 4.4 to 5.8 % single-sided, lock bench), and M1's current now rises towards hot with the reference (Bias). The shunt was first made by cutting the follower gate-bias resistors from 5 to 1.2 kohm, which load the tank through the coupling MIMs, but that took the follower bias buffer's phase margin down to 36.4 degrees at ff_hot (stability bench), so it is now a poly resistor of its own across v1 and v2 in the buffer block, with both ends at the resonator's DC. With M1 at 21 units the fall is at most 0.93 dB, at ff_hot (drive bench in the sign-off run in .ci/run on 4479e2c).
+- **The locked swing at ff_hot fell by 1.15 dB for 3 dB less drive once the others held.** At ff_hot the amplitude is current-limited, so the injection adds to it in proportion to the ratio, while at the cold corners the amplitude is voltage-limited and the fall was 0.3 dB. A shunt of about 2.4 kohm across v1 and v2 lowers the loaded Q and widens the lock (ss_cold from 4.4 to 5.8 % single-sided, lock bench), and M1's current now rises towards hot with the reference (Bias). The shunt was first made by cutting the follower gate-bias resistors from 5 to 1.2 kohm, which load the tank through the coupling MIMs, but that took the follower bias buffer's phase margin down to 36.4 degrees at ff_hot (stability bench), so it is now a poly resistor of its own across v1 and v2 in the buffer block, with both ends at the resonator's DC. A swing's fall printed from a 1.22 GHz run that had not locked would have measured an unlocked output, so the drive bench now fails its swing figures where either 1.22 GHz run is unlocked, with pytest cases. With M1 at 21 units the fall is at most 0.93 dB, at ff_hot (drive bench in the sign-off run in .ci/run on 4479e2c).
 
 Bias
 ----
@@ -35,7 +35,7 @@ Bias
 - **The reference loop had 50.4 degrees of phase margin at ff_hot.** The 1.6 kohm nulling resistor only cancelled the right-half-plane zero of the Miller MIM. At 8 um (about 2.6 kohm) the zero lands in the left half-plane near the crossing, and the margin is 73.6 to 119 degrees at the sign-off corners, with crossings at 31 to 67 MHz (stability bench).
 - **The ifb gate-line diode ran in triode at ss_hot and at fast nfets with slow pfets, hot.** The drop on xm14's drain scales with the nfet Vgs of the reference, while xm14's Vsg does not. At ss_hot this left 85 mV across xm14 and ifb 12 % high, and at fs_hot 51 mV, ifb 37 % high and xfb out of saturation. xdrop_fb is now 36 um long. xm14 keeps at least 0.28 V, ifb stays within -8 and +3 % of the unit, and xfb keeps at least 0.177 V (replica deck at eleven corners and crossings).
 
-- **The reference's unit fell by 19 % from -40 to 85 C.** A Vgs/R current follows the nfet's threshold, so the tank's amplitude and M1's terminal voltages grew towards cold, where the inductors' Q is also highest. A second branch from ref, a resistor onto a wide diode in weak inversion, adds a current that grows with temperature. The unit now rises by 6 to 15 % from -40 to 85 C at each process corner, so M1 runs harder at the hot corners without more stress at the cold ones (op runs of the bias block at tt, ss and ff, three temperatures each; bias and stability benches at the four corners). The stability bench now reads the reference at xm1's drain, because xr1 carries only the Vgs/R part.
+- **The reference's unit fell by 19 % from -40 to 85 C.** A Vgs/R current follows the nfet's threshold, so the tank's amplitude and M1's terminal voltages grew towards cold, where the inductors' Q is also highest. A second branch from ref, a resistor onto a wide diode in weak inversion, adds a current that grows with temperature. Narrowing the xm1 nfet alone towards its zero-coefficient bias only brought the fall to about 11 %. A first split of 14 uA of Vgs/R and 37 uA of the new branch held the unit within 5 % over temperature, but the swing at ff_hot still fell by 1.06 dB for 3 dB less drive (scratch drive bench, with M1 at 18 units and the shunt then made by the gate-bias resistors), so the Vgs/R part was cut to 6 uA and xm1 widened to 32 um. The unit now rises by 6 to 15 % from -40 to 85 C at each process corner, so M1 runs harder at the hot corners without more stress at the cold ones (op runs of the bias block at tt, ss and ff, three temperatures each; bias and stability benches at the four corners). The stability bench now reads the reference at xm1's drain, because xr1 carries only the Vgs/R part.
 
 Input bias and output buffer
 ----------------------------

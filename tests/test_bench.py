@@ -407,3 +407,23 @@ def test_wake_pairs_of_a_gated_device_without_its_current_fails():
         bench.wake_pairs(np.array([0.6]), np.array([1.5]), np.array([0.0]))
     with pytest.raises(bench.BenchError):
         bench.wake_pairs(np.array([0.6]), np.array([1.5]), np.array([0.0]), np.array([1e-3]), 0.0)
+
+
+# SWING'S FALL WITH LESS DRIVE
+
+@pytest.mark.parametrize("nominal, low, fall", [(0.45, 0.45 / math.sqrt(2), 3.0103), (0.4, 0.45, -1.0231)])
+def test_swing_fall_with_known_answers(nominal, low, fall):
+    # 3 dB less swing, and a swing that grows, in both orders of size.
+    assert bench.swing_fall(nominal, True, low, True) == pytest.approx(fall, abs=1e-4)
+
+
+@pytest.mark.parametrize("nominal_locked, low_locked", [(False, True), (True, False), (False, False)])
+def test_swing_fall_of_an_unlocked_output_fails(nominal_locked, low_locked):
+    with pytest.raises(bench.BenchError):
+        bench.swing_fall(0.45, nominal_locked, 0.40, low_locked)
+
+
+@pytest.mark.parametrize("nominal, low", [(0.0, 0.4), (0.45, 0.0), (float("nan"), 0.4), (0.45, -0.1)])
+def test_swing_fall_of_a_missing_swing_fails(nominal, low):
+    with pytest.raises(bench.BenchError):
+        bench.swing_fall(nominal, True, low, True)

@@ -647,7 +647,7 @@ def drive(arguments):
 
     1.19 and 1.25 GHz in are judged as the lock bench judges a frequency. 1.22 GHz in runs as the locked
     bench runs it, at either drive, and gives both swings. locked is 1 only where all three channels lock
-    at LOW_DRIVE.
+    at LOW_DRIVE, and it is printed before the swings, which fail where a 1.22 GHz run is not locked.
     """
     code, _ = trim(arguments.verbose)
     states, middle = {}, CHANNELS[1]
@@ -664,19 +664,26 @@ def drive(arguments):
                   flush=True)
         print(f"channel {middle / 1e9:.2f} GHz in at the deck's drive: {'locked' if nominal_locked else 'not locked'}",
               flush=True)
-    for state, drive_name in ((nominal_locked, "the deck's drive"), (states[middle], f"{LOW_DRIVE:.4f} V")):
-        if not state:
-            print(f"{middle / 1e9:.2f} GHz in at {drive_name} is not locked, so its swing is that of an unlocked output",
-                  flush=True)
+    show("locked", int(all(states.values())))
     swing_nominal = side_swing(nominal, 2 * middle, LOCKED_STOP)
     swing_low = side_swing(low, 2 * middle, LOCKED_STOP)
-    if not (swing_nominal > 0 and swing_low > 0):
-        raise BenchError(f"no swing at {2 * middle / 1e9:.2f} GHz out, {swing_nominal * 1e3:.3g} mV at the deck's drive "
-                         f"and {swing_low * 1e3:.3g} mV at {LOW_DRIVE:.4f} V")
-    show("locked", int(all(states.values())))
+    fall = swing_fall(swing_nominal, nominal_locked, swing_low, states[middle])
     show("swing_mv", swing_nominal * 1e3)
     show("swing_low_mv", swing_low * 1e3)
-    show("swing_fall_db", 20 * math.log10(swing_nominal / swing_low))
+    show("swing_fall_db", fall)
+
+
+def swing_fall(nominal, nominal_locked, low, low_locked):
+    """The fall in dB from the nominal drive's swing to the lower drive's, both of a locked output.
+
+    A swing of an unlocked output, or one that is not above 0, gives no figure and fails.
+    """
+    for swing, locked, drive_name in ((nominal, nominal_locked, "the nominal drive"), (low, low_locked, "3 dB less drive")):
+        if not locked:
+            raise BenchError(f"1.22 GHz in at {drive_name} is not locked, so its swing has no fall to give")
+        if not (math.isfinite(swing) and swing > 0):
+            raise BenchError(f"the swing at {drive_name} is {swing:.3g} V, not above 0")
+    return 20 * math.log10(nominal / low)
 
 
 def swing(arguments):

@@ -159,7 +159,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | lock | sasilo | band trim, then the low edge bisected between the trimmed frequency and 2.20 GHz and the high edge searched from the low edge's mirror image towards 2.70 GHz, each to 5 MHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
 | locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 130 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
 | wake | sasilo | band trim, then three wake-ups of 300 ns from power-down with the drive on; terminal voltages of each device from the instant its drain current first reaches 10 % of its settled value to the end of each run | time_ns, gate_settle_ns, terminal_max_v, m1_terminal_max_v, band_code |
-| drive | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in at 3 dB less drive (106 mV peak a side), 1.19 and 1.25 GHz judged as the lock bench judges a frequency and 1.22 GHz run as the locked bench runs it, then 1.22 GHz in at the nominal drive | locked (all three at 3 dB less), swing_mv, swing_low_mv, swing_fall_db, band_code |
+| drive | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in at 3 dB less drive (106 mV peak a side), 1.19 and 1.25 GHz judged as the lock bench judges a frequency and 1.22 GHz run as the locked bench runs it, then 1.22 GHz in at the nominal drive | locked (all three at 3 dB less), swing_mv, swing_low_mv, swing_fall_db (printed only where both 1.22 GHz runs lock, else the bench fails), band_code |
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
