@@ -94,3 +94,11 @@ Model
   The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
 
 - **On the design in which the oscillator leads, the model bench gives no figure at ss_cold and ff_hot.** At ss_cold the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second, about 3.3 GHz, so not the tank's), and at ff_hot the model stays locked up to 3.08 GHz, the end of its search. At tt it is 29.8 % wider than the transistors and at ss_hot within 9.6 % (sign-off run in .ci/run on 4479e2c). The model is still fitted as for the earlier design, and the row stays open until it is fitted to this one.
+- **The model's amplitude was not fitted to the transistors' limiting.** Its limiter was an exponential device with a bypassed source, fitted to the growth rate of the operating point and to A0 alone, so nothing tied its stiffness to M1's. M1's limiting is now read from block runs. The free run and four runs with a resistor of 20, 10, 6 and 4.5 times r_tank from v1 to v2 give M1's in-phase fundamental from A0 down to about half of it, and the limiter G(A) is fitted to that curve. The shunted runs at every corner show I_osc nearly flat in A, with a stiffness -d ln G / d ln A at A0 of 0.79 (ff_hot) to 1.14 (ss_cold). The held amplitude of DR25 does not show at ss_cold on this design. The transistors' range there, 5.77 %, is 4 % above equation (4.7) at the bench's own Q and ratio (5.54 %) and 27 % above r/(2Q) (4.53 %). The attempts, model bench runs at the four corners with their own transistor edges (scratch runs of the model bench):
+
+  1. M1 as a conductance of the tank's envelope, G(A) = g_start (1 + (A / a_knee)^n)^(-s / n), with g_start, s and n fitted and the current fed to the tank as a real current. tt 0.07 %, ss_cold 0.65 %, ss_hot 4.19 % and ff_hot 13.8 %. The fit was degenerate (s = 6.3e6 with n = 0.99 at ss_cold), and the model free-ran 0.74 % below its code at ff_hot, because the real current's counter-rotating part ripples the envelope at twice the carrier by about 1/(4Q).
+  2. The same with the knee held at n = 2 and M1's current applied to both states of the rotating pair, so that it has no counter-rotating part. The model then free-runs within 0.03 % of its code. tt 0.89 %, ss_cold 1.06 %, ss_hot 2.71 % and ff_hot 10.83 %. This is the model as built.
+  3. Attempt 2 with the limiting lagged by 0.1 ns, the order of M1's source node (0.08 to 0.15 ns from its AC runs), and, separately, M1's current with a quadrature part set by the code's frequency against the passive resonance (scratch model runs with the parameters of attempt 2, against its transistor edges). The lag widened every range (ff_hot 8.05 against the transistors' 7.17 %, 12.3 %), and the quadrature part moved the band but not its width (7.97 %, 11.2 %).
+  4. Attempt 2 fitted instead to runs with v1 and v2 forced to 0.55 to 1.2 times their free-running swing at f0, which also reach above A0. ss_cold is stiffer above A0 (1.28 at A0), but ff_hot widened to 8.15 % (13.7 %) and ss_cold fell to 5.61 % (2.8 %).
+
+  **What the model lacks.** At ff_hot the transistors lose lock at the low edge through an envelope oscillation, not a phase slip. At 2.280 GHz out the output phase stays within 6 degrees of the drive while the amplitude swings by 12 % at about 16 MHz, with s1 moving with it. The same run locks when ct is held at its DC level by a source or bypassed with 1 nF, or when 7 pF is added from s1 to ground. With ct bypassed the transistors lock from 2.245 to 2.650 GHz at ff_hot and at 2.277 and 2.610 GHz at tt, as wide as the model or wider (scratch runs at ff_hot and tt). The common-mode node and M1's second harmonic therefore narrow the transistors' range, most at ff_hot, and the model has neither. The row stays open in signoff/pending with attempt 2's figure.

@@ -7,7 +7,7 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     electrical vdd, vss, inp, inn, en, band1, band0, outp, outn;
 
     // tank state: in-phase and quadrature differential voltage, bias, input mean
-    electrical tank_i, tank_q, bias, mean, source;
+    electrical tank_i, tank_q, bias, mean;
 
     // CODE FREQUENCIES
     parameter real f_code0 = 2.70e9 from (0:inf);
@@ -18,9 +18,10 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     // TANK AND OSCILLATOR
     parameter real q_loaded = 8 from (0:inf);         // loaded Q of the pi network
     parameter real r_tank = 750 from (0:inf);         // peak of (v1 - v2) / i(v1), ohm
-    parameter real g_start = 2e-3 from (0:inf);       // M1's small-signal current into the tank per volt of v1 - v2
-    parameter real i_m1 = 0.35e-3 from (0:inf);       // M1's mean current, held by its tail
-    parameter real t_source = 0.3e-9 from (0:inf);    // time constant of M1's bypassed source
+    parameter real g_start = 4e-3 from (0:inf);       // M1's conductance at rest, per volt of v1 - v2
+    parameter real a_free = 0.9 from (0:inf);         // free-running amplitude of v1 - v2
+    parameter real stiffness = 1 from (0:inf);        // -d ln G / d ln A where M1 limits; 1 for a held current
+    parameter real knee = 2 from (0:inf);             // sharpness of the turn from rest into limiting
 
     // INJECTION
     parameter real i_tail = 2e-3 from (0:inf);        // pair tail current, A
@@ -35,8 +36,8 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
     parameter real r_out = 10 from (0:inf);
     parameter real i_supply = 7e-3 from [0:inf);
 
-    real scale, vhalf, enabled, bit1, bit0, omega, loss, conduction, oscillator;
-    real drive, swing, injected, seed;
+    real scale, vhalf, enabled, bit1, bit0, omega, loss, gain;
+    real drive, swing, injected, seed, amplitude, a_knee, conductance;
 
     analog begin
         // Node equations are scaled to a nanosecond so their currents are of the order of the voltages.
@@ -63,21 +64,24 @@ module sasilo(vdd, vss, inp, inn, en, band1, band0, outp, outn);
         I(mean) <+ scale * (ddt(V(mean)) - (drive - V(mean)) / 1e-9);
         injected = V(bias) * i_tail * (drive / max(V(mean), 1) - 1);
 
-        // M1 AND ITS SOURCE
-        // M1's current grows exponentially with its gate swing, and its source, bypassed to ground and fed
-        // by the tail, settles with t_source so that the mean current stays at the tail's. The fundamental
-        // therefore saturates at twice the tail, and the limiting lags the amplitude by t_source.
-        conduction = exp(min(g_start / i_m1 * V(tank_i) - V(source), 40));
-        I(source) <+ scale * (ddt(V(source)) - (conduction - 1) / t_source);
-        oscillator = V(bias) * i_m1 * (conduction - 1);
+        // M1
+        // M1 is a conductance of the tank's envelope, G(A) = g_start (1 + (A / a_knee)^knee)^(-stiffness / knee),
+        // with a_knee placed so that r_tank G(a_free) = 1.
+        amplitude = sqrt(V(tank_i) * V(tank_i) + V(tank_q) * V(tank_q) + 1e-12);
+        a_knee = a_free / pow(pow(max(r_tank * g_start, 1.001), knee / stiffness) - 1, 1 / knee);
+        conductance = g_start * pow(1 + pow(amplitude / a_knee, knee), -stiffness / knee);
+        gain = V(bias) * r_tank * conductance;
 
         // TANK
+        // M1's fundamental, G(A) times the tank voltage, acts on both states of the rotating pair. It then has
+        // no counter-rotating part, which would ripple the envelope at twice the carrier and, through G(A),
+        // pull the frequency off its code's (0.7 % at ff_hot). The injection enters as the real current it is.
         // The enable edge seeds the oscillation, as the bias's own transient does in the macro.
         loss = omega / (2 * q_loaded);
-        seed = 2e-3 * i_m1 * r_tank * ddt(V(bias));
-        I(tank_i) <+ scale * (ddt(V(tank_i)) + omega * V(tank_q) + loss * V(tank_i) - 2 * loss * r_tank * (injected + oscillator))
+        seed = 2e-3 * a_free * ddt(V(bias));
+        I(tank_i) <+ scale * (ddt(V(tank_i)) + omega * V(tank_q) + loss * (1 - gain) * V(tank_i) - 2 * loss * r_tank * injected)
                      - scale * seed;
-        I(tank_q) <+ scale * (ddt(V(tank_q)) - omega * V(tank_i) + loss * V(tank_q));
+        I(tank_q) <+ scale * (ddt(V(tank_q)) - omega * V(tank_i) + loss * (1 - gain) * V(tank_q));
 
         // FOLLOWERS AND SUPPLY
         swing = follower_gain * V(tank_i) / 2;

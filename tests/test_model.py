@@ -32,17 +32,50 @@ def test_knee_refuses_what_no_law_gives(v_pin, i_inj, i_tail):
 
 # LIMITER
 
-def test_limiter_holds_the_free_running_amplitude():
-    q, r_tank, growth, amplitude, f0 = 7.4, 695.0, 0.79e9, 0.51, 2.47e9
-    g_start, i_m1 = model.limiter(q, r_tank, growth, amplitude, f0)
-    loss = 2 * math.pi * f0 / (2 * q)
-    assert loss * (r_tank * g_start - 1) == pytest.approx(growth, rel=1e-9)
-    u = g_start * amplitude / i_m1
-    assert r_tank * i_m1 * model.harmonic_ratio(u, 1, np.exp) == pytest.approx(amplitude, rel=1e-6)
-    # the fundamental of a tail-held exponential device never passes twice its mean
-    assert r_tank * 2 * i_m1 > amplitude
-    # twice the amplitude needs twice the mean current
-    assert model.limiter(q, r_tank, growth, 2 * amplitude, f0)[1] == pytest.approx(2 * i_m1, rel=1e-6)
+def test_limiter_gain_is_one_at_the_free_running_amplitude():
+    for gain, stiffness, knee in ((1.7, 1.0, 2.0), (2.5, 3.0, 4.0), (1.05, 0.6, 1.0)):
+        assert model.limiter_gain(1.0, gain, stiffness, knee) == pytest.approx(1.0, rel=1e-12)
+        assert model.limiter_gain(1e-6, gain, stiffness, knee) == pytest.approx(gain, rel=1e-6)
+
+
+def test_limiter_stiffness_is_the_slope_far_into_limiting():
+    a = np.array([100.0, 200.0])
+    gain = model.limiter_gain(a, 3.0, 2.5, 2.0)
+    assert -np.diff(np.log(gain))[0] / np.log(2) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_fit_limiter_gives_back_its_own_curve():
+    a = np.array([1.0, 0.88, 0.76, 0.64, 0.52])
+    current = 1.7e-3 * a * model.limiter_gain(a, 2.2, 1.3, model.KNEE)
+    gain, stiffness, misfit = model.fit_limiter(0.9 * a, current)
+    assert misfit < 1e-5
+    assert (gain, stiffness) == pytest.approx((2.2, 1.3), rel=1e-3)
+
+
+def test_fit_limiter_on_a_held_current():
+    # an oscillator whose current is held has I_osc flat in A, so its stiffness at A0 is 1
+    a = np.array([1.0, 0.9, 0.8, 0.7, 0.6])
+    gain, stiffness, misfit = model.fit_limiter(a, np.full(5, 1e-3))
+    assert misfit < 0.01
+    assert model.local_stiffness(gain, stiffness) == pytest.approx(1.0, abs=0.05)
+
+
+def test_local_stiffness_of_a_held_amplitude_is_large():
+    # a current that falls steeply as the amplitude passes A0 holds the amplitude
+    a = np.array([1.0, 0.95, 0.9, 0.85, 0.8])
+    gain, stiffness, misfit = model.fit_limiter(a, a ** -3)
+    assert model.local_stiffness(gain, stiffness) > 3
+
+
+@pytest.mark.parametrize("amplitudes, currents", [
+    ([1.0, 0.8], [1e-3, 1e-3]),
+    ([1.0, 0.8, 0.6, 0.0], [1e-3, 1e-3, 1e-3, 1e-3]),
+    ([1.0, 0.8, 0.6, 0.5], [1e-3, 1e-3, math.nan, 1e-3]),
+    ([1.0, 0.8, 0.6], [1e-3, 1e-3, 1e-3, 1e-3]),
+])
+def test_fit_limiter_refuses_bad_runs(amplitudes, currents):
+    with pytest.raises(BenchError):
+        model.fit_limiter(amplitudes, currents)
 
 
 def test_fundamental_ratio_known_answer():

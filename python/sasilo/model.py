@@ -13,13 +13,21 @@ OSDI = ROOT / "build/model/sasilo.osdi"
 NOMINAL_IN = CENTRE / 2
 DRIVE = 0.15
 SOURCE = 50.0
-SOURCE_BAND = (10e6, 1e9, 100)
 HOLD = Fixture(MACRO.files + ("benches/hold.sp",), MACRO.outputs)
+SHUNT = Fixture(MACRO.files + ("benches/shunt.sp",), MACRO.outputs)
+# Shunts from v1 to v2 in units of r_tank. They bring the amplitude down to about half of A0, below the
+# 0.6 to 0.7 A0 at which the transistors lose lock at nominal drive.
+SHUNTS = (20, 10, 6, 4.5)
+# Largest rms error of ln I_osc that the limiter's form may leave over the shunted runs
+LIMITER_FIT = 0.03
+# The shunted runs reach down to about half of A0 and cannot tell a sharper knee from a larger gain at
+# rest, so the knee is held at that of a square law and the gain and the stiffness are fitted.
+KNEE = 2.0
 TANK = ("v(xdut.v1)", "v(xdut.v2)")
 MODEL_STEP = 20e6
 # Each edge, the model's and the transistors', to within 2.5 MHz. The transistors' range is then known
-# to within 5 MHz, 1.5 % of the narrowest range so far (7 % single-sided, 340 MHz) and under a sixth of the
-# row's 10 %.
+# to within 5 MHz, 1.8 % of the narrowest range so far (5.8 % single-sided, 280 MHz) and under a fifth of
+# the row's 10 %.
 RESOLUTION = 2.5e6
 # The model is searched wider than the transistors, so that its own edges are found wherever they are.
 MODEL_SEARCH = (1.90e9, 3.10e9)
@@ -39,39 +47,49 @@ def code_frequencies(verbose):
     return code, free, found
 
 
-def free_running(code, f0):
-    """Amplitude, follower gain, output level, M1's current and supply current of the chosen code running free."""
+def free_running(code, f0, shunt=None):
+    """Amplitude, follower gain, output level, M1's current and supply current of the chosen code running free.
+
+    i_osc is M1's fundamental and i_in its part in phase with v1 - v2, which alone balances the loss.
+    With a shunt (ohm) the run has a resistor from v1 to v2.
+    """
     stop = bench.TRIM_STOP
     _, netlist, _ = bench.environment()
     oscillator = bench.core_devices(netlist, bench.OSCILLATOR[0], bench.OSCILLATOR[1])
     probes = list(MACRO.outputs) + list(TANK) + ["i(vsupply)"] + bench.current_probes(oscillator)
-    waves = bench.simulate("free", stop, dict(code=code, ain=0, kick=1e-3), probes, save_from=stop - 60e-9)
+    params = dict(code=code, ain=0, kick=1e-3)
+    name, fixture = "free", MACRO
+    if shunt is not None:
+        params["rshunt"], name, fixture = shunt, f"shunt{round(shunt)}", SHUNT
+    waves = bench.simulate(name, stop, params, probes, save_from=stop - 60e-9, fixture=fixture)
     time = waves["time"]
     tank_voltage = waves[TANK[0]] - waves[TANK[1]]
     steady, _ = measure.steady(time, tank_voltage, stop)
     if not steady:
-        raise BenchError(f"code {code} is not steady by the end of its free run")
+        raise BenchError(f"code {code} is not steady by the end of its free run {name}")
     start = stop - 40e-9
-    amplitude = abs(measure.phasor(time, tank_voltage, f0, start, stop))
-    output = measure.phasor(time, waves[MACRO.outputs[0]] - waves[MACRO.outputs[1]], f0, start, stop)
+    f_run = measure.frequency(time, tank_voltage, start, stop)
+    voltage = measure.phasor(time, tank_voltage, f_run, start, stop)
+    current = measure.phasor(time, bench.channel_current(waves, oscillator), f_run, start, stop)
+    output = measure.phasor(time, waves[MACRO.outputs[0]] - waves[MACRO.outputs[1]], f_run, start, stop)
     _, common = measure.uniform(time, (waves[MACRO.outputs[0]] + waves[MACRO.outputs[1]]) / 2, start, stop)
     _, supply = measure.uniform(time, -waves["i(vsupply)"], start, stop)
-    return dict(amplitude=amplitude, follower_gain=abs(output) / amplitude, v_out=float(np.mean(common)),
-                i_osc=abs(measure.phasor(time, bench.channel_current(waves, oscillator), f0, start, stop)),
-                i_supply=float(np.mean(supply)))
+    return dict(amplitude=abs(voltage), follower_gain=abs(output) / abs(voltage), v_out=float(np.mean(common)),
+                i_osc=abs(current), i_in=abs((current * np.conj(voltage)).real) / abs(voltage),
+                i_supply=float(np.mean(supply)), f_hz=f_run)
+
+
+def describing_function(code, f0, free, r_tank):
+    """M1's in-phase fundamental against the amplitude of v1 - v2, from the free run and the shunted ones."""
+    runs = [free] + [free_running(code, f0, shunt=ratio * r_tank) for ratio in SHUNTS]
+    return np.array([run["amplitude"] for run in runs]), np.array([run["i_in"] for run in runs])
 
 
 def resonator(code):
-    """Loaded Q and peak impedance of the pi network with M1's drain current stamp taken out, the growth rate
-    with it in, and the time constant of M1's source node."""
+    """Loaded Q and peak impedance of the pi network with M1's drain current stamp taken out."""
     frequency, z = tank.impedance_matrix("tank", dict(code=code, ain=0), nodes=pinet.NODES)
     y3, _, _ = pinet.passive(z)
-    loaded = tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
-    active, _ = tank.pole(frequency, tank.injected(z[:, :2, :2]))
-    if active.real <= 0:
-        raise BenchError(f"the oscillator's pole at the operating point, {active:.4g}, does not grow")
-    frequency, z = tank.impedance_matrix("source", dict(code=code, ain=0), band=SOURCE_BAND, nodes=("xdut.s1",))
-    return dict(loaded, growth=active.real, t_source=tank.node_time_constant(frequency, z[:, 0, 0]))
+    return tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
 
 
 def injection(code, f_in=NOMINAL_IN, drive=DRIVE, edge=5e-9):
@@ -136,24 +154,72 @@ def knee(v_pin, i_inj, i_tail):
     return v_pin / math.sqrt(low * high)
 
 
-def limiter(q_loaded, r_tank, growth, amplitude, f0):
-    """M1's small-signal current per volt and its mean current from the growth rate and the free-running amplitude.
+def limiter_gain(a, gain, stiffness, knee):
+    """r_tank G(A) of the model's limiter at A = a A0, with gain its value at rest and 1 at A0."""
+    scale = (gain ** (knee / stiffness) - 1) ** (1 / knee)
+    return gain * (1 + (np.asarray(a, dtype=float) * scale) ** knee) ** (-stiffness / knee)
 
-    The amplitude grows at loss (r_tank g_start - 1) from rest. An exponential device whose mean the tail
-    holds gives a fundamental of 2 i_m1 I1(u) / I0(u) with u = g_start amplitude / i_m1, and the amplitude
-    stops where r_tank times that equals it.
-    """
-    loss = 2 * math.pi * f0 / (2 * q_loaded)
-    g_start = (1 + growth / loss) / r_tank
-    target = 1 / (r_tank * g_start)
-    low, high = 1e-6, 60.0
-    for _ in range(80):
-        middle = (low + high) / 2
-        if harmonic_ratio(middle, 1, np.exp) / middle > target:
-            low = middle
+
+def simplex(cost, start, size=0.3, steps=600):
+    """Nelder and Mead's downhill simplex from start, a fixed number of steps."""
+    points = [np.asarray(start, dtype=float)]
+    points += [points[0] + size * np.eye(len(start))[k] for k in range(len(start))]
+    values = [cost(point) for point in points]
+    for _ in range(steps):
+        order = np.argsort(values)
+        points, values = [points[k] for k in order], [values[k] for k in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
         else:
-            high = middle
-    return g_start, g_start * amplitude / middle
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [cost(point) for point in points]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def fit_limiter(amplitudes, currents, knee=KNEE):
+    """Gain at rest and stiffness of the limiter, fitted to M1's in-phase fundamental.
+
+    The first point is the free run, where r_tank G = 1 by definition, so only the shape of I_osc(A)
+    against that point is fitted, in logarithms. Returns both and the rms error of ln I_osc.
+    """
+    amplitudes, currents = np.asarray(amplitudes, dtype=float), np.asarray(currents, dtype=float)
+    if amplitudes.shape != currents.shape or len(amplitudes) < 3:
+        raise BenchError("the limiter needs the free run and at least two shunted runs")
+    if not (np.all(amplitudes > 0) and np.all(currents > 0) and np.all(np.isfinite(amplitudes * currents))):
+        raise BenchError("every run of the limiter fit needs a positive amplitude and current")
+    a, measured = amplitudes / amplitudes[0], np.log(currents / currents[0])
+
+    def unpack(point):
+        return 1 + math.exp(point[0]), math.exp(point[1])
+
+    def cost(point):
+        with np.errstate(all="ignore"):
+            error = np.log(a * limiter_gain(a, *unpack(point), knee)) - measured
+        value = float(np.mean(error ** 2))
+        return value if math.isfinite(value) else math.inf
+
+    point, value = simplex(cost, [0.0, 0.0])
+    gain, stiffness = unpack(point)
+    return gain, stiffness, math.sqrt(value)
+
+
+def local_stiffness(gain, stiffness, knee=KNEE, step=1e-4):
+    """-d ln G / d ln A of the limiter at A0; 1 where M1's current is held, more where the amplitude is."""
+    upper, lower = limiter_gain([1 + step, 1 - step], gain, stiffness, knee)
+    return -math.log(upper / lower) / math.log((1 + step) / (1 - step))
 
 
 def parameters(frequencies, free, loaded, pair):
@@ -226,23 +292,37 @@ def run(arguments):
     loaded = resonator(code)
     pair = injection(code)
     values = parameters(frequencies, free, loaded, pair)
-    values["g_start"], values["i_m1"] = limiter(loaded["q"], loaded["r_ohm"], loaded["growth"], free["amplitude"], f0)
-    values["t_source"] = loaded["t_source"]
+    amplitudes, currents = describing_function(code, f0, free, loaded["r_ohm"])
+    gain, values["stiffness"], misfit = fit_limiter(amplitudes, currents)
+    values["knee"] = KNEE
+    if misfit > LIMITER_FIT:
+        raise BenchError(f"the limiter's form leaves an rms error of {misfit:.3f} in ln I_osc, above {LIMITER_FIT}")
+    values["g_start"], values["a_free"] = gain / loaded["r_ohm"], free["amplitude"]
     _, _, folder = bench.environment()
 
-    for key in ("q_loaded", "r_tank", "g_start", "i_m1", "t_source", "i_tail", "v_knee", "c_in", "g_in", "t_wake",
-                "follower_gain", "v_out", "i_supply"):
+    for key in ("q_loaded", "r_tank", "g_start", "a_free", "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in",
+                "t_wake", "follower_gain", "v_out", "i_supply"):
         show(f"model_{key}", values[key])
     show("f0_ghz", f0 / 1e9)
-    show("growth_per_ns", loaded["growth"] * 1e-9)
+    show("gain_at_rest", gain)
+    show("limiter_misfit", misfit)
+    show("stiffness_at_a0", local_stiffness(gain, values["stiffness"]))
+    for index, (amplitude, current) in enumerate(zip(amplitudes, currents)):
+        show(f"shunted{index}_amplitude_v", amplitude)
+        show(f"shunted{index}_i_in_ma", current * 1e3)
     show("amplitude_v", free["amplitude"])
     show("i_osc_ma", free["i_osc"] * 1e3)
     show("i_osc_tank_ma", free["amplitude"] / loaded["r_ohm"] * 1e3)
     show("i_inj_ma", pair["i_inj"] * 1e3)
-    show("inj_ratio", pair["i_inj"] * loaded["r_ohm"] / free["amplitude"])
+    ratio = pair["i_inj"] * loaded["r_ohm"] / free["amplitude"]
+    show("inj_ratio", ratio)
+    show("held_pct", ratio / (2 * loaded["q"]) * 100)
+    if ratio < 1:
+        show("expression_pct", ratio / math.sqrt(1 - ratio ** 2) / (2 * loaded["q"]) * 100)
 
     # MODEL EDGES
     record = dict(values, code=code, f0=f0, amplitude=free["amplitude"], v_pin=pair["v_pin"], i_inj=pair["i_inj"],
+                  shunted_amplitudes=amplitudes.tolist(), shunted_currents=currents.tolist(),
                   vdd=float(os.environ.get("SIGNOFF_VDD", "nan")))
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
     fixture = model_fixture(values, folder)

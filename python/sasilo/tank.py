@@ -96,17 +96,3 @@ def resonator(frequency, response):
     if decay <= 0:
         raise BenchError(f"the passive resonator has a pole at {p:.4g}, which does not decay")
     return dict(f_hz=p.imag / (2 * np.pi), q=p.imag / (2 * decay), r_ohm=abs(residue) / decay, residue=abs(residue))
-
-
-def node_time_constant(frequency, z, band=(50e6, 500e6)):
-    """C / G of a node whose admittance is G + j omega C over the band."""
-    frequency = np.asarray(frequency, dtype=float)
-    near = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(near) < 3:
-        raise BenchError(f"fewer than 3 points between {band[0]:.3g} and {band[1]:.3g} Hz")
-    admittance = 1 / np.asarray(z, dtype=complex)[near]
-    conductance = float(np.mean(admittance.real))
-    capacitance = float(np.mean(admittance.imag / (2 * np.pi * frequency[near])))
-    if not (conductance > 0 and capacitance > 0):
-        raise BenchError(f"the node's admittance has G = {conductance:.4g} S and C = {capacitance:.4g} F")
-    return capacitance / conductance
