@@ -94,7 +94,7 @@ Model
   The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
 
 - **On the design in which the oscillator leads, the model bench gives no figure at ss_cold and ff_hot.** At ss_cold the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second, about 3.3 GHz, so not the tank's), and at ff_hot the model stays locked up to 3.08 GHz, the end of its search. At tt it is 29.8 % wider than the transistors and at ss_hot within 9.6 % (sign-off run in .ci/run on 4479e2c). The model is still fitted as for the earlier design, and the row stays open until it is fitted to this one.
-- **The model's amplitude was not fitted to the transistors' limiting.** Its limiter was an exponential device with a bypassed source, fitted to the growth rate of the operating point and to A0 alone, so nothing tied its stiffness to M1's. M1's limiting is now read from block runs. The free run and four runs with a resistor of 20, 10, 6 and 4.5 times r_tank from v1 to v2 give M1's in-phase fundamental from A0 down to about half of it, and the limiter G(A) is fitted to that curve. The shunted runs at every corner show I_osc nearly flat in A, with a stiffness -d ln G / d ln A at A0 of 0.79 (ff_hot) to 1.14 (ss_cold). The held amplitude of DR25 does not show at ss_cold on this design. The transistors' range there, 5.77 %, is 4 % above equation (4.7) at the bench's own Q and ratio (5.54 %) and 27 % above r/(2Q) (4.53 %). The attempts, model bench runs at the four corners with their own transistor edges (scratch runs of the model bench):
+- **The model's amplitude was not fitted to the transistors' limiting.** Its limiter was an exponential device with a bypassed source, fitted to the growth rate of the operating point and to A0 alone, so nothing tied its stiffness to M1's. M1's limiting is now read from block runs. The free run and four runs with a resistor of 20, 10, 6 and 4.5 times r_tank from v1 to v2 give M1's in-phase fundamental from A0 down to about half of it, and the limiter G(A) is fitted to that curve. The shunted runs at every corner show I_osc nearly flat in A, with a stiffness -d ln G / d ln A at A0 of 0.79 (ff_hot) to 1.14 (ss_cold). The held amplitude of DR25 does not show at ss_cold on this design. The transistors' range there, 5.77 %, is 4 % above equation (4.7) at the bench's own Q and ratio (5.53 %) and 28 % above r/(2Q) (4.52 %). The attempts, model bench runs at the four corners with their own transistor edges (scratch runs of the model bench):
 
   1. M1 as a conductance of the tank's envelope, G(A) = g_start (1 + (A / a_knee)^n)^(-s / n), with g_start, s and n fitted and the current fed to the tank as a real current. tt 0.07 %, ss_cold 0.65 %, ss_hot 4.19 % and ff_hot 13.8 %. The fit was degenerate (s = 6.3e6 with n = 0.99 at ss_cold), and the model free-ran 0.74 % below its code at ff_hot, because the real current's counter-rotating part ripples the envelope at twice the carrier by about 1/(4Q).
   2. The same with the knee held at n = 2 and M1's current applied to both states of the rotating pair, so that it has no counter-rotating part. The model then free-runs within 0.03 % of its code. tt 0.89 %, ss_cold 1.06 %, ss_hot 2.71 % and ff_hot 10.83 %. This is the model as built.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. A reading of the drawn core added DR15 to DR18 and DR24, and a reading of a proposed amplitude loop added DR19 to DR23, which led us to set the loop aside. Every fix below is in the circuits or the benches, and no limit was eased.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. A reading of the drawn core added DR15 to DR18, DR24 and DR25, and a reading of a proposed amplitude loop added DR19 to DR23, which led us to set the loop aside. Every fix below is in the circuits or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - models/inductors.spice gives each series resistance tc1 = 3.5e-3/K with Q = 8 at 27 C, and every row is judged with it. The datasheet states Q over temperature.
      - every row at every corner in the sign-off run of .ci/run on a clean clone of 4479e2c and at every crossing in the crossings record
+   * - DR25
+     - The model followed equation (4.7) where the transistors might not. In a scratch run of a rebalanced design it gave 6.01 % at ss_cold against the transistors' 4.67 %, near r/(2Q), the range of a held amplitude.
+     - high
+     - M1's limiter in the model is fitted to its in-phase fundamental from the free run and four runs shunted from v1 to v2, which reach down to about half of A0 at every corner. On this design the fit gives a stiffness at A0 of 0.79 to 1.14, near a held current rather than a held amplitude, and the transistors' range lies at or above equation (4.7) at every corner. The model is within 3 % of the transistors at tt, ss_cold and ss_hot and 10.8 % wide at ff_hot, where the common-mode node narrows the transistors' range (design notes, Model).
+     - the model row at every corner in the sign-off run; the drive sweep at the four corners against (4.7) and r/(2Q) (datasheet, drive)

@@ -118,7 +118,7 @@ Every figure comes from the extracted core (the project's merge of Magic's extra
 
 ## Release
 
-We ran `signoff run signoff/sasilo.toml --release` once outside CI, on 467769d (2026-12-21). The commits after it up to ca8890b change documents, the plotting of the model's records, a test, the wording of the pending list and one shared bisection in the edge searches with the same steps, and no circuit, bench figure or limit. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 19 of 20 rows. model_agreement failed with 43.04 % at ss_cold (16.4 % at tt, 9.4 % at ss_hot and 19.3 % at ff_hot), because a release counts an open row as failed. A binding row that stands open blocks a release, so no release can be cut from this design. That takes a model that agrees within 10 % at every corner, or an out-of-reach record for the row in the locked limits file, which only the lock's owner can add after reading the six attempts. The benches have changed since that run (their searches and runs were cut for CI's CPU time, see Tools and set-up), and so has the design (the oscillator now leads its injection), and the release run was not repeated on either.
+We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 2071392 (2026-12-21), the final design. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It took 18.0 minutes on 8 cores and 5363 s of user plus system time. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 23 of 24 rows. model_agreement failed with 10.83 % at ff_hot (0.89 % at tt, 1.06 % at ss_cold and 2.71 % at ss_hot), because a release counts an open row as failed. The locked limits file holds no out-of-reach record for that row, so no release stands on this design. Every other binding row is met. The commits after 2071392 change documents, generated tables and plots and the sweeps outside CI, and no circuit, bench of the sign-off or limit.
 
 ## Layout
 
@@ -132,9 +132,9 @@ The rest of the macro is simulated as schematic, with estimated routing from the
 
 ## Behavioural model
 
-model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a resonator driven by M1, an exponential device whose bypassed source keeps its mean current at the tail's. Averaged over a period, the amplitude follows a first-order equation of Stuart-Landau form, in which M1's fundamental saturates at twice its mean, and the phase follows Adler's equation. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner, and the datasheet gives the equations, the parameters and the records made with the model.
+model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a resonator, and M1 is a conductance of their envelope, so the amplitude follows a Stuart-Landau equation and the phase Adler's. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner. M1's limiting, and with it how stiff the amplitude is, is fitted to M1's fundamental in the free run and in four runs with a resistor from v1 to v2 that pull the amplitude down to about half. The datasheet gives the equations, the parameters and the records made with the model.
 
-The model's single-sided locking range does not agree with the transistors' within the specification's 10 % at every corner. Six attempts on the earlier design, in which the injection was stronger than the oscillator, are recorded in doc/design_notes.rst. On the present design the model bench gives 29.8 % at tt and 9.6 % at ss_hot, and no figure at ss_cold and ff_hot (Results). The row stays open in signoff/pending with these figures until the model is fitted to this design.
+The model's single-sided locking range agrees with the transistors' within the specification's 10 % at tt, ss_cold and ss_hot, and is about 11 % wider at ff_hot (Results). There the transistors lose lock at the low edge in an envelope oscillation that the common-mode node takes part in, and the model has no common-mode node. Four attempts on this design are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
 
 ## Datasheet
 
@@ -163,7 +163,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
-| model | sasilo | band trim, a free run of the chosen code, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, and every model parameter |
+| model | sasilo | band trim, a free run of the chosen code and four more with 20, 10, 6 and 4.5 times r_tank from v1 to v2, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, equation (4.7) and r/(2Q) at the bench's ratio and Q, the shunted runs' amplitudes and currents, and every model parameter |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
 A trim free-runs a code for 100 ns from the operating point with en high and a 100 ps current kick on v1. The oscillator is steady within 10 ns of the kick. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Each code adds bank capacitance, so the frequency falls from code to code, and the trim runs code 10 first and walks towards 2.44 GHz until it has passed it, which takes two runs at every corner. A code that is not steady, or frequencies out of that order, send the trim through all four codes, and the model bench always runs all four because its model takes every code's frequency. Trims, lock searches, free runs and wake-ups run at an 8 ps step, and the locked, swing and model block runs at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
