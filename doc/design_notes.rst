@@ -87,13 +87,13 @@ Model
   2. The same with a steep loss above 1.0 or 1.2 V of v1 - v2, which brings its locked amplitude at 2.44 GHz out from 1.34 V to 0.89 or 1.00 V (1.04 V on the transistors): the edges did not move (2.106 and 2.831 GHz, scratch runs with the parameters of the first tt run).
   3. The same with a sharper knee, (1 + u^n)^(-1/n) with n = 2, 4 and 8 at the same growth rate and A0: the edges did not move.
   4. The tanh limiter driven through a first-order lag of the squared amplitude: 13.3 % with 0.3 ns, 10.7 % with 1 ns and 9.65 % with 3 ns. No block run shows a lag of 3 ns, so it was not adopted, but it pointed at M1's bypassed source. With 5 pF added from s1 to ground the transistors lost lock at 2.25 GHz out, where they lock without it (scratch run at tt), while at 2.75 GHz out they stayed unlocked either way.
-  5. M1 as an exponential device whose source, bypassed and fed by the tail, holds its mean current with the node's time constant from an AC run (0.25 to 0.37 ns over the corners), with g_start and i_m1 fitted to the growth rate and A0. This is the model as built. Model bench at each corner, model against transistors: tt 10.99 against 9.44 % (16.4 %), ss_cold 10.08 against 7.04 % (43.0 %), ss_hot 8.01 against 7.32 % (9.4 %) and ff_hot 12.12 against 10.16 % (19.3 %). At tt the range hangs on the time constant: 12.3 % with 0.2 ns, and with 0.4 ns the band reached past 3.09 GHz (scratch runs).
+  5. M1 as an exponential device whose source, bypassed and fed by the tail, holds its mean current with the node's time constant from an AC run (0.25 to 0.37 ns over the corners), with g_start and i_m1 fitted to the growth rate and A0. This was the model until the design in which the oscillator leads. Model bench at each corner, model against transistors: tt 10.99 against 9.44 % (16.4 %), ss_cold 10.08 against 7.04 % (43.0 %), ss_hot 8.01 against 7.32 % (9.4 %) and ff_hot 12.12 against 10.16 % (19.3 %). At tt the range hangs on the time constant: 12.3 % with 0.2 ns, and with 0.4 ns the band reached past 3.09 GHz (scratch runs).
 
   6. The model as built with a steep loss above 1.0 or 1.2 V of v1 - v2 at ss_cold, where the locked amplitude is voltage-limited on the transistors: the output at 2.44 GHz fell from 675 to 466 or 407 mV per side, but the range grew from 10.08 to 10.43 or 10.97 % (scratch runs with the parameters of the ss_cold model bench run). The voltage limit is therefore not what narrows the transistors' range at ss_cold, and we have not found what does.
 
   The row model_agreement stays open in signoff/pending with the figure of the last sign-off run.
 
-- **On the design in which the oscillator leads, the model bench gives no figure at ss_cold and ff_hot.** At ss_cold the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second, about 3.3 GHz, so not the tank's), and at ff_hot the model stays locked up to 3.08 GHz, the end of its search. At tt it is 29.8 % wider than the transistors and at ss_hot within 9.6 % (sign-off run in .ci/run on 4479e2c). The model is still fitted as for the earlier design, and the row stays open until it is fitted to this one.
+- **On the design in which the oscillator leads, the model bench gives no figure at ss_cold and ff_hot.** At ss_cold the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second, about 3.3 GHz, so not the tank's), and at ff_hot the model stays locked up to 3.08 GHz, the end of its search. At tt it is 29.8 % wider than the transistors and at ss_hot within 9.6 % (sign-off run in .ci/run on 4479e2c). The model was still fitted as for the earlier design.
 - **The model's amplitude was not fitted to the transistors' limiting.** Its limiter was an exponential device with a bypassed source, fitted to the growth rate of the operating point and to A0 alone, so nothing tied its stiffness to M1's. M1's limiting is now read from block runs. The free run and four runs with a resistor of 20, 10, 6 and 4.5 times r_tank from v1 to v2 give M1's in-phase fundamental from A0 down to about half of it, and the limiter G(A) is fitted to that curve. The shunted runs at every corner show I_osc nearly flat in A, with a stiffness -d ln G / d ln A at A0 of 0.79 (ff_hot) to 1.14 (ss_cold). The held amplitude of DR25 does not show at ss_cold on this design. The transistors' range there, 5.77 %, is 4 % above equation (4.7) at the bench's own Q and ratio (5.53 %) and 28 % above r/(2Q) (4.52 %). The attempts, model bench runs at the four corners with their own transistor edges (scratch runs of the model bench):
 
   1. M1 as a conductance of the tank's envelope, G(A) = g_start (1 + (A / a_knee)^n)^(-s / n), with g_start, s and n fitted and the current fed to the tank as a real current. tt 0.07 %, ss_cold 0.65 %, ss_hot 4.19 % and ff_hot 13.8 %. The fit was degenerate (s = 6.3e6 with n = 0.99 at ss_cold), and the model free-ran 0.74 % below its code at ff_hot, because the real current's counter-rotating part ripples the envelope at twice the carrier by about 1/(4Q).

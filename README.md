@@ -114,7 +114,7 @@ The code frequencies, the code used and the free-running swing of that code are 
 
 Every bench chose the same code at a corner. The band plan is centred on the whole macro with the extracted core, and each chosen code free-runs within 0.25 % of 2.44 GHz. Two code steps of about 4.7 % cover the 9.5 % between ss_cold and ff_hot. With 3 dB less drive the lock reaches 2.5 to 4.3 % from the trimmed frequency, and the three channels hold with 7.7 MHz to spare at the narrowest edge, ss_cold's lower one (lock bench with `--drive 0.1061` at the four corners, through signoff sim on the circuits of 529a3d6, not in CI).
 
-Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. One row is not met. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench). On this design the model is wider by 29.8 % at tt and within 9.6 % at ss_hot. At ss_cold the model bench stops without a figure, because the pole of the operating point from which it takes the growth rate decays (-6.8e9 + 2.06e10j per second), and at ff_hot it stops because the model stays locked up to 3.08 GHz, the end of its search. The row stands in signoff/pending with its reason, so the sign-off of signoff/sasilo.toml ends SIGNOFF OPEN. Every other row of the specification is met, and every part of it is built. The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing.
+Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. One row is not met. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench). The model is within 0.89 % of the transistors at tt, 1.06 % at ss_cold and 2.71 % at ss_hot, and 10.83 % wider at ff_hot. The row stands in signoff/pending with its reason, so the sign-off of signoff/sasilo.toml ends SIGNOFF OPEN. Every other row of the specification is met, and every part of it is built. The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing.
 
 ## Release
 
