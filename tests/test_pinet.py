@@ -316,6 +316,12 @@ def test_inductors_from_the_project_netlists():
     assert found["tc1"] == pytest.approx(3.5e-3, rel=1e-12, abs=0)  # met5's coefficient, parsed from text
 
 
+def test_fit_starts_from_the_inductors_of_the_project_netlists():
+    found = pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text())
+    network = pinet.starting_network(found)
+    assert (network.lhalf, network.lchoke, network.q) == (found["lhalf"], found["lchoke"], found["q"])  # exact: copied
+
+
 @pytest.mark.parametrize("models", ["inductors_lossless.spice", "inductors_other_q.spice", "inductors_other_tc.spice",
                                     "empty.txt"])
 def test_inductor_models_that_do_not_fit_fail(models):

@@ -256,6 +256,12 @@ def without_centre_capacitors(text, cell="sasilo_core"):
     return "\n".join(kept) + "\n", removed
 
 
+def starting_network(elements):
+    """The network that the node fit starts from, with the netlists' inductors and 1 pF on each side."""
+    # The inductors' tc1 stays out, because the fit takes their resistance at 27 C.
+    return Network(c1=1e-12, c2=1e-12, cct=2e-12, **{key: elements[key] for key in ("lhalf", "lchoke", "q", "q_frequency")})
+
+
 # AC RUNS
 
 def impedance_matrix(name, params, netlist, band=BAND, fixture=MACRO):
@@ -285,7 +291,7 @@ def bench(arguments):
     _, netlist, folder = environment()
     text = netlist.read_text()
     elements = inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text())
-    nominal = Network(c1=1e-12, c2=1e-12, cct=2e-12, **elements)
+    nominal = starting_network(elements)
     open_netlist = folder / "cells_without_ccm.spice"
     open_text, removed = without_centre_capacitors(text)
     open_netlist.write_text(open_text)
@@ -363,7 +369,7 @@ def load_run(folder):
 
 def results(record, cases):
     """Both responses of each case, the fitted networks and the pole fits."""
-    nominal = Network(c1=1e-12, c2=1e-12, cct=2e-12, **{key: record[key] for key in ("lhalf", "lchoke", "q", "q_frequency")})
+    nominal = starting_network(record)
     found = {}
     for case, (frequency, z4) in cases.items():
         y3, left, gm = passive(z4)
