@@ -121,9 +121,8 @@ phase-noise: all
 	$(PYTHON) -m sasilo.noise report $(call TANK_RUN,phase_noise) doc/datasheet/noise.rst \
 		--command "$(call TANK_SIM,phase_noise)"
 
-# LOCKING RANGE AGAINST DRIVE AT TT, NOT RUN IN CI
-# Equation (4.7) needs the pi network's loaded Q, which is given as LOADED_Q, with Q_FROM naming its source.
+# LOCKING RANGE AGAINST DRIVE AT THE SIGN-OFF CORNERS, NOT RUN IN CI
+# Each corner's loaded Q comes from its own pi_network run of sweeps/tank.toml, made by the sweep.
 .PHONY: drive-sweep
 drive-sweep: all
-	@test -n "$(LOADED_Q)" || { echo "give the pi network's loaded Q: make drive-sweep LOADED_Q=... Q_FROM=..."; exit 1; }
-	$(PYTHON) -m sasilo.drivesweep --q $(LOADED_Q) $(if $(Q_FROM),--q-from "$(Q_FROM)") --jobs 2
+	$(PYTHON) -m sasilo.drivesweep --jobs 3

@@ -2,6 +2,7 @@ import argparse
 import csv
 import datetime
 import math
+import os
 import re
 import shlex
 import subprocess
@@ -10,21 +11,26 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-import numpy as np
-
-from .bench import SEARCH
+from . import pinet, tank
+from .bench import SEARCH, BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "sweeps/drive.toml"
-CORNER = "tt"
+TANK_CONFIG = "sweeps/tank.toml"
+TANK_BENCH = "pi_network"
 NOMINAL = 0.15
-LOCK_FIGURES = ("low_ghz", "high_ghz", "single_sided_pct")
-LOCKED_FIGURES = ("i_inj_ma", "i_osc_ma", "inj_ratio")
-CSV_COLUMNS = ("level", "drive", "attenuation_db", "status", *LOCK_FIGURES, *LOCKED_FIGURES, "locked_1p22", "reason", "notes")
+LOCK_FIGURES = ("band_code", "low_ghz", "high_ghz", "single_sided_pct")
+LOCKED_FIGURES = ("band_code", "locked", "swing_mv", "i_inj_ma", "i_osc_ma", "inj_ratio")
+TANK_FIGURES = ("with_q",)
+COMPARED = ("loaded_q", "eq47_pct", "eq47_dev_pct", "held_pct", "held_dev_pct")
+CSV_COLUMNS = ("corner", "level", "drive", "attenuation_db", "status", "band_code", "free_ghz", "low_ghz", "high_ghz",
+               "single_sided_pct", "i_inj_ma", "i_osc_ma", "inj_ratio", "swing_mv", "locked", "locked_1p22", *COMPARED,
+               "reason", "notes")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DRIVE = re.compile(r"\s--drive\s+(\S+)")
 BEGIN, END = ".. drive sweep begin", ".. drive sweep end"
 SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([^;]+);", re.M)
+PLOT_LIMIT = 100_000
 
 
 class SweepError(RuntimeError):
@@ -59,14 +65,29 @@ def levels(config=CONFIG):
     return sorted(found.values(), key=lambda entry: -entry["drive"])
 
 
-def library_cells(config=CONFIG):
-    """The [library] cells of a configuration and its includes."""
+def settings_chain(config):
+    """A configuration and every file it includes, depth first."""
     settings = tomllib.loads((ROOT / config).read_text())
     included = settings.get("include", [])
-    cells = settings.get("library", {}).get("cells", [])
+    chain = [settings]
     for one in [included] if isinstance(included, str) else included:
-        cells += library_cells(one)
-    return cells
+        chain += settings_chain(one)
+    return chain
+
+
+def library_cells(config=CONFIG):
+    """The [library] cells of a configuration and its includes."""
+    return [cell for settings in settings_chain(config) for cell in settings.get("library", {}).get("cells", [])]
+
+
+def corners(config=CONFIG):
+    """The [[corner]] names of a configuration and its includes, in their order."""
+    found = [corner["name"] for settings in settings_chain(config) for corner in settings.get("corner", [])]
+    if not found:
+        raise SweepError(f"{config} and its includes name no corner")
+    if len(set(found)) != len(found):
+        raise SweepError(f"{config} names a corner twice: {', '.join(found)}")
+    return found
 
 
 def attenuation_db(drive):
@@ -75,29 +96,39 @@ def attenuation_db(drive):
 
 # RUNS
 
-def out_folder(bench):
-    return ROOT / "build/signoff/drive" / bench
+def out_folder(corner, bench):
+    if bench == TANK_BENCH:
+        return ROOT / "build/signoff/tank" / f"{TANK_BENCH}_{corner}"
+    return ROOT / "build/signoff/drive" / corner / bench
 
 
-def command(config, bench):
-    return ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", "0", "-j", "1",
-            "--out", str(out_folder(bench).relative_to(ROOT))]
+def command(config, corner, bench):
+    config = TANK_CONFIG if bench == TANK_BENCH else config
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", str(out_folder(corner, bench).relative_to(ROOT))]
 
 
-def run(config, bench, logs, made):
-    log = logs / f"{bench}.log"
-    record = logs / f"{bench}.run"
+def run(config, corner, bench, logs, made):
+    """One signoff sim run, with its output in logs and a record of its times, exit status and CPU time."""
+    folder = logs / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    record = folder / f"{bench}.run"
     record.unlink(missing_ok=True)
-    started = now()
-    with open(log, "w") as stream:
-        done = subprocess.run(command(config, bench), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
-    fields = dict(started=started, finished=now(), exit=done.returncode, commit=made, command=shlex.join(command(config, bench)))
+    started, clock = now(), datetime.datetime.now(datetime.timezone.utc)
+    with open(folder / f"{bench}.log", "w") as stream:
+        process = subprocess.Popen(command(config, corner, bench), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, because its usage counts every process of the run that was waited for
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    fields = dict(started=started, finished=now(), exit=process.returncode, commit=made,
+                  wall_s=f"{(datetime.datetime.now(datetime.timezone.utc) - clock).total_seconds():.1f}",
+                  cpu_s=f"{usage.ru_utime + usage.ru_stime:.1f}", command=shlex.join(command(config, corner, bench)))
     record.write_text("".join(f"{key}: {value}\n" for key, value in fields.items()))
     return fields
 
 
-def recorded(bench, logs):
-    path = logs / f"{bench}.run"
+def recorded(corner, bench, logs):
+    path = logs / corner / f"{bench}.run"
     if not path.exists():
         return {}
     return dict(line.split(": ", 1) for line in path.read_text().splitlines() if ": " in line)
@@ -112,6 +143,13 @@ def commit():
     changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "models", "python", "signoff", "sweeps"],
                              cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return (head or "unknown") + " with local changes" * bool(changed)
+
+
+def schedule(corner_names, entries):
+    """Every run of the sweep as (corner, bench), the pi networks first and the long lock searches next."""
+    return ([(corner, TANK_BENCH) for corner in corner_names]
+            + [(corner, entry["lock"]) for corner in corner_names for entry in entries]
+            + [(corner, entry["locked"]) for corner in corner_names for entry in entries])
 
 
 # BENCH LOGS
@@ -145,26 +183,48 @@ def channel_locked(text, f_in_ghz=1.22):
     return int(match[1])
 
 
+def free_running_ghz(text, code):
+    """The trim's free-running frequency of a code, from a verbose bench log."""
+    return figures(text, [f"trim_f_code{code}_ghz"])[f"trim_f_code{code}_ghz"]
+
+
 def bench_error(text):
     return next((line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")), "")
 
 
-def bench_log(bench):
-    found = sorted((out_folder(bench) / "spec" / bench).glob(f"{CORNER}*/command.log"))
+def run_folder(corner, bench):
+    found = sorted((out_folder(corner, bench) / "spec" / bench).glob(corner))
     if len(found) != 1:
-        raise SweepError(f"{len(found)} bench logs for {bench} at {CORNER} under {out_folder(bench).relative_to(ROOT)}")
-    return found[0].read_text(errors="replace")
+        raise SweepError(f"{len(found)} run folders for {bench} at {corner} under {out_folder(corner, bench).relative_to(ROOT)}")
+    return found[0]
 
 
-def read_run(bench, names, logs):
+def bench_log(corner, bench):
+    path = run_folder(corner, bench) / "command.log"
+    if not path.exists():
+        raise SweepError(f"no bench log in {path.parent.relative_to(ROOT)}")
+    return path.read_text(errors="replace")
+
+
+def run_records(corner_names, entries, logs):
+    """The record of every run of the sweep that has one, with the netlists that signoff named for it."""
+    found = []
+    for corner, bench in schedule(corner_names, entries):
+        record = recorded(corner, bench, logs)
+        if record:
+            told = logs / corner / f"{bench}.log"
+            text = told.read_text(errors="replace") if told.exists() else ""
+            found.append(record | dict(corner=corner, bench=bench, schematic=next(iter(SCHEMATIC.findall(text)), "")))
+    return found
+
+
+def read_run(corner, bench, names, logs):
     """Figures of one signoff sim run, or the reason it gave none."""
-    record = recorded(bench, logs)
+    record = recorded(corner, bench, logs)
     if not record:
         raise SweepError("not run")
-    told = (logs / f"{bench}.log").read_text(errors="replace") if (logs / f"{bench}.log").exists() else ""
-    record["schematic"] = next(iter(SCHEMATIC.findall(told)), "")
     try:
-        text = bench_log(bench)
+        text = bench_log(corner, bench)
     except SweepError as error:
         raise SweepError(f"exit {record['exit']}, {error}") from None
     if record["exit"] != "0":
@@ -176,38 +236,35 @@ def read_run(bench, names, logs):
     return values, text, record
 
 
-def collect(entries, logs):
-    """One row for each drive level; a run that gave no figures leaves its columns empty and says why."""
-    rows, records = [], []
-    for entry in entries:
-        row = dict.fromkeys(CSV_COLUMNS, "") | dict(level=entry["level"], drive=f"{entry['drive']:g}",
-                                                    attenuation_db=f"{attenuation_db(entry['drive']):.1f}")
-        reasons, notes = [], []
-        try:
-            values, _, record = read_run(entry["lock"], LOCK_FIGURES, logs)
-            row |= values
-            records.append(record)
-            if any(abs(float(values[name]) * 1e9 - limit) < 1e3 for name, limit in zip(("low_ghz", "high_ghz"), SEARCH)):
-                notes.append("an edge at the end of the search range, so the range is at least this")
-        except SweepError as error:
-            reasons.append(f"lock: {error}")
-        try:
-            values, text, record = read_run(entry["locked"], LOCKED_FIGURES, logs)
-            row |= values
-            records.append(record)
-            row["locked_1p22"] = str(channel_locked(text))
-            if row["locked_1p22"] != "1":
-                notes.append("not locked at 1.22 GHz in, so the currents are not those of lock")
-        except SweepError as error:
-            reasons.append(f"locked: {error}")
-        row["status"] = "failed" if reasons else "ok"
-        row["reason"] = "; ".join(reasons)
-        row["notes"] = "; ".join(notes)
-        rows.append(row)
-    return rows, records
+# LOADED Q
+
+def loaded_q(folder, corner):
+    """Pole of (v1 - v2) / i(v1) with C_CM and M1 taken out, from a pi_network run, and the run's own record.
+
+    This is the impedance that the pair's current sees, as in the model bench.
+    """
+    try:
+        record, cases = pinet.load_run(folder)
+        frequency, z4 = cases["with"]
+        y3, _, _ = pinet.passive(z4)
+        found = tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
+    except BenchError as error:
+        raise SweepError(str(error)) from None
+    if record.get("corner") != corner:
+        raise SweepError(f"the run in {folder} is at {record.get('corner')}, not at {corner}")
+    if not (math.isfinite(found["q"]) and found["q"] > 0):
+        raise SweepError(f"the pole fit gives a loaded Q of {found['q']}")
+    return found, record
 
 
-# EQUATION (4.7)
+def corner_q(corner, logs):
+    """The loaded Q of a corner with the pi network's bench record and its signoff sim record."""
+    _, _, record = read_run(corner, TANK_BENCH, TANK_FIGURES, logs)
+    found, bench_record = loaded_q(run_folder(corner, TANK_BENCH), corner)
+    return found, bench_record, record
+
+
+# EQUATION (4.7) AND THE HELD AMPLITUDE
 
 def reference_pct(ratio, q):
     """Single-sided locking range of equation (4.7) in percent, or None where I_inj/I_osc >= 1 gives it no value."""
@@ -220,15 +277,102 @@ def reference_pct(ratio, q):
     return 100 / (2 * q) * ratio / math.sqrt(1 - ratio ** 2)
 
 
-def implied_q(ratio, pct):
-    """The Q at which equation (4.7) gives the measured range, or None where it has no value."""
-    if not (math.isfinite(pct) and pct > 0):
-        raise SweepError(f"a locking range of {pct} % cannot be compared")
-    unit = reference_pct(ratio, 1.0)
-    return None if unit is None else unit / pct
+def held_pct(ratio, q):
+    """Single-sided locking range r/(2Q) in percent of an oscillator whose amplitude is held."""
+    if not (math.isfinite(ratio) and ratio >= 0):
+        raise SweepError(f"I_inj/I_osc of {ratio} is not a ratio")
+    if not (math.isfinite(q) and q > 0):
+        raise SweepError(f"a Q of {q} is not a quality factor")
+    return 100 / (2 * q) * ratio
 
 
-# TABLES
+def deviation_pct(measured, predicted):
+    """How far the transistors' range lies from a prediction, in percent of the prediction."""
+    if predicted is None:
+        return None
+    if not (math.isfinite(predicted) and predicted > 0):
+        raise SweepError(f"a predicted range of {predicted} % cannot be compared")
+    return 100 * (measured / predicted - 1)
+
+
+def compare(row, q):
+    """The compared columns of a row at a loaded Q, left empty where the row was not read in lock."""
+    fields = dict.fromkeys(COMPARED, "")
+    if q is None:
+        return fields
+    fields["loaded_q"] = f"{q:.4g}"
+    ratio, measured = number(row, "inj_ratio"), number(row, "single_sided_pct")
+    if not in_lock(row) or measured is None:
+        return fields
+    reference, held = reference_pct(ratio, q), held_pct(ratio, q)
+    for name, value in (("eq47", reference), ("held", held)):
+        if value is not None:
+            fields[f"{name}_pct"] = f"{value:.4g}"
+            fields[f"{name}_dev_pct"] = f"{deviation_pct(measured, value):.4g}"
+    return fields
+
+
+# TABLE OF RUNS
+
+def collect(corner_names, entries, logs):
+    """One row for each corner and drive level; a run that gave no figures leaves its columns empty and says why."""
+    rows, tanks = [], {}
+    for corner in corner_names:
+        q, tank_reason = None, ""
+        try:
+            found, bench_record, record = corner_q(corner, logs)
+            q = found["q"]
+            tanks[corner] = dict(found, record=bench_record, run=record)
+        except SweepError as error:
+            tank_reason = f"{TANK_BENCH}: {error}"
+            tanks[corner] = dict(reason=tank_reason)
+        for entry in entries:
+            row = level_row(corner, entry, logs)
+            reasons = [text for text in (row["reason"], tank_reason) if text]
+            if q is not None and row["band_code"] and int(row["band_code"]) != tanks[corner]["record"].get("code"):
+                row["notes"] = "; ".join(filter(None, (row["notes"], f"trimmed to code {int(row['band_code']):02b}, "
+                                                                     f"while the pi network ran at code "
+                                                                     f"{tanks[corner]['record'].get('code'):02b}")))
+            row |= compare(row, q)
+            row["status"] = "failed" if reasons else "ok"
+            row["reason"] = "; ".join(reasons)
+            rows.append(row)
+    return rows, tanks
+
+
+def level_row(corner, entry, logs):
+    row = dict.fromkeys(CSV_COLUMNS, "") | dict(corner=corner, level=entry["level"], drive=f"{entry['drive']:g}",
+                                                attenuation_db=f"{attenuation_db(entry['drive']):.1f}")
+    reasons, notes, codes = [], [], {}
+    try:
+        values, _, _ = read_run(corner, entry["lock"], LOCK_FIGURES, logs)
+        codes["lock"] = values.pop("band_code")
+        row |= values
+        if any(abs(float(values[name]) * 1e9 - limit) < 1e3 for name, limit in zip(("low_ghz", "high_ghz"), SEARCH)):
+            notes.append("an edge at the end of the search range, so the range is at least this")
+    except SweepError as error:
+        reasons.append(f"lock: {error}")
+    try:
+        values, text, _ = read_run(corner, entry["locked"], LOCKED_FIGURES, logs)
+        codes["locked"] = values.pop("band_code")
+        row |= values
+        row["locked_1p22"] = str(channel_locked(text))
+        row["free_ghz"] = free_running_ghz(text, int(float(codes["locked"])))
+        if row["locked_1p22"] != "1":
+            notes.append("not locked at 1.22 GHz in, so the currents are not those of lock")
+        elif row["locked"] != "1":
+            notes.append("not every channel of the locked bench locked, so its worst swing may be of an unlocked output")
+    except SweepError as error:
+        reasons.append(f"locked: {error}")
+    if codes:
+        row["band_code"] = str(int(float(codes.get("locked", codes.get("lock")))))
+    if len({int(float(code)) for code in codes.values()}) > 1:
+        notes.append(f"the lock bench trimmed to code {int(float(codes['lock'])):02b} and the locked bench to "
+                     f"{int(float(codes['locked'])):02b}")
+    row["reason"] = "; ".join(reasons)
+    row["notes"] = "; ".join(notes)
+    return row
+
 
 def write_csv(rows, path):
     with open(path, "w", newline="") as stream:
@@ -258,6 +402,8 @@ def in_lock(row):
     return row["locked_1p22"] == "1" and number(row, "inj_ratio") is not None
 
 
+# NOTE
+
 def rst_table(header, lines):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
@@ -265,39 +411,102 @@ def rst_table(header, lines):
     return [rule, show(header), rule, *map(show, lines), rule]
 
 
-def table_lines(rows, q):
-    header = ["drive (mV peak)", "level (dB)", "low (GHz)", "high (GHz)", "single-sided (%)", "I_inj (mA)", "I_osc (mA)",
-              "I_inj/I_osc", f"(4.7) at Q {q:g} (%)", "implied Q", "status"]
+def shown(row, name, digits, signed=False):
+    value = number(row, name)
+    return "-" if value is None else f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
+
+
+def figure_lines(rows):
+    header = ["corner", "drive (dB)", "code", "f0 (GHz)", "low (GHz)", "high (GHz)", "single-sided (%)", "I_inj (mA)",
+              "I_osc (mA)", "I_inj/I_osc", "swing (mV)", "status"]
     lines, notes = [], []
     for row in rows:
-        ratio, measured = number(row, "inj_ratio"), number(row, "single_sided_pct")
-        predicted = reference_pct(ratio, q) if in_lock(row) else None
-        fitted = implied_q(ratio, measured) if in_lock(row) and measured is not None else None
         marks = []
         for text in filter(None, (row["reason"], row["notes"])):
-            notes.append(text)
+            notes.append(f"{row['corner']}, {row['attenuation_db']} dB: {text}")
             marks.append(f"[{len(notes)}]")
-        no_value = "not in lock" if ratio is not None and not in_lock(row) else "no value" if ratio is not None and ratio >= 1 else "-"
-        lines.append([f"{float(row['drive']) * 1e3:g}", row["attenuation_db"],
-                      *(f"{float(row[name]):.3f}" if row[name] else "-" for name in ("low_ghz", "high_ghz")),
-                      f"{measured:.2f}" if measured is not None else "-",
-                      *(f"{float(row[name]):.3f}" if row[name] else "-" for name in ("i_inj_ma", "i_osc_ma")),
-                      f"{ratio:.3f}" if ratio is not None else "-",
-                      f"{predicted:.2f}" if predicted is not None else no_value,
-                      f"{fitted:.2f}" if fitted is not None else no_value,
-                      " ".join([row["status"], *marks])])
+        lines.append([row["corner"], row["attenuation_db"], f"{int(row['band_code']):02b}" if row["band_code"] else "-",
+                      shown(row, "free_ghz", 3), shown(row, "low_ghz", 3), shown(row, "high_ghz", 3),
+                      shown(row, "single_sided_pct", 2), shown(row, "i_inj_ma", 3), shown(row, "i_osc_ma", 3),
+                      shown(row, "inj_ratio", 3), shown(row, "swing_mv", 1), " ".join([row["status"], *marks])])
     return rst_table(header, lines), notes
+
+
+def comparison_lines(rows):
+    header = ["corner", "drive (dB)", "Q", "I_inj/I_osc", "transistors (%)", "(4.7) (%)", "from (4.7) (%)",
+              "r/(2Q) (%)", "from r/(2Q) (%)"]
+    lines = []
+    for row in rows:
+        ratio = number(row, "inj_ratio")
+        missing = "not in lock" if ratio is not None and not in_lock(row) else "-"
+        reference = "no value" if in_lock(row) and ratio >= 1 and row["loaded_q"] else missing
+        lines.append([row["corner"], row["attenuation_db"], shown(row, "loaded_q", 2), shown(row, "inj_ratio", 3),
+                      shown(row, "single_sided_pct", 2),
+                      shown(row, "eq47_pct", 2) if row["eq47_pct"] else reference,
+                      shown(row, "eq47_dev_pct", 1, True) if row["eq47_dev_pct"] else reference,
+                      shown(row, "held_pct", 2) if row["held_pct"] else missing,
+                      shown(row, "held_dev_pct", 1, True) if row["held_dev_pct"] else missing])
+    return rst_table(header, lines)
+
+
+def verdict(row):
+    """What the transistors follow at one corner and level, in a sentence."""
+    where = f"At {row['corner']}"
+    if row["status"] != "ok":
+        return f"{where} the level failed, so it gives no comparison."
+    if not in_lock(row):
+        return f"{where} the 1.22 GHz channel did not lock, so the currents give no comparison."
+    ratio, measured = number(row, "inj_ratio"), number(row, "single_sided_pct")
+    held, held_off = number(row, "held_pct"), number(row, "held_dev_pct")
+    intro = f"{where} (Q {number(row, 'loaded_q'):.2f}, I_inj/I_osc {ratio:.3f}) the transistors lock over {measured:.2f} %"
+    if not row["eq47_pct"]:
+        return f"{intro}. Equation (4.7) has no value there, and r/(2Q) gives {held:.2f} % ({held_off:+.1f} %)."
+    reference, reference_off = number(row, "eq47_pct"), number(row, "eq47_dev_pct")
+    nearer = "r/(2Q)" if abs(held_off) <= abs(reference_off) else "equation (4.7)"
+    place = ("between the two" if held <= measured <= reference else "below both" if measured < held else "above both")
+    return (f"{intro}, {place}, and follow {nearer}. r/(2Q) gives {held:.2f} % ({held_off:+.1f} %) and (4.7) "
+            f"{reference:.2f} % ({reference_off:+.1f} %), {1 / math.sqrt(1 - ratio ** 2):.3f} times r/(2Q).")
 
 
 def provenance(records):
     commits = sorted({record.get("commit", "") for record in records if record.get("commit")})
     started = min((record["started"] for record in records if record.get("started")), default="")
     finished = max((record["finished"] for record in records if record.get("finished")), default="")
-    return commits, started, finished
+    cpu = sum(float(record["cpu_s"]) for record in records if record.get("cpu_s"))
+    return commits, started, finished, cpu
 
 
-def write_note(rows, records, q, q_from, document, config):
-    commits, started, finished = provenance(records)
+def failed_runs(records, expected):
+    failed = [f"{record['corner']} {record['bench']}" for record in records if record.get("exit") != "0"]
+    said = f"of which {', '.join(failed)} exited non-zero" if failed else "each of which exited 0"
+    if len(records) < expected:
+        said += f", and {expected - len(records)} of the sweep's {expected} runs have no record"
+    return said
+
+
+def wall_minutes(started, finished):
+    if not (started and finished):
+        return None
+    moments = [datetime.datetime.strptime(text, "%Y-%m-%d %H:%M:%S UTC") for text in (started, finished)]
+    return (moments[1] - moments[0]).total_seconds() / 60
+
+
+def tank_lines(tanks):
+    lines = []
+    for corner, found in tanks.items():
+        if "q" not in found:
+            lines.append(f"- {corner}: no loaded Q ({escape(found['reason'])}).")
+            continue
+        record = found["record"]
+        lines.append(f"- {corner}: Q {found['q']:.3f}, pole at {found['f_hz'] / 1e9:.4f} GHz, peak {found['r_ohm']:.0f} ohm, "
+                     f"from ``{found['run']['command']}`` ({TANK_BENCH} bench run {record.get('date', 'undated')} on "
+                     f"{record.get('commit', 'no recorded commit')}, band code {record.get('code', 0):02b}).")
+    return lines
+
+
+def write_note(rows, records, tanks, document, config, tabulated, expected):
+    commits, started, finished, cpu = provenance(records)
+    wall = wall_minutes(started, finished)
     schematic = sorted({record.get("schematic", "") for record in records})
     if len(schematic) == 1 and schematic[0]:
         named = schematic[0].split(", ")
@@ -305,21 +514,29 @@ def write_note(rows, records, q, q_from, document, config):
         netlists = f"with {', '.join(extracted) or 'no cell'} extracted and {', '.join(named)} as schematics, as signoff reports"
     else:
         netlists = "with netlists that signoff did not report alike for every run: " + "; ".join(one or "not reported" for one in schematic)
-    table, notes = table_lines(rows, q)
+    figures_table, notes = figure_lines(rows)
+    nominal = [row for row in rows if float(row["drive"]) == NOMINAL]
     lines = [f"Written by python/sasilo/drivesweep.py from build/sweeps/drive.csv, so it is not edited by hand.",
-             f"Each level is ``signoff sim {config} BENCH --corner {CORNER} --samples 0 -j 1`` for its lock and locked benches, "
-             f"on {', '.join(commits) or 'no recorded commit'}, from {started or 'no recorded start'} to {finished or 'no recorded end'}, "
-             f"{netlists}.",
-             f"Tabulated by ``{' '.join(map(quoted, ['python3', '-m', 'sasilo.drivesweep', *sys.argv[1:]]))}`` on {now()}.",
-             f"Equation (4.7) is evaluated at a loaded Q of {q:g} ({q_from}). "
-             "Implied Q is the Q at which it gives the measured range.", "", *table, ""]
+             "",
+             f"The sweep made {len(records)} runs of ``signoff sim``, ``signoff sim {config} BENCH --corner CORNER "
+             f"--samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH`` for each lock and locked bench and the "
+             f"{TANK_BENCH} bench of {TANK_CONFIG} at each corner, {failed_runs(records, expected)}. They ran on "
+             f"{', '.join(commits) or 'no recorded commit'} from {started or 'no recorded start'} to "
+             f"{finished or 'no recorded end'}" + (f" ({wall:.1f} minutes)" if wall is not None else "")
+             + f" and took {cpu / 60:.1f} CPU-minutes of user and system time, {netlists}. "
+             f"Tabulated by ``{tabulated}`` on {now()}.",
+             "",
+             "The loaded Q of each corner is the pole of (v1 - v2) / i(v1) with C_CM in place and M1 taken out on four "
+             "nodes, from that corner's pi-network run:",
+             "", *tank_lines(tanks), "",
+             *figures_table, ""]
     if notes:
         lines += [f"{index}. {escape(text)}" for index, text in enumerate(notes, 1)] + [""]
-    text = document.read_text()
-    if BEGIN not in text or END not in text:
-        raise SweepError(f"{document} has no '{BEGIN}' and '{END}' lines")
-    head, rest = text.split(BEGIN, 1)
-    document.write_text(head + BEGIN + "\n\n" + "\n".join(lines).rstrip() + "\n\n" + END + rest.split(END, 1)[1])
+    lines += ["The transistors' range against the two expressions, with each deviation in percent of the expression:", "",
+              *comparison_lines(rows), "",
+              "At the nominal drive of 150 mV peak per side:", ""]
+    lines += [f"- {escape(verdict(row))}" for row in nominal]
+    pinet.replace_block(document, "\n".join(lines).rstrip(), BEGIN, END)
 
 
 def quoted(word):
@@ -332,67 +549,74 @@ def escape(text):
 
 # PLOT
 
-def plot(rows, records, q, q_from, path, config=CONFIG):
+def plot(rows, records, path, config=CONFIG):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    shown = [(number(row, "inj_ratio"), number(row, "single_sided_pct"), row) for row in rows
-             if in_lock(row) and number(row, "single_sided_pct") is not None]
-    if not shown:
-        raise SweepError("no drive level has both a locking range and I_inj/I_osc to plot")
-    right = max(1.2, 1.1 * max(ratio for ratio, _, _ in shown))
-    top = 1.3 * max(pct for _, pct, _ in shown)
-
-    figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=100)
-    ratios = np.linspace(0, 0.999, 400)
-    curve = [reference_pct(ratio, q) for ratio in ratios]
-    axes.plot(ratios, curve, color="0.2", linewidth=1.2, label=f"equation (4.7), Q = {q:g}")
-    axes.axvspan(1, right, color="0.9", linewidth=0)
-    axes.text(1.02, 0.95 * top, "I_inj/I_osc ≥ 1:\n(4.7) has no value", fontsize=7, va="top")
-    axes.plot([ratio for ratio, _, _ in shown], [pct for _, pct, _ in shown], "o", color="tab:blue", markersize=5,
-              label="transistors at tt, core extracted")
-    for ratio, pct, row in shown:
-        axes.annotate(f"{row['attenuation_db']} dB", (ratio, pct), textcoords="offset points", xytext=(4, -10), fontsize=7)
-    left_out = [f"{row['attenuation_db']} dB: failed" for row in rows if row["status"] != "ok"]
-    left_out += [f"{row['attenuation_db']} dB: {float(row['single_sided_pct']):.2f} %, not locked at 1.22 GHz in"
-                 for row in rows if row["status"] == "ok" and not in_lock(row)]
+    drawn = [row for row in rows if row["status"] == "ok" and in_lock(row)]
+    if not drawn:
+        raise SweepError("no corner and level was read in lock, so there is nothing to plot")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 5.4), sharex=True, dpi=100,
+                                          gridspec_kw=dict(height_ratios=(1, 1.6)))
+    colours = dict(zip(dict.fromkeys(row["corner"] for row in rows), ("tab:blue", "tab:green", "tab:red", "tab:orange")))
+    for corner, colour in colours.items():
+        points = sorted((float(row["attenuation_db"]), row) for row in drawn if row["corner"] == corner)
+        if not points:
+            continue
+        levels_db = [level for level, _ in points]
+        upper.plot(levels_db, [number(row, "swing_mv") for _, row in points], "o-", color=colour, markersize=4,
+                   label=corner)
+        lower.plot(levels_db, [number(row, "single_sided_pct") for _, row in points], "o-", color=colour, markersize=4)
+        for name, style in (("eq47_pct", "--"), ("held_pct", ":")):
+            values = [(level, number(row, name)) for level, row in points if row[name]]
+            lower.plot([level for level, _ in values], [value for _, value in values], style, color=colour, linewidth=1.2)
+    lower.plot([], [], "o-", color="0.3", markersize=4, label="transistors")
+    lower.plot([], [], "--", color="0.3", label="equation (4.7)")
+    lower.plot([], [], ":", color="0.3", label="r/(2Q), amplitude held")
+    left_out = [f"{row['corner']} {row['attenuation_db']} dB: {'failed' if row['status'] != 'ok' else 'not locked at 1.22 GHz in'}"
+                for row in rows if row not in drawn]
     if left_out:
-        axes.text(0.02, 0.97 * top, "not drawn:\n" + "\n".join(left_out), fontsize=7, va="top", color="tab:red")
+        lower.text(0.02, 0.97, "not drawn:\n" + "\n".join(left_out), transform=lower.transAxes, fontsize=7, va="top",
+                   color="tab:red")
 
-    commits, started, _ = provenance(records)
-    axes.set_xlim(0, right)
-    axes.set_ylim(0, top)
-    axes.set_xlabel("I_inj/I_osc at 1.22 GHz in (2.44 GHz out)")
-    axes.set_ylabel("single-sided locking range (%)")
-    axes.legend(fontsize=7, loc="lower right")
-    axes.grid(color="0.85", linewidth=0.5)
-    axes.tick_params(labelsize=8)
-    figure.text(0.01, 0.01, f"signoff sim {config} at {CORNER}, {', '.join(commits)}, {started[:10]}; Q {q:g}: {q_from}",
-                fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    upper.set_ylabel("locked swing (mV)", fontsize=8)
+    upper.legend(fontsize=7, ncol=4, loc="lower right")
+    lower.set_ylabel("single-sided locking range (%)", fontsize=8)
+    lower.set_xlabel("drive against 150 mV peak per side (dB)", fontsize=8)
+    lower.legend(fontsize=7, loc="upper left" if not left_out else "lower right")
+    lower.set_ylim(bottom=0)
+    for axes in (upper, lower):
+        axes.grid(color="0.85", linewidth=0.5)
+        axes.tick_params(labelsize=8)
+    commits, started, _, _ = provenance(records)
+    figure.text(0.01, 0.01, f"signoff sim {config} and {TANK_CONFIG} at each corner, core extracted, "
+                            f"{', '.join(commits)}, {started[:10]}", fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     plt.close(figure)
+    if path.stat().st_size > PLOT_LIMIT:
+        raise SweepError(f"{path} is larger than {PLOT_LIMIT // 1000} kB")
 
 
 # MAIN
 
 def main():
-    parser = argparse.ArgumentParser(description="Runs the lock and locked benches at each drive level at tt and "
-                                                 "compares the single-sided locking range with equation (4.7).")
+    parser = argparse.ArgumentParser(description="Runs the pi network and the lock and locked benches at each drive level "
+                                                 "at every sign-off corner, and compares the single-sided locking range "
+                                                 "with equation (4.7) and with r/(2Q).")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="signoff sim runs at once")
-    parser.add_argument("--q", type=float, required=True, help="loaded Q of the pi network for equation (4.7)")
-    parser.add_argument("--q-from", default="given on the command line", help="where that Q comes from, for the plot and the note")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=3, help="signoff sim runs at once")
     parser.add_argument("--collect", action="store_true", help="tabulate the runs already in build/, run nothing")
     parser.add_argument("--plot", default="doc/plots/drive_sweep.png")
     parser.add_argument("--doc", default="doc/datasheet/drive.rst")
     arguments = parser.parse_args()
+    tabulated = " ".join(map(quoted, ["python3", "-m", "sasilo.drivesweep", *sys.argv[1:]]))
 
     try:
-        reference_pct(0.5, arguments.q)
         entries = levels(arguments.config)
+        corner_names = corners(arguments.config)
     except SweepError as error:
         sys.exit(f"error: {error}")
     logs = ROOT / "build/sweeps/drive"
@@ -400,24 +624,27 @@ def main():
 
     if not arguments.collect:
         made = commit()
-        jobs = [entry["lock"] for entry in entries] + [entry["locked"] for entry in entries]
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            running = {pool.submit(run, arguments.config, bench, logs, made): bench for bench in jobs}
+            running = {pool.submit(run, arguments.config, corner, bench, logs, made): (corner, bench)
+                       for corner, bench in schedule(corner_names, entries)}
             for future in as_completed(running):
-                print(f"{running[future]}: exit {future.result()['exit']}", flush=True)
+                corner, bench = running[future]
+                print(f"{corner} {bench}: exit {future.result()['exit']}", flush=True)
 
-    rows, records = collect(entries, logs)
+    rows, tanks = collect(corner_names, entries, logs)
+    records = run_records(corner_names, entries, logs)
     table = ROOT / "build/sweeps/drive.csv"
     write_csv(rows, table)
     try:
         rows = read_csv(table)
-        write_note(rows, records, arguments.q, arguments.q_from, ROOT / arguments.doc, arguments.config)
-        plot(rows, records, arguments.q, arguments.q_from, ROOT / arguments.plot, arguments.config)
-    except SweepError as error:
+        write_note(rows, records, tanks, ROOT / arguments.doc, arguments.config, tabulated,
+                   len(schedule(corner_names, entries)))
+        plot(rows, records, ROOT / arguments.plot, arguments.config)
+    except (SweepError, BenchError) as error:
         sys.exit(f"error: {error}")
     for row in rows:
-        print(f"{row['attenuation_db']:>6} dB {row['drive']:>7} V {row['status']:7} "
-              + ", ".join(f"{name}={row[name] or '-'}" for name in (*LOCK_FIGURES, *LOCKED_FIGURES, "locked_1p22"))
+        print(f"{row['corner']:8} {row['attenuation_db']:>6} dB {row['drive']:>6} V {row['status']:7} "
+              + ", ".join(f"{name}={row[name] or '-'}" for name in CSV_COLUMNS[5:-2])
               + (f"  {row['reason']}" if row["reason"] else ""))
     return int(any(row["status"] != "ok" for row in rows))
 
