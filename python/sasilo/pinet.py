@@ -287,7 +287,7 @@ def netlist_kind(text):
 
 
 def bench(arguments):
-    """The resonator's four-port at the operating point at code 10, with and without C_CM; the data go to the run folder."""
+    """The resonator's four-port at the operating point at one band code, with and without C_CM; the data go to the run folder."""
     _, netlist, folder = environment()
     text = netlist.read_text()
     elements = inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text())
@@ -298,10 +298,10 @@ def bench(arguments):
 
     record = dict(
         command=" ".join(sys.argv), date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        commit=commit(), corner=os.environ.get("SIGNOFF_CORNER", "unknown"), code=CODE, netlist=netlist_kind(text),
+        commit=commit(), corner=os.environ.get("SIGNOFF_CORNER", "unknown"), code=arguments.code, netlist=netlist_kind(text),
         removed=removed, **elements)
     for case, path in zip(CASES, (netlist, open_netlist)):
-        frequency, z4 = impedance_matrix(f"pinet_{case}", dict(code=CODE), path)
+        frequency, z4 = impedance_matrix(f"pinet_{case}", dict(code=arguments.code), path)
         np.savez(folder / f"pi_network_{case}.npz", frequency=frequency, z4=z4)
         y3, left, gm = passive(z4)
         z = impedance(y3)
@@ -409,7 +409,7 @@ def plot(found, record, path):
     for axis in axes:
         axis.grid(True, linewidth=0.4)
         axis.axvspan(CHANNELS[0] / 1e9, CHANNELS[-1] / 1e9, color="0.9", zorder=0)
-    axes[0].set_title(f"pi network at {record['corner']}, code 10, {record['netlist']}\n"
+    axes[0].set_title(f"pi network at {record['corner']}, code {record['code']:02b}, {record['netlist']}\n"
                       f"pinet bench of {record['commit']}, {record['date']}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -468,7 +468,7 @@ def report(arguments):
     removed = ", ".join(record["removed"])
     text = "\n".join([
         f"Figures of ``{arguments.command}``, run {record['date']} on {record['commit']} at {record['corner']} "
-        f"with band code 10, {record['netlist']}. The run without C_CM took out {removed} from a copy of "
+        f"with band code {record['code']:02b}, {record['netlist']}. The run without C_CM took out {removed} from a copy of "
         f"the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.",
         "",
         table(["element", "with C_CM", "without C_CM", "from"], element_rows(found)),
@@ -503,7 +503,8 @@ def report(arguments):
 def main():
     parser = argparse.ArgumentParser(description="The pi network's Z and Z_T: AC runs through signoff, then the report.")
     commands = parser.add_subparsers(dest="action", required=True)
-    commands.add_parser("bench", help="AC runs with and without C_CM, run through signoff")
+    running = commands.add_parser("bench", help="AC runs with and without C_CM, run through signoff")
+    running.add_argument("--code", type=int, choices=range(4), default=CODE, help="band code (default 2, code 10)")
     writing = commands.add_parser("report", help="the plot and the results block of the document from a run")
     writing.add_argument("run", type=Path, help="the bench's run folder, which holds pi_network_run.json")
     writing.add_argument("png", type=Path)
