@@ -3,6 +3,7 @@ import math
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ from sasilo import bench, drivesweep, pinet
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "drive"
+SCHEMATIC = Path(__file__).parent / "cases" / "core_schematic.spice"
 LOCK_LOG = (CASES / "lock_good.log").read_text()
 LOCKED_LOG = (CASES / "locked_good.log").read_text()
 FREQUENCY = np.linspace(1.5e9, 3.5e9, 401)
@@ -189,9 +191,10 @@ def four_port(network, gm=0.0, cgs=80e-15, gds=0.2e-3, bypass=1.7e-12):
     return np.linalg.inv(y)
 
 
-def pi_network_run(folder, z4, corner="tt"):
+def pi_network_run(folder, z4, corner="tt", code=2):
     folder.mkdir(parents=True, exist_ok=True)
     record = (CASES / "pi_network_run.json").read_text().replace('"corner": "tt"', f'"corner": "{corner}"')
+    record = record.replace('"code": 2', f'"code": {code}')
     (folder / "pi_network_run.json").write_text(record)
     for case in pinet.CASES:
         np.savez(folder / f"pi_network_{case}.npz", frequency=FREQUENCY, z4=z4)
@@ -234,28 +237,116 @@ def test_loaded_q_of_a_missing_or_garbled_run_fails(tmp_path):
         drivesweep.loaded_q(tmp_path, "tt")
 
 
+# NORTON INJECTION
+
+# Injection and cascode admittance of the synthetic locked runs, and v1 at each channel against the drive squared.
+INJECTION = 0.9e-3 * np.exp(-0.12j)
+ADMITTANCE = 0.3e-3 * np.exp(0.75j)
+V1 = (0.66 * np.exp(-3.1j), 0.64 * np.exp(2.4j), 0.56 * np.exp(1.8j))
+
+
+def locked_waves(folder, injection=INJECTION, admittance=ADMITTANCE, voltages=V1, drive_phases=(0.3, -1.1, 2.0)):
+    """The locked bench's waveforms of the three channels and the netlist that names the cascode."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SCHEMATIC, folder / "cells.spice")
+    time = np.arange(0, 60e-9, 5e-12)
+    for f_in, voltage, phase in zip(bench.CHANNELS, voltages, drive_phases):
+        carrier = np.exp(1j * (4 * np.pi * f_in * time + 2 * phase))
+        columns = {"v(xdut.gp)": 0.1 * np.cos(2 * np.pi * f_in * time + phase),
+                   "v(xdut.gn)": -0.1 * np.cos(2 * np.pi * f_in * time + phase),
+                   "v(xdut.v1)": 1.2 + np.real(voltage * carrier),
+                   "@m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id]": 2e-3 + np.real((injection + admittance * voltage) * carrier)}
+        lines = [" ".join(["time", *columns])]
+        lines += [" ".join(f"{value:.12e}" for value in values) for values in zip(time, *columns.values())]
+        (folder / f"locked{f_in / 1e9:.2f}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(scope="session")
+def waves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("waves")
+    locked_waves(folder)
+    return folder
+
+
+def test_injection_fit_gives_back_a_and_y():
+    phasors = [(voltage, INJECTION + ADMITTANCE * voltage) for voltage in V1]
+    injection, admittance, residual = drivesweep.injection_fit(phasors)
+    assert injection == pytest.approx(INJECTION, rel=1e-9) and admittance == pytest.approx(ADMITTANCE, rel=1e-9)
+    assert residual < 1e-15  # round-off of the least squares
+
+
+def test_injection_fit_shows_a_channel_that_does_not_fit():
+    phasors = [(voltage, INJECTION + ADMITTANCE * voltage) for voltage in V1]
+    phasors[1] = (phasors[1][0], phasors[1][1] + 0.1e-3)
+    assert drivesweep.injection_fit(phasors)[2] > 0.05e-3
+
+
+@pytest.mark.parametrize("phasors", [
+    [(0.6, 1e-3), (0.5j, 1e-3)],
+    [(0.6, 1e-3), (0.6, 1e-3), (0.6, 1e-3)],
+    [(0.6, 1e-3), (0.5j, np.nan), (-0.4, 1e-3)],
+])
+def test_injection_fit_refuses_what_cannot_tell_a_from_y(phasors):
+    with pytest.raises(drivesweep.SweepError):
+        drivesweep.injection_fit(phasors)
+
+
+def test_channel_phasors_are_referred_to_the_drive(waves):
+    found = drivesweep.channel_phasors(waves)
+    assert [voltage for voltage, _ in found] == pytest.approx(list(V1), rel=0.01)  # linear resampling of a 5 ps step
+    injection, admittance, residual = drivesweep.injection_fit(found)
+    assert injection == pytest.approx(INJECTION, rel=0.02) and admittance == pytest.approx(ADMITTANCE, rel=0.02)
+    assert residual < 0.01e-3
+
+
+def test_channel_phasors_of_a_missing_channel_fail(waves, tmp_path):
+    shutil.copytree(waves, tmp_path, dirs_exist_ok=True)
+    (tmp_path / "locked1.25.txt").unlink()
+    with pytest.raises(drivesweep.SweepError, match="waveforms"):
+        drivesweep.channel_phasors(tmp_path)
+
+
+def test_swing_of_the_middle_channel():
+    assert drivesweep.channel_swing_mv(LOCKED_LOG) == "401.3"
+    assert drivesweep.channel_swing_mv(LOCKED_LOG, 1.19) == "390.2"
+    for text in (LOCKED_LOG.replace("swing 0.4013", "swing x"), LOCKED_LOG.replace("swing 0.4013", "swing nan"),
+                 LOCKED_LOG.replace("channel 1.22", "channel 1.23")):
+        with pytest.raises(drivesweep.SweepError):
+            drivesweep.channel_swing_mv(text)
+
+
 # RUNS
 
 @pytest.fixture
-def runs(tmp_path, monkeypatch):
+def runs(tmp_path, monkeypatch, waves):
     monkeypatch.setattr(drivesweep, "out_folder", lambda corner, name: tmp_path / "signoff" / corner / name)
     logs = tmp_path / "logs"
+
+    def record(corner, name, exit_status):
+        (logs / corner).mkdir(parents=True, exist_ok=True)
+        (logs / corner / f"{name}.run").write_text(
+            f"started: 2026-01-01 00:00:00 UTC\nfinished: 2026-01-01 00:10:00 UTC\nexit: {exit_status}\n"
+            f"commit: abc1234\nwall_s: 600.0\ncpu_s: 590.0\ncommand: signoff sim {name}\n")
+        (logs / corner / f"{name}.log").write_text(
+            "Not a sign-off. Schematic of sasilo_inbias, sasilo_bias, sasilo_buf; runs in build/signoff\n")
 
     def make(corner, name, log, exit_status=0):
         folder = tmp_path / "signoff" / corner / name / "spec" / name / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(log)
-        (logs / corner).mkdir(parents=True, exist_ok=True)
-        (logs / corner / f"{name}.run").write_text(
-            f"started: 2026-01-01 00:00:00 UTC\nfinished: 2026-01-01 00:10:00 UTC\nexit: {exit_status}\n"
-            f"commit: abc1234\nwall_s: 600.0\ncpu_s: 590.0\ncommand: signoff sim\n")
-        (logs / corner / f"{name}.log").write_text(
-            "Not a sign-off. Schematic of sasilo_inbias, sasilo_bias, sasilo_buf; runs in build/signoff\n")
+        if name.startswith("locked"):
+            shutil.copytree(waves, folder, dirs_exist_ok=True)
+        record(corner, name, exit_status)
         return folder
 
-    def tank_run(corner, network=NETWORK, exit_status=0):
-        folder = make(corner, drivesweep.TANK_BENCH, f"with_q = 6.5\ncpu time 5.0 s\n", exit_status)
-        pi_network_run(folder, four_port(network, cgs=0.0, gds=0.0), corner)
+    def tank_run(corner, network=NETWORK, exit_status=0, codes=range(4), networks=None):
+        for code in codes:
+            part = drivesweep.TANK_BENCHES[code]
+            folder = tmp_path / "signoff" / corner / drivesweep.TANK_RUN / "spec" / part / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text("with_q = 6.5\ncpu time 5.0 s\n")
+            pi_network_run(folder, four_port((networks or {}).get(code, network), cgs=0.0, gds=0.0), corner, code)
+        record(corner, drivesweep.TANK_RUN, exit_status)
 
     return logs, make, tank_run
 
@@ -272,11 +363,15 @@ def test_collect_reads_both_benches_and_the_corner_q(runs):
     assert row["status"] == "ok" and row["reason"] == "" and row["notes"] == ""
     assert row["single_sided_pct"] == "7.19394" and row["inj_ratio"] == "0.6" and row["swing_mv"] == "390.2"
     assert row["locked"] == "1" and row["locked_1p22"] == "1" and row["band_code"] == "2" and row["free_ghz"] == "2.47104"
+    assert row["swing_1p22_mv"] == "401.3"
     assert row["attenuation_db"] == "-6.0" and row["corner"] == "tt"
     assert float(row["loaded_q"]) == pytest.approx(LOADED_Q, rel=0.01)
     assert float(row["held_pct"]) == pytest.approx(30 / LOADED_Q, rel=0.01)
     assert float(row["eq47_pct"]) == pytest.approx(37.5 / LOADED_Q, rel=0.01)
-    assert tanks["tt"]["run"]["commit"] == "abc1234"
+    assert float(row["i_norton_ma"]) == pytest.approx(0.9, rel=0.01) and float(row["y_cascode_ms"]) == pytest.approx(0.3, rel=0.01)
+    assert float(row["norton_ratio"]) == pytest.approx(0.9 / 0.62, rel=0.01)
+    assert row["eq47_norton_pct"] == "" and float(row["held_norton_pct"]) == pytest.approx(50 * 0.9 / 0.62 / LOADED_Q, rel=0.02)
+    assert tanks["tt"]["run"]["commit"] == "abc1234" and tanks["tt"]["codes"][2]["record"]["code"] == 2
 
 
 def test_corners_are_kept_apart(runs):
@@ -312,8 +407,8 @@ def test_failed_pi_network_fails_every_level_of_its_corner(runs):
     rows, tanks = drivesweep.collect(["tt"], [ENTRY, dict(level="0db", drive=0.15, lock="lock_0db", locked="locked_0db")],
                                      logs)
     assert [row["status"] for row in rows] == ["failed", "failed"]
-    assert all(row["reason"] == "pi_network: exit 1" and row["loaded_q"] == "" for row in rows)
-    assert "reason" in tanks["tt"] and rows[0]["single_sided_pct"] == "7.19394"
+    assert all(row["reason"] == "pi_network: pi_network_10: exit 1" and row["loaded_q"] == "" for row in rows)
+    assert "reason" in tanks["tt"]["codes"][2] and rows[0]["single_sided_pct"] == "7.19394"
 
 
 def test_garbled_log_of_a_finished_run_fails(runs):
@@ -330,7 +425,7 @@ def test_run_that_never_ran_fails(runs):
     logs, _, _ = runs
     (row,), tanks = drivesweep.collect(["tt"], [ENTRY], logs)
     assert row["status"] == "failed"
-    assert row["reason"] == "lock: not run; locked: not run; pi_network: not run"
+    assert row["reason"] == "lock: not run; locked: not run"
     assert drivesweep.run_records(["tt"], [ENTRY], logs) == []
 
 
@@ -355,14 +450,31 @@ def test_unlocked_channel_is_noted(runs, log, note):
     assert (row["held_pct"] == "") == (log == "locked_unlocked.log")
 
 
-def test_other_codes_are_noted(runs):
+@pytest.mark.parametrize("code", [1, 3])
+def test_q_is_that_of_the_trimmed_code(runs, code):
     logs, make, tank_run = runs
-    tank_run("tt")
+    tank_run("tt", networks={code: network(3 * G)})
+    make("tt", "lock_6db", LOCK_LOG.replace("band_code = 2", f"band_code = {code}"))
+    make("tt", "locked_6db", LOCKED_LOG.replace("band_code = 2", f"band_code = {code}")
+         .replace("trim_f_code2_ghz", f"trim_f_code{code}_ghz"))
+    (row,), _ = drivesweep.collect(["tt"], [ENTRY], logs)
+    assert row["band_code"] == str(code) and row["status"] == "ok"
+    assert float(row["loaded_q"]) == pytest.approx(expected_q(3 * G), rel=0.01)
+
+
+def test_missing_q_of_the_trimmed_code_fails(runs):
+    logs, make, tank_run = runs
+    tank_run("tt", codes=range(3))
     make("tt", "lock_6db", LOCK_LOG.replace("band_code = 2", "band_code = 3"))
     make("tt", "locked_6db", LOCKED_LOG.replace("band_code = 2", "band_code = 3"))
     (row,), _ = drivesweep.collect(["tt"], [ENTRY], logs)
     assert row["band_code"] == "3" and row["free_ghz"] == "2.38851"
-    assert "code 11, while the pi network ran at code 10" in row["notes"]
+    assert row["status"] == "failed" and row["reason"].startswith("pi_network: pi_network_11: ")
+
+
+def test_codes_of_lock_and_locked_that_differ_are_noted(runs):
+    logs, make, tank_run = runs
+    tank_run("tt")
     make("tt", "locked_0db", LOCKED_LOG)
     make("tt", "lock_0db", LOCK_LOG.replace("band_code = 2", "band_code = 1"))
     (row,), _ = drivesweep.collect(["tt"], [dict(level="0db", drive=0.15, lock="lock_0db", locked="locked_0db")], logs)
@@ -383,9 +495,13 @@ def test_run_records_its_exit_and_cpu_time(tmp_path, monkeypatch):
 
 def note_rows():
     return [row_of(corner="tt", band_code="2", single_sided_pct="5.0", inj_ratio="0.6", swing_mv="400", locked="1",
-                   loaded_q="5", held_pct="6", held_dev_pct="-16.67", eq47_pct="7.5", eq47_dev_pct="-33.33"),
+                   swing_1p22_mv="410", loaded_q="5", held_pct="6", held_dev_pct="-16.67", eq47_pct="7.5",
+                   eq47_dev_pct="-33.33", i_norton_ma="0.8", y_cascode_ms="0.2", norton_residual_ma="0.003",
+                   norton_ratio="0.5", held_norton_pct="5", held_norton_dev_pct="0", eq47_norton_pct="5.774",
+                   eq47_norton_dev_pct="-13.4"),
             row_of(corner="tt", level="6db", drive="0.075", attenuation_db="-6.0", band_code="2", single_sided_pct="2.0",
-                   inj_ratio="0.3", swing_mv="380", locked="1", loaded_q="5", held_pct="3", held_dev_pct="-33.33",
+                   inj_ratio="0.3", swing_mv="380", swing_1p22_mv="390", locked="1", loaded_q="5", held_pct="3",
+                   held_dev_pct="-33.33",
                    eq47_pct="3.145", eq47_dev_pct="-36.4"),
             row_of(corner="ss_cold", status="failed", reason="lock: exit 1", inj_ratio="0.5", locked="1",
                    loaded_q="6", band_code="1"),
@@ -396,9 +512,13 @@ def note_rows():
 def test_tables_mark_no_value_and_failures():
     lines, notes = drivesweep.figure_lines(note_rows())
     assert "failed [1]" in lines[5] and notes == ["ss_cold, 0.0 dB: lock: exit 1"]
+    assert "400.0" in lines[3] and "410.0" in lines[3]
     compared = drivesweep.comparison_lines(note_rows())
     assert "-16.7" in compared[3] and "-33.3" in compared[3]
     assert "no value" in compared[6] and "12.00" in compared[6]
+    norton = drivesweep.norton_lines(note_rows())
+    assert norton[3].split() == ["tt", "0.0", "0.800", "0.200", "3.0", "0.500", "5.77", "-13.4", "5.00", "+0.0"]
+    assert norton[4].split()[2:] == ["-"] * 8
 
 
 def test_verdict_names_the_nearer_expression():
@@ -408,6 +528,8 @@ def test_verdict_names_the_nearer_expression():
     nearer = rows[0] | dict(single_sided_pct="7.2", held_dev_pct="20", eq47_dev_pct="-4")
     assert "between the two, and follow equation (4.7)" in drivesweep.verdict(nearer)
     assert "failed" in drivesweep.verdict(rows[2])
+    assert ("With the Norton injection (A/I_osc 0.500) they lie between the two and follow r/(2Q), at +0.0 % from "
+            "r/(2Q) and -13.4 % from (4.7).") in drivesweep.verdict(rows[0])
     assert "has no value" in drivesweep.verdict(rows[3])
     assert "did not lock" in drivesweep.verdict(rows[0] | dict(locked_1p22="0"))
 
@@ -424,7 +546,8 @@ def test_note_goes_between_the_markers(runs, tmp_path):
     assert "\nold\n" not in text and text.startswith("Design.") and text.endswith("Tail.\n")
     assert "1 runs of ``signoff sim``" in text and "2 of the sweep's 3 runs have no record" in text
     assert "9.8 CPU-minutes" in text and "(10.0 minutes)" in text
-    assert f"tt: Q {float(tanks['tt']['q']):.3f}" in text and "band code 10" in text
+    assert f"- tt: code 10 Q {tanks['tt']['codes'][2]['q']:.3f}" in text and "other codes 00" in text
+    assert "``signoff sim pi_network``" in text
     assert "- At ff\\_hot" in text and "- At ss\\_cold the level failed" in text
 
 
@@ -483,15 +606,22 @@ def test_nominal_drive_is_the_deck_default():
 def test_each_corner_has_its_own_folders():
     runs = drivesweep.schedule(drivesweep.corners(), drivesweep.levels())
     assert len(runs) == len(set(runs)) == 4 * 7
-    assert [bench for _, bench in runs[:4]] == [drivesweep.TANK_BENCH] * 4
+    assert [bench for _, bench in runs[:4]] == [drivesweep.TANK_RUN] * 4
     folders = {drivesweep.out_folder(corner, name) for corner, name in runs}
     assert len(folders) == len(runs)
     assert drivesweep.command("sweeps/drive.toml", "ss_cold", "lock_3db") == [
         "signoff", "sim", "sweeps/drive.toml", "lock_3db", "--corner", "ss_cold", "--samples", "0", "-j", "1",
         "--out", "build/signoff/drive/ss_cold/lock_3db"]
     assert drivesweep.command("sweeps/drive.toml", "ff_hot", "pi_network") == [
-        "signoff", "sim", "sweeps/tank.toml", "pi_network", "--corner", "ff_hot", "--samples", "0", "-j", "1",
-        "--out", "build/signoff/tank/pi_network_ff_hot"]
+        "signoff", "sim", "sweeps/tank.toml", "pi_network_00", "pi_network_01", "pi_network_10", "pi_network_11",
+        "--corner", "ff_hot", "--samples", "0", "-j", "1", "--out", "build/signoff/tank/pi_network_ff_hot"]
+
+
+def test_tank_benches_are_in_the_tank_configuration():
+    settings = tomllib.loads((ROOT / drivesweep.TANK_CONFIG).read_text())
+    benches = {bench["name"]: bench["command"] for bench in settings["bench"]}
+    for code, name in drivesweep.TANK_BENCHES.items():
+        assert benches[name].endswith(f"-m sasilo.pinet bench --code {code}")
 
 
 # BENCH DRIVE OPTION

@@ -11,21 +11,28 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import pinet, tank
-from .bench import SEARCH, BenchError
+import numpy as np
+
+from . import measure, pinet, tank
+from .bench import CHANNELS, INJECTED, SEARCH, BenchError, channel_current, core_devices
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "sweeps/drive.toml"
 TANK_CONFIG = "sweeps/tank.toml"
-TANK_BENCH = "pi_network"
+TANK_RUN = "pi_network"
+TANK_BENCHES = {code: f"pi_network_{code:02b}" for code in range(4)}
 NOMINAL = 0.15
 LOCK_FIGURES = ("band_code", "low_ghz", "high_ghz", "single_sided_pct")
 LOCKED_FIGURES = ("band_code", "locked", "swing_mv", "i_inj_ma", "i_osc_ma", "inj_ratio")
 TANK_FIGURES = ("with_q",)
 COMPARED = ("loaded_q", "eq47_pct", "eq47_dev_pct", "held_pct", "held_dev_pct")
+NORTON = ("i_norton_ma", "y_cascode_ms", "norton_residual_ma", "norton_ratio")
+NORTON_COMPARED = ("eq47_norton_pct", "eq47_norton_dev_pct", "held_norton_pct", "held_norton_dev_pct")
 CSV_COLUMNS = ("corner", "level", "drive", "attenuation_db", "status", "band_code", "free_ghz", "low_ghz", "high_ghz",
-               "single_sided_pct", "i_inj_ma", "i_osc_ma", "inj_ratio", "swing_mv", "locked", "locked_1p22", *COMPARED,
-               "reason", "notes")
+               "single_sided_pct", "i_inj_ma", "i_osc_ma", "inj_ratio", "swing_mv", "swing_1p22_mv", "locked", "locked_1p22",
+               *COMPARED, *NORTON, *NORTON_COMPARED, "reason", "notes")
+# A fit whose largest residual exceeds this fraction of the injection is noted.
+NORTON_RESIDUAL = 0.05
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DRIVE = re.compile(r"\s--drive\s+(\S+)")
 BEGIN, END = ".. drive sweep begin", ".. drive sweep end"
@@ -97,14 +104,15 @@ def attenuation_db(drive):
 # RUNS
 
 def out_folder(corner, bench):
-    if bench == TANK_BENCH:
-        return ROOT / "build/signoff/tank" / f"{TANK_BENCH}_{corner}"
+    if bench == TANK_RUN:
+        return ROOT / "build/signoff/tank" / f"{TANK_RUN}_{corner}"
     return ROOT / "build/signoff/drive" / corner / bench
 
 
 def command(config, corner, bench):
-    config = TANK_CONFIG if bench == TANK_BENCH else config
-    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    """The signoff sim command of one run; the pi-network run holds the bench of every band code."""
+    config, benches = (TANK_CONFIG, list(TANK_BENCHES.values())) if bench == TANK_RUN else (config, [bench])
+    return ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0", "-j", "1",
             "--out", str(out_folder(corner, bench).relative_to(ROOT))]
 
 
@@ -147,7 +155,7 @@ def commit():
 
 def schedule(corner_names, entries):
     """Every run of the sweep as (corner, bench), the pi networks first and the long lock searches next."""
-    return ([(corner, TANK_BENCH) for corner in corner_names]
+    return ([(corner, TANK_RUN) for corner in corner_names]
             + [(corner, entry["lock"]) for corner in corner_names for entry in entries]
             + [(corner, entry["locked"]) for corner in corner_names for entry in entries])
 
@@ -183,6 +191,20 @@ def channel_locked(text, f_in_ghz=1.22):
     return int(match[1])
 
 
+def channel_swing_mv(text, f_in_ghz=1.22):
+    """Smaller side's swing of one channel in mV, from the locked bench's verbose line for it (printed in V)."""
+    match = re.search(rf"^channel {f_in_ghz:.2f} GHz in: .*?\bswing (\S+?),", text, re.M)
+    if not match:
+        raise SweepError(f"no swing for {f_in_ghz:.2f} GHz in")
+    try:
+        value = float(match[1]) * 1e3
+    except ValueError:
+        raise SweepError(f"the swing {match[1]} for {f_in_ghz:.2f} GHz in is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise SweepError(f"the swing {match[1]} for {f_in_ghz:.2f} GHz in is not above 0")
+    return f"{value:.4g}"
+
+
 def free_running_ghz(text, code):
     """The trim's free-running frequency of a code, from a verbose bench log."""
     return figures(text, [f"trim_f_code{code}_ghz"])[f"trim_f_code{code}_ghz"]
@@ -192,17 +214,19 @@ def bench_error(text):
     return next((line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")), "")
 
 
-def run_folder(corner, bench):
-    found = sorted((out_folder(corner, bench) / "spec" / bench).glob(corner))
-    if len(found) != 1:
-        raise SweepError(f"{len(found)} run folders for {bench} at {corner} under {out_folder(corner, bench).relative_to(ROOT)}")
-    return found[0]
+def run_folder(corner, bench, part=None):
+    """The folder of one bench of a run; part names the bench where the run holds several."""
+    part = part or bench
+    folder = out_folder(corner, bench) / "spec" / part / corner
+    if not folder.is_dir():
+        raise SweepError(f"no run folder for {part} at {corner} under {out_folder(corner, bench)}")
+    return folder
 
 
-def bench_log(corner, bench):
-    path = run_folder(corner, bench) / "command.log"
+def bench_log(corner, bench, part=None):
+    path = run_folder(corner, bench, part) / "command.log"
     if not path.exists():
-        raise SweepError(f"no bench log in {path.parent.relative_to(ROOT)}")
+        raise SweepError(f"no bench log in {path.parent}")
     return path.read_text(errors="replace")
 
 
@@ -218,13 +242,13 @@ def run_records(corner_names, entries, logs):
     return found
 
 
-def read_run(corner, bench, names, logs):
-    """Figures of one signoff sim run, or the reason it gave none."""
+def read_run(corner, bench, names, logs, part=None):
+    """Figures of one signoff sim run, or of the bench part of it, or the reason it gave none."""
     record = recorded(corner, bench, logs)
     if not record:
         raise SweepError("not run")
     try:
-        text = bench_log(corner, bench)
+        text = bench_log(corner, bench, part)
     except SweepError as error:
         raise SweepError(f"exit {record['exit']}, {error}") from None
     if record["exit"] != "0":
@@ -258,10 +282,59 @@ def loaded_q(folder, corner):
 
 
 def corner_q(corner, logs):
-    """The loaded Q of a corner with the pi network's bench record and its signoff sim record."""
-    _, _, record = read_run(corner, TANK_BENCH, TANK_FIGURES, logs)
-    found, bench_record = loaded_q(run_folder(corner, TANK_BENCH), corner)
-    return found, bench_record, record
+    """The loaded Q of each band code at a corner, or the reason it has none, and the run's signoff sim record."""
+    record = recorded(corner, TANK_RUN, logs)
+    codes = {}
+    for code, part in TANK_BENCHES.items():
+        try:
+            read_run(corner, TANK_RUN, TANK_FIGURES, logs, part)
+            found, bench_record = loaded_q(run_folder(corner, TANK_RUN, part), corner)
+            if bench_record.get("code") != code:
+                raise SweepError(f"{part} ran at code {bench_record.get('code')}")
+            codes[code] = dict(found, record=bench_record)
+        except SweepError as error:
+            codes[code] = dict(reason=f"{part}: {error}")
+    return codes, record
+
+
+# INJECTION WITH V1 HELD
+# The cascode's current at 2 f_in is the pair's injection plus a current that v1 drives through the cascode
+# itself. Referred to the square of the drive's phase, i = A + y v1 at every channel, so a least-squares
+# fit over the three channels of the locked bench gives the Norton injection A and the cascode's y.
+
+def channel_phasors(folder, channels=CHANNELS):
+    """v1 and the cascode's current at 2 f_in of each channel's locked run, referred to the drive's phase squared."""
+    try:
+        devices = core_devices(folder / "cells.spice", *INJECTED)
+        found = []
+        for f_in in channels:
+            waves = measure.read_wrdata(folder / f"locked{f_in / 1e9:.2f}.txt")
+            time = waves["time"]
+            stop = time[-1]
+            start = stop - 40e-9
+            drive = measure.phasor(time, waves["v(xdut.gp)"] - waves["v(xdut.gn)"], f_in, start, stop)
+            if abs(drive) == 0:
+                raise SweepError(f"no drive at {f_in / 1e9:.2f} GHz in")
+            reference = (drive / abs(drive)) ** 2
+            found.append((measure.phasor(time, waves["v(xdut.v1)"], 2 * f_in, start, stop) / reference,
+                          measure.phasor(time, channel_current(waves, devices), 2 * f_in, start, stop) / reference))
+    except (BenchError, measure.MeasurementError, KeyError) as error:
+        raise SweepError(f"waveforms: {error}") from None
+    return found
+
+
+def injection_fit(phasors):
+    """Norton injection A and the cascode's admittance y of i = A + y v1, and the largest residual, all complex but the last."""
+    if len(phasors) < 3:
+        raise SweepError(f"{len(phasors)} channels cannot fit both A and y and check them")
+    design = np.array([[1, voltage] for voltage, _ in phasors], dtype=complex)
+    current = np.array([one for _, one in phasors], dtype=complex)
+    if not np.all(np.isfinite(design)) or not np.all(np.isfinite(current)):
+        raise SweepError("a channel's phasor is not finite")
+    if np.linalg.cond(design) > 1e3:
+        raise SweepError("v1 is nearly the same at every channel, so A and y cannot be told apart")
+    (injection, admittance), *_ = np.linalg.lstsq(design, current, rcond=None)
+    return complex(injection), complex(admittance), float(np.max(np.abs(design @ [injection, admittance] - current)))
 
 
 # EQUATION (4.7) AND THE HELD AMPLITUDE
@@ -296,19 +369,24 @@ def deviation_pct(measured, predicted):
 
 
 def compare(row, q):
-    """The compared columns of a row at a loaded Q, left empty where the row was not read in lock."""
-    fields = dict.fromkeys(COMPARED, "")
+    """The compared columns of a row at a loaded Q, left empty where the row was not read in lock.
+
+    Both expressions are taken with the locked bench's I_inj/I_osc and with the Norton injection's.
+    """
+    fields = dict.fromkeys(COMPARED + NORTON_COMPARED, "")
     if q is None:
         return fields
     fields["loaded_q"] = f"{q:.4g}"
-    ratio, measured = number(row, "inj_ratio"), number(row, "single_sided_pct")
+    measured = number(row, "single_sided_pct")
     if not in_lock(row) or measured is None:
         return fields
-    reference, held = reference_pct(ratio, q), held_pct(ratio, q)
-    for name, value in (("eq47", reference), ("held", held)):
-        if value is not None:
-            fields[f"{name}_pct"] = f"{value:.4g}"
-            fields[f"{name}_dev_pct"] = f"{deviation_pct(measured, value):.4g}"
+    for ratio, suffix in ((number(row, "inj_ratio"), ""), (number(row, "norton_ratio"), "_norton")):
+        if ratio is None:
+            continue
+        for name, value in (("eq47", reference_pct(ratio, q)), ("held", held_pct(ratio, q))):
+            if value is not None:
+                fields[f"{name}{suffix}_pct"] = f"{value:.4g}"
+                fields[f"{name}{suffix}_dev_pct"] = f"{deviation_pct(measured, value):.4g}"
     return fields
 
 
@@ -318,21 +396,17 @@ def collect(corner_names, entries, logs):
     """One row for each corner and drive level; a run that gave no figures leaves its columns empty and says why."""
     rows, tanks = [], {}
     for corner in corner_names:
-        q, tank_reason = None, ""
-        try:
-            found, bench_record, record = corner_q(corner, logs)
-            q = found["q"]
-            tanks[corner] = dict(found, record=bench_record, run=record)
-        except SweepError as error:
-            tank_reason = f"{TANK_BENCH}: {error}"
-            tanks[corner] = dict(reason=tank_reason)
+        codes, record = corner_q(corner, logs)
+        tanks[corner] = dict(codes=codes, run=record)
         for entry in entries:
             row = level_row(corner, entry, logs)
-            reasons = [text for text in (row["reason"], tank_reason) if text]
-            if q is not None and row["band_code"] and int(row["band_code"]) != tanks[corner]["record"].get("code"):
-                row["notes"] = "; ".join(filter(None, (row["notes"], f"trimmed to code {int(row['band_code']):02b}, "
-                                                                     f"while the pi network ran at code "
-                                                                     f"{tanks[corner]['record'].get('code'):02b}")))
+            reasons = [row["reason"]] if row["reason"] else []
+            q = None
+            if row["band_code"]:
+                found = codes[int(row["band_code"])]
+                q = found.get("q")
+                if q is None:
+                    reasons.append(f"{TANK_RUN}: {found['reason']}")
             row |= compare(row, q)
             row["status"] = "failed" if reasons else "ok"
             row["reason"] = "; ".join(reasons)
@@ -357,7 +431,13 @@ def level_row(corner, entry, logs):
         codes["locked"] = values.pop("band_code")
         row |= values
         row["locked_1p22"] = str(channel_locked(text))
+        row["swing_1p22_mv"] = channel_swing_mv(text)
         row["free_ghz"] = free_running_ghz(text, int(float(codes["locked"])))
+        injection, admittance, residual = injection_fit(channel_phasors(run_folder(corner, entry["locked"])))
+        row |= dict(i_norton_ma=f"{abs(injection) * 1e3:.4g}", y_cascode_ms=f"{abs(admittance) * 1e3:.4g}",
+                    norton_residual_ma=f"{residual * 1e3:.3g}", norton_ratio=f"{abs(injection) * 1e3 / float(row['i_osc_ma']):.4g}")
+        if residual > NORTON_RESIDUAL * abs(injection):
+            notes.append(f"the Norton fit leaves {residual * 1e3:.3f} mA at a channel")
         if row["locked_1p22"] != "1":
             notes.append("not locked at 1.22 GHz in, so the currents are not those of lock")
         elif row["locked"] != "1":
@@ -418,7 +498,7 @@ def shown(row, name, digits, signed=False):
 
 def figure_lines(rows):
     header = ["corner", "drive (dB)", "code", "f0 (GHz)", "low (GHz)", "high (GHz)", "single-sided (%)", "I_inj (mA)",
-              "I_osc (mA)", "I_inj/I_osc", "swing (mV)", "status"]
+              "I_osc (mA)", "I_inj/I_osc", "swing (mV)", "swing 1.22 (mV)", "status"]
     lines, notes = [], []
     for row in rows:
         marks = []
@@ -428,29 +508,48 @@ def figure_lines(rows):
         lines.append([row["corner"], row["attenuation_db"], f"{int(row['band_code']):02b}" if row["band_code"] else "-",
                       shown(row, "free_ghz", 3), shown(row, "low_ghz", 3), shown(row, "high_ghz", 3),
                       shown(row, "single_sided_pct", 2), shown(row, "i_inj_ma", 3), shown(row, "i_osc_ma", 3),
-                      shown(row, "inj_ratio", 3), shown(row, "swing_mv", 1), " ".join([row["status"], *marks])])
+                      shown(row, "inj_ratio", 3), shown(row, "swing_mv", 1), shown(row, "swing_1p22_mv", 1),
+                      " ".join([row["status"], *marks])])
     return rst_table(header, lines), notes
+
+
+def expression_cells(row, ratio_name, suffix=""):
+    """The (4.7) and r/(2Q) cells of a row for one ratio, or why there are none."""
+    ratio = number(row, ratio_name)
+    missing = "not in lock" if ratio is not None and not in_lock(row) else "-"
+    reference = "no value" if in_lock(row) and ratio is not None and ratio >= 1 and row["loaded_q"] else missing
+    return [shown(row, f"eq47{suffix}_pct", 2) if row[f"eq47{suffix}_pct"] else reference,
+            shown(row, f"eq47{suffix}_dev_pct", 1, True) if row[f"eq47{suffix}_dev_pct"] else reference,
+            shown(row, f"held{suffix}_pct", 2) if row[f"held{suffix}_pct"] else missing,
+            shown(row, f"held{suffix}_dev_pct", 1, True) if row[f"held{suffix}_dev_pct"] else missing]
 
 
 def comparison_lines(rows):
     header = ["corner", "drive (dB)", "Q", "I_inj/I_osc", "transistors (%)", "(4.7) (%)", "from (4.7) (%)",
               "r/(2Q) (%)", "from r/(2Q) (%)"]
-    lines = []
-    for row in rows:
-        ratio = number(row, "inj_ratio")
-        missing = "not in lock" if ratio is not None and not in_lock(row) else "-"
-        reference = "no value" if in_lock(row) and ratio >= 1 and row["loaded_q"] else missing
-        lines.append([row["corner"], row["attenuation_db"], shown(row, "loaded_q", 2), shown(row, "inj_ratio", 3),
-                      shown(row, "single_sided_pct", 2),
-                      shown(row, "eq47_pct", 2) if row["eq47_pct"] else reference,
-                      shown(row, "eq47_dev_pct", 1, True) if row["eq47_dev_pct"] else reference,
-                      shown(row, "held_pct", 2) if row["held_pct"] else missing,
-                      shown(row, "held_dev_pct", 1, True) if row["held_dev_pct"] else missing])
+    lines = [[row["corner"], row["attenuation_db"], shown(row, "loaded_q", 2), shown(row, "inj_ratio", 3),
+              shown(row, "single_sided_pct", 2), *expression_cells(row, "inj_ratio")] for row in rows]
     return rst_table(header, lines)
 
 
+def norton_lines(rows):
+    header = ["corner", "drive (dB)", "A (mA)", "y (mS)", "residual (uA)", "A/I_osc", "(4.7) (%)", "from (4.7) (%)",
+              "r/(2Q) (%)", "from r/(2Q) (%)"]
+    lines = [[row["corner"], row["attenuation_db"], shown(row, "i_norton_ma", 3), shown(row, "y_cascode_ms", 3),
+              f"{number(row, 'norton_residual_ma') * 1e3:.1f}" if row["norton_residual_ma"] else "-",
+              shown(row, "norton_ratio", 3), *expression_cells(row, "norton_ratio", "_norton")] for row in rows]
+    return rst_table(header, lines)
+
+
+def standing(measured, held, held_off, reference, reference_off):
+    """Where a range lies against r/(2Q) and (4.7), and the nearer of the two."""
+    nearer = "r/(2Q)" if abs(held_off) <= abs(reference_off) else "equation (4.7)"
+    place = "between the two" if held <= measured <= reference else "below both" if measured < held else "above both"
+    return place, nearer
+
+
 def verdict(row):
-    """What the transistors follow at one corner and level, in a sentence."""
+    """What the transistors follow at one corner and level, in two sentences."""
     where = f"At {row['corner']}"
     if row["status"] != "ok":
         return f"{where} the level failed, so it gives no comparison."
@@ -458,14 +557,21 @@ def verdict(row):
         return f"{where} the 1.22 GHz channel did not lock, so the currents give no comparison."
     ratio, measured = number(row, "inj_ratio"), number(row, "single_sided_pct")
     held, held_off = number(row, "held_pct"), number(row, "held_dev_pct")
-    intro = f"{where} (Q {number(row, 'loaded_q'):.2f}, I_inj/I_osc {ratio:.3f}) the transistors lock over {measured:.2f} %"
+    said = f"{where} (Q {number(row, 'loaded_q'):.2f}, I_inj/I_osc {ratio:.3f}) the transistors lock over {measured:.2f} %"
     if not row["eq47_pct"]:
-        return f"{intro}. Equation (4.7) has no value there, and r/(2Q) gives {held:.2f} % ({held_off:+.1f} %)."
-    reference, reference_off = number(row, "eq47_pct"), number(row, "eq47_dev_pct")
-    nearer = "r/(2Q)" if abs(held_off) <= abs(reference_off) else "equation (4.7)"
-    place = ("between the two" if held <= measured <= reference else "below both" if measured < held else "above both")
-    return (f"{intro}, {place}, and follow {nearer}. r/(2Q) gives {held:.2f} % ({held_off:+.1f} %) and (4.7) "
-            f"{reference:.2f} % ({reference_off:+.1f} %), {1 / math.sqrt(1 - ratio ** 2):.3f} times r/(2Q).")
+        said += f". Equation (4.7) has no value there, and r/(2Q) gives {held:.2f} % ({held_off:+.1f} %)."
+    else:
+        reference, reference_off = number(row, "eq47_pct"), number(row, "eq47_dev_pct")
+        place, nearer = standing(measured, held, held_off, reference, reference_off)
+        said += (f", {place}, and follow {nearer}. r/(2Q) gives {held:.2f} % ({held_off:+.1f} %) and (4.7) "
+                 f"{reference:.2f} % ({reference_off:+.1f} %), {1 / math.sqrt(1 - ratio ** 2):.3f} times r/(2Q).")
+    if row["held_norton_pct"] and row["eq47_norton_pct"]:
+        values = [number(row, name) for name in ("held_norton_pct", "held_norton_dev_pct", "eq47_norton_pct",
+                                                 "eq47_norton_dev_pct")]
+        place, nearer = standing(measured, *values)
+        said += (f" With the Norton injection (A/I_osc {number(row, 'norton_ratio'):.3f}) they lie {place} and follow "
+                 f"{nearer}, at {values[1]:+.1f} % from r/(2Q) and {values[3]:+.1f} % from (4.7).")
+    return said
 
 
 def provenance(records):
@@ -491,16 +597,25 @@ def wall_minutes(started, finished):
     return (moments[1] - moments[0]).total_seconds() / 60
 
 
-def tank_lines(tanks):
+def tank_lines(tanks, rows):
     lines = []
-    for corner, found in tanks.items():
-        if "q" not in found:
-            lines.append(f"- {corner}: no loaded Q ({escape(found['reason'])}).")
-            continue
-        record = found["record"]
-        lines.append(f"- {corner}: Q {found['q']:.3f}, pole at {found['f_hz'] / 1e9:.4f} GHz, peak {found['r_ohm']:.0f} ohm, "
-                     f"from ``{found['run']['command']}`` ({TANK_BENCH} bench run {record.get('date', 'undated')} on "
-                     f"{record.get('commit', 'no recorded commit')}, band code {record.get('code', 0):02b}).")
+    for corner, tank_run in tanks.items():
+        used = sorted({int(row["band_code"]) for row in rows if row["corner"] == corner and row["band_code"]})
+        codes = tank_run["codes"]
+        said = []
+        for code in used:
+            found = codes[code]
+            said.append(f"code {code:02b} Q {found['q']:.3f} (pole {found['f_hz'] / 1e9:.4f} GHz, peak {found['r_ohm']:.0f} ohm)"
+                        if "q" in found else f"code {code:02b} no loaded Q ({found['reason']})")
+        others = [f"{code:02b} {found['q']:.3f}" for code, found in codes.items() if code not in used and "q" in found]
+        dated = sorted({f"{found['record'].get('date', 'undated')} on {found['record'].get('commit', 'no recorded commit')}"
+                        for found in codes.values() if "q" in found})
+        run = tank_run["run"]
+        source = ". The pi-network run has no record."
+        if run:
+            source = f". From ``{run['command']}``" + (f" ({TANK_RUN} benches run {', '.join(dated)})." if dated else ".")
+        lines.append(f"- {escape(corner)}: {escape('; '.join(said) or 'no level gave a band code')}"
+                     + (f", and Q at the other codes {', '.join(others)}" if others else "") + source)
     return lines
 
 
@@ -519,21 +634,25 @@ def write_note(rows, records, tanks, document, config, tabulated, expected):
     lines = [f"Written by python/sasilo/drivesweep.py from build/sweeps/drive.csv, so it is not edited by hand.",
              "",
              f"The sweep made {len(records)} runs of ``signoff sim``, ``signoff sim {config} BENCH --corner CORNER "
-             f"--samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH`` for each lock and locked bench and the "
-             f"{TANK_BENCH} bench of {TANK_CONFIG} at each corner, {failed_runs(records, expected)}. They ran on "
+             f"--samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH`` for each lock and locked bench and "
+             f"``signoff sim {TANK_CONFIG} {' '.join(TANK_BENCHES.values())} --corner CORNER --samples 0 -j 1 "
+             f"--out build/signoff/tank/{TANK_RUN}_CORNER`` at each corner, {failed_runs(records, expected)}. "
+             f"They ran on "
              f"{', '.join(commits) or 'no recorded commit'} from {started or 'no recorded start'} to "
              f"{finished or 'no recorded end'}" + (f" ({wall:.1f} minutes)" if wall is not None else "")
              + f" and took {cpu / 60:.1f} CPU-minutes of user and system time, {netlists}. "
              f"Tabulated by ``{tabulated}`` on {now()}.",
              "",
-             "The loaded Q of each corner is the pole of (v1 - v2) / i(v1) with C_CM in place and M1 taken out on four "
-             "nodes, from that corner's pi-network run:",
-             "", *tank_lines(tanks), "",
+             "The loaded Q is the pole of (v1 - v2) / i(v1) with C_CM in place and M1 taken out on four nodes, "
+             "from the pi-network bench of the band code that the trim chose at that corner:",
+             "", *tank_lines(tanks, rows), "",
              *figures_table, ""]
     if notes:
         lines += [f"{index}. {escape(text)}" for index, text in enumerate(notes, 1)] + [""]
-    lines += ["The transistors' range against the two expressions, with each deviation in percent of the expression:", "",
-              *comparison_lines(rows), "",
+    lines += ["The transistors' range against the two expressions with the locked bench's I_inj/I_osc, each deviation "
+              "in percent of the expression:", "", *comparison_lines(rows), "",
+              "The same with the Norton injection A, fitted with the cascode's admittance y to the locked bench's three "
+              "channels (residual is the fit's largest miss):", "", *norton_lines(rows), "",
               "At the nominal drive of 150 mV peak per side:", ""]
     lines += [f"- {escape(verdict(row))}" for row in nominal]
     pinet.replace_block(document, "\n".join(lines).rstrip(), BEGIN, END)
@@ -565,7 +684,7 @@ def plot(rows, records, path, config=CONFIG):
         if not points:
             continue
         levels_db = [level for level, _ in points]
-        upper.plot(levels_db, [number(row, "swing_mv") for _, row in points], "o-", color=colour, markersize=4,
+        upper.plot(levels_db, [number(row, "swing_1p22_mv") for _, row in points], "o-", color=colour, markersize=4,
                    label=corner)
         lower.plot(levels_db, [number(row, "single_sided_pct") for _, row in points], "o-", color=colour, markersize=4)
         for name, style in (("eq47_pct", "--"), ("held_pct", ":")):
@@ -580,7 +699,7 @@ def plot(rows, records, path, config=CONFIG):
         lower.text(0.02, 0.97, "not drawn:\n" + "\n".join(left_out), transform=lower.transAxes, fontsize=7, va="top",
                    color="tab:red")
 
-    upper.set_ylabel("locked swing (mV)", fontsize=8)
+    upper.set_ylabel("swing at 1.22 GHz in (mV)", fontsize=8)
     upper.legend(fontsize=7, ncol=4, loc="lower right")
     lower.set_ylabel("single-sided locking range (%)", fontsize=8)
     lower.set_xlabel("drive against 150 mV peak per side (dB)", fontsize=8)
