@@ -341,12 +341,8 @@ def runs(tmp_path, monkeypatch, waves):
 
     def tank_run(corner, network=NETWORK, exit_status=0, codes=range(4), networks=None):
         for code in codes:
-            part = drivesweep.TANK_BENCHES[code]
-            folder = tmp_path / "signoff" / corner / drivesweep.TANK_RUN / "spec" / part / corner
-            folder.mkdir(parents=True)
-            (folder / "command.log").write_text("with_q = 6.5\ncpu time 5.0 s\n")
+            folder = make(corner, drivesweep.TANK_BENCHES[code], "with_q = 6.5\ncpu time 5.0 s\n", exit_status)
             pi_network_run(folder, four_port((networks or {}).get(code, network), cgs=0.0, gds=0.0), corner, code)
-        record(corner, drivesweep.TANK_RUN, exit_status)
 
     return logs, make, tank_run
 
@@ -371,7 +367,7 @@ def test_collect_reads_both_benches_and_the_corner_q(runs):
     assert float(row["i_norton_ma"]) == pytest.approx(0.9, rel=0.01) and float(row["y_cascode_ms"]) == pytest.approx(0.3, rel=0.01)
     assert float(row["norton_ratio"]) == pytest.approx(0.9 / 0.62, rel=0.01)
     assert row["eq47_norton_pct"] == "" and float(row["held_norton_pct"]) == pytest.approx(50 * 0.9 / 0.62 / LOADED_Q, rel=0.02)
-    assert tanks["tt"]["run"]["commit"] == "abc1234" and tanks["tt"]["codes"][2]["record"]["code"] == 2
+    assert tanks["tt"][2]["run"]["commit"] == "abc1234" and tanks["tt"][2]["record"]["code"] == 2 and list(tanks["tt"]) == [2]
 
 
 def test_corners_are_kept_apart(runs):
@@ -407,8 +403,8 @@ def test_failed_pi_network_fails_every_level_of_its_corner(runs):
     rows, tanks = drivesweep.collect(["tt"], [ENTRY, dict(level="0db", drive=0.15, lock="lock_0db", locked="locked_0db")],
                                      logs)
     assert [row["status"] for row in rows] == ["failed", "failed"]
-    assert all(row["reason"] == "pi_network: pi_network_10: exit 1" and row["loaded_q"] == "" for row in rows)
-    assert "reason" in tanks["tt"]["codes"][2] and rows[0]["single_sided_pct"] == "7.19394"
+    assert all(row["reason"] == "pi network: pi_network_10: exit 1" and row["loaded_q"] == "" for row in rows)
+    assert "reason" in tanks["tt"][2] and rows[0]["single_sided_pct"] == "7.19394"
 
 
 def test_garbled_log_of_a_finished_run_fails(runs):
@@ -469,7 +465,7 @@ def test_missing_q_of_the_trimmed_code_fails(runs):
     make("tt", "locked_6db", LOCKED_LOG.replace("band_code = 2", "band_code = 3"))
     (row,), _ = drivesweep.collect(["tt"], [ENTRY], logs)
     assert row["band_code"] == "3" and row["free_ghz"] == "2.38851"
-    assert row["status"] == "failed" and row["reason"].startswith("pi_network: pi_network_11: ")
+    assert row["status"] == "failed" and row["reason"] == "pi network: pi_network_11: not run"
 
 
 def test_codes_of_lock_and_locked_that_differ_are_noted(runs):
@@ -479,6 +475,17 @@ def test_codes_of_lock_and_locked_that_differ_are_noted(runs):
     make("tt", "lock_0db", LOCK_LOG.replace("band_code = 2", "band_code = 1"))
     (row,), _ = drivesweep.collect(["tt"], [dict(level="0db", drive=0.15, lock="lock_0db", locked="locked_0db")], logs)
     assert "lock bench trimmed to code 01 and the locked bench to 10" in row["notes"]
+
+
+def test_pi_networks_follow_the_trimmed_codes(runs):
+    logs, make, _ = runs
+    make("tt", "lock_6db", LOCK_LOG)
+    make("tt", "locked_6db", LOCKED_LOG)
+    make("ss_cold", "lock_6db", LOCK_LOG.replace("band_code = 2", "band_code = 1"))
+    make("ss_cold", "locked_6db", (CASES / "lock_error.log").read_text().replace("band_code = 2", "band_code = 3"), 1)
+    make("ff_hot", "lock_6db", "error: no band code oscillates\n", 1)
+    assert drivesweep.tank_schedule(["tt", "ss_cold", "ff_hot"], [ENTRY], logs) == [
+        ("tt", "pi_network_10"), ("ss_cold", "pi_network_01"), ("ss_cold", "pi_network_11")]
 
 
 def test_run_records_its_exit_and_cpu_time(tmp_path, monkeypatch):
@@ -536,18 +543,18 @@ def test_verdict_names_the_nearer_expression():
 
 def test_note_goes_between_the_markers(runs, tmp_path):
     logs, make, tank_run = runs
-    tank_run("tt")
+    tank_run("tt", codes=[2])
     document = tmp_path / "drive.rst"
     document.write_text(f"Design.\n\n{drivesweep.BEGIN}\n\nold\n\n{drivesweep.END}\n\nTail.\n")
+    make("tt", "locked_6db", LOCKED_LOG)
     _, tanks = drivesweep.collect(["tt"], [ENTRY], logs)
     records = drivesweep.run_records(["tt"], [ENTRY], logs)
     drivesweep.write_note(note_rows(), records, tanks, document, drivesweep.CONFIG, "python3 -m sasilo.drivesweep", 3)
     text = document.read_text()
     assert "\nold\n" not in text and text.startswith("Design.") and text.endswith("Tail.\n")
-    assert "1 runs of ``signoff sim``" in text and "2 of the sweep's 3 runs have no record" in text
-    assert "9.8 CPU-minutes" in text and "(10.0 minutes)" in text
-    assert f"- tt: code 10 Q {tanks['tt']['codes'][2]['q']:.3f}" in text and "other codes 00" in text
-    assert "``signoff sim pi_network``" in text
+    assert "2 runs of ``signoff sim``" in text and "1 of the sweep's 3 runs have no record" in text
+    assert "19.7 CPU-minutes" in text and "(10.0 minutes)" in text
+    assert f"- tt, code 10: Q {tanks['tt'][2]['q']:.3f}" in text and "``signoff sim pi_network_10``" in text
     assert "- At ff\\_hot" in text and "- At ss\\_cold the level failed" in text
 
 
@@ -605,16 +612,17 @@ def test_nominal_drive_is_the_deck_default():
 
 def test_each_corner_has_its_own_folders():
     runs = drivesweep.schedule(drivesweep.corners(), drivesweep.levels())
-    assert len(runs) == len(set(runs)) == 4 * 7
-    assert [bench for _, bench in runs[:4]] == [drivesweep.TANK_RUN] * 4
+    runs += [(corner, bench) for corner in drivesweep.corners() for bench in drivesweep.TANK_BENCHES.values()]
+    assert len(runs) == len(set(runs)) == 4 * 6 + 4 * 4
+    assert [bench for _, bench in runs[:3]] == ["lock_0db", "lock_3db", "lock_6db"]
     folders = {drivesweep.out_folder(corner, name) for corner, name in runs}
     assert len(folders) == len(runs)
     assert drivesweep.command("sweeps/drive.toml", "ss_cold", "lock_3db") == [
         "signoff", "sim", "sweeps/drive.toml", "lock_3db", "--corner", "ss_cold", "--samples", "0", "-j", "1",
         "--out", "build/signoff/drive/ss_cold/lock_3db"]
-    assert drivesweep.command("sweeps/drive.toml", "ff_hot", "pi_network") == [
-        "signoff", "sim", "sweeps/tank.toml", "pi_network_00", "pi_network_01", "pi_network_10", "pi_network_11",
-        "--corner", "ff_hot", "--samples", "0", "-j", "1", "--out", "build/signoff/tank/pi_network_ff_hot"]
+    assert drivesweep.command("sweeps/drive.toml", "ff_hot", "pi_network_11") == [
+        "signoff", "sim", "sweeps/tank.toml", "pi_network_11", "--corner", "ff_hot", "--samples", "0", "-j", "1",
+        "--out", "build/signoff/tank/pi_network_11_ff_hot"]
 
 
 def test_tank_benches_are_in_the_tank_configuration():

@@ -19,7 +19,6 @@ from .bench import CHANNELS, INJECTED, SEARCH, BenchError, channel_current, core
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "sweeps/drive.toml"
 TANK_CONFIG = "sweeps/tank.toml"
-TANK_RUN = "pi_network"
 TANK_BENCHES = {code: f"pi_network_{code:02b}" for code in range(4)}
 NOMINAL = 0.15
 LOCK_FIGURES = ("band_code", "low_ghz", "high_ghz", "single_sided_pct")
@@ -104,15 +103,14 @@ def attenuation_db(drive):
 # RUNS
 
 def out_folder(corner, bench):
-    if bench == TANK_RUN:
-        return ROOT / "build/signoff/tank" / f"{TANK_RUN}_{corner}"
+    if bench in TANK_BENCHES.values():
+        return ROOT / "build/signoff/tank" / f"{bench}_{corner}"
     return ROOT / "build/signoff/drive" / corner / bench
 
 
 def command(config, corner, bench):
-    """The signoff sim command of one run; the pi-network run holds the bench of every band code."""
-    config, benches = (TANK_CONFIG, list(TANK_BENCHES.values())) if bench == TANK_RUN else (config, [bench])
-    return ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0", "-j", "1",
+    config = TANK_CONFIG if bench in TANK_BENCHES.values() else config
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
             "--out", str(out_folder(corner, bench).relative_to(ROOT))]
 
 
@@ -154,10 +152,25 @@ def commit():
 
 
 def schedule(corner_names, entries):
-    """Every run of the sweep as (corner, bench), the pi networks first and the long lock searches next."""
-    return ([(corner, TANK_RUN) for corner in corner_names]
-            + [(corner, entry["lock"]) for corner in corner_names for entry in entries]
+    """The lock and locked runs of the sweep as (corner, bench), the long lock searches first."""
+    return ([(corner, entry["lock"]) for corner in corner_names for entry in entries]
             + [(corner, entry["locked"]) for corner in corner_names for entry in entries])
+
+
+def tank_schedule(corner_names, entries, logs):
+    """The pi-network run of each band code that a trim chose, as (corner, bench), from the bench logs at hand.
+
+    The code is known only once a bench has trimmed, so these runs follow the lock and locked runs.
+    """
+    found = []
+    for corner, bench in schedule(corner_names, entries):
+        try:
+            code = int(float(figures(bench_log(corner, bench), ["band_code"])["band_code"]))
+        except SweepError:
+            continue
+        if code in TANK_BENCHES and (corner, TANK_BENCHES[code]) not in found:
+            found.append((corner, TANK_BENCHES[code]))
+    return found
 
 
 # BENCH LOGS
@@ -214,17 +227,15 @@ def bench_error(text):
     return next((line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")), "")
 
 
-def run_folder(corner, bench, part=None):
-    """The folder of one bench of a run; part names the bench where the run holds several."""
-    part = part or bench
-    folder = out_folder(corner, bench) / "spec" / part / corner
+def run_folder(corner, bench):
+    folder = out_folder(corner, bench) / "spec" / bench / corner
     if not folder.is_dir():
-        raise SweepError(f"no run folder for {part} at {corner} under {out_folder(corner, bench)}")
+        raise SweepError(f"no run folder for {bench} at {corner} under {out_folder(corner, bench)}")
     return folder
 
 
-def bench_log(corner, bench, part=None):
-    path = run_folder(corner, bench, part) / "command.log"
+def bench_log(corner, bench):
+    path = run_folder(corner, bench) / "command.log"
     if not path.exists():
         raise SweepError(f"no bench log in {path.parent}")
     return path.read_text(errors="replace")
@@ -233,7 +244,8 @@ def bench_log(corner, bench, part=None):
 def run_records(corner_names, entries, logs):
     """The record of every run of the sweep that has one, with the netlists that signoff named for it."""
     found = []
-    for corner, bench in schedule(corner_names, entries):
+    tanks = [(corner, bench) for corner in corner_names for bench in TANK_BENCHES.values()]
+    for corner, bench in schedule(corner_names, entries) + tanks:
         record = recorded(corner, bench, logs)
         if record:
             told = logs / corner / f"{bench}.log"
@@ -242,13 +254,13 @@ def run_records(corner_names, entries, logs):
     return found
 
 
-def read_run(corner, bench, names, logs, part=None):
-    """Figures of one signoff sim run, or of the bench part of it, or the reason it gave none."""
+def read_run(corner, bench, names, logs):
+    """Figures of one signoff sim run, or the reason it gave none."""
     record = recorded(corner, bench, logs)
     if not record:
         raise SweepError("not run")
     try:
-        text = bench_log(corner, bench, part)
+        text = bench_log(corner, bench)
     except SweepError as error:
         raise SweepError(f"exit {record['exit']}, {error}") from None
     if record["exit"] != "0":
@@ -281,20 +293,17 @@ def loaded_q(folder, corner):
     return found, record
 
 
-def corner_q(corner, logs):
-    """The loaded Q of each band code at a corner, or the reason it has none, and the run's signoff sim record."""
-    record = recorded(corner, TANK_RUN, logs)
-    codes = {}
-    for code, part in TANK_BENCHES.items():
-        try:
-            read_run(corner, TANK_RUN, TANK_FIGURES, logs, part)
-            found, bench_record = loaded_q(run_folder(corner, TANK_RUN, part), corner)
-            if bench_record.get("code") != code:
-                raise SweepError(f"{part} ran at code {bench_record.get('code')}")
-            codes[code] = dict(found, record=bench_record)
-        except SweepError as error:
-            codes[code] = dict(reason=f"{part}: {error}")
-    return codes, record
+def code_q(corner, code, logs):
+    """The loaded Q of one band code at a corner with the pi network's records, or the reason it has none."""
+    bench = TANK_BENCHES[code]
+    try:
+        _, _, record = read_run(corner, bench, TANK_FIGURES, logs)
+        found, bench_record = loaded_q(run_folder(corner, bench), corner)
+        if bench_record.get("code") != code:
+            raise SweepError(f"the run is at code {bench_record.get('code')}")
+    except SweepError as error:
+        return dict(reason=f"{bench}: {error}")
+    return dict(found, record=bench_record, run=record)
 
 
 # INJECTION WITH V1 HELD
@@ -396,17 +405,17 @@ def collect(corner_names, entries, logs):
     """One row for each corner and drive level; a run that gave no figures leaves its columns empty and says why."""
     rows, tanks = [], {}
     for corner in corner_names:
-        codes, record = corner_q(corner, logs)
-        tanks[corner] = dict(codes=codes, run=record)
+        tanks[corner] = {}
         for entry in entries:
             row = level_row(corner, entry, logs)
             reasons = [row["reason"]] if row["reason"] else []
             q = None
             if row["band_code"]:
-                found = codes[int(row["band_code"])]
+                code = int(row["band_code"])
+                found = tanks[corner].setdefault(code, code_q(corner, code, logs))
                 q = found.get("q")
                 if q is None:
-                    reasons.append(f"{TANK_RUN}: {found['reason']}")
+                    reasons.append(f"pi network: {found['reason']}")
             row |= compare(row, q)
             row["status"] = "failed" if reasons else "ok"
             row["reason"] = "; ".join(reasons)
@@ -584,10 +593,10 @@ def provenance(records):
 
 def failed_runs(records, expected):
     failed = [f"{record['corner']} {record['bench']}" for record in records if record.get("exit") != "0"]
-    said = f"of which {', '.join(failed)} exited non-zero" if failed else "each of which exited 0"
+    said = f"Of these, {', '.join(failed)} exited non-zero" if failed else "Each exited 0"
     if len(records) < expected:
         said += f", and {expected - len(records)} of the sweep's {expected} runs have no record"
-    return said
+    return said + "."
 
 
 def wall_minutes(started, finished):
@@ -597,25 +606,17 @@ def wall_minutes(started, finished):
     return (moments[1] - moments[0]).total_seconds() / 60
 
 
-def tank_lines(tanks, rows):
+def tank_lines(tanks):
     lines = []
-    for corner, tank_run in tanks.items():
-        used = sorted({int(row["band_code"]) for row in rows if row["corner"] == corner and row["band_code"]})
-        codes = tank_run["codes"]
-        said = []
-        for code in used:
-            found = codes[code]
-            said.append(f"code {code:02b} Q {found['q']:.3f} (pole {found['f_hz'] / 1e9:.4f} GHz, peak {found['r_ohm']:.0f} ohm)"
-                        if "q" in found else f"code {code:02b} no loaded Q ({found['reason']})")
-        others = [f"{code:02b} {found['q']:.3f}" for code, found in codes.items() if code not in used and "q" in found]
-        dated = sorted({f"{found['record'].get('date', 'undated')} on {found['record'].get('commit', 'no recorded commit')}"
-                        for found in codes.values() if "q" in found})
-        run = tank_run["run"]
-        source = ". The pi-network run has no record."
-        if run:
-            source = f". From ``{run['command']}``" + (f" ({TANK_RUN} benches run {', '.join(dated)})." if dated else ".")
-        lines.append(f"- {escape(corner)}: {escape('; '.join(said) or 'no level gave a band code')}"
-                     + (f", and Q at the other codes {', '.join(others)}" if others else "") + source)
+    for corner, codes in tanks.items():
+        for code, found in sorted(codes.items()):
+            if "q" not in found:
+                lines.append(f"- {escape(corner)}, code {code:02b}: no loaded Q ({escape(found['reason'])}).")
+                continue
+            record = found["record"]
+            lines.append(f"- {escape(corner)}, code {code:02b}: Q {found['q']:.3f}, pole at {found['f_hz'] / 1e9:.4f} GHz, "
+                         f"peak {found['r_ohm']:.0f} ohm, from ``{found['run']['command']}`` (bench run "
+                         f"{record.get('date', 'undated')} on {record.get('commit', 'no recorded commit')}).")
     return lines
 
 
@@ -626,26 +627,28 @@ def write_note(rows, records, tanks, document, config, tabulated, expected):
     if len(schematic) == 1 and schematic[0]:
         named = schematic[0].split(", ")
         extracted = [cell for cell in library_cells(config) if cell not in named]
-        netlists = f"with {', '.join(extracted) or 'no cell'} extracted and {', '.join(named)} as schematics, as signoff reports"
+        netlists = (f"Signoff reports {', '.join(extracted) or 'no cell'} extracted and {', '.join(named)} as schematics "
+                    f"in every run.")
     else:
-        netlists = "with netlists that signoff did not report alike for every run: " + "; ".join(one or "not reported" for one in schematic)
+        netlists = ("Signoff did not report the netlists alike for every run: "
+                    + "; ".join(one or "not reported" for one in schematic) + ".")
     figures_table, notes = figure_lines(rows)
     nominal = [row for row in rows if float(row["drive"]) == NOMINAL]
     lines = [f"Written by python/sasilo/drivesweep.py from build/sweeps/drive.csv, so it is not edited by hand.",
              "",
-             f"The sweep made {len(records)} runs of ``signoff sim``, ``signoff sim {config} BENCH --corner CORNER "
-             f"--samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH`` for each lock and locked bench and "
-             f"``signoff sim {TANK_CONFIG} {' '.join(TANK_BENCHES.values())} --corner CORNER --samples 0 -j 1 "
-             f"--out build/signoff/tank/{TANK_RUN}_CORNER`` at each corner, {failed_runs(records, expected)}. "
-             f"They ran on "
-             f"{', '.join(commits) or 'no recorded commit'} from {started or 'no recorded start'} to "
-             f"{finished or 'no recorded end'}" + (f" ({wall:.1f} minutes)" if wall is not None else "")
-             + f" and took {cpu / 60:.1f} CPU-minutes of user and system time, {netlists}. "
+             f"The sweep made {len(records)} runs of ``signoff sim``. Each lock and locked bench ran as "
+             f"``signoff sim {config} BENCH --corner CORNER --samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH``, "
+             f"and the pi network of the band code that the trim chose at each corner as ``signoff sim {TANK_CONFIG} "
+             f"pi_network_CODE --corner CORNER --samples 0 -j 1 --out build/signoff/tank/pi_network_CODE_CORNER``. "
+             f"{failed_runs(records, expected)} "
+             f"The runs were made on {', '.join(commits) or 'no recorded commit'} from {started or 'no recorded start'} "
+             f"to {finished or 'no recorded end'}" + (f" ({wall:.1f} minutes)" if wall is not None else "")
+             + f" and took {cpu / 60:.1f} CPU-minutes of user and system time. {netlists} "
              f"Tabulated by ``{tabulated}`` on {now()}.",
              "",
              "The loaded Q is the pole of (v1 - v2) / i(v1) with C_CM in place and M1 taken out on four nodes, "
              "from the pi-network bench of the band code that the trim chose at that corner:",
-             "", *tank_lines(tanks, rows), "",
+             "", *tank_lines(tanks), "",
              *figures_table, ""]
     if notes:
         lines += [f"{index}. {escape(text)}" for index, text in enumerate(notes, 1)] + [""]
@@ -743,12 +746,13 @@ def main():
 
     if not arguments.collect:
         made = commit()
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            running = {pool.submit(run, arguments.config, corner, bench, logs, made): (corner, bench)
-                       for corner, bench in schedule(corner_names, entries)}
-            for future in as_completed(running):
-                corner, bench = running[future]
-                print(f"{corner} {bench}: exit {future.result()['exit']}", flush=True)
+        for runs in (lambda: schedule(corner_names, entries), lambda: tank_schedule(corner_names, entries, logs)):
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                running = {pool.submit(run, arguments.config, corner, bench, logs, made): (corner, bench)
+                           for corner, bench in runs()}
+                for future in as_completed(running):
+                    corner, bench = running[future]
+                    print(f"{corner} {bench}: exit {future.result()['exit']}", flush=True)
 
     rows, tanks = collect(corner_names, entries, logs)
     records = run_records(corner_names, entries, logs)
@@ -756,8 +760,8 @@ def main():
     write_csv(rows, table)
     try:
         rows = read_csv(table)
-        write_note(rows, records, tanks, ROOT / arguments.doc, arguments.config, tabulated,
-                   len(schedule(corner_names, entries)))
+        expected = len(schedule(corner_names, entries)) + len(tank_schedule(corner_names, entries, logs))
+        write_note(rows, records, tanks, ROOT / arguments.doc, arguments.config, tabulated, expected)
         plot(rows, records, ROOT / arguments.plot, arguments.config)
     except (SweepError, BenchError) as error:
         sys.exit(f"error: {error}")
@@ -765,7 +769,7 @@ def main():
         print(f"{row['corner']:8} {row['attenuation_db']:>6} dB {row['drive']:>6} V {row['status']:7} "
               + ", ".join(f"{name}={row[name] or '-'}" for name in CSV_COLUMNS[5:-2])
               + (f"  {row['reason']}" if row["reason"] else ""))
-    return int(any(row["status"] != "ok" for row in rows))
+    return int(any(row["status"] != "ok" for row in rows) or any(record.get("exit") != "0" for record in records))
 
 
 if __name__ == "__main__":
