@@ -146,7 +146,7 @@ doc/datasheet.rst holds the pins, the operating conditions, every row with its w
 | `make swing-sweep` | the locked macro at seven output frequencies from 2.38 to 2.50 GHz at the four corners | about 13 minutes on two threads |
 | `make pi-network` | AC runs of the resonator at tt with and without C_CM, against the closed form | a minute |
 | `make phase-noise` | the phase-noise estimate from .noise at tt | a minute |
-| `make drive-sweep` | the lock and locked benches at tt at five drive levels | about 45 minutes on two threads |
+| `make drive-sweep` | the lock and locked benches at 0, -3 and -6 dB of drive at the four corners, then the pi network at each corner's trimmed band code | about 20 minutes on three threads |
 | `make model-records` | the model's locking range against drive and its lock and swing against output frequency, with the parameters of the run in MODEL_RUN | about 10 minutes on two threads |
 
 ## Sign-off benches
@@ -191,7 +191,7 @@ make main     # Python packages, gm/ID tables, the core's layout and extraction,
 make test     # pytest on the measurement and bench code, then signoff run on each configuration in signoff/
 ```
 
-`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings. `make drive-sweep LOADED_Q=...` runs the lock and locked benches at five drive levels at typical and compares the locking range with its textbook expression (doc/datasheet/drive.rst).
+`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings. `make drive-sweep` runs the lock and locked benches at three drive levels at the four corners and compares the locking range with equation (4.7) of the reference design and with r/(2Q), at the loaded Q of a pi-network run at each corner and its trimmed band code (doc/datasheet/drive.rst).
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its own CPU time last. On a clean clone of 529a3d6 with 8 cores, an empty HOME and CI=true, .ci/run took 13.7 minutes (823 s from its first make to its last) and 1.26 CPU-hours, 4550 s of user plus system time of the whole run under `/usr/bin/time -v`. On two cores that is about 38 minutes. Runs of the same circuits and whole-macro benches on 4479e2c and c61d3e4 gave the same figure for every row of signoff/sasilo.toml, with 4317 s (our crossings run beside it) and 4905 s of CPU time, so the figure moves by about 10 % with the machine's load. In these runs the model bench stopped early at ss_cold and ff_hot, so a run in which it completes at every corner takes about 14 CPU-minutes more (the run of 3703133 took 1.66 CPU-hours with every model bench complete). Before the searches and runs were cut, `signoff run signoff/sasilo.toml` alone took 3.9 CPU-hours (14057 s) on the same machine on ca8890b, under the same load of our own runs beside it.
 
