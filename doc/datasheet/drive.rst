@@ -126,15 +126,52 @@ The pi-network benches record d02fd87 "with uncommitted changes". The uncommitte
 Comparison
 ~~~~~~~~~~
 
-At the nominal drive the factor sqrt(1 - r^2) is 0.62 at ss_cold and 0.83 to 0.92 at the other corners, so ss_cold is the one corner where the two expressions lie far apart. There the transistors lock over 5.76 %, which is 7 % below r/(2Q) and 42 % below equation (4.7). The amplitude at ss_cold is voltage-limited (see the README's operating point), which holds it as the r/(2Q) case assumes.
+Equation (4.7) sets the injection against the oscillator's current where both drive the same tank, so its ratio is that of the tank voltages the two would build, r = R I_inj / A0. The pair drives v1 and M1 drives v2, and M1's drain current builds more of v1 - v2 per milliampere than the pair's. A0 / R, the current into v1 that would hold the free-running amplitude, is 1.14 to 1.28 times M1's drain current at the carrier (model bench of the release run, i_osc_tank_ma against i_osc_ma). The locked bench's I_inj/I_osc therefore overstates r, most at ss_cold (0.784 against 0.575). The model bench of the release run gives r from its own block runs (I_inj into v1 held at vdd, R from the pi network, A0 from the free run), and at the nominal drive:
 
-- At tt the transistors follow r/(2Q) (+4.4 %) and lie 13 % below (4.7).
-- At ss_hot and ff_hot the two expressions differ by only 21 and 9 % at the nominal drive. With the locked bench's ratio the transistors lie nearer (4.7), between the two at ss_hot (-7.3 % from it) and above both at ff_hot (+12.3 %).
-- With the Norton injection instead, the transistors follow r/(2Q) at every corner, within -11.9 to +4.8 %, and lie 16 to 51 % below (4.7).
+.. list-table::
+   :header-rows: 1
 
-The choice of current matters as much as the choice of expression at the hot corners. The fit i = A + y v1 holds within 2 to 4 uA at every corner and level, and the cascode's admittance y is 0.08 to 0.10 mS at the ss corners, 0.21 to 0.23 mS at tt and 0.47 to 0.49 mS at ff_hot. At the nominal drive A is 6 % (ss_cold) to 33 % (ff_hot) above the locked bench's I_inj, and at -6 dB it is twice the bench's figure at ff_hot. The AC runs of the pi network hold the cascode's small-signal admittance in Q, but not its admittance in lock with the pair switching, so neither ratio is exactly the one that equation (4.7) means. The Norton ratio gives the more uniform picture. The transistors then lie 5 to 12 % from r/(2Q) at the nominal drive, 13 to 25 % below it at -3 dB and 21 to 27 % below it at -6 dB at every corner, while the locked bench's ratio scatters from -18 to +55 %.
+   * - corner
+     - r = R I_inj / A0
+     - transistors (%)
+     - (4.7) (%)
+     - from (4.7) (%)
+     - r/(2Q) (%)
+     - from r/(2Q) (%)
+   * - tt
+     - 0.466
+     - 6.38
+     - 5.78
+     - +10.4
+     - 5.12
+     - +24.7
+   * - ss_cold
+     - 0.575
+     - 5.77
+     - 5.53
+     - +4.4
+     - 4.52
+     - +27.5
+   * - ss_hot
+     - 0.492
+     - 6.55
+     - 5.86
+     - +11.7
+     - 5.10
+     - +28.3
+   * - ff_hot
+     - 0.405
+     - 7.17
+     - 6.64
+     - +7.9
+     - 6.07
+     - +18.0
 
-With less drive the factor tends to 1 and the two expressions come together, so the lower levels test the slope of r/(2Q) rather than the choice between the two. The range roughly halves for every 3 dB of drive at every corner (6.34, 3.15 and 1.60 % at tt), while A falls by 3.7 to 4.7 dB for the first 3 dB and I_osc rises by 3 to 7 %. The range therefore falls faster than A/I_osc, which is why the transistors drop further below r/(2Q) at low drive. We have not separated the causes. I_osc is the whole of M1's drain current at the carrier and was not split into its active part and M1's own admittance the way the cascode's current was.
+With r referred to the tank, the transistors follow equation (4.7) at every corner, 4 to 12 % above it, and lie 18 to 28 % above r/(2Q). The amplitude is soft, as (4.7) assumes. The model bench's shunted free runs show it directly: M1's in-phase current stays nearly flat as the amplitude is pulled down to half of A0, with a stiffness -d ln G / d ln A at A0 of 0.79 to 1.14, where a held current gives 1 and a held amplitude much more. At ss_cold v1 - v2 does meet a voltage limit above A0, but the lock edges lie below A0 (about 0.6 to 0.7 A0 on the transistors), where the limit plays no part. The transistors' edges at the model bench's 2.5 MHz resolution differ from the lock bench's by up to 0.09 points.
+
+With the locked bench's ratio the picture is mixed. At tt and ss_cold the transistors then sit near r/(2Q) (+4.4 and -6.8 %) and below (4.7) (-13.0 and -42.2 %), at ss_hot between the two and at ff_hot above both. The Norton injection A (the injection with v1 held, as in the model bench) is within 1 % of the model bench's I_inj at tt (1.015 against 1.022 mA), but the sweep's I_osc is still M1's drain current, so the Norton table shares the overstated ratio. The cascode's own current in lock fits i = A + y v1 within 2 to 4 uA at every corner and level, with y from 0.08 mS (ss corners) to 0.49 mS (ff_hot), so the locked bench's I_inj is 6 % (ss_cold) to 33 % (ff_hot) below A at the nominal drive.
+
+With less drive the factor sqrt(1 - r^2) tends to 1 and the two expressions come together, so the lower levels test the slope rather than the choice between them. The range roughly halves for every 3 dB of drive at every corner (6.34, 3.15 and 1.60 % at tt), while A falls by 3.7 to 4.7 dB for the first 3 dB and I_osc rises by 3 to 7 %. The range falls faster than A/I_osc, and we have not separated the causes.
 
 At -6 dB the locked bench's 1.19 and 1.25 GHz channels do not lock at any corner, so its swing figure there (116 to 133 mV) is that of an unlocked output. The plot shows the swing of the 1.22 GHz channel, which locks at every level. A scratch run of 700 ns at 2.390 GHz out at tt and -6 dB, 7.5 MHz below the measured low edge, stayed unlocked with the oscillator's own tone 0.8 dB above the forced one, so the lock bench's 250 ns runs do not cut the -6 dB range short.
 

@@ -58,7 +58,7 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 
 The internal enable line enb, loaded by every power-down switch, switches within 0.6 ns (10 to 90 %, either edge) at the four corners, and the supply current falls below 20 uA 32 to 49 ns after en goes low (benches/enable.sp at the sign-off corners, run through signoff sim on 4479e2c).
 
-The oscillator leads its injection. With M1's tail at 1.0 mA and the pair's at 2 mA, I_inj/I_osc is 0.39 to 0.78 over the corners, and the chosen code free-runs at 302 to 372 mV at the output against 389 to 415 mV locked (corner table below). With 3 dB less drive the locked swing at 1.22 GHz in falls by 0.33 to 0.93 dB, and all three channels stay locked. At the cold corners the amplitude is voltage-limited, because the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator's DC. At the hot corners it is current-limited, and the injection adds to it in proportion to the ratio, which is why the swing's fall is largest at ff_hot. The reference's unit rises with temperature, so M1 runs harder where the inductors' Q is lowest without more stress where it is highest. A 3.2 kohm shunt across the tank lowers the loaded Q, so that the lock range holds with less drive.
+The oscillator leads its injection. With M1's tail at 1.0 mA and the pair's at 2 mA, I_inj/I_osc is 0.39 to 0.78 over the corners, and the chosen code free-runs at 302 to 372 mV at the output against 389 to 415 mV locked (corner table below). With 3 dB less drive the locked swing at 1.22 GHz in falls by 0.33 to 0.93 dB, and all three channels stay locked. At the cold corners the amplitude meets a voltage limit just above its free-running value, because the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator's DC. Below that value M1's current stays nearly flat at every corner, so the amplitude is soft where the lock edges lie (model bench, stiffness 0.79 to 1.14). At the hot corners the injection adds to the amplitude in proportion to the ratio, which is why the swing's fall is largest at ff_hot. The reference's unit rises with temperature, so M1 runs harder where the inductors' Q is lowest without more stress where it is highest. A 3.2 kohm shunt across the tank lowers the loaded Q, so that the lock range holds with less drive.
 
 ## Results
 
