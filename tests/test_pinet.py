@@ -381,3 +381,13 @@ def test_table_with_a_short_row_fails():
 def test_report_of_a_missing_run_fails(tmp_path):
     with pytest.raises(BenchError):
         pinet.load_run(tmp_path)
+
+
+def test_bridge_conductance_loads_the_differential_mode_as_twice_on_each_node():
+    frequency = np.linspace(2.3e9, 2.6e9, 31)
+    bridged = pinet.Network(c1=700e-15, c2=700e-15, cct=2e-12, g12=1 / 3200)
+    grounded = pinet.Network(c1=700e-15, c2=700e-15, cct=2e-12, g1=2 / 3200, g2=2 / 3200)
+    plain = pinet.Network(c1=700e-15, c2=700e-15, cct=2e-12)
+    with_bridge = pinet.differential(pinet.matrix(bridged, frequency))
+    assert with_bridge == pytest.approx(pinet.differential(pinet.matrix(grounded, frequency)), rel=1e-9)
+    assert np.max(np.abs(with_bridge)) < np.max(np.abs(pinet.differential(pinet.matrix(plain, frequency))))

@@ -89,7 +89,7 @@ In the figure, solid lines are the AC runs and dashed lines the closed form with
 
 .. pi network results begin
 
-Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 03:26 UTC on 5c4e9ed at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X70 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05, X131 ct vss sky130_fd_pr__cap_mim_m3_1 l=20.05 w=20.05 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 19:29 UTC on 5ad807d with uncommitted changes at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X45 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85, X58 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
 
 =====================  =========  ============  ==================
 element                with C_CM  without C_CM  from
@@ -98,58 +98,59 @@ L/2, each half         6 nH       6 nH          netlist
 series R of each half  11.50 ohm  11.50 ohm     Q of 8 at 2.44 GHz
 choke                  10 nH      10 nH         netlist
 series R of the choke  19.16 ohm  19.16 ohm     Q of 8 at 2.44 GHz
-C1, all of v1          670.8 fF   670.8 fF      fit to the AC run
-C2, all of v2          642.8 fF   642.8 fF      fit to the AC run
-C_ct, all of ct        2072.6 fF  440.5 fF      fit to the AC run
-C12, v1 to v2          16.3 fF    16.3 fF       fit to the AC run
-G1                     32.9 uS    32.9 uS       fit to the AC run
-G2                     252.4 uS   252.4 uS      fit to the AC run
-G_ct                   166.1 uS   166.1 uS      fit to the AC run
+C1, all of v1          708.9 fF   708.9 fF      fit to the AC run
+C2, all of v2          678.9 fF   678.9 fF      fit to the AC run
+C_ct, all of ct        2138.2 fF  538.2 fF      fit to the AC run
+C12, v1 to v2          16.8 fF    16.8 fF       fit to the AC run
+G1                     51.5 uS    51.5 uS       fit to the AC run
+G2                     743.6 uS   743.6 uS      fit to the AC run
+G_ct                   271.1 uS   271.1 uS      fit to the AC run
+G12, v1 to v2          312.3 uS   312.3 uS      fit to the AC run
 =====================  =========  ============  ==================
 
 ============  ===========  =======  ===========  =============  ==========  =================
 case          source       f (GHz)  abs Z (ohm)  abs Z_T (ohm)  Z_T/Z (dB)  phase - 180 (deg)
 ============  ===========  =======  ===========  =============  ==========  =================
-with C_CM     AC run       2.38     306          286            -0.58       +0.5
-with C_CM     AC run       2.44     349          326            -0.59       -1.5
-with C_CM     AC run       2.50     355          336            -0.49       -3.6
-with C_CM     closed form  2.38     308          288            -0.58       +0.6
-with C_CM     closed form  2.44     349          326            -0.59       -1.4
-with C_CM     closed form  2.50     353          333            -0.50       -3.6
-without C_CM  AC run       2.38     271          314            +1.28       +20.6
-without C_CM  AC run       2.44     325          340            +0.38       +18.3
-without C_CM  AC run       2.50     348          330            -0.44       +16.4
-without C_CM  closed form  2.38     273          317            +1.29       +20.4
-without C_CM  closed form  2.44     325          340            +0.39       +18.3
-without C_CM  closed form  2.50     345          329            -0.43       +16.5
+with C_CM     AC run       2.38     218          196            -0.93       -2.3
+with C_CM     AC run       2.44     222          200            -0.89       -5.3
+with C_CM     AC run       2.50     214          196            -0.76       -8.6
+with C_CM     closed form  2.38     219          197            -0.93       -2.3
+with C_CM     closed form  2.44     222          200            -0.90       -5.3
+with C_CM     closed form  2.50     213          195            -0.77       -8.6
+without C_CM  AC run       2.38     208          206            -0.06       +28.6
+without C_CM  AC run       2.44     219          199            -0.79       +26.2
+without C_CM  AC run       2.50     218          184            -1.47       +24.1
+without C_CM  closed form  2.38     208          207            -0.06       +28.5
+without C_CM  closed form  2.44     218          199            -0.79       +26.2
+without C_CM  closed form  2.50     217          184            -1.46       +24.2
 ============  ===========  =======  ===========  =============  ==========  =================
 
 ============  ===========  ============  ==========  ========  ==========
 case          source       response      pole (GHz)  loaded Q  peak (ohm)
 ============  ===========  ============  ==========  ========  ==========
-with C_CM     AC run       Z at v1       2.4779      7.00      357
-with C_CM     AC run       differential  2.4802      7.41      1382
-with C_CM     closed form  Z at v1       2.4752      6.87      355
-with C_CM     closed form  differential  2.4769      7.28      1376
-without C_CM  AC run       Z at v1       2.5028      6.82      346
-without C_CM  AC run       differential  2.4809      7.38      1378
-without C_CM  closed form  Z at v1       2.4996      6.68      344
-without C_CM  closed form  differential  2.4774      7.25      1372
+with C_CM     AC run       Z at v1       2.4270      4.01      221
+with C_CM     AC run       differential  2.4283      4.58      835
+with C_CM     closed form  Z at v1       2.4228      3.96      221
+with C_CM     closed form  differential  2.4231      4.53      835
+without C_CM  AC run       Z at v1       2.4695      3.89      219
+without C_CM  AC run       differential  2.4277      4.55      829
+without C_CM  closed form  Z at v1       2.4655      3.86      218
+without C_CM  closed form  differential  2.4225      4.50      829
 ============  ===========  ============  ==========  ========  ==========
 
-With C_CM the centre tap carries 2.073 pF, and the lossless common-mode null sits at 2.301 GHz. The differential resonance of the fitted network (C + 2 C12 on each side, with C the mean of C1 and C2) is at 2.475 GHz, where the balancing value is 1.792 pF. C_CM's two MIMs add 1.632 pF (the difference between the two runs), where 1.352 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.42 to -0.24 dB and -0.4 to +3.3 degrees over 2.38 to 2.50 GHz.
+With C_CM the centre tap carries 2.138 pF, and the lossless common-mode null sits at 2.266 GHz. The differential resonance of the fitted network (C + 2 C12 on each side, with C the mean of C1 and C2) is at 2.409 GHz, where the balancing value is 1.892 pF. C_CM's two MIMs add 1.600 pF (the difference between the two runs), where 1.353 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.76 to -0.70 dB and -3.5 to +2.0 degrees over 2.38 to 2.50 GHz.
 
-M1's transconductance was 5.79 mS at 2.44 GHz, and 2.7e-03 of the largest admittance was left non-reciprocal after its removal. Setting Y21 to Y12 on the 2x2 of v1 and v2 alone reads a loaded Q of 7.59 and a peak of 385 ohm for Z with C_CM.
+M1's transconductance was 12.50 mS at 2.44 GHz, and 5.3e-03 of the largest admittance was left non-reciprocal after its removal. Setting Y21 to Y12 on the 2x2 of v1 and v2 alone reads a loaded Q of 4.60 and a peak of 247 ohm for Z with C_CM.
 
 .. pi network results end
 
-The closed form follows the AC run within about 1 % in ``|Z|`` and ``|Z_T|`` and 0.3 degrees in phase over 2.38 to 2.50 GHz. Outside the fit band the load conductances change with frequency, and the two part further (0.3 dB in the ratio at 2.9 GHz). The fitted loads are the same with and without C_CM except on ct, as they should be.
+The closed form follows the AC run within about 1 % in ``|Z|`` and ``|Z_T|`` and 0.1 degree in phase over 2.38 to 2.50 GHz, with the bridge between v1 and v2 fitted as G12 and C12. G12 is the buffer block's 3.2 kohm shunt across the tank, so it is not left out. Outside the fit band the load conductances change with frequency, and the two part further. The fitted loads are the same with and without C_CM except on ct, as they should be.
 
-With C_CM, ``|Z_T|`` stays within 0.6 dB of ``|Z|`` and the phase of Z_T/Z within 3.6 degrees of 180 over the channels. Without C_CM the phase is 16 to 21 degrees away from 180, and the magnitudes cross near 2.47 GHz, which is the behaviour that the reference design shows without its centre capacitor.
+With C_CM, ``|Z_T|`` stays 0.76 to 0.93 dB below ``|Z|`` and the phase of Z_T/Z within 8.6 degrees of 180 over the channels. Without C_CM the phase is 24 to 29 degrees away from 180, which is the behaviour that the reference design shows without its centre capacitor.
 
 We note the following about the balance at code 10:
 
-- C_ct is above the balancing value, so the common-mode null sits near 2.30 GHz instead of on the differential resonance. The excess is in C_CM's two MIMs.
-- At the balancing value, the closed form puts ``|Z_T/Z|`` closer to 0 dB and shifts the phase error by about +3 degrees, with about the same spread across the channels. The phase of Z_T/Z moves by about 0.2 degrees per percent of C_ct.
-- The outputs' balance also depends on the followers and on M1's own phase, and C1 against C2 was centred on the locked bench's output phase (see the design notes). We have not changed the design from these runs.
-- The loaded Q of the differential response is below the inductors' own Q at the pole (8.1) by the losses of the loads on v1 and v2, mostly on v2, where M1's drain sits. The centre tap's losses do not load the differential mode.
+- C_ct is above the balancing value, so the common-mode null sits at 2.27 GHz instead of on the differential resonance. The excess is in C_CM's two MIMs.
+- At the balancing value, the closed form puts ``|Z_T/Z|`` at -0.76 to -0.70 dB and the phase of Z_T/Z within -3.5 to +2.0 degrees of 180 over the channels, against -0.93 to -0.76 dB and -8.6 to -2.3 degrees as built.
+- The outputs' balance also depends on the followers and on M1's own phase, and C1 against C2 was centred on the locked bench's output phase (see the design notes). The imbalance and phase rows are met at every corner with the design as built, and we have not changed it from these runs.
+- The loaded Q of the differential response, 4.58, is below the inductors' own Q of 8 by the losses of the loads. The largest are on v2, where M1's drain sits, and the 3.2 kohm shunt across the tank. The centre tap's losses do not load the differential mode.

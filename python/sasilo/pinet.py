@@ -44,6 +44,7 @@ class Network:
     g2: float = 0.0
     gct: float = 0.0
     c12: float = 0.0  # bridging v1 and v2
+    g12: float = 0.0
 
     def __post_init__(self):
         values = dataclasses.asdict(self)
@@ -66,7 +67,7 @@ def branches(network, frequency):
     half = 1 / (s * network.lhalf + network.resistance(network.lhalf))
     choke = 1 / (s * network.lchoke + network.resistance(network.lchoke))
     centre = network.gct + s * network.cct + choke
-    return half, choke, centre, network.g1 + s * network.c1, network.g2 + s * network.c2, s * network.c12
+    return half, choke, centre, network.g1 + s * network.c1, network.g2 + s * network.c2, network.g12 + s * network.c12
 
 
 def matrix(network, frequency):
@@ -187,7 +188,8 @@ def lumped(frequency, z4, network):
     fitted = dataclasses.replace(
         network,
         c1=elements["v1"][1], c2=elements["v2"][1], cct=elements["ct"][1],
-        g1=elements["v1"][0], g2=elements["v2"][0], gct=elements["ct"][0], c12=elements["v1-v2"][1])
+        g1=elements["v1"][0], g2=elements["v2"][0], gct=elements["ct"][0], c12=elements["v1-v2"][1],
+        g12=elements["v1-v2"][0])
     return fitted, elements
 
 
@@ -445,7 +447,8 @@ def element_rows(found):
     rows = [[name, value, value, source] for name, value, source in rows]
     for key, name, scale, unit in (("c1", "C1, all of v1", 1e15, "fF"), ("c2", "C2, all of v2", 1e15, "fF"),
                                    ("cct", "C_ct, all of ct", 1e15, "fF"), ("c12", "C12, v1 to v2", 1e15, "fF"),
-                                   ("g1", "G1", 1e6, "uS"), ("g2", "G2", 1e6, "uS"), ("gct", "G_ct", 1e6, "uS")):
+                                   ("g1", "G1", 1e6, "uS"), ("g2", "G2", 1e6, "uS"), ("gct", "G_ct", 1e6, "uS"),
+                                   ("g12", "G12, v1 to v2", 1e6, "uS")):
         rows.append([name] + [f"{getattr(found[case]['fitted'], key) * scale:.1f} {unit}" for case in CASES]
                     + ["fit to the AC run"])
     return rows
