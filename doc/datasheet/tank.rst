@@ -89,7 +89,7 @@ In the figure, solid lines are the AC runs and dashed lines the closed form with
 
 .. pi network results begin
 
-Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 19:29 UTC on 5ad807d with uncommitted changes at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X45 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85, X58 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 19:29 UTC on bd513d4 at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X45 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85, X58 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
 
 =====================  =========  ============  ==================
 element                with C_CM  without C_CM  from
