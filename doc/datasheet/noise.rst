@@ -41,7 +41,7 @@ Results
 
 .. phase noise results begin
 
-Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-21 19:26 UTC on 5ad807d at tt with band code 10, sasilo_core extracted and the other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-21 19:31 UTC on b7074cf at tt with band code 10, sasilo_core extracted and the other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
 
 ================================  =================  ====================================
 item                              value              from
@@ -80,7 +80,7 @@ same noise, at the locked amplitude  1305               -110.2               -13
 
 .. phase noise results end
 
-The push-push pair dominates the noise current at the operating point. With no drive it carries its 2 mA of DC through the cascode into v1, and its channel noise at the carrier reaches the tank directly. The 50 ohm source resistance of the drive reaches the tank through the pair's gain. M1 comes next, then the pair's tail source in the bias block (xs2), the cascode and the inductor losses. The free-running estimate is therefore set by the injection path rather than by the tank. In lock the pair is driven hard and its noise is no longer that of its DC operating point.
+The push-push pair dominates the noise current at the operating point. With no drive it carries its 2 mA of DC through the cascode into v1, and its channel noise at the carrier reaches the tank directly. The 50 ohm source resistance of the drive reaches the tank through the pair's gain. M1 comes next, then the bias block, the inductor losses and the cascode. The free-running estimate is therefore set by the injection path rather than by the tank. In lock the pair is driven hard and its noise is no longer that of its DC operating point.
 
 The second row keeps the same noise current and takes the locked amplitude. It stands for the oscillator's own noise while locked, before the locking suppresses it.
 
@@ -91,4 +91,4 @@ Inside the locking range the output's phase follows the input's doubled phase, s
 
     S_out(df) = 4 S_in(df) f_L^2 / (df^2 + f_L^2) + S_osc(df) df^2 / (df^2 + f_L^2)
 
-Here S is the phase noise as a power ratio and f_L is the single-sided locking range in Hz. The lock bench at tt gave 2.230 to 2.693 GHz in the sign-off run of df227af (see the README), so f_L is about 230 MHz. At 1 and 10 MHz offset the oscillator's own noise is then held down by about 47 and 27 dB, which puts it near -158 dBc/Hz at both offsets with the locked-amplitude estimate. The output therefore follows the input plus 6 dB at these offsets unless the input is below about -164 dBc/Hz at 1.22 GHz. The specification gives no phase noise for the synthesizer, so we state the locked output only against the input.
+Here S is the phase noise as a power ratio and f_L is the single-sided locking range in Hz. The lock bench at tt gave 2.291 to 2.602 GHz in the release run on 2071392 (see the README), so f_L is about 155 MHz. At 1 and 10 MHz offset the oscillator's own noise is then held down by about 44 and 24 dB, which puts it near -154 dBc/Hz at both offsets with the locked-amplitude estimate. The output therefore follows the input plus 6 dB at these offsets unless the input is below about -160 dBc/Hz at 1.22 GHz. The specification gives no phase noise for the synthesizer, so we state the locked output only against the input.
