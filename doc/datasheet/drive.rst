@@ -117,9 +117,7 @@ At the nominal drive of 150 mV peak per side:
 
 .. drive sweep end
 
-.. image:: plots/drive_sweep.png
-
-The plot shows the same runs. The upper panel is the swing at 1.22 GHz in, and the lower one the single-sided range of each corner, with equation (4.7) (dashed) and r/(2Q) (dotted) at that corner's Q and the locked bench's I_inj/I_osc.
+The drive curve among the main curves shows the same runs. Its upper panel is the swing at 1.22 GHz in, and the lower one the single-sided range of each corner, with equation (4.7) (dashed) and r/(2Q) (dotted) at that corner's Q and the locked bench's I_inj/I_osc.
 
 The pi-network benches record d02fd87 "with uncommitted changes". The uncommitted files were this document and the README, which the sweep does not read.
 

@@ -138,7 +138,7 @@ The model's single-sided locking range agrees with the transistors' within the s
 
 ## Datasheet
 
-doc/datasheet.rst holds the pins, the operating conditions, every row with its worst corner and margin, the band code at each corner, the pi network's Z and Z_T with and without C_CM, the locking range against the reference design's expression, the model and its records, the phase-noise estimate and the main curves. Its tables and plots are generated from runs by these targets, none of which CI runs:
+doc/datasheet.rst holds the pins, the operating conditions, every row with its worst corner and margin, the band code at each corner, the pi network's Z and Z_T with and without C_CM, the swing and the locking range against drive at the four corners beside the reference design's expression and r/(2Q), the free-running swing beside the locked one, the model and its records, the phase-noise estimate and the main curves. Its tables and plots are generated from runs by these targets, none of which CI runs:
 
 | target | runs | time |
 |---|---|---|
