@@ -73,6 +73,9 @@ Benches
 
 - **The wake-up's terminal voltage first read the power-down state.** In power-down at 1.98 V a follower has its gate and source at vss and its drain at vdd, so the first cut of terminal_max_v in the wake bench read 1.98 V at ff_hot a few ps after the enable edge (wake bench at ff_hot). A rule that counted each device from its first 0.5 V of gate-source still read 1.946 V at the slow cold crossing at 1.98 V, where the follower starts to conduct into its grounded load with its source near vss and about 2 % of its current (crossings run of the wake bench at ss_cold_hv). A device now counts from the first instant its drain current reaches 10 % of its settled value. On the final design the same crossing reads 1.934 V, still set by follower n turning on, 14.8 ns after the enable edge, and M1's own largest is 1.78 V at the slow cold crossings (crossings run on 4479e2c).
 - **The pi-network script rejected the inductor models once they carried a temperature coefficient.** It read the series resistance as one expression and found ``tc1=3.5e-3`` after it. It now reads the coefficient too, requires the same one on the tank and the choke, and has a pytest case with the choke's left out.
+- **The pi-network bench stopped before its first run once the inductors carried tc1.** It built its starting network from the netlist's elements and handed the coefficient to the closed form, which has no such field. The bench now builds the network without it, as the closed form holds Q at 27 C.
+- **The closed form missed the differential loss of the tank by a third.** It fitted a capacitance C12 between v1 and v2 but no conductance, so the buffer block's 3.2 kohm shunt across the tank went missing, and the closed form read a differential Q of 6.11 and 1126 ohm against the AC run's 4.58 and 835 ohm (make pi-network at tt). The bridge is now fitted as G12 and C12 (312 uS), and the two agree within about 1 %.
+- **The drive sweep took every corner's loaded Q at code 10.** Only tt trims to code 10, and at the other corners that Q was 3 to 7 % off the trimmed code's (5.95 against 6.35 at ss_cold). The sweep now runs the pi network at the code that each corner's trim chose.
 
 Model
 -----
