@@ -261,7 +261,7 @@ def locked_waves(folder, injection=INJECTION, admittance=ADMITTANCE, voltages=V1
         (folder / f"locked{f_in / 1e9:.2f}.txt").write_text("\n".join(lines) + "\n")
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def waves(tmp_path_factory):
     folder = tmp_path_factory.mktemp("waves")
     locked_waves(folder)
