@@ -126,3 +126,13 @@ phase-noise: all
 .PHONY: drive-sweep
 drive-sweep: all
 	$(PYTHON) -m sasilo.drivesweep --jobs 3
+
+# WHAT ENDS EACH LOCK EDGE, NOT RUN IN CI
+# One run a search step beyond each edge that the lock bench of EDGES_RUN found, two runs at a time.
+# EDGES_RUN may list several run folders, as long as exactly one holds each corner's lock bench.
+.PHONY: edges
+EDGES_RUN ?= build/signoff/sasilo
+EDGES_RUN_NAME ?= signoff run signoff/sasilo.toml in $(EDGES_RUN)
+EDGES_CORNERS ?= tt ss_cold ss_hot ff_hot
+edges: all
+	$(PYTHON) -m sasilo.edges sweep $(EDGES_RUN) --run "$(EDGES_RUN_NAME)" --corners $(EDGES_CORNERS) --jobs 2

@@ -76,6 +76,8 @@ Benches
 - **The pi-network bench stopped before its first run once the inductors carried tc1.** It built its starting network from the netlist's elements and handed the coefficient to the closed form, which has no such field. The bench now builds the network without it, as the closed form holds Q at 27 C.
 - **The closed form missed the differential loss of the tank by a third.** It fitted a capacitance C12 between v1 and v2 but no conductance, so the buffer block's 3.2 kohm shunt across the tank went missing, and the closed form read a differential Q of 6.11 and 1126 ohm against the AC run's 4.58 and 835 ohm (make pi-network at tt). The bridge is now fitted as G12 and C12 (312 uS), and the two agree within about 1 %.
 - **The drive sweep took every corner's loaded Q at code 10.** Only tt trims to code 10, and at the other corners that Q was 3 to 7 % off the trimmed code's (5.95 against 6.35 at ss_cold). The sweep now runs the pi network at the code that each corner's trim chose.
+- **Means of the envelope over blocks of input periods showed a slow oscillation that was not there.** At ff_hot, 5 MHz below the low edge (2.2784 GHz out, code 11), the own tone stands 157 MHz above the carrier at -13.4 dBc and the carrier's amplitude beats at 157 MHz. Means of the v1 - v2 envelope over blocks of 8 input periods sample that beat at 142 MHz, and cycled between 474 and 499 mV at 15.5 MHz, the beat aliased. Read once an input period, the envelope of v1 - v2 and of outp - outn has nothing from 6.7 to 100 MHz above 0.2 % of its mean, and the phase holds within 3.9 degrees (beyond-edge run at ff_hot on 62ac752, rerun with v1 and v2 saved). This is the state that the notes on the model below describe as an envelope oscillation at 2.280 GHz out, with the same own tone at 2.436 GHz. The lock-ending measure therefore reads the envelope over each input period and looks for its own oscillation below 100 MHz only.
+- **The first cut of the lock-ending measure called ff_hot's high edge an own tone.** 5 MHz beyond it (2.6370 GHz out) the own tone fell by about 8 dB every 100 ns, from -30.9 dBc over 100 to 200 ns to -47.5 dBc over 300 to 400 ns, and read -37.1 dBc over the whole window (beyond-edge run at ff_hot on 62ac752). The run locks, and the lock bench's edge there comes from the tone still dying away at the end of its 250 ns run. The measure now judges the tone over the last third of the window.
 
 Model
 -----

@@ -208,6 +208,130 @@ def lock(t, outp, outn, f_in, t_end, window=100e-9, drift_max_deg=5, floor_v=0.0
             "tone_dbc": tone_dbc, "tone_hz": tone_hz}
 
 
+# LOCK ENDINGS
+# Beyond an edge of the lock range the output ends its lock in one of three ways, looked for in this order:
+# a phase slip, a slow oscillation of the envelope, and the oscillator's own tone beside the forced carrier.
+
+# No tone weaker than the carrier can turn their sum by more than 90 degrees either way, so a phase span
+# beyond half a cycle means the phase runs away (Adler's beat) rather than wobbles.
+SLIP_DEG = 180.0
+
+# The carrier is read over each input period, so that a slip's fastest turn unwraps without a lost cycle
+# (a phase turning at 300 MHz moves about 90 degrees a period). The unwrapped phase is then averaged over 12
+# periods (9.8 ns at 1.22 GHz in), which takes out the wobble of a tone 100 MHz or more from the carrier and
+# keeps a slip.
+SMOOTH_PERIODS = 12
+
+# The own tone lies near the free-running frequency, so beyond an edge it beats with the carrier at about the
+# edge's distance from that frequency (128 MHz or more at the sign-off corners of this design). The envelope's
+# own oscillation is looked for below 100 MHz, where an own tone would be read as one, and at two cycles in the
+# window or more, since a slower change is a drift.
+ENVELOPE_MAX_HZ = 100e6
+ENVELOPE_MIN_CYCLES = 2
+
+# A tone is counted from 40 dB under the carrier, the lock measure's limit. An envelope whose depth is 2 %
+# puts its two sidebands at that level.
+TONE_DBC = -40.0
+ENVELOPE_DEPTH = 2 * 10 ** (TONE_DBC / 20)
+
+# Close to an edge the own tone can still be dying away after 250 ns, the lock bench's run. Its level is
+# therefore also read over the last third of the window (over 300 ns, the lock bench's own 100 ns), and only
+# a tone still within 40 dB of the carrier there is an own tone.
+LAST_FRACTION = 1 / 3
+
+# The envelope band from two cycles in the window must start well below 100 MHz, and the averaged phase needs
+# many averaging lengths, so the window holds at least 120 input periods (98 ns at 1.22 GHz in).
+LEAST_PERIODS = 120
+
+
+def carrier_track(t, x, f_in, t0, t1):
+    """Phasor of the carrier at 2 f_in over each whole input period up to t1, with each period's middle.
+
+    Every phase is against the input's second harmonic in absolute time, as phasor gives it.
+    """
+    t, x, periods = _whole_periods(t, x, f_in, t0, t1, 1)
+    grid, samples = _period_grid(t, x, f_in, t1 - periods / f_in, periods)
+    grid, samples = grid.reshape(periods, -1), samples.reshape(periods, -1)
+    phasors = 2 * np.mean(samples * np.exp(-4j * np.pi * f_in * grid), axis=1)
+    return grid[:, 0] + 0.5 / f_in, phasors
+
+
+def phase_span(phasors, smooth=SMOOTH_PERIODS):
+    """Span in degrees of the unwrapped phase of per-period phasors after a moving mean over smooth of them."""
+    phasors = np.asarray(phasors, dtype=complex)
+    if len(phasors) < smooth:
+        raise MeasurementError(f"{len(phasors)} periods cannot be averaged over {smooth}")
+    if np.any(np.abs(phasors) == 0):
+        raise MeasurementError("the carrier vanishes in an input period, so its phase is not defined")
+    track = np.convolve(np.unwrap(np.angle(phasors)), np.ones(smooth) / smooth, mode="valid")
+    return float(np.degrees(np.ptp(track)))
+
+
+def envelope_oscillation(times, amplitudes, least_hz, most_hz):
+    """Main frequency of the envelope from least_hz to most_hz, and its depth there.
+
+    A straight line is taken out first. The frequency is the peak of the Hann-windowed spectrum, padded
+    sixteen times, and the depth is the peak of a sine fitted there with the line, over the mean.
+    """
+    times, amplitudes = np.asarray(times, dtype=float), np.asarray(amplitudes, dtype=float)
+    centred = times - times.mean()
+    line = np.polyfit(centred, amplitudes, 1)
+    if not line[1] > 0:
+        raise MeasurementError(f"the envelope's mean of {line[1]:g} V is not above 0")
+    rest = amplitudes - np.polyval(line, centred)
+    count = len(times)
+    size = 16 * count
+    spectrum = np.abs(np.fft.rfft(rest * np.hanning(count), size))
+    frequencies = np.fft.rfftfreq(size, times[1] - times[0])
+    band = np.flatnonzero((frequencies >= least_hz) & (frequencies <= most_hz))
+    if not len(band):
+        raise MeasurementError(f"no envelope frequency from {least_hz:g} to {most_hz:g} Hz")
+    frequency = float(frequencies[band[np.argmax(spectrum[band])]])
+
+    angle = 2 * np.pi * frequency * centred
+    design = np.column_stack((np.ones(count), centred, np.cos(angle), np.sin(angle)))
+    (mean, _, cosine, sine), *_ = np.linalg.lstsq(design, amplitudes, rcond=None)
+    return frequency, float(math.hypot(cosine, sine) / mean)
+
+
+def lock_end_kind(span_deg, depth, tone_dbc):
+    """How lock ends, from the phase span, the envelope's depth and the strongest non-harmonic tone at the window's end."""
+    for name, value in (("phase span", span_deg), ("envelope depth", depth), ("tone level", tone_dbc)):
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise MeasurementError(f"the {name} {value!r} is not a number")
+    if span_deg >= SLIP_DEG:
+        return "phase slip"
+    if depth >= ENVELOPE_DEPTH:
+        return "envelope oscillation"
+    if tone_dbc >= TONE_DBC:
+        return "own tone"
+    return "locked"
+
+
+def lock_end(t, outp, outn, f_in, t0, t1):
+    """How lock of outp - outn to 2 f_in ends over the whole input periods from t0 to t1.
+
+    Gives the kind with the carrier's mean peak amplitude (V), the span of its averaged phase (degrees),
+    the envelope's main frequency (Hz) and depth (ratio), the strongest non-harmonic tone's offset from the
+    carrier (Hz, positive above it) and level (dBc), and that level over the window's last third (dBc).
+    """
+    t, outp = _signal(t, outp)
+    t, outn = _signal(t, outn)
+    differential = outp - outn
+    t, differential, periods = _whole_periods(t, differential, f_in, t0, t1, LEAST_PERIODS)
+
+    middles, phasors = carrier_track(t, differential, f_in, t0, t1)
+    amplitudes = np.abs(phasors)
+    span = phase_span(phasors)
+    least = ENVELOPE_MIN_CYCLES / (periods / f_in)
+    envelope_hz, depth = envelope_oscillation(middles, amplitudes, least, ENVELOPE_MAX_HZ)
+    tone_dbc, tone_hz = tones(t, differential, f_in, t0, t1)
+    last_dbc, _ = tones(t, differential, f_in, t1 - math.floor(periods * LAST_FRACTION) / f_in, t1)
+    return {"kind": lock_end_kind(span, depth, last_dbc), "amplitude": float(amplitudes.mean()), "phase_span_deg": span,
+            "envelope_hz": envelope_hz, "depth": depth, "tone_offset_hz": float(tone_hz - 2 * f_in), "tone_dbc": tone_dbc,
+            "tone_last_dbc": last_dbc, "periods": periods}
+
+
 def swing(t, x, f, t0, t1):
     """Peak volts of the tone at f."""
     return abs(phasor(t, x, f, t0, t1))

@@ -137,7 +137,7 @@ The model's single-sided locking range agrees with the transistors' within the s
 
 ## Datasheet
 
-doc/datasheet.rst holds the pins, the operating conditions, every row with its worst corner and margin, the band code at each corner, the pi network's Z and Z_T with and without C_CM, the swing and the locking range against drive at the four corners beside the reference design's expression and r/(2Q), the free-running swing beside the locked one, the model and its records, the phase-noise estimate and the main curves. Its tables and plots are generated from runs by these targets, none of which CI runs:
+doc/datasheet.rst holds the pins, the operating conditions, every row with its worst corner and margin, the band code at each corner, the pi network's Z and Z_T with and without C_CM, the swing and the locking range against drive at the four corners beside the reference design's expression and r/(2Q), the free-running swing beside the locked one, the model and its records, what ends each lock edge, the phase-noise estimate and the main curves. Its tables and plots are generated from runs by these targets, none of which CI runs:
 
 | target | runs | time |
 |---|---|---|
@@ -147,6 +147,7 @@ doc/datasheet.rst holds the pins, the operating conditions, every row with its w
 | `make phase-noise` | the phase-noise estimate from .noise at tt | a minute |
 | `make drive-sweep` | the lock and locked benches at 0, -3 and -6 dB of drive at the four corners, then the pi network at each corner's trimmed band code | about 20 minutes on three threads |
 | `make model-records` | the model's locking range against drive and its lock and swing against output frequency, with the parameters of the run in MODEL_RUN | about 10 minutes on two threads |
+| `make edges` | one run 5 MHz beyond each edge that the lock bench in EDGES_RUN (default build/signoff/sasilo) found, at the four corners, and how its lock ends there | about 2 minutes on two threads |
 
 ## Sign-off benches
 
