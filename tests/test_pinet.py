@@ -294,6 +294,106 @@ def test_two_port_removal_takes_out_only_the_y21_asymmetry():
     assert np.allclose(y[:, 0, 0], active[:, 0, 0]) and np.allclose(y[:, 0, 1], active[:, 0, 1])
 
 
+
+def test_gaussian_bump_that_is_no_pole_fails():
+    frequency = np.linspace(1.5e9, 3.5e9, 401)
+    with pytest.raises(BenchError):
+        tank.pole(frequency, np.exp(-((frequency - 2.5e9) / 0.3e9) ** 2))
+
+
+def test_residue_at_a_known_pole_over_a_sloping_background():
+    p = complex(-2 * np.pi * 2.45e9 / 9, 2 * np.pi * 2.45e9)
+    frequency = np.linspace(2.2e9, 2.7e9, 201)
+    s = 2j * np.pi * frequency
+    background = 40 - 15j + s * (3e-9 + 1e-9j)
+    assert tank.residue(frequency, one_pole(p, 4e11, frequency) + background, p) == pytest.approx(4e11, rel=1e-9)
+    assert tank.residue(frequency, one_pole(p, 8e11, frequency) + background, p) == pytest.approx(8e11, rel=1e-9)
+
+
+@pytest.mark.parametrize("p", [complex(-1e9, 2 * np.pi * 3.6e9), complex(-1e9, -2 * np.pi * 2.45e9),
+                               complex(float("nan"), 2 * np.pi * 2.45e9)])
+def test_residue_at_a_pole_outside_the_band_fails(p):
+    frequency = np.linspace(2.2e9, 2.7e9, 201)
+    with pytest.raises(BenchError):
+        tank.residue(frequency, np.ones(201), p)
+
+
+# DIFFERENTIAL RESONANCE AMONG THE COMMON-MODE POLES
+
+def pole_at(f_hz, q):
+    omega = 2 * np.pi * f_hz
+    return complex(-omega / (2 * q), omega)
+
+
+def modal(frequency, common, differential_residue=1e12, differential=pole_at(2.45e9, 4.5)):
+    """z11 = z22 = A + B and z12 = z21 = A - B, with A a common-mode pole (p, residue) and B the differential one."""
+    common_part = one_pole(*common, frequency)
+    across = one_pole(differential, differential_residue, frequency)
+    z = np.empty((len(frequency), 2, 2), dtype=complex)
+    z[:, 0, 0] = z[:, 1, 1] = common_part + across
+    z[:, 0, 1] = z[:, 1, 0] = common_part - across
+    return z
+
+
+# The two common-mode poles that the runs showed: one near 3.4 GHz standing higher than the differential
+# peak with C_CM, and one below the band that lifts Z at v1 to the band's lower edge without C_CM.
+COMMON_MODES = {"higher peak": ((pole_at(3.4e9, 12), 1.2e12), 3.4e9), "band edge": ((pole_at(1.3e9, 5), 3e12), 1.5e9)}
+
+
+@pytest.mark.parametrize("mode", COMMON_MODES)
+def test_common_mode_pole_sets_the_peak_of_z_at_v1(mode):
+    common, peak = COMMON_MODES[mode]
+    z = modal(FREQUENCY, common)
+    assert FREQUENCY[np.argmax(np.abs(z[:, 0, 0]))] == pytest.approx(peak, abs=20e6)
+    if mode == "band edge":
+        with pytest.raises(BenchError):
+            tank.resonator(FREQUENCY, z[:, 0, 0])
+    else:
+        assert tank.resonator(FREQUENCY, z[:, 0, 0])["f_hz"] == pytest.approx(3.4e9, rel=0.01)
+
+
+@pytest.mark.parametrize("mode", COMMON_MODES)
+def test_resonances_find_the_differential_pole_among_common_mode_poles(mode):
+    z = modal(FREQUENCY, COMMON_MODES[mode][0])
+    found = pinet.resonances(FREQUENCY, z)
+    decay = 2 * np.pi * 2.45e9 / 9
+    for port, residue in (("Z at v1", 1e12), ("differential", 4e12)):
+        assert found[port]["f_hz"] == pytest.approx(2.45e9, rel=1e-9), port  # the differential response is one pole
+        assert found[port]["q"] == pytest.approx(4.5, rel=1e-9), port
+    assert found["differential"]["r_ohm"] == pytest.approx(4e12 / decay, rel=1e-9)
+    # Z at v1's residue is fitted over a straight-line stand-in for the common-mode pole, within 1.3 % here
+    assert found["Z at v1"]["r_ohm"] == pytest.approx(1e12 / decay, rel=0.02)
+
+
+def test_resonances_of_a_larger_differential_residue_read_a_larger_peak():
+    small = pinet.resonances(FREQUENCY, modal(FREQUENCY, COMMON_MODES["higher peak"][0], 1e12))
+    large = pinet.resonances(FREQUENCY, modal(FREQUENCY, COMMON_MODES["higher peak"][0], 2e12))
+    assert large["Z at v1"]["r_ohm"] == pytest.approx(2 * small["Z at v1"]["r_ohm"], rel=0.02)
+
+
+def test_resonances_of_the_closed_form_agree_across_ports():
+    network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=2.07e-12, g1=40e-6, g2=250e-6, gct=166e-6, c12=16e-15)
+    found = pinet.resonances(FREQUENCY, pinet.matrix(network, FREQUENCY))
+    assert found["Z at v1"]["pole"] == found["differential"]["pole"]  # exact: one pole, copied
+    assert 2.3e9 < found["differential"]["f_hz"] < 2.6e9
+
+
+@pytest.mark.parametrize("z", [
+    np.full((401, 2, 2), np.nan + 0j),
+    np.ones((401, 3, 3), dtype=complex),
+    modal(FREQUENCY, COMMON_MODES["higher peak"][0], differential=pole_at(3.7e9, 4.5)),  # differential peak off the band
+    modal(FREQUENCY, COMMON_MODES["higher peak"][0], differential=complex(2 * np.pi * 0.2e9, 2 * np.pi * 2.45e9)),
+])
+def test_garbled_resonances_fail(z):
+    with pytest.raises(BenchError):
+        pinet.resonances(FREQUENCY, z)
+
+
+def test_resonances_at_decreasing_frequencies_fail():
+    z = modal(FREQUENCY, COMMON_MODES["higher peak"][0])
+    with pytest.raises(BenchError):
+        pinet.resonances(FREQUENCY[::-1], z)
+
 # NETLISTS
 
 @pytest.mark.parametrize("text, value", [("6n", 6e-9), ("10meg", 1e7), ("2.44e9", 2.44e9), ("1.5", 1.5), ("20f", 20e-15)])

@@ -112,6 +112,21 @@ def differential(z):
     return z[:, 0, 0] - z[:, 0, 1] - z[:, 1, 0] + z[:, 1, 1]
 
 
+def resonances(frequency, z):
+    """The differential resonance from the differential response, and Z at v1 at the same pole, from z[k, 2, 2].
+
+    Z at v1 holds the common-mode poles as well, and one of them can stand higher than the differential
+    peak (near 3.4 GHz with C_CM) or lie below the band so that Z climbs to its lower edge (without C_CM).
+    The common mode cancels in the differential response, so its peak places the pole, and Z at v1 gives
+    only its residue there.
+    """
+    z = np.asarray(z)
+    if z.ndim != 3 or z.shape[1:] != (2, 2):
+        raise BenchError(f"the resonances need 2x2 matrices of v1 and v2, got shape {z.shape}")
+    across = tank.resonator(frequency, differential(z))
+    return {"Z at v1": tank.resonator(frequency, z[:, 0, 0], at=across["pole"]), "differential": across}
+
+
 # NODE ELEMENTS FROM THE AC RUN
 # The inductors are the netlist's own elements, so their admittance is taken out of the three-port Y
 # of v1, v2 and ct. What is left is every load of the resonator: a shunt to ground on each node and a
@@ -307,7 +322,7 @@ def bench(arguments):
         np.savez(folder / f"pi_network_{case}.npz", frequency=frequency, z4=z4)
         y3, left, gm = passive(z4)
         z = impedance(y3)
-        peak = tank.resonator(frequency, z[:, 0, 0])
+        peak = resonances(frequency, z)["Z at v1"]
         fitted, _ = lumped(frequency, z4, nominal)
         at = int(np.argmin(np.abs(frequency - 2.44e9)))
         ratio, phase = balance(z)
@@ -381,9 +396,8 @@ def results(record, cases):
         found[case] = dict(
             frequency=frequency, measured=measured, closed=closed, fitted=fitted, elements=elements, left=left,
             gm=gm, two_port=tank.passive(z4[:, :2, :2]),
-            poles={(source, port): tank.resonator(frequency, response(z))
-                   for source, z in (("AC run", measured), ("closed form", closed))
-                   for port, response in (("Z at v1", lambda z: z[:, 0, 0]), ("differential", differential))})
+            poles={(source, port): pole for source, z in (("AC run", measured), ("closed form", closed))
+                   for port, pole in resonances(frequency, z).items()})
     return found
 
 
@@ -467,7 +481,7 @@ def report(arguments):
     what_if = balance(matrix(dataclasses.replace(fitted, cct=centre), np.array(CHANNELS)))
     pole_rows = [[LABELS[case], source, port, f"{pole['f_hz'] / 1e9:.4f}", f"{pole['q']:.2f}", f"{pole['r_ohm']:.0f}"]
                  for case in CASES for (source, port), pole in found[case]["poles"].items()]
-    two_port = tank.resonator(with_ccm["frequency"], with_ccm["two_port"][:, 0, 0])
+    two_port = resonances(with_ccm["frequency"], with_ccm["two_port"])["Z at v1"]
     removed = ", ".join(record["removed"])
     text = "\n".join([
         f"Figures of ``{arguments.command}``, run {record['date']} on {record['commit']} at {record['corner']} "

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from . import measure
@@ -66,33 +68,68 @@ def injected(z):
 
 # POLE FIT
 
-def pole(frequency, response, span=0.03):
-    """Pole p and residue r of response ~ r / (s - p), fitted within span of the response's peak.
-
-    Near a single pole 1/response is linear in s, so a straight line through it gives both.
-    """
+def checked(frequency, response):
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 8:
         raise BenchError("a pole fit needs matching frequency and response vectors of 8 points or more")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))) or np.any(np.diff(frequency) <= 0):
         raise BenchError("a pole fit needs finite values at increasing frequencies")
+    return frequency, response
+
+
+def window(frequency, centre, span):
+    near = np.abs(frequency / centre - 1) <= span
+    if np.count_nonzero(near) < 5:
+        raise BenchError(f"fewer than 5 points within {span:.0%} of {centre:.4g} Hz")
+    return near
+
+
+def pole(frequency, response, span=0.03):
+    """Pole p and residue r of response ~ r / (s - p), fitted within span of the response's peak.
+
+    Near a single pole 1/response is linear in s, so a straight line through it gives both.
+    """
+    frequency, response = checked(frequency, response)
     peak = int(np.argmax(np.abs(response)))
     if peak in (0, len(frequency) - 1):
         raise BenchError(f"the response peaks at the edge of the band, {frequency[peak]:.4g} Hz")
-    near = np.abs(frequency / frequency[peak] - 1) <= span
-    if np.count_nonzero(near) < 5:
-        raise BenchError(f"fewer than 5 points within {span:.0%} of the peak at {frequency[peak]:.4g} Hz")
+    near = window(frequency, frequency[peak], span)
     s = 2j * np.pi * frequency[near]
     design = np.stack([np.ones_like(s), s], axis=1)
     (offset, slope), *_ = np.linalg.lstsq(design, 1 / response[near], rcond=None)
-    return complex(-offset / slope), complex(1 / slope)
+    p = complex(-offset / slope)
+
+    # A line through a stretch that another pole shapes can put the pole anywhere, so it must land inside
+    if abs(p.imag / (2 * np.pi * frequency[peak]) - 1) > span:
+        raise BenchError(f"the pole fitted within {span:.0%} of the peak at {frequency[peak]:.4g} Hz lies at "
+                         f"{p.imag / (2 * np.pi):.4g} Hz")
+    return p, complex(1 / slope)
 
 
-def resonator(frequency, response):
-    """Resonance, loaded Q and peak impedance of a passive response from its pole."""
-    p, residue = pole(frequency, response)
+def residue(frequency, response, p, span=0.03):
+    """Residue of response at a known pole p, fitted within span of the pole as r / (s - p) + a + b s.
+
+    The straight line a + b s stands in for the other poles of the response, which lie outside the window.
+    """
+    frequency, response = checked(frequency, response)
+    omega = p.imag
+    if not (math.isfinite(p.real) and math.isfinite(omega) and omega > 0):
+        raise BenchError(f"a residue needs a pole at a positive frequency, got {p}")
+    near = window(frequency, omega / (2 * np.pi), span)
+    s = 2j * np.pi * frequency[near]
+    design = np.stack([omega / (s - p), np.ones_like(s), s / omega], axis=1)
+    (scaled, _, _), *_ = np.linalg.lstsq(design, response[near], rcond=None)
+    return complex(scaled * omega)
+
+
+def resonator(frequency, response, at=None):
+    """Resonance, loaded Q and peak impedance of a passive response, from its own pole or from the pole at."""
+    if at is None:
+        p, found = pole(frequency, response)
+    else:
+        p, found = at, residue(frequency, response, at)
     decay = -p.real
     if decay <= 0:
         raise BenchError(f"the passive resonator has a pole at {p:.4g}, which does not decay")
-    return dict(f_hz=p.imag / (2 * np.pi), q=p.imag / (2 * decay), r_ohm=abs(residue) / decay, residue=abs(residue))
+    return dict(f_hz=p.imag / (2 * np.pi), q=p.imag / (2 * decay), r_ohm=abs(found) / decay, residue=abs(found), pole=p)
