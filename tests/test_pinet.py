@@ -365,6 +365,12 @@ def test_resonances_find_the_differential_pole_among_common_mode_poles(mode):
     assert found["Z at v1"]["r_ohm"] == pytest.approx(1e12 / decay, rel=0.02)
 
 
+def test_residue_with_a_sharp_pole_inside_its_window_fails():
+    z = modal(FREQUENCY, (pole_at(2.5e9, 30), 1e11))
+    with pytest.raises(BenchError):
+        pinet.resonances(FREQUENCY, z)
+
+
 def test_resonances_of_a_larger_differential_residue_read_a_larger_peak():
     small = pinet.resonances(FREQUENCY, modal(FREQUENCY, COMMON_MODES["higher peak"][0], 1e12))
     large = pinet.resonances(FREQUENCY, modal(FREQUENCY, COMMON_MODES["higher peak"][0], 2e12))

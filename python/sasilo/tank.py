@@ -7,6 +7,7 @@ from .bench import MACRO, ROOT, BenchError, library, run_deck
 
 NODES = ("xdut.v1", "xdut.v2")
 BAND = (1.5e9, 3.5e9, 401)
+RESIDUE_FIT = 0.01
 
 
 # AC RUNS
@@ -119,8 +120,14 @@ def residue(frequency, response, p, span=0.03):
     near = window(frequency, omega / (2 * np.pi), span)
     s = 2j * np.pi * frequency[near]
     design = np.stack([omega / (s - p), np.ones_like(s), s / omega], axis=1)
-    (scaled, _, _), *_ = np.linalg.lstsq(design, response[near], rcond=None)
-    return complex(scaled * omega)
+    terms, *_ = np.linalg.lstsq(design, response[near], rcond=None)
+
+    # The runs fit within 0.1 %, so 1 % means another pole inside the window, which the line cannot stand for
+    left = np.max(np.abs(design @ terms - response[near])) / np.max(np.abs(response[near]))
+    if left > RESIDUE_FIT:
+        raise BenchError(f"the residue at {omega / (2 * np.pi):.4g} Hz leaves {left:.1%} of the response unfitted, "
+                         f"more than {RESIDUE_FIT:.0%}")
+    return complex(terms[0] * omega)
 
 
 def resonator(frequency, response, at=None):
