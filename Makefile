@@ -86,6 +86,13 @@ clean:
 crossings: all
 	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
 
+# SIGN-OFF BENCHES AT THE SIGN-OFF CORNERS WITH A FLAT Q, NOT RUN IN CI
+# Every bench of signoff/sasilo.toml at four corners that set inductor_tc1 = 0, about 64 CPU-minutes.
+FLAT_Q_JOBS ?= 2
+.PHONY: flat-q
+flat-q: all
+	$(PYTHON) -m sasilo.crossings crossings/flat_q.toml --jobs $(FLAT_Q_JOBS)
+
 # DATASHEET TABLES AND CURVES
 # RUN is the sign-off run's folder and SWING the swing sweep's; RUN_NAME and SWING_NAME name them in the datasheet.
 .PHONY: plots swing-sweep

@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +11,7 @@ from sasilo import bench
 
 F_IN = 1.22e9
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def gate(tau, start=20e-9, stop=500e-9, final=1.0, ripple=0.15):
@@ -427,3 +431,71 @@ def test_swing_fall_of_an_unlocked_output_fails(nominal_locked, low_locked):
 def test_swing_fall_of_a_missing_swing_fails(nominal, low):
     with pytest.raises(bench.BenchError):
         bench.swing_fall(nominal, True, low, True)
+
+
+# CORNER PARAMETERS
+
+def test_corner_parameters_of_a_header():
+    found = bench.corner_parameters((CASES / "header_flat_q.spice").read_text())
+    assert found == [("inductor_tc1", "0"), ("other", "2.5"), ("label", "slow")]  # exact: text, in order, vdd left out
+
+
+@pytest.mark.parametrize("name", ["header_two_temperatures.spice", "header_garbled_param.spice", "empty.txt"])
+def test_garbled_header_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.corner_parameters((CASES / name).read_text())
+
+
+def test_corner_parameters_are_given_again_before_the_end():
+    header = CASES / "header_flat_q.spice"
+    lines = ["* deck", f'.include "{header}"', ".param code=2", ".control", "op", ".endc", ".end"]
+    found = bench.restated(lines, header)
+    assert found[:6] == lines[:6] and found[-1] == ".end"
+    assert found[6:9] == [".param inductor_tc1=0", ".param other=2.5", ".param label=slow"]
+    assert found[9].split()[0] == ".param" and len(found[9].split()) == 7  # two spares for each parameter
+    assert len(found) == len(lines) + 4
+
+
+def test_deck_without_the_header_is_left_alone():
+    lines = ["* deck", '.include "other.spice"', ".end"]
+    assert bench.restated(lines, CASES / "header_flat_q.spice") == lines
+
+
+def test_deck_with_the_header_and_no_end_fails():
+    header = CASES / "header_flat_q.spice"
+    with pytest.raises(bench.BenchError):
+        bench.restated(["* deck", f'.include "{header}"', ".param code=2"], header)
+
+
+def test_missing_header_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    with pytest.raises(bench.BenchError):
+        bench.restated(["* deck", f'.include "{header}"', ".end"], header)
+
+
+R_HALF = 2 * math.pi * 2.44e9 * 6e-9 / 8
+R_CHOKE = 2 * math.pi * 2.44e9 * 10e-9 / 8
+
+
+@pytest.mark.parametrize("temperature", [-40, 85])
+@pytest.mark.parametrize("given, coefficient", [("", 3.5e-3), (".param inductor_tc1=0", 0.0)])
+def test_inductor_resistance_in_ngspice_follows_the_corner(tmp_path, temperature, given, coefficient):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the inductor models cannot be checked")
+    # A header in signoff's order: the corner's parameters come before the [spice] include files.
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* corner", ".option seed=1", f".temp {temperature}", ".param vdd=1.8", given,
+                                 f'.include "{ROOT / "models/inductors.spice"}"']) + "\n")
+    lines = ["* series resistance of the inductor models", f'.include "{header}"',
+             "xtank v1 ct v2 sasilo_tank lhalf=6n", "xchoke vdd ct sasilo_choke lchoke=10n",
+             "vvdd vdd 0 0", "itest 0 v2 dc 1m", ".control", "set num_threads=1", "op",
+             "let r_tank = (v(v2) - v(ct)) / 1m", "let r_choke = v(ct) / 1m", "print r_tank r_choke", ".endc", ".end"]
+    deck = tmp_path / "inductors.sp"
+    deck.write_text("\n".join(bench.restated(lines, header)) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = [float(value) for value in re.findall(r"^r_(?:tank|choke) = (\S+)$", done.stdout, re.M)]
+    assert len(values) == 2, done.stdout
+    scale = 1 + coefficient * (temperature - 27)
+    assert values[0] == pytest.approx(R_HALF * scale, rel=1e-5)  # ngspice prints 7 digits
+    assert values[1] == pytest.approx(R_CHOKE * scale, rel=1e-5)

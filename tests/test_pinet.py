@@ -428,8 +428,17 @@ def test_fit_starts_from_the_inductors_of_the_project_netlists():
     assert (network.lhalf, network.lchoke, network.q) == (found["lhalf"], found["lchoke"], found["q"])  # exact: copied
 
 
+def test_corner_parameter_wins_over_the_model_files_tc1():
+    found = pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text(),
+                            [("other", "1"), ("INDUCTOR_TC1", "0")])
+    assert found["tc1"] == 0  # exact: parsed from text
+    other = pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text(),
+                            [("inductor_tc1", "7e-3")])
+    assert other["tc1"] == pytest.approx(7e-3, rel=1e-12, abs=0)
+
+
 @pytest.mark.parametrize("models", ["inductors_lossless.spice", "inductors_other_q.spice", "inductors_other_tc.spice",
-                                    "empty.txt"])
+                                    "inductors_choke_fixed_tc.spice", "inductors_no_default_tc.spice", "empty.txt"])
 def test_inductor_models_that_do_not_fit_fail(models):
     with pytest.raises(BenchError):
         pinet.inductors((ROOT / "cells/sasilo.spice").read_text(), (CASES / models).read_text())

@@ -124,13 +124,53 @@ def library(fixture=MACRO, netlist=None):
     return [".control", f"pre_osdi {fixture.osdi}", ".endc", f".param vdd={os.environ['SIGNOFF_VDD']}"]
 
 
+def corner_parameters(text):
+    """The corner's own .param lines of a signoff header, those after its .temp line other than vdd, in order."""
+    lines = [line.strip() for line in text.splitlines()]
+    temperature = [index for index, line in enumerate(lines) if line.lower().startswith(".temp")]
+    if len(temperature) != 1:
+        raise BenchError(f"the header holds {len(temperature)} .temp lines, expected one")
+    found = []
+    for line in lines[temperature[0] + 1:]:
+        if not line.lower().startswith(".param"):
+            break
+        pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):])
+        if not pairs or re.sub(r"\w+\s*=\s*\S+", "", line[len(".param"):]).strip():
+            raise BenchError(f"cannot read the header's line '{line}'")
+        found += [(name, value) for name, value in pairs if name.lower() != "vdd"]
+    return found
+
+
+def restated(lines, header):
+    """The deck's lines with the corner's own parameters given again before its .end, where it includes the header.
+
+    The header gives them before its [spice] include files, whose defaults would then win, so they are given
+    again last, as signoff does for its own decks. ngspice forgets one of the last parameters for each that is
+    defined more than once, so spares follow them.
+    """
+    if f'.include "{header}"' not in lines:
+        return list(lines)
+    try:
+        given = corner_parameters(header.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header}: {error}") from None
+    if not given:
+        return list(lines)
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError("a deck that includes the header has no .end line")
+    added = [f".param {name}={value}" for name, value in given]
+    added.append(".param " + " ".join(f"sasilo_spare{index}=0" for index in range(2 * len(given))))
+    return list(lines[:ends[-1]]) + added + list(lines[ends[-1]:])
+
+
 def run_deck(name, lines, data):
     """Writes the deck into the bench's folder, runs it and returns the path of the data file it must write."""
-    _, _, folder = environment()
+    header, _, folder = environment()
     data = folder / data
     data.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(restated(lines, header)) + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -21,7 +21,6 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 STEPPING = re.compile(r"stepping failed", re.I)
 MET = re.compile(r"row \S+, met\b")
 SUMMARY = re.compile(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
-BEGIN, END = ".. crossings results begin", ".. crossings results end"
 
 
 # CONFIGURATION
@@ -42,11 +41,13 @@ def load(path):
     merged["own"] = settings.get("corner", [])
     merged["corner"] += merged["own"]
     merged["vars"] = settings.get("vars", {})
+    merged["name"] = settings.get("name", path.stem)
+    merged["column"] = merged["vars"].get("column", "crossing")
     return merged
 
 
-def plan(settings, only=None):
-    """Every bench at every crossing, the locked bench first; benches in [vars] longer are left out."""
+def plan(settings, only=None, where=None):
+    """Every bench at every corner of the configuration's own, the locked bench first; benches in [vars] longer are left out."""
     names = [corner["name"] for corner in settings["corner"]]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
@@ -60,29 +61,39 @@ def plan(settings, only=None):
         if unknown:
             raise SystemExit(f"no bench {', '.join(unknown)} among {', '.join(benches)}")
         benches = list(dict.fromkeys(only))
+    own = settings["own"]
+    if where:
+        unknown = [name for name in where if name not in [corner["name"] for corner in own]]
+        if unknown:
+            raise SystemExit(f"no corner {', '.join(unknown)} among {', '.join(corner['name'] for corner in own)}")
+        own = [corner for corner in own if corner["name"] in where]
     benches.sort(key=lambda name: name != FIRST)
-    return [(bench, corner) for bench in benches for corner in settings["own"]]
+    return [(bench, corner) for bench in benches for corner in own]
+
+
+def markers(settings):
+    return f".. {settings['name']} results begin", f".. {settings['name']} results end"
 
 
 # RUNS
 
-def folder(bench, corner):
-    return ROOT / "build/signoff/crossings" / f"{bench}.{corner['name']}"
+def folder(bench, corner, name):
+    return ROOT / "build/signoff" / name / f"{bench}.{corner['name']}"
 
 
-def command(config, bench, corner):
+def command(config, bench, corner, name):
     return ["signoff", "sim", str(config), bench, "--corner", corner["name"], "--samples", "0", "-j", "1",
-            "--out", str(folder(bench, corner).relative_to(ROOT))]
+            "--out", str(folder(bench, corner, name).relative_to(ROOT))]
 
 
-def run(config, bench, corner, out, made):
+def run(config, bench, corner, out, made, name):
     log = out / f"{bench}.{corner['name']}.log"
     record = out / f"{bench}.{corner['name']}.run"
     record.unlink(missing_ok=True)
     started = now()
     with open(log, "w") as stream:
-        done = subprocess.run(command(config, bench, corner), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
-    fields = dict(started=started, finished=now(), exit=done.returncode, commit=made, command=" ".join(command(config, bench, corner)))
+        done = subprocess.run(command(config, bench, corner, name), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    fields = dict(started=started, finished=now(), exit=done.returncode, commit=made, command=" ".join(command(config, bench, corner, name)))
     record.write_text("".join(f"{key}: {value}\n" for key, value in fields.items()))
     return fields
 
@@ -143,7 +154,7 @@ def result(bench, corner, record, out, settings):
                     for line in missed if line.split(",")[0] in fewer]
     if "SIGNOFF ERROR" in text:
         row["errors"] += [line for line in text.splitlines() if "SIGNOFF ERROR" in line]
-    run_folder = folder(bench, corner) / "spec" / bench
+    run_folder = folder(bench, corner, settings["name"]) / "spec" / bench
     own = sorted(run_folder.glob(f"{corner['name']}*/command.log")) + sorted(run_folder.glob(f"{corner['name']}*/run.log"))
     for path in own:
         own_text = path.read_text(errors="replace")
@@ -233,9 +244,9 @@ def provenance(rows):
     return " ".join(words) or "No run has finished."
 
 
-def write_rst(rows, path, made, when, config):
-    lines = [f"Figures of ``signoff sim {config} BENCH --corner CROSSING --samples 0``, {when}. {made}",
-             "Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.", ""]
+def write_rst(rows, path, made, when, config, column="crossing"):
+    lines = [f"Figures of ``signoff sim {config} BENCH --corner {column.upper()} --samples 0``, {when}. {made}",
+             f"Written by python/sasilo/crossings.py from {path.parent.relative_to(ROOT)}/results.csv, so it is not edited by hand.", ""]
     notes = []
     for bench in dict.fromkeys(row["bench"] for row in rows):
         group = [row for row in rows if row["bench"] == bench]
@@ -248,26 +259,26 @@ def write_rst(rows, path, made, when, config):
                 notes.append(f"{bench} at {row['corner']}: {text}")
                 marks.append(f"[{len(notes)}]")
             table.append([row["corner"], row["status"], *(row["figures"].get(name, "") for name in names), " ".join(marks)])
-        lines += rst_table(["crossing", "status", *names, "notes"], table) + [""]
+        lines += rst_table([column, "status", *names, "notes"], table) + [""]
     if notes:
         lines += ["Notes", "~~~~~", ""] + [f"{number}. {escape(text)}" for number, text in enumerate(notes, 1)] + [""]
     path.write_text("\n".join(lines))
     return lines
 
 
-def copy_into(document, lines):
+def copy_into(document, lines, begin, end):
     text = document.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{document} has no '{BEGIN}' and '{END}' lines")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    document.write_text(head + BEGIN + "\n\n" + "\n".join(lines).rstrip() + "\n\n" + END + tail)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise SystemExit(f"{document} needs one '{begin}' line before one '{end}' line")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    document.write_text(head + begin + "\n\n" + "\n".join(lines).rstrip() + "\n\n" + end + tail)
 
 
-def baseline(rows, path, made):
-    header = ["crossing", "status", "locked", "swing_mv", "imbalance_db", "phase_error_deg", "spur_dbc", "power_mw",
+def baseline(rows, path, made, column="crossing"):
+    header = [column, "status", "locked", "swing_mv", "imbalance_db", "phase_error_deg", "spur_dbc", "power_mw",
               "vds_max_v", "m1_vgd_v", "m1_vgd_119_v", "m1_vgd_122_v", "m1_vgd_125_v", "i_inj_ma", "i_osc_ma", "inj_ratio"]
-    lines = [f"locked bench at the crossings, written {now()}. {made}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved end of the three channel runs (their last 110 ns); m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
+    lines = [f"locked bench at each {column}, written {now()}. {made}", "m1_vgd_v is M1's largest |v(xdut.v1) - v(xdut.v2)| over the saved end of the three channel runs (their last 110 ns); m1_vgd_119_v, _122_v and _125_v are each channel's (1.19, 1.22, 1.25 GHz in).", ""]
     lines += rst_table(header, [[row["corner"], row["status"], *(row["figures"].get(name, "-") for name in header[2:])] for row in rows])
     for row in rows:
         lines += [f"{row['corner']}: {text}" for text in row["rows"] + row["aside"] + row["errors"]]
@@ -277,24 +288,26 @@ def baseline(rows, path, made):
 # MAIN
 
 def main():
-    parser = argparse.ArgumentParser(description="Runs each bench once at each crossing corner and tabulates every figure.")
+    parser = argparse.ArgumentParser(description="Runs each bench once at each corner of a configuration's own and tabulates every figure.")
     parser.add_argument("config", nargs="?", default="crossings/sasilo.toml")
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
-    parser.add_argument("--collect", action="store_true", help="tabulate the logs already in build/crossings, run nothing")
+    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--collect", action="store_true", help="tabulate the logs already in build/NAME, run nothing")
     parser.add_argument("--doc", default="doc/crossings.rst", help="note that gets a copy of the RST table")
     arguments = parser.parse_args()
 
     settings = load(arguments.config)
-    jobs = plan(settings, arguments.bench)
-    out = ROOT / "build/crossings"
+    name, column = settings["name"], settings["column"]
+    jobs = plan(settings, arguments.bench, arguments.corner)
+    out = ROOT / "build" / name
     out.mkdir(parents=True, exist_ok=True)
     made = commit()
     first = [(bench, corner) for bench, corner in jobs if bench == FIRST]
 
     if not arguments.collect:
         with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-            running = {pool.submit(run, arguments.config, bench, corner, out, made): (bench, corner) for bench, corner in jobs}
+            running = {pool.submit(run, arguments.config, bench, corner, out, made, name): (bench, corner) for bench, corner in jobs}
             waiting = set(running)
             for future in as_completed(running):
                 bench, corner = running[future]
@@ -302,7 +315,7 @@ def main():
                 print(f"{bench} at {corner['name']}: exit {future.result()['exit']}", flush=True)
                 if first and not any(running[one][0] == FIRST for one in waiting):
                     done = [result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in first]
-                    baseline(done, out / "locked_baseline.txt", provenance(done))
+                    baseline(done, out / "locked_baseline.txt", provenance(done), column)
                     first = []
 
     rows = [result(bench, corner, recorded(bench, corner, out), out, settings) for bench, corner in jobs]
@@ -311,11 +324,11 @@ def main():
     started = [row["started"] for row in rows if row["started"]]
     finished = [row["finished"] for row in rows if row["finished"]]
     when = (f"started {min(started)}, " if started else "") + (f"last run finished {max(finished)}" if finished else "no run finished")
-    lines = write_rst(rows, out / "results.rst", made, when, arguments.config)
+    lines = write_rst(rows, out / "results.rst", made, when, arguments.config, column)
     if any(bench == FIRST for bench, _ in jobs):
-        baseline([row for row in rows if row["bench"] == FIRST], out / "locked_baseline.txt", made)
-    if arguments.doc and not arguments.bench:
-        copy_into(ROOT / arguments.doc, lines)
+        baseline([row for row in rows if row["bench"] == FIRST], out / "locked_baseline.txt", made, column)
+    if arguments.doc and not arguments.bench and not arguments.corner:
+        copy_into(ROOT / arguments.doc, lines, *markers(settings))
     for row in rows:
         print(f"{row['bench']:8} {row['corner']:17} {row['status']:7} " + ", ".join(f"{name}={value}" for name, value in row["figures"].items()))
     return int(any(row["status"] != "pass" for row in rows))

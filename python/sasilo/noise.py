@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, pinet, stability, tank
-from .bench import ERRORS, MACRO, ROOT, BenchError, environment, guarded, show
+from .bench import ERRORS, MACRO, ROOT, BenchError, environment, guarded, restated, show
 
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (2.0e9, 2.9e9, 91)
@@ -134,9 +134,9 @@ def core_groups(netlist):
 # NGSPICE RUNS
 
 def run_deck(name, lines):
-    _, _, folder = environment()
+    header, _, folder = environment()
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(restated(lines, header)) + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import tank
-from .bench import MACRO, ROOT, BenchError, environment, guarded, show
+from .bench import MACRO, ROOT, BenchError, corner_parameters, environment, guarded, show
 from .stability import first, logical_lines, subcircuit_span
 
 NODES = ("xdut.v1", "xdut.v2", "xdut.ct", "xdut.s1")  # M1's gate, drain and source are v1, v2 and s1
@@ -234,8 +234,26 @@ def parameters(text, cell, model):
     return values
 
 
-def inductors(top_text, model_text):
-    """L/2, the choke, Q at 27 C, the frequency at which each model's series resistance gives that Q, and its tc1."""
+def global_parameter(text, name):
+    """The value of one top-level .param of a model file, outside every subcircuit."""
+    found, depth = [], 0
+    for line in logical_lines(text):
+        word = first(line)
+        depth += (word == ".subckt") - (word == ".ends")
+        if word == ".param" and depth == 0:
+            found += [value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line) if key.lower() == name.lower()]
+    if len(found) != 1:
+        raise BenchError(f"the inductor models give {name} {len(found)} times at the top level, expected once")
+    return number(found[0])
+
+
+def inductors(top_text, model_text, given=()):
+    """L/2, the choke, Q at 27 C, the frequency at which each model's series resistance gives that Q, and its tc1.
+
+    tc1 is a number or a {parameter} of the model file, and the tank and the choke must give it alike, so that
+    a corner that sets the parameter moves both. given holds a corner's (name, value) parameters, which win
+    over the model file's default.
+    """
     text = top_text + "\n" + model_text
     values = {}
     for cell, key in (("sasilo_tank", "lhalf"), ("sasilo_choke", "lchoke")):
@@ -248,12 +266,15 @@ def inductors(top_text, model_text):
         losses = [re.fullmatch(r"\{2\*3\.14159265\*([^*]+)\*" + key + r"/([^}]+)\}(?:tc1=(\S+))?", one) for one in found]
         if len(losses) != 1 or not losses[0]:
             raise BenchError(f"{cell}'s series resistance is not one 2 pi f {key} / Q: {sorted(found)}")
-        coefficient = losses[0].group(3)
-        values[key] = (inductance, number(losses[0].group(2)), number(losses[0].group(1)),
-                       number(coefficient) if coefficient else 0.0)
+        values[key] = (inductance, number(losses[0].group(2)), number(losses[0].group(1)), losses[0].group(3) or "0")
     if values["lhalf"][1:] != values["lchoke"][1:]:
         raise BenchError("the tank and the choke have different Q, Q frequencies or temperature coefficients")
-    (lhalf, q, q_frequency, tc1), (lchoke, *_) = values["lhalf"], values["lchoke"]
+    (lhalf, q, q_frequency, coefficient), (lchoke, *_) = values["lhalf"], values["lchoke"]
+    named = re.fullmatch(r"\{(\w+)\}", coefficient)
+    tc1 = global_parameter(model_text, named[1]) if named else number(coefficient)
+    corner = {name.lower(): value for name, value in given}
+    if named and named[1].lower() in corner:
+        tc1 = number(corner[named[1].lower()])
     return dict(lhalf=lhalf, lchoke=lchoke, q=q, q_frequency=q_frequency, tc1=tc1)
 
 
@@ -305,9 +326,10 @@ def netlist_kind(text):
 
 def bench(arguments):
     """The resonator's four-port at the operating point at one band code, with and without C_CM; the data go to the run folder."""
-    _, netlist, folder = environment()
+    header, netlist, folder = environment()
     text = netlist.read_text()
-    elements = inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text())
+    elements = inductors((ROOT / "cells/sasilo.spice").read_text(), (ROOT / "models/inductors.spice").read_text(),
+                         corner_parameters(header.read_text()))
     nominal = starting_network(elements)
     open_netlist = folder / "cells_without_ccm.spice"
     open_text, removed = without_centre_capacitors(text)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import ERRORS, BenchError, environment, guarded
+from .bench import ERRORS, BenchError, environment, guarded, restated
 
 ROOT = Path(__file__).resolve().parents[2]
 SWEEP = (10.0, 100e9, 40)  # start and stop in Hz, points per decade
@@ -249,7 +249,7 @@ def build(header, netlist_text, top_text, bench_text, folder):
         ".end",
     ]
     deck = folder / "stability.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(restated(lines, header)) + "\n")
     return cuts, point, deck
 
 
