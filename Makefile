@@ -87,7 +87,8 @@ crossings: all
 	$(PYTHON) -m sasilo.crossings crossings/sasilo.toml --jobs 3
 
 # SIGN-OFF BENCHES AT THE SIGN-OFF CORNERS WITH A FLAT Q, NOT RUN IN CI
-# Every bench of signoff/sasilo.toml at four corners that set inductor_tc1 = 0, about 64 CPU-minutes.
+# Every bench of signoff/sasilo.toml at four corners that set inductor_tc1 = 0, an estimated 64 CPU-minutes
+# from the bench times of the CI run of 2bc0da6 (README).
 FLAT_Q_JOBS ?= 2
 .PHONY: flat-q
 flat-q: all

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from sasilo import crossings
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_flat_q_configuration_runs_every_sign_off_bench_at_its_own_corners():
@@ -51,3 +55,24 @@ def test_copy_into_a_document_without_its_markers_fails(tmp_path):
         crossings.copy_into(document, ["new"], ".. flat_q results begin", ".. flat_q results end")
     crossings.copy_into(document, ["new"], ".. crossings results begin", ".. crossings results end")
     assert "new" in document.read_text() and "old" not in document.read_text()
+
+
+def test_rows_set_at_tt_count_at_tt_flatq_alone():
+    settings = crossings.load("crossings/flat_q.toml")
+    found = {corner["name"]: crossings.twins(settings, corner) for corner in settings["own"]}
+    assert found == {"tt_flatq": {"tt"}, "ss_cold_flatq": {"ss_cold"}, "ss_hot_flatq": {"ss_hot"}, "ff_hot_flatq": {"ff_hot"}}
+
+
+def test_crossings_have_no_twin_among_the_sign_off_corners():
+    settings = crossings.load("crossings/sasilo.toml")
+    assert all(crossings.twins(settings, corner) == set() for corner in settings["own"])
+
+
+def test_row_set_at_tt_counts_at_tt_flatq_and_is_listed_at_ss_hot_flatq():
+    settings = crossings.load("crossings/flat_q.toml")
+    rows = {corner["name"]: crossings.result("lock", corner, {"exit": 1}, CASES / "crossings", settings)
+            for corner in settings["own"] if corner["name"] in ("tt_flatq", "ss_hot_flatq")}
+    assert rows["tt_flatq"]["rows"] == ["lock_wide_low, missed on the schematic: 2.31 GHz (at most 2.3) at tt_flatq"]
+    assert rows["tt_flatq"]["aside"] == []
+    assert rows["ss_hot_flatq"]["rows"] == []
+    assert rows["ss_hot_flatq"]["aside"][0].endswith("(the row is set at tt only)")

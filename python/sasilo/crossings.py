@@ -148,7 +148,8 @@ def result(bench, corner, record, out, settings):
         row["finished"] = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
     summary = next((line for line in text.splitlines() if line.startswith(f"{bench} ")), "")
     missed = [line.removeprefix("row ") for line in text.splitlines() if line.startswith("row ") and not MET.match(line)]
-    fewer = {spec["name"] for spec in settings["spec"] if "corners" in spec}
+    same = twins(settings, corner)
+    fewer = {spec["name"] for spec in settings["spec"] if "corners" in spec and not same & set(spec["corners"])}
     row["rows"] = [line for line in missed if line.split(",")[0] not in fewer]
     row["aside"] = [f"{line} (the row is set at {', '.join(corners(settings, line.split(',')[0]))} only)"
                     for line in missed if line.split(",")[0] in fewer]
@@ -182,6 +183,13 @@ def result(bench, corner, record, out, settings):
         row["errors"].append("a figure is not a number")
     row["status"] = "error" if row["errors"] or row["exit"] not in ("", 0, 1) else "fail" if row["rows"] or row["exit"] == 1 else "pass"
     return row
+
+
+def twins(settings, corner):
+    """The included corners with this one's process, supply, temperature and passives, whose rows count here too."""
+    keys = ("process", "vdd", "temp", "res", "cap")
+    return {other["name"] for other in settings["corner"]
+            if other not in settings["own"] and all(other.get(key) == corner.get(key) for key in keys)}
 
 
 def corners(settings, name):
