@@ -339,3 +339,55 @@ Notes
 8. idle at ss\_cold\_lv: Warning: True gmin stepping failed
 9. idle at ss\_lowrc\_cold: Warning: Dynamic gmin stepping failed
 
+
+Sign-off corners with a flat Q
+------------------------------
+
+The specification gives the inductors a Q of 8. The inductor models carry the top metal's temperature coefficient, so their Q is about 10.5 at -40 C and 6.6 at 85 C, and the sign-off judges every row with it. The flat-Q run judges every row of the sign-off again at the four sign-off corners with Q held at 8 at every temperature.
+
+models/inductors.spice takes the tc1 of each series resistor from the parameter inductor_tc1, whose default of 3.5e-3/K is the sign-off's. crossings/flat_q.toml includes signoff/sasilo.toml and adds four corners of its own, each with the process, supply, temperature and passives of one sign-off corner and inductor_tc1 set to 0:
+
+=============  =======  =======  ========  ===========  ============
+corner         process  vdd (V)  temp (C)  res and cap  inductor_tc1
+=============  =======  =======  ========  ===========  ============
+tt_flatq       tt       1.8      27        typical      0
+ss_cold_flatq  ss       1.62     -40       high         0
+ss_hot_flatq   ss       1.62     85        high         0
+ff_hot_flatq   ff       1.98     85        low          0
+=============  =======  =======  ========  ===========  ============
+
+Corner parameters
+~~~~~~~~~~~~~~~~~
+
+The header that signoff writes for each run gives the corner's params before the ``[spice]`` include files, so the default in models/inductors.spice would win over them. signoff gives them again at the end of its own decks (idle and bias). The other benches write decks of their own that include the header, and python/sasilo/bench.py gives the header's corner parameters again before each of those decks' ``.end``. Spare parameters follow them, because ngspice otherwise forgets one of the last parameters of a deck for each parameter that is defined twice. A sign-off corner sets no parameter, so nothing is added to its decks.
+
+We checked this in three ways:
+
+- A pytest case runs ngspice on the models with a header in signoff's order and reads the series resistance of a tank half and of the choke at -40 and 85 C, with the default and with inductor_tc1 = 0 (tests/test_bench.py).
+- A scratch bench read the series resistances at the operating point of the whole macro through ``signoff sim``, once as a plain deck and once as a command bench, on b76d029. Both gave the same values, shown below. Without the parameters given again, the command bench read 13.83 ohm for the tank half at ss_hot_flatq.
+- The freerun bench at ss_hot and the bias bench at ss_cold gave the same figures with the models before and after the parameter, and freerun's waveforms were identical byte for byte (``signoff sim signoff/sasilo.toml``, scratch runs).
+
+==============  ======================  ==================
+corner          tank half (ohm)         choke (ohm)
+==============  ======================  ==================
+ss_cold         8.80                    14.67
+ss_cold_flatq   11.50                   19.16
+ss_hot          13.83                   23.05
+ss_hot_flatq    11.50                   19.16
+==============  ======================  ==================
+
+Running the flat-Q corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make flat-q`` runs ``python3 -m sasilo.crossings crossings/flat_q.toml --jobs 2``, the script that runs the crossings. Its configuration's name sets the folders (build/signoff/flat_q/BENCH.CORNER for the runs, build/flat_q for the logs and tables) and the markers of the block below. crossings/flat_q.toml names no ``[vars] longer``, so the lock and model benches run as well, 36 runs in all. The mismatch rows are not run. A row that the specification sets at tt alone counts at tt_flatq, which has tt's conditions, and is listed at the other corners.
+
+From the bench times of the CI run of 2bc0da6 (README), the nine benches at four corners without mismatch take an estimated 64 CPU-minutes, the locked bench's share scaled from its 24 runs to 4. That is about 35 minutes on two cores. A trial of the freerun and locked benches at ss_hot_flatq alone (``--bench freerun --bench locked --corner ss_hot_flatq --jobs 2``, on 5979552) took 1.7 CPU-minutes against the 2.2 that the same estimate gives, and the runs' decks held inductor_tc1 = 0 after the header's include files.
+
+Results of the flat-Q corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. flat_q results begin
+
+No run of the whole configuration has been made yet.
+
+.. flat_q results end

@@ -179,6 +179,8 @@ Three planted faults come with the parts they test. tests/faults/pfet_line_to_vs
 
 Before the corners counted as closed, each block's shortest bench ran once at the crossings of the ranges: slow and cold at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors at both temperature ends. `make crossings` runs them outside CI from crossings/sasilo.toml, and doc/crossings.rst records every result with the run that made it. On 4479e2c all nine benches met every row at all nine crossings, the power and the drive bench's rows included. The largest device voltage over a wake-up was 1.934 V (follower n turning on at ss_cold_hv), and in lock 1.717 V (ss_lowrc_cold_hv).
 
+The specification gives the inductors a Q of 8, where the models carry the top metal's temperature coefficient. models/inductors.spice takes the coefficient from the parameter inductor_tc1, which a corner's params may set to 0 to hold Q at 8 at every temperature. `make flat-q` runs every bench of signoff/sasilo.toml with the same runner at four corners of crossings/flat_q.toml, the sign-off corners with that parameter (about 64 CPU-minutes, estimated from the bench times below). doc/crossings.rst describes the run and will hold its record. It has not been run on the final design.
+
 ## Tools and set-up
 
 The project needs ngspice 45, OpenVAF, Magic and netgen, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which extracts the drawn core, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
