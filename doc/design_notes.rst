@@ -76,6 +76,8 @@ Benches
 - **The pi-network bench stopped before its first run once the inductors carried tc1.** It built its starting network from the netlist's elements and handed the coefficient to the closed form, which has no such field. The bench now builds the network without it, as the closed form holds Q at 27 C.
 - **The closed form missed the differential loss of the tank by a third.** It fitted a capacitance C12 between v1 and v2 but no conductance, so the buffer block's 3.2 kohm shunt across the tank went missing, and the closed form read a differential Q of 6.11 and 1126 ohm against the AC run's 4.58 and 835 ohm (make pi-network at tt). The bridge is now fitted as G12 and C12 (312 uS), and the two agree within about 1 %.
 - **The drive sweep took every corner's loaded Q at code 10.** Only tt trims to code 10, and at the other corners that Q was 3 to 7 % off the trimmed code's (5.95 against 6.35 at ss_cold). The sweep now runs the pi network at the code that each corner's trim chose.
+- **The pi-network bench's own pole fit of Z at v1 found a common-mode resonance at some codes.** It fitted the pole at the largest value of Z at v1, which the common-mode poles reach as well. With C_CM it read 3.27 to 3.51 GHz at ss_cold with codes 00 and 01, ss_hot with 00, tt with 01 and ff_hot with 10, and without C_CM at ff_hot with code 00 Z peaked at the 1.5 GHz edge of the AC band and the bench failed (pi-network runs of every code at the four corners on e320851). The differential response now places the pole, and Z at v1 gives only its residue there. The same runs on 48299e1 read the differential resonance at every code and corner, from 2.190 GHz (ss_cold, 11) to 2.845 GHz (ff_hot, 00), within 0.03 % with and without C_CM.
+- **A corner's params did not reach the inductor models in the command benches.** The header that signoff writes gives them before its include files, so a default in models/inductors.spice won over them, while signoff's own decks give them again at their end. The benches' decks now give the header's corner parameters again before their .end (python/sasilo/bench.py), with spare parameters after them, because ngspice otherwise forgets one of the last parameters of a deck for each that is defined twice. A scratch command bench at ss_hot_flatq read the tank's series resistance as 13.83 ohm before and 11.50 ohm after (doc/crossings.rst).
 
 Model
 -----

@@ -80,6 +80,11 @@ AC runs
 
 ``make pi-network`` runs the bench pi_network of sweeps/tank.toml at tt through ``signoff sim``, with the core extracted and the other blocks as schematics, and then writes the results below and doc/plots/pi_network.png. sweeps/tank.toml includes signoff/sasilo.toml and adds its own benches, so it is not part of CI. The run without C_CM uses a copy of the netlist that signoff writes, with the two MIMs from ct to vss of sasilo_core taken out. The ct bank and the extracted wiring on ct stay, including Magic's wiring capacitance over the removed MIM plates, so C_ct without C_CM is not zero.
 
+Pole fits
+~~~~~~~~~
+
+Each pole is fitted as a straight line through 1/Z within 3 % of the differential response's peak, for a current into v1 and out of v2, in which the common mode cancels. Z at v1 also holds the common-mode poles. With C_CM one sits near 3.3 to 3.5 GHz and can stand higher than the differential peak, and without C_CM one lies below the band, so that Z at v1 can climb to the band's lower edge. Z at v1 is therefore read at the differential response's pole, and the table gives it the same frequency and loaded Q. Its residue is fitted within the same window over a straight line that stands in for the other poles, and the bench fails if that leaves more than 1 % of Z at v1 unfitted. In the pi-network runs of every code at the four corners on 48299e1 it left at most 0.07 %.
+
 Results
 ~~~~~~~
 
