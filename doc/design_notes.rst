@@ -78,6 +78,8 @@ Benches
 - **The drive sweep took every corner's loaded Q at code 10.** Only tt trims to code 10, and at the other corners that Q was 3 to 7 % off the trimmed code's (5.95 against 6.35 at ss_cold). The sweep now runs the pi network at the code that each corner's trim chose.
 - **Means of the envelope over blocks of input periods showed a slow oscillation that was not there.** At ff_hot, 5 MHz below the low edge (2.2784 GHz out, code 11), the own tone stands 157 MHz above the carrier at -13.4 dBc and the carrier's amplitude beats at 157 MHz. Means of the v1 - v2 envelope over blocks of 8 input periods sample that beat at 142 MHz, and cycled between 474 and 499 mV at 15.5 MHz, the beat aliased. Read once an input period, the envelope of v1 - v2 and of outp - outn has nothing from 6.7 to 100 MHz above 0.2 % of its mean, and the phase holds within 3.9 degrees (beyond-edge run at ff_hot on 62ac752, rerun with v1 and v2 saved). This is the state that the notes on the model below describe as an envelope oscillation at 2.280 GHz out, with the same own tone at 2.436 GHz. The lock-ending measure therefore reads the envelope over each input period and looks for its own oscillation below 100 MHz only.
 - **The first cut of the lock-ending measure called ff_hot's high edge an own tone.** 5 MHz beyond it (2.6370 GHz out) the own tone fell by about 8 dB every 100 ns, from -30.9 dBc over 100 to 200 ns to -47.5 dBc over 300 to 400 ns, and read -37.1 dBc over the whole window (beyond-edge run at ff_hot on 62ac752). The run locks, and the lock bench's edge there comes from the tone still dying away at the end of its 250 ns run. The measure now judges the tone over the last third of the window.
+- **The pi-network bench's own pole fit of Z at v1 found a common-mode resonance at some codes.** It fitted the pole at the largest value of Z at v1, which the common-mode poles reach as well. With C_CM it read 3.27 to 3.51 GHz at ss_cold with codes 00 and 01, ss_hot with 00, tt with 01 and ff_hot with 10, and without C_CM at ff_hot with code 00 Z peaked at the 1.5 GHz edge of the AC band and the bench failed (pi-network runs of every code at the four corners on e320851). The differential response now places the pole, and Z at v1 gives only its residue there. The same runs on 48299e1 read the differential resonance at every code and corner, from 2.190 GHz (ss_cold, 11) to 2.845 GHz (ff_hot, 00), within 0.03 % with and without C_CM.
+- **A corner's params did not reach the inductor models in the command benches.** The header that signoff writes gives them before its include files, so a default in models/inductors.spice won over them, while signoff's own decks give them again at their end. The benches' decks now give the header's corner parameters again before their .end (python/sasilo/bench.py), with spare parameters after them, because ngspice otherwise forgets one of the last parameters of a deck for each that is defined twice. A scratch command bench at ss_hot_flatq read the tank's series resistance as 13.83 ohm before and 11.50 ohm after (doc/crossings.rst).
 
 Model
 -----
