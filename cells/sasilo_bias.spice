@@ -68,7 +68,11 @@ xrep irep pbias_rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.
 xfb ifb pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 ; one unit of 50 uA
 
 * BYPASS
-xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=1 ; 1.7 pF, 40 ohm at 2.3 GHz; 3.4 pF made code 00 squeg at 110 MHz at ss_hot once M1 ran at 0.35 mA
+* M1's source node closes a loop around the amplitude with the tank envelope, a mode near 190 MHz.
+* 1.7 pF keeps its damping near 0.6 at ss_cold, where 8.5 pF squegged. The series resistor acts at the
+* carrier only and damps the locked state near the lock edges.
+xc_s1 s1_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=1 ; 1.7 pF, 40 ohm at 2.3 GHz
+xr_s1 s1 s1_bypass sky130_fd_pr__res_generic_po w=20 l=4.2 ; about 10 ohm, 8.7 to 11.5 over the corners; 20 ohm took the swing's fall at ff_hot past 1 dB
 xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 ; 10 pF
 
 * POWER-DOWN SWITCHES

@@ -35,9 +35,11 @@ LOCK_RESOLUTION = 5e6
 
 # FREE RUNS
 # From the enable edge, the bias comes up and the oscillator is steady by about 90 ns at ss_hot, the
-# slowest corner, and the last 50 ns are read. These runs only decide start-up and a frequency, so
-# they run at the search step.
-FREERUN_STOP = 200e-9
+# slowest corner. A squegging code shows a cycle of 7 to 11 ns, so each code runs to 500 ns and its
+# amplitude must hold within 1 dB over the last 200 ns. These runs only decide start-up and a
+# frequency, so they run at the search step.
+FREERUN_STOP = 500e-9
+FREERUN_STEADY = 200e-9
 
 # FIGURE RUNS
 # Locked runs lock within about 20 ns and read the last 100 ns for lock, the last 40 ns for the figures.
@@ -531,7 +533,7 @@ def single_sided(low, high):
 # BENCHES
 
 def freerun(arguments):
-    """Each code started from the enable edge with no drive, read over the last 50 ns.
+    """Each code started from the enable edge with no drive, steady over the last FREERUN_STEADY and read over the last 50 ns.
 
     swing_mv is the smallest swing of every code, chosen_swing_mv that of the code nearest the centre.
     """
@@ -539,9 +541,9 @@ def freerun(arguments):
     started, swings, found = 1, {}, {}
     for code in range(4):
         waves = simulate(f"freerun{code}", stop, dict(code=code, ain=0, en0=0, ton=enable), OUTPUTS,
-                         save_from=stop - 60e-9, step=SEARCH_STEP)
+                         save_from=stop - FREERUN_STEADY - 10e-9, step=SEARCH_STEP)
         time, out = differential(waves)
-        steady, _ = measure.steady(time, out, stop)
+        steady, _ = measure.steady(time, out, stop, window=FREERUN_STEADY)
         if not steady:
             started = 0
             print(f"code {code} did not reach a steady amplitude", flush=True)
