@@ -215,6 +215,41 @@ def test_pole_fit_refuses_garbled_input(broken):
         tank.pole(frequency, response)
 
 
+LOOP_BAND = np.linspace(2.0e9, 2.9e9, 901)
+
+
+def second_order(frequency, f0, q):
+    return 1 / (1 + 1j * q * (frequency / f0 - f0 / frequency))
+
+
+@pytest.mark.parametrize("q", [3.3, 4.0, 8.0])
+def test_loop_q_of_a_resonator(q):
+    assert model.loop_q(LOOP_BAND, 400 * second_order(LOOP_BAND, 2.44e9, q), 2.44e9) == pytest.approx(q, rel=0.02)  # the +-1 % chord reads (2 Q 0.01)^2 / 3 low
+
+
+def test_loop_q_of_two_resonators_in_a_row_is_twice_as_steep():
+    both = second_order(LOOP_BAND, 2.44e9, 4.0) ** 2 * np.exp(1j * 0.3)
+    assert model.loop_q(LOOP_BAND, both, 2.44e9) == pytest.approx(8.0, rel=0.02)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "outside", "rising", "backwards"])
+def test_loop_q_refuses_garbled_input(broken):
+    frequency, response, f0 = LOOP_BAND, second_order(LOOP_BAND, 2.44e9, 4.0), 2.44e9
+    if broken == "nan":
+        response = response.copy()
+        response[450] = np.nan
+    elif broken == "short":
+        response = response[:-1]
+    elif broken == "outside":
+        f0 = 2.89e9
+    elif broken == "rising":
+        response = np.conj(response)
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(BenchError):
+        model.loop_q(frequency, response, f0)
+
+
 def test_passive_part_drops_only_the_transconductance():
     omega = 2 * np.pi * 2.47e9
     reciprocal = np.array([[1e-3 + 1j * omega * 0.3e-12, -1j * omega * 0.05e-12],

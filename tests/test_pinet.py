@@ -186,6 +186,18 @@ def test_four_port_removal_gives_back_the_passive_network():
     assert left < 1e-9
 
 
+def test_loop_is_the_gate_source_voltage_of_the_passive_network():
+    network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=2.07e-12, g1=40e-6, g2=250e-6, gct=166e-6, c12=16e-15)
+    active, quiet = with_transistor(network_admittance(network, FREQUENCY), FREQUENCY)
+    z = np.linalg.inv(quiet)
+    unit = np.array([0, -1, 0, 1])  # out of v2, into s1
+    expected = np.einsum("kij,j->ki", z, unit)
+    expected = expected[:, 0] - expected[:, 3]
+    assert np.allclose(pinet.loop(np.linalg.inv(active)), expected, rtol=1e-7, atol=0)  # round-off of inversions
+    with pytest.raises(BenchError):
+        pinet.loop(np.linalg.inv(active)[:, :3, :3])
+
+
 def test_two_port_removal_leaves_the_negative_conductance_at_v1():
     network = pinet.Network(c1=0.67e-12, c2=0.64e-12, cct=2.07e-12, g1=40e-6, g2=250e-6, gct=166e-6)
     active, quiet = with_transistor(network_admittance(network, FREQUENCY), FREQUENCY)

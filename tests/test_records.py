@@ -51,7 +51,8 @@ def test_figures_refuse_missing_or_garbled_figures(tmp_path, log):
 
 
 def test_expression_known_answer_and_no_value_above_one():
-    record = GOOD | dict(g_in=0.0, c_in=0.0, r_tank=700.0, amplitude=0.5, q_loaded=5.0, i_tail=2e-3, v_knee=0.1)
+    record = GOOD | dict(g_in=0.0, c_in=0.0, r_tank=700.0, amplitude=0.5, q_injected=5.0, q_loaded=7.0, i_tail=2e-3,
+                         v_knee=0.1)
     ratio = records.injection(record, 0.05) * 700.0 / 0.5
     assert 0 < ratio < 1
     assert records.expression(record, 0.05) == pytest.approx(ratio / math.sqrt(1 - ratio ** 2) / 10 * 100)

@@ -31,6 +31,8 @@ MODEL_STEP = 20e6
 RESOLUTION = 2.5e6
 # The model is searched wider than the transistors, so that its own edges are found wherever they are.
 MODEL_SEARCH = (1.90e9, 3.10e9)
+# The loop's phase slope is read over +-1 % of f0, about one AC step of the band on each side of it.
+LOOP_SPAN = 0.01
 
 
 # BLOCK RUNS
@@ -85,11 +87,34 @@ def describing_function(code, f0, free, r_tank):
     return np.array([run["amplitude"] for run in runs]), np.array([run["i_in"] for run in runs])
 
 
-def resonator(code):
-    """Loaded Q and peak impedance of the pi network with M1's drain current stamp taken out."""
+def resonator(code, f0):
+    """The pi network with M1's drain current stamp taken out, as the pair and as M1's own loop see it.
+
+    The pair's current into v1 gives the loaded Q, the passive resonance and the peak of (v1 - v2) / i(v1).
+    M1's loop, from its drain current back to its gate, gives loop_q at the free-running frequency f0.
+    """
     frequency, z = tank.impedance_matrix("tank", dict(code=code, ain=0), nodes=pinet.NODES)
     y3, _, _ = pinet.passive(z)
-    return tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
+    found = tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
+    found["loop_q"] = loop_q(frequency, pinet.loop(z), f0)
+    return found
+
+
+def loop_q(frequency, response, f0, span=LOOP_SPAN):
+    """Q of a response from the slope of its phase at f0, -(f0 / 2) d phase / df, over f0 (1 +- span)."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or response.shape != frequency.shape or len(frequency) < 3:
+        raise BenchError("the loop's Q needs a response as long as its frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response)) and np.all(np.diff(frequency) > 0)):
+        raise BenchError("the loop's response must be finite over increasing frequencies")
+    low, high = f0 * (1 - span), f0 * (1 + span)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise BenchError(f"the loop's response does not cover {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    phase = np.unwrap(np.angle(response))
+    q = -(np.interp(high, frequency, phase) - np.interp(low, frequency, phase)) / (high - low) * f0 / 2
+    if not q > 0:
+        raise BenchError(f"the loop's phase rises through f0 (Q {q:.3g}), so it is no resonator")
+    return float(q)
 
 
 def injection(code, f_in=NOMINAL_IN, drive=DRIVE, edge=5e-9):
@@ -222,11 +247,11 @@ def local_stiffness(gain, stiffness, knee=KNEE, step=1e-4):
     return -math.log(upper / lower) / math.log((1 + step) / (1 - step))
 
 
-def parameters(frequencies, free, loaded, pair):
+def parameters(frequencies, free, loaded, pair, f0):
     f_code = [frequencies[code] for code in range(4)]
     return dict(
         f_code0=f_code[0], f_code1=f_code[1], f_code2=f_code[2], f_code3=f_code[3],
-        q_loaded=loaded["q"], r_tank=loaded["r_ohm"],
+        q_loaded=loaded["loop_q"], q_injected=loaded["q"], passive_ratio=loaded["f_hz"] / f0, r_tank=loaded["r_ohm"],
         i_tail=pair["i_tail"], v_knee=knee(pair["v_pin"], pair["i_inj"], pair["i_tail"]),
         c_in=max(pair["c_in"], 0.0), g_in=max(pair["g_in"], 0.0), t_wake=pair["t_wake"],
         follower_gain=free["follower_gain"], v_out=free["v_out"], i_supply=free["i_supply"])
@@ -289,9 +314,9 @@ def main():
 def run(arguments):
     code, f0, frequencies = code_frequencies(arguments.verbose)
     free = free_running(code, f0)
-    loaded = resonator(code)
+    loaded = resonator(code, f0)
     pair = injection(code)
-    values = parameters(frequencies, free, loaded, pair)
+    values = parameters(frequencies, free, loaded, pair, f0)
     amplitudes, currents = describing_function(code, f0, free, loaded["r_ohm"])
     gain, values["stiffness"], misfit = fit_limiter(amplitudes, currents)
     values["knee"] = KNEE
@@ -300,7 +325,7 @@ def run(arguments):
     values["g_start"], values["a_free"] = gain / loaded["r_ohm"], free["amplitude"]
     _, _, folder = bench.environment()
 
-    for key in ("q_loaded", "r_tank", "g_start", "a_free", "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in",
+    for key in ("q_loaded", "q_injected", "passive_ratio", "r_tank", "g_start", "a_free", "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in",
                 "t_wake", "follower_gain", "v_out", "i_supply"):
         show(f"model_{key}", values[key])
     show("f0_ghz", f0 / 1e9)

@@ -141,6 +141,14 @@ def passive(z4):
     negative conductance, which Y21 = Y12 on the 2x2 alone leaves in place. The whole stamp is taken out
     here, and s1 is eliminated after.
     """
+    y, left, gm = without_m1(z4)
+    source = 3
+    y3 = y[:, :3, :3] - y[:, :3, source:] @ y[:, source:, :3] / y[:, source, source][:, None, None]
+    return y3, left, gm
+
+
+def without_m1(z4):
+    """Y of v1, v2, ct and s1 with M1's drain current stamp taken out, as passive() describes, before s1 goes."""
     z4 = np.asarray(z4, dtype=complex)
     if z4.ndim != 3 or z4.shape[1:] != (4, 4) or not np.all(np.isfinite(z4)):
         raise BenchError(f"M1's removal needs finite 4x4 matrices of v1, v2, ct and s1, got shape {z4.shape}")
@@ -153,9 +161,14 @@ def passive(z4):
     y[:, source, gate] += gm
     y[:, source, source] += gx
     left = asymmetry(y)
-    y = (y + np.swapaxes(y, 1, 2)) / 2
-    y3 = y[:, :3, :3] - y[:, :3, source:] @ y[:, source:, :3] / y[:, source, source][:, None, None]
-    return y3, left, gm
+    return (y + np.swapaxes(y, 1, 2)) / 2, left, gm
+
+
+def loop(z4):
+    """M1's gate-source voltage for a unit drain current, from v2 into s1, through the network with M1 made passive."""
+    z = np.linalg.inv(without_m1(z4)[0])
+    gate, drain, source = 0, 1, 3
+    return -z[:, gate, drain] + z[:, gate, source] + z[:, source, drain] - z[:, source, source]
 
 
 def impedance(y3):
