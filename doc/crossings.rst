@@ -65,7 +65,7 @@ The run below was made on the design in which the oscillator leads its injection
 
 .. crossings results begin
 
-Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-21 16:26:42 UTC, last run finished 2026-12-21 16:44:57 UTC. Runs made on 4479e2c.
+Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-22 00:23:33 UTC, last run finished 2026-12-22 00:40:19 UTC. Runs made on 10adb41.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
 
 locked
@@ -74,15 +74,15 @@ locked
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 crossing          status  band_code  locked  swing_mv  imbalance_db  phase_error_deg  spur_dbc  power_mw  terminal_max_v  i_inj_ma  i_osc_ma  inj_ratio  m1_vgd_v  m1_vgd_119_v  m1_vgd_122_v  m1_vgd_125_v  notes
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
-ss_cold_lv        pass    2          1       418.678   -0.36845      -3.11751         -62.5812  11.7517   1.59999         1.09556   1.45742   0.751714   1.6       1.6           1.475         1.263
-ss_cold_hv        pass    2          1       448.885   -0.367583     -2.77472         -62.6123  15.0222   1.66639         1.10503   1.48503   0.744113   1.666     1.666         1.548         1.333
-ff_hot_lv         pass    2          1       346.672   -0.518531     -3.86982         -63.2864  12.0682   1.34425         0.63963   1.59813   0.400237   1.049     1.036         1.049         0.953
-ff_cold_hv        pass    2          1       458.984   -0.365404     -1.52911         -62.0012  14.6918   1.64536         1.09601   1.45955   0.750926   1.617     1.617         1.502         1.325
-ss_lowrc_cold     pass    3          1       462.153   -0.271362     -2.50525         -62.7705  13.6761   1.6317          1.20804   1.68737   0.715929   1.632     1.632         1.512         1.322
-ss_lowrc_cold_hv  pass    3          1       494.788   -0.279809     -2.1936          -62.7165  17.4829   1.71664         1.22522   1.71869   0.712884   1.704     1.704         1.588         1.393
-ss_lowrc_hot      pass    3          1       436.08    -0.340746     -3.08432         -63.8337  15.7358   1.41609         0.92033   2.0388    0.451408   1.252     1.245         1.252         1.156
-ff_highrc_cold    pass    1          1       437.977   -0.421831     -0.981801        -61.8001  13.1138   1.59353         0.990878  1.36658   0.725079   1.594     1.594         1.529         1.356
-ff_highrc_hot     pass    1          1       370.08    -0.453016     -5.11231         -62.8442  13.6572   1.55521         0.660495  1.44733   0.456353   1.096     1.017         1.096         1.025
+ss_cold_lv        pass    2          1       416.011   -0.402506     -3.10986         -62.5509  11.7487   1.59828         1.09612   1.45987   0.750832   1.598     1.598         1.472         1.251
+ss_cold_hv        pass    2          1       446.427   -0.398434     -2.77665         -62.5812  15.0192   1.66443         1.10541   1.48761   0.743077   1.664     1.664         1.545         1.321
+ff_hot_lv         pass    2          1       339.916   -0.594291     -3.5165          -63.2844  12.0645   1.34488         0.639844  1.58136   0.404617   1.038     1.033         1.038         0.9287
+ff_cold_hv        pass    2          1       457.524   -0.384886     -1.54719         -61.9558  14.6894   1.64378         1.09636   1.36595   0.802636   1.613     1.613         1.5           1.32
+ss_lowrc_cold     pass    3          1       459.812   -0.300487     -2.51644         -62.7358  13.6726   1.6302          1.20881   1.69003   0.715261   1.63      1.63          1.509         1.312
+ss_lowrc_cold_hv  pass    3          1       492.545   -0.306967     -2.21209         -62.684   17.4794   1.71565         1.22578   1.72177   0.711929   1.703     1.703         1.585         1.384
+ss_lowrc_hot      pass    3          1       430.935   -0.403489     -2.85948         -63.8333  15.7311   1.41722         0.922346  2.02665   0.455108   1.25      1.25          1.247         1.138
+ff_highrc_cold    pass    1          1       437.153   -0.434602     -0.977429        -61.7544  13.1117   1.59051         0.991894  1.2361    0.802438   1.585     1.585         1.528         1.353
+ff_highrc_hot     pass    1          1       364.965   -0.519044     -4.58855         -62.8294  13.6536   1.55574         0.655535  1.43191   0.457806   1.091     1.018         1.091         1.004
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 
 freerun
@@ -91,15 +91,15 @@ freerun
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
 crossing          status  f_code0_ghz  f_code1_ghz  f_code2_ghz  f_code3_ghz  started  swing_mv  chosen_swing_mv  band_code  notes
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
-ss_cold_lv        pass    2.68216      2.53552      2.42472      2.30943      1        376.099   395.129          2
-ss_cold_hv        pass    2.69223      2.54342      2.43152      2.31487      1        401.126   420.381          2
-ff_hot_lv         pass    2.71165      2.54849      2.42989      2.31177      1        228.189   267.51           2
-ff_cold_hv        pass    2.71964      2.56362      2.44636      2.32474      1        379.863   401.893          2
-ss_lowrc_cold     pass    2.77866      2.64421      2.54024      2.43214      1        421.855   421.855          3
-ss_lowrc_cold_hv  pass    2.7895       2.65283      2.54763      2.43833      1        448.602   448.602          3
-ss_lowrc_hot      pass    2.79407      2.65784      2.55103      2.44086      1        359.793   359.793          3
-ff_highrc_cold    pass    2.62852      2.46034      2.33739      2.21189      1        335.515   385.768          1
-ff_highrc_hot     pass    2.6234       2.44681      2.32378      2.20125      1        193.469   274.672          1
+ss_cold_lv        pass    2.68071      2.53207      2.42059      2.30547      1        373.506   394.14           2
+ss_cold_hv        pass    2.69067      2.53997      2.42734      2.31074      1        398.597   419.456          2
+ff_hot_lv         pass    2.70844      2.54451      2.42532      2.30679      1        217.815   259.226          2
+ff_cold_hv        pass    2.71687      2.5588       2.44056      2.31877      1        377.107   400.917          2
+ss_lowrc_cold     pass    2.77732      2.64109      2.53602      2.42721      1        421.158   421.158          3
+ss_lowrc_cold_hv  pass    2.78807      2.64969      2.54342      2.43335      1        447.981   447.981          3
+ss_lowrc_hot      pass    2.7921       2.65419      2.54646      2.43577      1        354.125   354.125          3
+ff_highrc_cold    pass    2.62535      2.45528      2.33232      2.20675      1        330.053   384.482          1
+ff_highrc_hot     pass    2.62031      2.4429       2.31941      2.19677      1        178.094   265.486          1
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
 
 wake
@@ -108,15 +108,15 @@ wake
 ================  ======  =========  =======  ==============  ==============  =================  =====
 crossing          status  band_code  time_ns  gate_settle_ns  terminal_max_v  m1_terminal_max_v  notes
 ================  ======  =========  =======  ==============  ==============  =================  =====
-ss_cold_lv        pass    2          48.0277  74.805          1.67679         1.67679
-ss_cold_hv        pass    2          32.5803  64.755          1.93369         1.71754
-ff_hot_lv         pass    2          52.2096  76.57           1.50728         1.20031
-ff_cold_hv        pass    2          32.1305  65.61           1.87535         1.69616
-ss_lowrc_cold     pass    3          41.42    62.43           1.70453         1.70453
-ss_lowrc_cold_hv  pass    3          31.825   53.25           1.92169         1.77452
-ss_lowrc_hot      pass    3          49.5205  61.35           1.56964         1.42674
-ff_highrc_cold    pass    1          37.84    78.23           1.90663         1.65584
-ff_highrc_hot     pass    1          48.8186  84.775          1.84098         1.30597
+ss_cold_lv        pass    2          46.9204  74.81           1.66813         1.66813
+ss_cold_hv        pass    2          33.77    64.755          1.92981         1.71407
+ff_hot_lv         pass    2          51.127   76.575          1.50765         1.22156
+ff_cold_hv        pass    2          32.44    65.615          1.87197         1.69123
+ss_lowrc_cold     pass    3          40.655   62.4            1.69565         1.69565
+ss_lowrc_cold_hv  pass    3          32.225   53.24           1.91683         1.76965
+ss_lowrc_hot      pass    3          48.7889  61.335          1.5598          1.44709
+ff_highrc_cold    pass    1          37.835   78.24           1.89927         1.64845
+ff_highrc_hot     pass    1          47.5235  84.785          1.82629         1.32859
 ================  ======  =========  =======  ==============  ==============  =================  =====
 
 drive
@@ -125,15 +125,15 @@ drive
 ================  ======  =========  ======  ========  ============  =============  =====
 crossing          status  band_code  locked  swing_mv  swing_low_mv  swing_fall_db  notes
 ================  ======  =========  ======  ========  ============  =============  =====
-ss_cold_lv        pass    2          1       457.946   439.147       0.364088
-ss_cold_hv        pass    2          1       489.539   469.861       0.356349
-ff_hot_lv         pass    2          1       384.893   348.441       0.864217
-ff_cold_hv        pass    2          1       495.277   474.848       0.365883
-ss_lowrc_cold     pass    3          1       500.575   477.648       0.407215
-ss_lowrc_cold_hv  pass    3          1       535.17    510.953       0.402213
-ss_lowrc_hot      pass    3          1       471.362   436.372       0.669935
-ff_highrc_cold    pass    1          1       472.085   454.204       0.335398
-ff_highrc_hot     pass    1          1       397.634   362.817       0.795916
+ss_cold_lv        pass    2          1       457.192   437.614       0.380155
+ss_cold_hv        pass    2          1       488.873   468.481       0.370079
+ff_hot_lv         pass    2          1       381.953   343.351       0.925419
+ff_cold_hv        pass    2          1       494.724   473.762       0.376058
+ss_lowrc_cold     pass    3          1       499.698   476.154       0.419204
+ss_lowrc_cold_hv  pass    3          1       534.327   509.554       0.412342
+ss_lowrc_hot      pass    3          1       469.274   433.071       0.697343
+ff_highrc_cold    pass    1          1       471.924   453.473       0.346409
+ff_highrc_hot     pass    1          1       395.598   359.489       0.831359
 ================  ======  =========  ======  ========  ============  =============  =====
 
 idle
@@ -142,15 +142,15 @@ idle
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
 crossing          status  off_ua        choke_ua      active_ma     followerp     followern     replica       feedback      followers_ua  feeds_ua     rest_ua       notes
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
-ss_cold_lv        pass    3.076626e-02  3.212089e-02  7.242891e+00  2.188478e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37696e-08   2.90525e-15  -1.35467e-03
-ss_cold_hv        pass    2.150417e-02  2.274435e-02  7.576225e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.24025e-03
-ff_hot_lv         pass    2.159861e-01  1.462888e-01  7.452683e+00  3.117030e-10  3.117033e-10  3.354160e-13  4.102168e-14  6.23406e-04   3.76438e-07  6.90735e-02
-ff_cold_hv        pass    3.457122e-02  3.545594e-02  7.413086e+00  1.205274e-14  1.205274e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -8.84742e-04
-ss_lowrc_cold     pass    2.789980e-02  2.923453e-02  8.518852e+00  2.188477e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37695e-08   2.90525e-15  -1.33477e-03
-ss_lowrc_cold_hv  pass    2.124787e-02  2.247863e-02  8.895741e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.23082e-03
-ss_lowrc_hot      pass    1.518987e-01  1.520909e-01  9.720403e+00  4.948717e-10  4.948720e-10  1.400444e-13  2.165952e-14  9.89744e-04   1.61704e-07  -1.18207e-03
-ff_highrc_cold    pass    6.477315e-02  6.567949e-02  6.496543e+00  1.205275e-14  1.205275e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -9.06358e-04
-ff_highrc_hot     pass    3.065476e-01  1.615689e-01  6.845124e+00  4.166661e-10  4.166667e-10  3.514668e-13  4.145976e-14  8.33333e-04   3.92927e-07  1.44145e-01
+ss_cold_lv        pass    3.456812e-02  3.592298e-02  7.240613e+00  2.188478e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37696e-08   2.90525e-15  -1.35490e-03
+ss_cold_hv        pass    2.298688e-02  2.422716e-02  7.574443e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.24035e-03
+ff_hot_lv         pass    2.161976e-01  1.465004e-01  7.449859e+00  3.117030e-10  3.117033e-10  3.354160e-13  4.102168e-14  6.23406e-04   3.76438e-07  6.90735e-02
+ff_cold_hv        pass    4.107813e-02  4.196323e-02  7.411839e+00  1.205274e-14  1.205274e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -8.85130e-04
+ss_lowrc_cold     pass    2.995321e-02  3.128913e-02  8.516285e+00  2.188477e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37695e-08   2.90525e-15  -1.33596e-03
+ss_lowrc_cold_hv  pass    2.237690e-02  2.359779e-02  8.893615e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.22096e-03
+ss_lowrc_hot      pass    1.519118e-01  1.521040e-01  9.720981e+00  4.948717e-10  4.948720e-10  1.400444e-13  2.165952e-14  9.89744e-04   1.61704e-07  -1.18207e-03
+ff_highrc_cold    pass    8.352262e-02  8.442980e-02  6.489944e+00  1.205276e-14  1.205276e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -9.07212e-04
+ff_highrc_hot     pass    3.066642e-01  1.616855e-01  6.843195e+00  4.166661e-10  4.166667e-10  3.514668e-13  4.145976e-14  8.33333e-04   3.92927e-07  1.44145e-01
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
 
 bias
@@ -176,15 +176,15 @@ stability
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 crossing          status  reference_ua  follower_offset_mv  reference_pm_deg  reference_unity_mhz  reference_dc_gain_db  follower_bias_pm_deg  follower_bias_unity_mhz  follower_bias_dc_gain_db  nbias_line_pm_deg  nbias_line_unity_mhz  nbias_line_dc_gain_db  nbias_low_line_pm_deg  nbias_low_line_unity_mhz  nbias_low_line_dc_gain_db  pbias_rep_line_pm_deg  pbias_rep_line_unity_mhz  pbias_rep_line_dc_gain_db  pbias_fb_line_pm_deg  pbias_fb_line_unity_mhz  pbias_fb_line_dc_gain_db  pair_replica_pm_deg  pair_replica_unity_mhz  pair_replica_dc_gain_db  phase_margin_deg  notes
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
-ss_cold_lv        pass    47.3514       21.5726             82.1604           28.7094              29.7468               83.7316               67.7809                  26.3778                   91.0641            59.5074               33.3662                87.7054                53.4136                   36.0274                    87.4402                117.493                   30.7611                    70.0457               51.0527                  39.1451                   146.717              27.1191                 8.76965                  70.0457
-ss_cold_hv        pass    47.5659       23.4307             81.8959           29.662               30.1167               64.1718               178.781                  47.6064                   90.5053            59.2734               34.1979                87.6469                53.7233                   36.3107                    86.7223                120.691                   34.8202                    68.7565               52.5157                  42.6703                   148.011              29.6742                 9.0637                   64.1718
-ff_hot_lv         pass    47.4205       12.7475             75.4458           20.4504              24.0916               69.0175               49.9132                  40.1624                   91.8769            47.4338               30.8786                89.1264                40.8121                   31.4436                    87.9182                100.586                   30.622                     72.4116               40.2709                  37.278                    142.227              22.9728                 10.1183                  69.0175
-ff_cold_hv        pass    45.7436       25.6511             83.8424           29.8236              28.3478               62.8259               197.799                  51.559                    90.5289            59.9501               33.9794                88.1357                51.8891                   35.5993                    86.9437                120.523                   34.5822                    69.9357               51.5402                  42.3962                   156.075              55.8753                 12.745                   62.8259
-ss_lowrc_cold     pass    56.3779       19.9779             80.6752           35.6387              29.2281               81.65                 62.1577                  25.9108                   91.1567            64.5041               32.7919                87.7173                61.1872                   35.9317                    88.0912                128.29                    29.4741                    70.6625               58.1724                  38.6248                   144.324              32.0723                 8.88279                  70.6625
-ss_lowrc_cold_hv  pass    56.6557       22.2418             80.2537           37.0623              29.6686               65.1009               168.211                  46.2496                   90.4093            64.1464               33.7219                87.6583                61.4985                   36.2505                    87.1738                131.95                    34.2886                    69.2189               59.8092                  42.5354                   145.468              35.1458                 9.28406                  65.1009
-ss_lowrc_hot      pass    64.2432       8.42321             80.0563           29.6805              28.3084               67.9495               41.7825                  32.7715                   92.0964            51.9071               29.5488                88.5017                51.4255                   31.2164                    88.5705                112.749                   28.5021                    72.615                47.8408                  36.0124                   140.462              21.6788                 7.52332                  67.9495
-ff_highrc_cold    pass    39.8912       26.5547             84.7837           24.2717              28.5884               61.5491               207.368                  52.3503                   90.5854            56.0913               34.2872                88.116                 46.5871                   35.6062                    86.5598                111.933                   34.886                     69.5976               46.3763                  42.405                    161.021              61.3402                 12.7342                  61.5491
-ff_highrc_hot     pass    41.3773       15.8014             75.8543           17.1434              24.7001               67.481                87.0866                  57.7439                   91.2447            44.4664               32.0539                89.0398                36.6884                   31.7744                    87.2127                94.8                      32.4987                    70.9651               36.779                   38.637                    145.62               21.7189                 10.4978                  67.481
+ss_cold_lv        pass    47.3514       21.5726             82.1604           28.7094              29.7468               83.7315               67.7809                  26.3778                   91.0641            59.5078               33.3662                87.7054                53.4136                   36.0274                    87.4401                117.493                   30.7611                    70.0457               51.0527                  39.1451                   146.717              27.1191                 8.76965                  70.0457
+ss_cold_hv        pass    47.5659       23.4307             81.8959           29.662               30.1167               64.1716               178.78                   47.6064                   90.5054            59.2737               34.1979                87.6469                53.7233                   36.3107                    86.7222                120.691                   34.8202                    68.7565               52.5157                  42.6703                   148.011              29.6742                 9.0637                   64.1716
+ff_hot_lv         pass    47.4205       12.7475             75.4458           20.4504              24.0916               69.0174               49.9132                  40.1624                   91.8769            47.4342               30.8786                89.1264                40.8122                   31.4436                    87.918                 100.587                   30.622                     72.4116               40.2709                  37.278                    142.227              22.9728                 10.1183                  69.0174
+ff_cold_hv        pass    45.7436       25.6511             83.8424           29.8236              28.3478               62.8256               197.798                  51.559                    90.529             59.9505               33.9794                88.1357                51.8891                   35.5993                    86.9436                120.523                   34.5822                    69.9357               51.5402                  42.3962                   156.075              55.8755                 12.745                   62.8256
+ss_lowrc_cold     pass    56.3779       19.9779             80.6752           35.6387              29.2281               81.65                 62.1577                  25.9108                   91.1567            64.5044               32.7919                87.7173                61.1872                   35.9317                    88.0912                128.29                    29.4741                    70.6625               58.1724                  38.6248                   144.324              32.0723                 8.88279                  70.6625
+ss_lowrc_cold_hv  pass    56.6557       22.2418             80.2537           37.0623              29.6686               65.1007               168.211                  46.2496                   90.4093            64.1467               33.7219                87.6583                61.4985                   36.2505                    87.1738                131.951                   34.2886                    69.2189               59.8092                  42.5354                   145.468              35.1458                 9.28406                  65.1007
+ss_lowrc_hot      pass    64.2432       8.42321             80.0563           29.6805              28.3084               67.9495               41.7825                  32.7715                   92.0964            51.9074               29.5488                88.5017                51.4255                   31.2164                    88.5704                112.749                   28.5021                    72.615                47.8408                  36.0124                   140.462              21.6788                 7.52332                  67.9495
+ff_highrc_cold    pass    39.8912       26.5547             84.7837           24.2717              28.5884               61.5487               207.367                  52.3503                   90.5855            56.0918               34.2872                88.116                 46.5871                   35.6062                    86.5597                111.933                   34.886                     69.5976               46.3763                  42.405                    161.021              61.3406                 12.7342                  61.5487
+ff_highrc_hot     pass    41.3773       15.8014             75.8543           17.1434              24.7001               67.4809               87.0865                  57.7439                   91.2447            44.4669               32.0539                89.0398                36.6884                   31.7744                    87.2125                94.8                      32.4987                    70.9651               36.779                   38.637                    145.62               21.7189                 10.4978                  67.4809
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 
 enable
@@ -193,15 +193,15 @@ enable
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 crossing          status  enb_fall      enb_rise      enable_rise   enable_fall   wake_delay    sleep_delay   active_ma     off_ua        current_down  enable_off   enb_fall_ns  enb_rise_ns  enable_rise_ns  enable_fall_ns  wake_delay_ns  sleep_delay_ns  power_down_ns  notes
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
-ss_cold_lv        pass    2.326743e-10  5.556982e-10  1.746212e-10  1.594069e-10  1.660694e-10  3.462547e-10  7.255095e+00  4.681936e-02  4.56358e-07   4.20050e-07  2.32674e-01  5.55698e-01  1.74621e-01     1.59407e-01     1.66069e-01    3.46255e-01     3.63075e+01
-ss_cold_hv        pass    1.960777e-10  3.455486e-10  1.238996e-10  1.197221e-10  1.324632e-10  2.146987e-10  7.587830e+00  3.724385e-02  4.56203e-07   4.20051e-07  1.96078e-01  3.45549e-01  1.23900e-01     1.19722e-01     1.32463e-01    2.14699e-01     3.61523e+01
-ff_hot_lv         pass    2.390789e-10  4.265363e-10  1.543619e-10  1.538371e-10  1.507733e-10  2.490917e-10  7.451824e+00  3.339501e-01  4.59556e-07   4.20051e-07  2.39079e-01  4.26536e-01  1.54362e-01     1.53837e-01     1.50773e-01    2.49092e-01     3.95056e+01
-ff_cold_hv        pass    1.602269e-10  3.017839e-10  1.026182e-10  1.007471e-10  1.076654e-10  1.847177e-10  7.420922e+00  5.040442e-02  4.55498e-07   4.20051e-07  1.60227e-01  3.01784e-01  1.02618e-01     1.00747e-01     1.07665e-01    1.84718e-01     3.54475e+01
-ss_lowrc_cold     pass    2.327013e-10  5.559637e-10  1.744558e-10  1.591097e-10  1.660629e-10  3.476847e-10  8.503768e+00  4.557728e-02  4.49883e-07   4.20050e-07  2.32701e-01  5.55964e-01  1.74456e-01     1.59110e-01     1.66063e-01    3.47685e-01     2.98328e+01
-ss_lowrc_cold_hv  pass    1.959206e-10  3.462967e-10  1.237747e-10  1.197183e-10  1.324574e-10  2.153595e-10  8.875177e+00  3.743059e-02  4.49608e-07   4.20051e-07  1.95921e-01  3.46297e-01  1.23775e-01     1.19718e-01     1.32457e-01    2.15359e-01     2.95575e+01
-ss_lowrc_hot      pass    3.159763e-10  5.084556e-10  1.929434e-10  1.917542e-10  1.971773e-10  3.060400e-10  9.693869e+00  2.770706e-01  4.54702e-07   4.20051e-07  3.15976e-01  5.08456e-01  1.92943e-01     1.91754e-01     1.97177e-01    3.06040e-01     3.46510e+01
-ff_highrc_cold    pass    1.602913e-10  3.015132e-10  1.026741e-10  1.007495e-10  1.076756e-10  1.844247e-10  6.512458e+00  7.706999e-02  4.62808e-07   4.20051e-07  1.60291e-01  3.01513e-01  1.02674e-01     1.00750e-01     1.07676e-01    1.84425e-01     4.27578e+01
-ff_highrc_hot     pass    2.078173e-10  3.202813e-10  1.289394e-10  1.269377e-10  1.278513e-10  1.826308e-10  6.849399e+00  4.386908e-01  4.67037e-07   4.20051e-07  2.07817e-01  3.20281e-01  1.28939e-01     1.26938e-01     1.27851e-01    1.82631e-01     4.69863e+01
+ss_cold_lv        pass    2.326743e-10  5.556993e-10  1.746212e-10  1.594064e-10  1.660694e-10  3.462610e-10  7.253184e+00  5.051305e-02  4.56359e-07   4.20050e-07  2.32674e-01  5.55699e-01  1.74621e-01     1.59406e-01     1.66069e-01    3.46261e-01     3.63085e+01
+ss_cold_hv        pass    1.960777e-10  3.455816e-10  1.238996e-10  1.197220e-10  1.324632e-10  2.147018e-10  7.586285e+00  3.873991e-02  4.56203e-07   4.20051e-07  1.96078e-01  3.45582e-01  1.23900e-01     1.19722e-01     1.32463e-01    2.14702e-01     3.61529e+01
+ff_hot_lv         pass    2.390789e-10  4.265932e-10  1.543619e-10  1.538334e-10  1.507733e-10  2.491225e-10  7.449394e+00  3.346468e-01  4.59565e-07   4.20051e-07  2.39079e-01  4.26593e-01  1.54362e-01     1.53833e-01     1.50773e-01    2.49123e-01     3.95144e+01
+ff_cold_hv        pass    1.602269e-10  3.018096e-10  1.026182e-10  1.007469e-10  1.076654e-10  1.847135e-10  7.419691e+00  5.887882e-02  4.55501e-07   4.20051e-07  1.60227e-01  3.01810e-01  1.02618e-01     1.00747e-01     1.07665e-01    1.84714e-01     3.54501e+01
+ss_lowrc_cold     pass    2.327013e-10  5.559721e-10  1.744558e-10  1.591098e-10  1.660629e-10  3.476949e-10  8.501858e+00  4.809128e-02  4.49884e-07   4.20050e-07  2.32701e-01  5.55972e-01  1.74456e-01     1.59110e-01     1.66063e-01    3.47695e-01     2.98334e+01
+ss_lowrc_cold_hv  pass    1.959206e-10  3.463124e-10  1.237747e-10  1.197181e-10  1.324574e-10  2.153750e-10  8.873939e+00  3.879637e-02  4.49609e-07   4.20051e-07  1.95921e-01  3.46312e-01  1.23775e-01     1.19718e-01     1.32457e-01    2.15375e-01     2.95580e+01
+ss_lowrc_hot      pass    3.159763e-10  5.074293e-10  1.929434e-10  1.917918e-10  1.971773e-10  3.062002e-10  9.697124e+00  2.758847e-01  4.54680e-07   4.20051e-07  3.15976e-01  5.07429e-01  1.92943e-01     1.91792e-01     1.97177e-01    3.06200e-01     3.46293e+01
+ff_highrc_cold    pass    1.602913e-10  3.015095e-10  1.026741e-10  1.007582e-10  1.076756e-10  1.844387e-10  6.506460e+00  1.044191e-01  4.62824e-07   4.20051e-07  1.60291e-01  3.01510e-01  1.02674e-01     1.00758e-01     1.07676e-01    1.84439e-01     4.27733e+01
+ff_highrc_hot     pass    2.078173e-10  3.202893e-10  1.289394e-10  1.269396e-10  1.278513e-10  1.826139e-10  6.846827e+00  4.391938e-01  4.67041e-07   4.20051e-07  2.07817e-01  3.20289e-01  1.28939e-01     1.26940e-01     1.27851e-01    1.82614e-01     4.69904e+01
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 
 replica
@@ -214,17 +214,18 @@ ss_cold_lv        pass    47.7335   44.4668  0.931564  0.263947  0.0723221  191.
 ss_cold_hv        pass    47.8572   47.4784  0.992086  0.488371  0.073627   414.744        0.619684  546.051         24.5248   -8.42401    14.0881    63.5792       1.49163  0.678643  23.4268        0.708965  30.3223           1.77445        1.41999    559.386
 ff_hot_lv         pass    48.0473   47.2594  0.983601  0.307543  0.0977092  209.834        0.34364   245.929         14.227    -5.718      7.02966    55.7683       1.31246  0.646266  12.7452        0.654447  8.18136           1.74534        1.41811    439.859
 ff_cold_hv        pass    46.1675   46.165   0.999946  0.538119  0.0721353  465.984        0.598521  526.382         26.6252   -8.08475    14.4919    64.7054       1.44188  0.705985  25.6474        0.745764  39.779            1.74997        1.37711    603.638
-ss_lowrc_cold     pass    56.8516   52.6846  0.926704  0.251542  0.0769123  174.63         0.646095  569.164         14.4886   -5.9099     9.6595     61.2633       1.36846  0.557756  19.9719        0.568209  10.4532           1.93531        1.6512     408.385
+ss_lowrc_cold     pass    56.8516   52.6846  0.926704  0.251542  0.0769123  174.63         0.646095  569.164         14.4886   -5.9099     9.6595     61.2633       1.36846  0.557756  19.9719        0.568209  10.4532           1.93531        1.6512     408.385         [1]
 ss_lowrc_cold_hv  pass    57.0143   56.3358  0.988098  0.473188  0.0783722  394.816        0.621537  543.157         27.6718   -8.95199    14.5348    75.0556       1.50681  0.683324  22.2379        0.712988  29.664            2.0453         1.68882    552.509
 ss_lowrc_hot      pass    64.9317   62.544   0.963228  0.21497   0.108771   106.199        0.322164  213.388         11.6971   -6.4556     7.39493    67.7855       1.40503  0.655433  8.42079        0.644618  -10.815           2.22521        1.9029     392.468
-ff_highrc_cold    pass    40.26     40.3927  1.0033    0.548171  0.0688406  479.33         0.594424  525.581         23.9274   -7.7233     14.1786    56.5968       1.43183  0.702785  26.551         0.742448  39.6629           1.57376        1.20257    607.852         [1]
+ff_highrc_cold    pass    40.26     40.3927  1.0033    0.548171  0.0688406  479.33         0.594424  525.581         23.9274   -7.7233     14.1786    56.5968       1.43183  0.702785  26.551         0.742448  39.6629           1.57376        1.20257    607.852         [2]
 ff_highrc_hot     pass    41.8155   43.4979  1.04023   0.540982  0.0946846  446.297        0.318625  223.951         22.223    -7.37502    9.23823    58.3459       1.43902  0.769517  15.7995        0.8012    31.6834           1.6611         1.26051    597.623
 ================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
 
 Notes
 ~~~~~
 
-1. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
+1. replica at ss\_lowrc\_cold: Warning: Dynamic gmin stepping failed
+2. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
 
 .. crossings results end
 
