@@ -144,3 +144,12 @@ EDGES_RUN_NAME ?= signoff run signoff/sasilo.toml in $(EDGES_RUN)
 EDGES_CORNERS ?= tt ss_cold ss_hot ff_hot
 edges: all
 	$(PYTHON) -m sasilo.edges sweep $(EDGES_RUN) --run "$(EDGES_RUN_NAME)" --corners $(EDGES_CORNERS) --jobs 2
+
+# ENVELOPE MODE OF M1'S SOURCE NODE, NOT RUN IN CI
+# A 50 uA step out of s1 in a free run of every code at the four corners, two codes at a time.
+.PHONY: envelope
+envelope: all
+	printf '%s\n' 0 1 2 3 | xargs -P 2 -I CODE \
+		signoff sim sweeps/envelope.toml step -D code=CODE --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 \
+		--out build/signoff/envelope/code_CODE
+	grep -H -E "^(ring_mhz|damping) = " build/signoff/envelope/code_*/spec/step/*/command.log

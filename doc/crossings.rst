@@ -57,11 +57,11 @@ Results
 
 Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure. The notes list every missed row and error with its text, and the operating points that needed source stepping after gmin stepping failed.
 
-The run below was made on the design in which the oscillator leads its injection (M1 at 1.0 mA, the reference rising with temperature, the tank shunt and the inductors' temperature coefficient), with the drawn core extracted and all nine benches at all nine crossings (81 runs). Every run finished and every row was met at every crossing, the power included (17.5 mW at most, at ss_lowrc_cold_hv, against the 18 mW that the specification sets at typical only).
+The run below was made on 10adb41, the design with a 10 ohm resistor in series with M1's source bypass and 500 ns free runs, with the drawn core extracted and all nine benches at all nine crossings (81 runs, ``make crossings`` with ``--jobs 4``). Every run finished and every row was met at every crossing, the power included (17.5 mW at most, at ss_lowrc_cold_hv, against the 18 mW that the specification sets at typical only).
 
-- I_inj/I_osc is 0.40 (ff_hot_lv) to 0.75 (ss_cold_lv). With 3 dB less drive every crossing locked at all three channels, and the swing fell by at most 0.86 dB (ff_hot_lv).
-- The largest device voltage in lock is 1.717 V (ss_lowrc_cold_hv), with M1's gate to drain at 1.704 V there. Over the wake-up the largest is 1.934 V at ss_cold_hv, set by follower n's drain to source 14.8 ns after the enable edge, as it starts to conduct into its grounded load at 1.98 V. M1's own largest over the wake-up is 1.775 V (ss_lowrc_cold_hv), so the slow cold crossings no longer stress M1 during the wake-up beyond what they do in lock.
-- The smallest locked swing is 347 mV (ff_hot_lv), and the chosen code's free-running output is at least 268 mV there. Every code started and held a steady amplitude. The smallest phase margin is 61.5 degrees (the follower bias buffer at ff_highrc_cold).
+- I_inj/I_osc is 0.40 (ff_hot_lv) to 0.80 (ff_cold_hv). With 3 dB less drive every crossing locked at all three channels, and the swing fell by at most 0.93 dB (ff_hot_lv).
+- The largest device voltage in lock is 1.716 V (ss_lowrc_cold_hv), with M1's gate to drain at 1.703 V there. Over the wake-up the largest is 1.930 V at ss_cold_hv, where M1's own is 1.714 V, so it is set by another device turning on at 1.98 V, as on the earlier design (a follower). M1's own largest over the wake-up is 1.770 V (ss_lowrc_cold_hv).
+- The smallest locked swing is 340 mV (ff_hot_lv), and the chosen code's free-running output is at least 259 mV there. Every code started and held its amplitude within 1 dB over the last 200 ns of a 500 ns free run, so no code squegs at any crossing. The smallest phase margin is 61.5 degrees (ff_highrc_cold).
 
 .. crossings results begin
 
@@ -228,6 +228,11 @@ Notes
 2. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
 
 .. crossings results end
+
+Run before the series resistor on M1's source bypass
+----------------------------------------------------
+
+The previous run, made on 4479e2c with the same nine benches at the nine crossings and 200 ns free runs, had every row met. I_inj/I_osc was 0.40 to 0.75, the swing fell by at most 0.86 dB for 3 dB less drive (ff_hot_lv), the largest device voltage in lock was 1.717 V and over the wake-up 1.934 V (follower n at ss_cold_hv), and the smallest phase margin was 61.5 degrees. Its table was replaced by the run above.
 
 Run of the drawn core before the oscillator led
 -----------------------------------------------

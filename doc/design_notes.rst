@@ -22,6 +22,18 @@ Core
 - **The band plan sat 1 to 2 % above 2.44 GHz on the macro.** It had been centred on the core bench, whose estimated loads run 1.2 % low. Resizing C1, C2 and C_CM on the whole macro brought tt and ss within 0.8 %, but left ff_hot's code 11 1.1 % high while ss_cold's code 01 sat 0.8 % low, because the codes stepped 7.5 % over two codes against the 9 % from ss_cold to ff_hot (scratch free runs at the four corners). The bank was enlarged in steps. With both bits about 19 % larger in area, ff_hot's code 11 still sat 0.6 % high and tt and ss 0.5 to 0.7 % low, and with 3 dB less drive ff_hot held 2.38 GHz with only 5 MHz to spare (lock bench with `--drive 0.1061`). Bit 0 is now 40 % and bit 1 31 % larger in area than before, so that two steps of about 4.7 % cover the 9.5 % from ss_cold to ff_hot, and C1, C2 and C_CM were trimmed again. The chosen codes now free-run at 2.434 (tt), 2.434 (ss_cold), 2.439 (ss_hot) and 2.443 GHz (ff_hot), and the narrowest edge at 3 dB less drive keeps 7.7 MHz (sign-off run in .ci/run on 4479e2c, and the lock bench at -3 dB on the same design).
 - **The locked swing at ff_hot fell by 1.15 dB for 3 dB less drive once the others held.** At ff_hot the amplitude is current-limited, so the injection adds to it in proportion to the ratio, while at the cold corners the amplitude is voltage-limited and the fall was 0.3 dB. A shunt of about 2.4 kohm across v1 and v2 lowers the loaded Q and widens the lock (ss_cold from 4.4 to 5.8 % single-sided, lock bench), and M1's current now rises towards hot with the reference (Bias). The shunt was first made by cutting the follower gate-bias resistors from 5 to 1.2 kohm, which load the tank through the coupling MIMs, but that took the follower bias buffer's phase margin down to 36.4 degrees at ff_hot (stability bench), so it is now a poly resistor of its own across v1 and v2 in the buffer block, with both ends at the resonator's DC. A swing's fall printed from a 1.22 GHz run that had not locked would have measured an unlocked output, so the drive bench now fails its swing figures where either 1.22 GHz run is unlocked, with pytest cases. With M1 at 21 units the fall is at most 0.93 dB, at ff_hot (drive bench in the sign-off run in .ci/run on 4479e2c).
 
+M1's source node
+----------------
+
+M1's source s1 sits on its tail (21 units, 1.05 mA at tt) and a bypass to ground. M1 conducts over part of each cycle, so its mean current rises with the amplitude, and s1 rises until that mean equals the tail again. The tail is a current source, so it refills s1 but holds no voltage, and the node's only conductance at low frequency is M1's mean transconductance g_s. s1 therefore follows the amplitude with a time constant C_s / g_s and turns M1's gain down as it rises. Together with the tank's envelope, whose time constant is 2Q / w0 (about 0.9 ns at ss_cold), it is a second-order loop around the amplitude.
+
+- **The envelope mode.** We measured the loop by a 50 uA current step out of s1 in a free run and fitted the decaying ring of v1 - v2. At ss_cold, code 10, with 1.7 pF and no series resistor the mode rings at 195 MHz with a damping ratio of 0.67. With 5.1 pF it rings at 155 MHz with 0.33, and with 6.8 pF at 135 MHz with 0.26. Its natural frequency goes roughly as 1 / sqrt(C_s), and the fall of its decay rate with 1 / C_s gives g_s of about 4 mS, so C_s / g_s is about 0.4 ns with 1.7 pF (scratch runs on 62ac752 with the bypass as a parameter).
+- **Squegging.** A linearised two-state loop keeps a positive damping far beyond these capacitors, but the start-up transient is a large step. From start-up the 500 ns free runs squegged once the mode's damping fell to about 0.3. With 8.5 pF codes 10 and 11 at ss_cold held 1.3 and 7.7 dB of envelope ripple over the last 300 ns, and with 13.6 pF codes 01 and 10 at ss_hot held 2.5 and 5.8 dB, while 5.1 pF was steady everywhere (same scratch runs). We hold the mode's damping at 0.5 or more at every code and corner. With the final bypass it is 0.62 (ss_cold, code 11) to about 1 (step runs of every code at the four corners on 10adb41), and every code holds within 1 dB over the last 200 ns of a 500 ns free run at the four corners and the nine crossings (freerun bench in the sign-off run and the crossings record).
+- **The carrier on s1.** 1.7 pF is about 40 ohm at 2.3 GHz against M1's 1/gm of about 83 ohm, so s1 carries the carrier and degenerates M1. This makes the amplitude soft, and the soft amplitude is where the range comes from. A larger bypass holds s1 at the carrier and stiffens the amplitude. With 5.1 pF the single-sided range fell from 6.34 to 4.91 % at tt, from 5.76 to 4.32 % at ss_cold and from 6.46 to 4.92 % at ss_hot, and cutting M1's tail to 16 or 18 units won back only 0.3 points (lock bench at the four corners, scratch runs on 62ac752). Only ff_hot's low edge moved out, from 2.283 to 2.258 GHz.
+- **At the lock edges.** Near the low edge the injection pulls the locked amplitude down, and the locked state's own mode loses its damping. At ff_hot, code 11, locked at 2.290 GHz out (7 MHz inside the edge) with 1.7 pF alone, v1 - v2 was 528 mV against 1,130 mV at 2.44 GHz, and a 10 uA step out of s1 rang at 135 MHz with a damping of 0.22, against 0.86 at 2.300 GHz and 0.81 at 2.44 GHz. A 50 uA step knocked it out of lock. Beyond the edge the oscillator's own tone returns about 157 MHz above the carrier while the carrier's phase holds, and s1 carries the beat at 12 mV. There is no slower envelope oscillation (Benches, the alias of that beat). The same holds at every edge of the final design (datasheet, what ends each lock edge).
+- **The fix.** A resistor in series with the bypass acts at the carrier and leaves the envelope loop alone, because at 200 MHz the 1.7 pF is about 470 ohm. With 10 ohm the same run at 2.290 GHz locks at 627 mV, its mode rings at 85 MHz with a damping of 0.69, and ff_hot's low edge moves to 2.270 GHz. At ss_cold the envelope mode's damping stays at 0.63 to 0.64 for codes 10 and 11 with 20 ohm (step runs on 62ac752). 20 ohm widened every corner more (5.93 % at ss_cold to 7.68 % at ff_hot) but took the swing's fall at ff_hot for 3 dB less drive to 1.03 dB against the 1 dB of swing_drive, where 10 ohm gives 0.97 dB (lock and drive benches at the four corners, scratch runs on 62ac752 with an ideal resistor). xr_s1 is a 20 by 4.2 um poly resistor of about 10 ohm.
+- **The band plan.** The resistor lowers every code's free-running frequency by 0.1 to 0.3 %, so the chosen codes now free-run 0.14 to 0.42 % below 2.44 GHz. We did not re-centre. The lock ranges widened more at their low edges, and their middles sit at 2.438 to 2.451 GHz, so raising the codes would move the ranges up and take margin from 2.38 GHz at 3 dB less drive.
+
 Bias
 ----
 
@@ -108,4 +120,12 @@ Model
   3. Attempt 2 with the limiting lagged by 0.1 ns, the order of M1's source node (0.08 to 0.15 ns from its AC runs), and, separately, M1's current with a quadrature part set by the code's frequency against the passive resonance (scratch model runs with the parameters of attempt 2, against its transistor edges). The lag widened every range (ff_hot 8.05 against the transistors' 7.17 %, 12.3 %), and the quadrature part moved the band but not its width (7.97 %, 11.2 %).
   4. Attempt 2 fitted instead to runs with v1 and v2 forced to 0.55 to 1.2 times their free-running swing at f0, which also reach above A0. ss_cold is stiffer above A0 (1.28 at A0), but ff_hot widened to 8.15 % (13.7 %) and ss_cold fell to 5.61 % (2.8 %).
 
-  **What the model lacks.** At ff_hot the transistors lose lock at the low edge through an envelope oscillation, not a phase slip. At 2.280 GHz out the output phase stays within 6 degrees of the drive while the amplitude swings by 12 % at about 16 MHz, with s1 moving with it. The same run locks when ct is held at its DC level by a source or bypassed with 1 nF, or when 7 pF is added from s1 to ground. With ct bypassed the transistors lock from 2.245 to 2.650 GHz at ff_hot and at 2.277 and 2.610 GHz at tt, as wide as the model or wider (scratch runs at ff_hot and tt). The common-mode node and M1's second harmonic therefore narrow the transistors' range, most at ff_hot, and the model has neither. The row stays open in signoff/pending with attempt 2's figure.
+  **What the model lacked on that design.** At ff_hot the transistors lose lock at the low edge while the output phase stays within 6 degrees of the drive. We first read the amplitude as swinging by 12 % at about 16 MHz, with s1 moving with it, but that was the oscillator's own tone beating 157 MHz above the carrier, aliased by the means over blocks of input periods (Benches). The same run locks when ct is held at its DC level by a source or bypassed with 1 nF, or when 7 pF is added from s1 to ground. With ct bypassed the transistors lock from 2.245 to 2.650 GHz at ff_hot and at 2.277 and 2.610 GHz at tt, as wide as the model or wider (scratch runs at ff_hot and tt). The common-mode node and M1's second harmonic therefore narrow the transistors' range, most at ff_hot, and the model has neither. The row stays open in signoff/pending with attempt 2's figure.
+
+- **On the design with the series resistor on M1's source bypass, the model as built was 13.2 % wider than the transistors at ff_hot.** The whole miss was at the low edge (2.229 against 2.269 GHz). Near it the transistors' locked amplitude fell faster than the model's, 461 mV at the outputs at 2.279 GHz out against the model's 569 mV at 2.276 GHz, while both lost lock near 410 mV (model bench runs read again). The AC runs that the model bench already makes show the cause. The network does not look the same from M1's drain as from the pair's. The loop from M1's drain current back to its gate turns its phase faster with frequency than (v1 - v2) / i(v1) does, a Q of 4.34 against 3.34 at ff_hot and 5.44 against 4.55 at tt, and at ff_hot's low edge its magnitude is 1.10 of that at f0 where the pair's response is 0.90. The model had one resonator for both. The attempts, model bench runs at the four corners on the circuit of 10adb41, each against the same transistor edges:
+
+  1. The model as built, one resonator with the pair's Q: tt 1.35 %, ss_cold 1.55 %, ss_hot 5.57 % and ff_hot 13.22 %, the model wider at every corner.
+  2. One resonator with the loop's Q: tt 15.0 %, ss_cold 8.2 %, ss_hot 12.7 % and ff_hot 13.9 %, the model narrower at every corner.
+  3. The resonator voltage as the sum of the network's two responses: M1's current into a resonator with the loop's Q at the code's frequency, and the pair's current into one with the Q, passive resonance and peak impedance of its own response. Every parameter comes from the same AC runs. tt 8.7 %, ss_cold 2.5 %, ss_hot 5.4 % and ff_hot 7.4 %, the model narrower at every corner. The low edges agree within 10 MHz, and the model's high edges sit 7.5 to 37 MHz below the transistors'. This is the model as built.
+
+  A run with one resonator at the geometric mean of the two Qs was started and stopped before it gave a figure. The model still takes the loop's magnitude as that of a resonator, where the transistors' loop is stronger below f0 and weaker above it, which is where we would look if the high edges need to close.

@@ -5,12 +5,15 @@ The model is continuous in time. Its state is built from ``ddt`` and plain algeb
 Equations
 ~~~~~~~~~
 
-The differential resonator voltage x = v1 - v2 and its quadrature y rotate at the free-running frequency w0 of the selected code, and the tank loses a = w0 / 2Q. M1 is a conductance G(A) of the envelope A = sqrt(x^2 + y^2), and its current acts on both states, so that it carries no counter-rotating part:
+The differential resonator voltage x = v1 - v2 and its quadrature y are the sum of two responses of the network: (x_m, y_m) to M1's current and (x_p, y_p) to the pair's. Each rotates and loses as the network shows it to its source. M1's response rotates at the free-running frequency w0 of the selected code and loses a = w0 / 2Q, with Q that of M1's loop. The pair's rotates at w_p and loses a_p = w_p / 2Q_p, with the resonance and Q of (v1 - v2) / i(v1). M1 is a conductance G(A) of the envelope A = sqrt(x^2 + y^2) of the whole voltage, and its current acts on both states, so that it carries no counter-rotating part:
 
 .. code-block:: text
 
-   dx/dt = -w0 y - a (1 - b R G(A)) x + 2 a R i_inj
-   dy/dt =  w0 x - a (1 - b R G(A)) y
+   x = x_m + x_p,   y = y_m + y_p
+   dx_m/dt = -w0 y_m - a (x_m - b R G(A) x)
+   dy_m/dt =  w0 x_m - a (y_m - b R G(A) y)
+   dx_p/dt = -w_p y_p - a_p x_p + 2 a_p R i_inj
+   dy_p/dt =  w_p x_p - a_p y_p
    G(A)  = g_start (1 + (A / A_k)^n)^(-s / n),   R G(A0) = 1
 
 R is the peak of (v1 - v2) / i(v1), the impedance that the pair's current sees, and b is the bias, which follows en with the wake-up time constant. A0 is the free-running amplitude, s the stiffness of the limiting and n its knee. A_k is set by the other parameters so that the free-running amplitude is exactly A0. The injected current is the AC part of the pair's summed drain current, which goes as cosh of the differential pin voltage v_d over its mean, so the tail sets its DC:
@@ -21,7 +24,7 @@ R is the peak of (v1 - v2) / i(v1), the impedance that the pair's current sees, 
 
 For a drive of v_d = V sin(w_in t) its second harmonic is I_inj = 2 I_tail I2(V/V_k) / I0(V/V_k), which is V^2 / 4 V_k^2 of the tail for a weak drive and saturates at twice the tail.
 
-With x = r cos(w t + phi) the two equations are the amplitude equation of Stuart and Landau and the phase equation of Adler:
+Where the two responses have the same Q and resonance their sum is one resonator driven by both currents, and with x = r cos(w t + phi) the equations are the amplitude equation of Stuart and Landau and the phase equation of Adler:
 
 .. code-block:: text
 
@@ -45,8 +48,10 @@ The model bench makes every parameter at the corner it runs, from its own block 
      - block run
    * - f_code0 to f_code3
      - the band trim, run through all four codes: every code free-runs 100 ns from the operating point after a kick
-   * - q_loaded, R (r_tank)
-     - four AC runs at the operating point with a unit current into v1, v2, ct and s1, with M1's whole drain-current stamp taken out, and a pole fit of (v1 - v2) / i(v1)
+   * - q_injected, passive_ratio, R (r_tank)
+     - four AC runs at the operating point with a unit current into v1, v2, ct and s1, with M1's whole drain-current stamp taken out, and a pole fit of (v1 - v2) / i(v1): its Q, its resonance over the chosen code's f0, and its peak
+   * - q_loaded
+     - the same AC runs: M1's gate-source voltage for a unit drain current from v2 into s1, the loop that M1 closes, and the Q of its phase slope at f0, -(f0 / 2) d phase / df over f0 +- 1 %
    * - A0 (a_free), follower_gain, v_out, i_supply
      - a free run of the chosen code for 100 ns from the operating point after a kick, read over its last 40 ns
    * - g_start, stiffness
@@ -61,7 +66,7 @@ Agreement with the transistors
 
 The model bench follows the model's locked band outwards from the chosen code's frequency in 20 MHz steps and bisects each edge to 2.5 MHz, because far from the band a strong forced tone can quench the model's own tone, which would also read as locked. It searches the transistors' edges with the lock bench's measure (250 ns runs, the last 100 ns judged), each to 2.5 MHz. The low edge is tried first at the model's low edge, and steps of 10 MHz that double walk outwards while it locks and inwards while it does not until they bracket the edge. The high edge is searched the same way from the mirror image of the transistors' low edge about the free-running frequency. lock_error_pct is the difference of the two single-sided ranges as a percentage of the transistors'.
 
-The model meets the specification's 10 % at tt, ss_cold and ss_hot and misses it at ff_hot, where it is about 11 % wider than the transistors. At every corner the shunted runs show M1's current nearly flat in the amplitude, so the amplitude is soft, and the transistors' range lies at or above equation (4.7), not near r/2Q. The locked amplitude at the edges bears this out: about 0.6 A0 at tt and 0.65 to 0.72 A0 at ff_hot on the transistors, where a held amplitude would stay at A0. The miss at ff_hot is at the low edge. There the transistors lose lock in an envelope oscillation at about 16 MHz with the phase held, and the same run locks when the common-mode node ct is held at its DC level, so the common-mode network narrows the transistors' range, and the model has no common-mode node. The attempts and the runs that showed this are in the design notes.
+The model meets the specification's 10 % at every corner, and is narrower than the transistors at each. M1's loop turns its phase faster with frequency than the pair's response (a Q of 4.3 against 3.3 at ff_hot and 5.4 against 4.6 at tt), and with one resonator for both at the pair's Q the model was 13 % wider than the transistors at ff_hot, with the whole miss at the low edge. With the two responses the low edges agree within about 10 MHz, and the model's high edges sit below the transistors'. The model still takes the loop's magnitude as that of a resonator, where the transistors' loop is stronger below f0 and weaker above it. At every corner the shunted runs show M1's current nearly flat in the amplitude, so the amplitude is soft, and the transistors' range lies above equation (4.7). The attempts and the runs that showed this are in the design notes.
 
 .. model records begin
 

@@ -131,7 +131,7 @@ The rest of the macro is simulated as schematic, with estimated routing from the
 
 ## Behavioural model
 
-model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage and its quadrature form a resonator, and M1 is a conductance of their envelope, so the amplitude follows a Stuart-Landau equation and the phase Adler's. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner. M1's limiting, and with it how stiff the amplitude is, is fitted to M1's fundamental in the free run and in four runs with a resistor from v1 to v2 that pull the amplitude down to about half. The datasheet gives the equations, the parameters and the records made with the model.
+model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage is the sum of the network's response to M1's current and its response to the pair's, each an in-phase and quadrature pair with the Q and resonance that the network shows that source. M1 is a conductance of the whole voltage's envelope, so the amplitude follows a Stuart-Landau equation and the phase Adler's. M1's loop, from its drain current back to its gate, turns its phase faster with frequency than the pair's response does (a Q of 4.3 against 3.3 at ff_hot), and one resonator for both had made the model 13 % wider than the transistors there. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner. M1's limiting, and with it how stiff the amplitude is, is fitted to M1's fundamental in the free run and in four runs with a resistor from v1 to v2 that pull the amplitude down to about half. The datasheet gives the equations, the parameters and the records made with the model.
 
 The model's single-sided locking range agrees with the transistors' within the specification's 10 % at tt, ss_cold and ss_hot, and is about 11 % wider at ff_hot (Results). There the transistors lose lock at the low edge in an envelope oscillation that the common-mode node takes part in, and the model has no common-mode node. Four attempts on this design are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
 
@@ -147,6 +147,7 @@ doc/datasheet.rst holds the pins, the operating conditions, every row with its w
 | `make phase-noise` | the phase-noise estimate from .noise at tt | a minute |
 | `make drive-sweep` | the lock and locked benches at 0, -3 and -6 dB of drive at the four corners, then the pi network at each corner's trimmed band code | about 20 minutes on three threads |
 | `make model-records` | the model's locking range against drive and its lock and swing against output frequency, with the parameters of the run in MODEL_RUN | about 10 minutes on two threads |
+| `make envelope` | a free run of every code at the four corners with a 50 uA step out of M1's source, and the ring of the envelope mode that s1 and the tank make (design notes, M1's source node) | about 8 CPU-minutes |
 | `make edges` | one run 5 MHz beyond each edge that the lock bench in EDGES_RUN (default build/signoff/sasilo) found, at the four corners, and how its lock ends there | about 2 minutes on two threads |
 
 ## Sign-off benches
@@ -155,7 +156,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 
 | bench | configuration | what it runs | figures |
 |---|---|---|---|
-| freerun | sasilo | each band code for 200 ns from the enable edge with no drive, read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv (smallest of every code), chosen_swing_mv (the code nearest 2.44 GHz), band_code |
+| freerun | sasilo | each band code for 500 ns from the enable edge with no drive, steady within 1 dB cycle to cycle over the last 200 ns and read over the last 50 ns | started, f_code0_ghz to f_code3_ghz, swing_mv (smallest of every code), chosen_swing_mv (the code nearest 2.44 GHz), band_code |
 | lock | sasilo | band trim, then the low edge bisected between the trimmed frequency and 2.20 GHz and the high edge searched from the low edge's mirror image towards 2.70 GHz, each to 5 MHz, 250 ns a run | low_ghz, high_ghz, single_sided_pct, band_code |
 | locked | sasilo | band trim, then 1.19, 1.22 and 1.25 GHz in, 130 ns a run | locked, swing_mv, imbalance_db, phase_error_deg, spur_dbc, power_mw, terminal_max_v, i_inj_ma, i_osc_ma, inj_ratio |
 | wake | sasilo | band trim, then three wake-ups of 300 ns from power-down with the drive on; terminal voltages of each device from the instant its drain current first reaches 10 % of its settled value to the end of each run | time_ns, gate_settle_ns, terminal_max_v, m1_terminal_max_v, band_code |
@@ -163,7 +164,7 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | idle | sasilo | 100 ns active, then en low, supply current over the last 100 ns of 600 ns | off_ua and the current of each branch |
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
-| model | sasilo | band trim, a free run of the chosen code and four more with 20, 10, 6 and 4.5 times r_tank from v1 to v2, AC runs at the operating point into v1, v2, ct and M1's source, the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, equation (4.7) and r/(2Q) at the bench's ratio and Q, the shunted runs' amplitudes and currents, and every model parameter |
+| model | sasilo | band trim, a free run of the chosen code and four more with 20, 10, 6 and 4.5 times r_tank from v1 to v2, AC runs at the operating point into v1, v2, ct and M1's source (the pair's response and M1's loop), the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, equation (4.7) and r/(2Q) at the bench's ratio and Q, the shunted runs' amplitudes and currents, and every model parameter |
 | core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
 
 A trim free-runs a code for 100 ns from the operating point with en high and a 100 ps current kick on v1. The oscillator is steady within 10 ns of the kick. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Each code adds bank capacitance, so the frequency falls from code to code, and the trim runs code 10 first and walks towards 2.44 GHz until it has passed it, which takes two runs at every corner. A code that is not steady, or frequencies out of that order, send the trim through all four codes, and the model bench always runs all four because its model takes every code's frequency. Trims, lock searches, free runs and wake-ups run at an 8 ps step, and the locked, swing and model block runs at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
