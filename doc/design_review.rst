@@ -135,12 +135,12 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR25
      - The model followed equation (4.7) where the transistors might not. In a scratch run of a rebalanced design it gave 6.01 % at ss_cold against the transistors' 4.67 %, near r/(2Q), the range of a held amplitude.
      - high
-     - M1's limiter in the model is fitted to its in-phase fundamental from the free run and four runs shunted from v1 to v2, which reach down to about half of A0 at every corner. On this design the fit gives a stiffness at A0 of 0.79 to 1.14, near a held current rather than a held amplitude, and the transistors' range lies at or above equation (4.7) at every corner. The model is within 3 % of the transistors at tt, ss_cold and ss_hot and 10.8 % wide at ff_hot, where the common-mode node narrows the transistors' range (design notes, Model).
+     - M1's limiter in the model is fitted to its in-phase fundamental from the free run and four runs shunted from v1 to v2, which reach down to about half of A0 at every corner. On this design the fit gives a stiffness at A0 of 0.79 to 1.14, near a held current rather than a held amplitude, and the transistors' range lies at or above equation (4.7) at every corner. On that design the model was within 3 % of the transistors at tt, ss_cold and ss_hot and 10.8 % wide at ff_hot, which DR31 took up.
      - the model row at every corner in the sign-off run; the drive sweep at the four corners against (4.7) and r/(2Q) (datasheet, drive)
    * - DR31
      - At ff_hot the low lock edge came with what read as a slow envelope oscillation with s1 moving, and the model, with no such state, was 10.8 % wider there. 1.7 pF on s1 is about 40 ohm at 2.3 GHz against M1's 1/gm of about 83 ohm, and M1's self-bias loop had been sized only against squegging (10 pF at 90 MHz, 3.4 pF at 110 MHz with M1 at 0.35 mA), never designed as a loop.
      - high
-     - M1's source node is argued as a loop in the design notes. A step out of s1 shows its envelope mode at 135 to 210 MHz, whose damping falls with the bypass, and free runs squegged from start-up once it fell to about 0.3. The bypass stays at 1.7 pF, with a damping of 0.62 to about 1 at every code and corner, because a larger one stiffens the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with it acts at the carrier and damps the locked state near the edges (0.22 to 0.69 at ff_hot, 7 MHz inside the old low edge), and every corner's range widened. The slow oscillation was the own tone's 157 MHz beat, aliased by means over blocks of input periods, and every edge ends in the own tone returning. The model sums the network's responses to M1 and to the pair, and agrees within 8.7 % at every corner.
+     - M1's source node is argued as a loop in the design notes. A step out of s1 shows its envelope mode at 60 to 230 MHz, whose damping falls with the bypass, and free runs squegged from start-up once it fell to about 0.3. The bypass stays at 1.7 pF, with a damping of 0.67 to about 1 at every code and corner, because a larger one stiffens the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with it acts at the carrier and damps the locked state near the edges (0.22 to 0.69 at ff_hot, 7 MHz inside the old low edge), and every corner's range widened. The slow oscillation was the own tone's 157 MHz beat, aliased by means over blocks of input periods, and every edge ends in the own tone returning. The model sums the network's responses to M1 and to the pair, and agrees within 8.7 % at every corner.
      - 500 ns free runs of every code at the four corners (freerun bench) and the nine crossings (crossings record); ``make envelope``; the model row at every corner; the datasheet's table of what ends each edge (``make edges``)
    * - DR32
      - The specification gives the inductors a Q of 8, and ours carry the top metal's coefficient (Q 10.5 at -40 C and 6.6 at 85 C), which widens the range at the hot corners and raises the swing at the cold ones against a flat 8. No run of the project showed every row with the specification's inductors.

@@ -41,31 +41,31 @@ Results
 
 .. phase noise results begin
 
-Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-21 19:31 UTC on b7074cf at tt with band code 10, sasilo_core extracted and the other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml phase_noise --corner tt --samples 0 -j 1 --out build/signoff/tank/phase_noise``, run 2026-12-22 01:00 UTC on 89684b1 with uncommitted changes at tt with band code 10, sasilo_core extracted and the other blocks as schematic. Written by python/sasilo/noise.py, so it is not edited by hand.
 
 ================================  =================  ====================================
 item                              value              from
 ================================  =================  ====================================
-free-running frequency, code 10   2.4366 GHz         free run
-passive tank, differential pole   2.4283 GHz         AC run, M1 taken out
-loaded Q                          4.58               AC run, M1 taken out
+free-running frequency, code 10   2.4320 GHz         free run
+passive tank, differential pole   2.4278 GHz         AC run, M1 taken out
+loaded Q                          4.59               AC run, M1 taken out
 differential peak resistance R_d  835 ohm            AC run, M1 taken out
-noise current across the tank     18.18 pA/sqrt(Hz)  .noise at the free-running frequency
-v1 - v2, free-running             925 mV peak        free run, last 40 ns
-v1 - v2, locked at 1.22 GHz in    1305 mV peak       locked run, last 40 ns
+noise current across the tank     17.93 pA/sqrt(Hz)  .noise at the free-running frequency
+v1 - v2, free-running             911 mV peak        free run, last 40 ns
+v1 - v2, locked at 1.22 GHz in    1299 mV peak       locked run, last 40 ns
 res_high_po noise against 4kTR    1.0000             4992 ohm, 1 to 2 MHz
 ================================  =================  ====================================
 
 ====================================  ==============================
 noise source                          share of the noise density (%)
 ====================================  ==============================
-push-push pair                        44.6
-drive source, 50 ohm a side           20.1
-M1                                    15.4
-bias block                            7.8
-inductor losses                       4.7
+push-push pair                        45.5
+drive source, 50 ohm a side           20.4
+M1                                    13.1
+bias block                            8.9
+inductor losses                       4.6
 cascode                               3.8
-output buffer                         2.6
+output buffer                         2.7
 input bias                            0.7
 bank switches and other core devices  0.3
 other bench resistors                 0.0
@@ -74,8 +74,8 @@ other bench resistors                 0.0
 ===================================  =================  ===================  ====================
 estimate                             v1 - v2 (mV peak)  L at 1 MHz (dBc/Hz)  L at 10 MHz (dBc/Hz)
 ===================================  =================  ===================  ====================
-free-running, at its own amplitude   925                -107.2               -127.2
-same noise, at the locked amplitude  1305               -110.2               -130.2
+free-running, at its own amplitude   911                -107.2               -127.2
+same noise, at the locked amplitude  1299               -110.3               -130.3
 ===================================  =================  ===================  ====================
 
 .. phase noise results end

@@ -94,7 +94,7 @@ In the figure, solid lines are the AC runs and dashed lines the closed form with
 
 .. pi network results begin
 
-Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-21 19:29 UTC on bd513d4 at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X45 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85, X58 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
+Figures of ``signoff sim sweeps/tank.toml pi_network --corner tt --samples 0 -j 1 --out build/signoff/tank/pi_network``, run 2026-12-22 01:00 UTC on 89684b1 at tt with band code 10, sasilo_core extracted and the other blocks as schematic. The run without C_CM took out X45 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85, X58 ct vss sky130_fd_pr__cap_mim_m3_1 l=19.85 w=19.85 from a copy of the netlist. Written by python/sasilo/pinet.py with doc/plots/pi_network.png, so it is not edited by hand.
 
 =====================  =========  ============  ==================
 element                with C_CM  without C_CM  from
@@ -103,14 +103,14 @@ L/2, each half         6 nH       6 nH          netlist
 series R of each half  11.50 ohm  11.50 ohm     Q of 8 at 2.44 GHz
 choke                  10 nH      10 nH         netlist
 series R of the choke  19.16 ohm  19.16 ohm     Q of 8 at 2.44 GHz
-C1, all of v1          708.9 fF   708.9 fF      fit to the AC run
-C2, all of v2          678.9 fF   678.9 fF      fit to the AC run
+C1, all of v1          708.7 fF   708.7 fF      fit to the AC run
+C2, all of v2          678.3 fF   678.3 fF      fit to the AC run
 C_ct, all of ct        2138.2 fF  538.2 fF      fit to the AC run
-C12, v1 to v2          16.8 fF    16.8 fF       fit to the AC run
-G1                     51.5 uS    51.5 uS       fit to the AC run
-G2                     743.6 uS   743.6 uS      fit to the AC run
+C12, v1 to v2          17.2 fF    17.2 fF       fit to the AC run
+G1                     61.3 uS    61.3 uS       fit to the AC run
+G2                     743.0 uS   743.0 uS      fit to the AC run
 G_ct                   271.1 uS   271.1 uS      fit to the AC run
-G12, v1 to v2          312.3 uS   312.3 uS      fit to the AC run
+G12, v1 to v2          309.4 uS   309.4 uS      fit to the AC run
 =====================  =========  ============  ==================
 
 ============  ===========  =======  ===========  =============  ==========  =================
@@ -118,34 +118,34 @@ case          source       f (GHz)  abs Z (ohm)  abs Z_T (ohm)  Z_T/Z (dB)  phas
 ============  ===========  =======  ===========  =============  ==========  =================
 with C_CM     AC run       2.38     218          196            -0.93       -2.3
 with C_CM     AC run       2.44     222          200            -0.89       -5.3
-with C_CM     AC run       2.50     214          196            -0.76       -8.6
+with C_CM     AC run       2.50     214          196            -0.75       -8.6
 with C_CM     closed form  2.38     219          197            -0.93       -2.3
-with C_CM     closed form  2.44     222          200            -0.90       -5.3
-with C_CM     closed form  2.50     213          195            -0.77       -8.6
-without C_CM  AC run       2.38     208          206            -0.06       +28.6
-without C_CM  AC run       2.44     219          199            -0.79       +26.2
-without C_CM  AC run       2.50     218          184            -1.47       +24.1
-without C_CM  closed form  2.38     208          207            -0.06       +28.5
+with C_CM     closed form  2.44     222          200            -0.89       -5.3
+with C_CM     closed form  2.50     213          195            -0.76       -8.6
+without C_CM  AC run       2.38     208          206            -0.07       +28.6
+without C_CM  AC run       2.44     219          199            -0.80       +26.2
+without C_CM  AC run       2.50     218          184            -1.47       +24.0
+without C_CM  closed form  2.38     209          207            -0.06       +28.5
 without C_CM  closed form  2.44     218          199            -0.79       +26.2
-without C_CM  closed form  2.50     217          184            -1.46       +24.2
+without C_CM  closed form  2.50     217          183            -1.46       +24.2
 ============  ===========  =======  ===========  =============  ==========  =================
 
 ============  ===========  ============  ==========  ========  ==========
 case          source       response      pole (GHz)  loaded Q  peak (ohm)
 ============  ===========  ============  ==========  ========  ==========
-with C_CM     AC run       Z at v1       2.4270      4.01      221
-with C_CM     AC run       differential  2.4283      4.58      835
-with C_CM     closed form  Z at v1       2.4228      3.96      221
-with C_CM     closed form  differential  2.4231      4.53      835
-without C_CM  AC run       Z at v1       2.4695      3.89      219
-without C_CM  AC run       differential  2.4277      4.55      829
-without C_CM  closed form  Z at v1       2.4655      3.86      218
-without C_CM  closed form  differential  2.4225      4.50      829
+with C_CM     AC run       Z at v1       2.4278      4.59      209
+with C_CM     AC run       differential  2.4278      4.59      835
+with C_CM     closed form  Z at v1       2.4228      4.54      209
+with C_CM     closed form  differential  2.4228      4.54      835
+without C_CM  AC run       Z at v1       2.4272      4.55      199
+without C_CM  AC run       differential  2.4272      4.55      829
+without C_CM  closed form  Z at v1       2.4220      4.50      200
+without C_CM  closed form  differential  2.4220      4.50      829
 ============  ===========  ============  ==========  ========  ==========
 
-With C_CM the centre tap carries 2.138 pF, and the lossless common-mode null sits at 2.266 GHz. The differential resonance of the fitted network (C + 2 C12 on each side, with C the mean of C1 and C2) is at 2.409 GHz, where the balancing value is 1.892 pF. C_CM's two MIMs add 1.600 pF (the difference between the two runs), where 1.353 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.76 to -0.70 dB and -3.5 to +2.0 degrees over 2.38 to 2.50 GHz.
+With C_CM the centre tap carries 2.138 pF, and the lossless common-mode null sits at 2.266 GHz. The differential resonance of the fitted network (C + 2 C12 on each side, with C the mean of C1 and C2) is at 2.408 GHz, where the balancing value is 1.892 pF. C_CM's two MIMs add 1.600 pF (the difference between the two runs), where 1.354 pF would put the null on the differential resonance. With C_ct at the balancing value, the closed form gives -0.76 to -0.70 dB and -3.5 to +1.9 degrees over 2.38 to 2.50 GHz.
 
-M1's transconductance was 12.50 mS at 2.44 GHz, and 5.3e-03 of the largest admittance was left non-reciprocal after its removal. Setting Y21 to Y12 on the 2x2 of v1 and v2 alone reads a loaded Q of 4.60 and a peak of 247 ohm for Z with C_CM.
+M1's transconductance was 12.50 mS at 2.44 GHz, and 5.6e-03 of the largest admittance was left non-reciprocal after its removal. Setting Y21 to Y12 on the 2x2 of v1 and v2 alone reads a loaded Q of 5.12 and a peak of 234 ohm for Z with C_CM.
 
 .. pi network results end
 

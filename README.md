@@ -27,7 +27,7 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 | sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
 | model | model/sasilo.va | behavioural model with the macro's pins, compiled by OpenVAF |
 
-The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models in models/inductors.spice with a Q of 8 at 27 C, which carry the top metal's temperature coefficient (Q about 10.5 at -40 C and 6.6 at 85 C), and sit outside the drawn core.
+The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models in models/inductors.spice with a Q of 8 at 27 C, which carry the top metal's temperature coefficient (Q about 10.5 at -40 C and 6.6 at 85 C), and sit outside the drawn core. A corner's parameter inductor_tc1 = 0 holds their Q at 8 at every temperature, as the specification gives it (crossings/flat_q.toml).
 
 The macro has no logic. Enable and band code are pins driven from outside, so there is no logic bench, OpenROAD flow or logic fault.
 
@@ -46,19 +46,21 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 
 | item | value |
 |---|---|
-| M1 | 70 um, 1.0 mA tail at tt, source bypass 1.7 pF |
+| M1 | 70 um, 1.0 mA tail at tt, source bypass 1.7 pF behind a 10 ohm poly resistor |
 | pair M2, M2' | 200 um each, 2 mA tail at tt, source bypass 10 pF |
 | cascode | 100 um, gate at vdd |
 | followers | 160 um each, AC-coupled, each in its own p-well over deep n-well |
-| C1, C2, C_CM | MIM squares of 11.22, 12.95 and two of 20.13 um |
-| band bank | MIM squares of 6.55 (bit 0) and 9.28 um (bit 1) on v1 and v2, 9.28 and 13.1 um on ct |
+| C1, C2, C_CM | MIM squares of 10.73, 12.53 and two of 19.85 um |
+| band bank | MIM squares of 7.09 (bit 0) and 9.73 um (bit 1) on v1 and v2, 10.04 and 13.74 um on ct |
 | tank shunt | poly resistor of about 3.2 kohm across v1 and v2, in the buffer block |
 | reference | 50 uA unit at tt, rising by 6 to 15 % from -40 to 85 C at each process corner |
 | tank | 12 nH in two uncoupled halves, choke 10 nH, Q of 8 at 27 C, 10.5 at -40 C, 6.6 at 85 C |
 
 The internal enable line enb, loaded by every power-down switch, switches within 0.6 ns (10 to 90 %, either edge) at the four corners, and the supply current falls below 20 uA 32 to 49 ns after en goes low (benches/enable.sp at the sign-off corners, run through signoff sim on 4479e2c).
 
-The oscillator leads its injection. With M1's tail at 1.0 mA and the pair's at 2 mA, I_inj/I_osc is 0.39 to 0.78 over the corners, and the chosen code free-runs at 302 to 372 mV at the output against 389 to 415 mV locked (corner table below). With 3 dB less drive the locked swing at 1.22 GHz in falls by 0.33 to 0.93 dB, and all three channels stay locked. At the cold corners the amplitude meets a voltage limit just above its free-running value, because the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator's DC. Below that value M1's current stays nearly flat at every corner, so the amplitude is soft where the lock edges lie (model bench, stiffness 0.79 to 1.14). At the hot corners the injection adds to the amplitude in proportion to the ratio, which is why the swing's fall is largest at ff_hot. The reference's unit rises with temperature, so M1 runs harder where the inductors' Q is lowest without more stress where it is highest. A 3.2 kohm shunt across the tank lowers the loaded Q, so that the lock range holds with less drive.
+The oscillator leads its injection. With M1's tail at 1.0 mA and the pair's at 2 mA, I_inj/I_osc is 0.39 to 0.79 over the corners, and the chosen code free-runs at 294 to 371 mV at the output against 385 to 411 mV locked (corner table below). With 3 dB less drive the locked swing at 1.22 GHz in falls by 0.34 to 0.97 dB, and all three channels stay locked. At the cold corners the amplitude meets a voltage limit just above its free-running value, because the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator's DC. Below that value M1's current stays nearly flat at every corner, so the amplitude is soft where the lock edges lie (model bench, stiffness 0.76 to 1.07). At the hot corners the injection adds to the amplitude in proportion to the ratio, which is why the swing's fall is largest at ff_hot. The reference's unit rises with temperature, so M1 runs harder where the inductors' Q is lowest without more stress where it is highest. A 3.2 kohm shunt across the tank lowers the loaded Q, so that the lock range holds with less drive.
+
+M1's source node closes a loop around the amplitude with the tank's envelope, a mode at 60 to 230 MHz whose damping falls as the bypass grows (`make envelope`). The free runs squegged from start-up once that damping fell to about 0.3 (8.5 pF at ss_cold). The bypass stays at 1.7 pF, which with its series resistor keeps the damping at 0.67 to about 1 at every code and corner, and its carrier ripple on s1 keeps the amplitude soft. A larger bypass stiffened the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with the bypass acts at the carrier only. It damps the locked state near the lock edges and widened the range at every corner, most at ff_hot's low edge (2.283 to 2.270 GHz). Every edge ends with the oscillator's own tone returning 160 to 204 MHz from the carrier while the carrier's phase holds, and none with a phase slip or a slow envelope oscillation (datasheet, what ends each lock edge). The design notes give the argument and the runs.
 
 ## Results
 
@@ -111,13 +113,13 @@ Figures of each corner from the bench logs of `signoff run signoff/sasilo.toml a
 The code frequencies, the code used and the free-running swing of that code are from the freerun bench, and a bench whose own band trim chose another code is named beside it. The lock range is from the lock bench. The locked swing (smaller side, worst channel) and the currents are from the locked bench; I_inj and I_osc are the 2f_in components of the cascode's and M1's drain currents, locked at 1.22 GHz in. The swing's fall from the nominal drive to 3 dB less at 1.22 GHz in, and the lock of all three channels at 3 dB less, are from the drive bench. The wake-up terminal max is the wake bench's terminal_max_v.
 <!-- end of corners -->
 
-Every bench chose the same code at a corner. The band plan is centred on the whole macro with the extracted core, and each chosen code free-runs within 0.25 % of 2.44 GHz. Two code steps of about 4.7 % cover the 9.5 % between ss_cold and ff_hot. With 3 dB less drive the lock reaches 2.5 to 4.3 % from the trimmed frequency, and the three channels hold with 7.7 MHz to spare at the narrowest edge, ss_cold's lower one (lock bench with `--drive 0.1061` at the four corners, through signoff sim on the circuits of 529a3d6, not in CI).
+Every bench chose the same code at a corner. The band plan is centred on the whole macro with the extracted core, and each chosen code free-runs 0.14 to 0.42 % below 2.44 GHz, while the lock ranges' middles sit at 2.438 to 2.452 GHz. Two code steps of about 4.7 % cover the 9.5 % between ss_cold and ff_hot. With 3 dB less drive the lock reaches 2.7 to 4.6 % from the trimmed frequency, and the three channels hold with 12.6 MHz to spare at the narrowest edge, tt's upper one, and 14.2 MHz at the narrowest lower edge, ss_cold's (`make drive-sweep` at the four corners on 318e022, not in CI).
 
-Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. One row is not met. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench). The model is within 0.89 % of the transistors at tt, 1.06 % at ss_cold and 2.71 % at ss_hot, and 10.83 % wider at ff_hot. The row stands in signoff/pending with its reason, so the sign-off of signoff/sasilo.toml ends SIGNOFF OPEN. Every other row of the specification is met, and every part of it is built. The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing.
+Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. Every row of the specification is met, and every part of it is built, so both configurations sign off with SIGNOFF PASS. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench), and is at most 8.74 % (tt). The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing. signoff/pending holds one find of the project's own, the follower's deep n-well that a layout of the buffer must draw.
 
 ## Release
 
-We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 2071392 (2026-12-21), the final design. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It took 18.0 minutes on 8 cores and 5363 s of user plus system time. It ended SIGNOFF FAIL. lock and faults passed (2 of 2 planted circuit faults caught), and spec passed 23 of 24 rows. model_agreement failed with 10.83 % at ff_hot (0.89 % at tt, 1.06 % at ss_cold and 2.71 % at ss_hot), because a release counts an open row as failed. The locked limits file holds no out-of-reach record for that row, so no release stands on this design. Every other binding row is met. The commits after 2071392 change documents, generated tables and plots, and the scripts outside the sign-off that make the drive sweep, the pi-network section and the datasheet, with their pytest cases. They change no circuit, sign-off bench or limit, and the CI runs on a937643 and 2bc0da6 gave the same row figures.
+We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 318e022 (2026-12-22), the final circuit and model. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It ended SIGNOFF PASS, with every row met (model_agreement at 8.74 %, at tt) and both planted circuit faults caught. It took 12.1 minutes on 8 cores and 4598 s of user plus system time. `signoff run signoff/sasilo_core.toml --release` on the same commit also ended SIGNOFF PASS (DRC, LVS, extraction, core_function at the four corners and the planted layout fault) in 18 s. The commits after 318e022 change documents, generated tables and plots, and the scripts outside the sign-off (make envelope, with its pytest cases). They change no circuit, sign-off bench, model or limit.
 
 ## Layout
 
@@ -133,7 +135,7 @@ The rest of the macro is simulated as schematic, with estimated routing from the
 
 model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage is the sum of the network's response to M1's current and its response to the pair's, each an in-phase and quadrature pair with the Q and resonance that the network shows that source. M1 is a conductance of the whole voltage's envelope, so the amplitude follows a Stuart-Landau equation and the phase Adler's. M1's loop, from its drain current back to its gate, turns its phase faster with frequency than the pair's response does (a Q of 4.3 against 3.3 at ff_hot), and one resonator for both had made the model 13 % wider than the transistors there. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner. M1's limiting, and with it how stiff the amplitude is, is fitted to M1's fundamental in the free run and in four runs with a resistor from v1 to v2 that pull the amplitude down to about half. The datasheet gives the equations, the parameters and the records made with the model.
 
-The model's single-sided locking range agrees with the transistors' within the specification's 10 % at tt, ss_cold and ss_hot, and is about 11 % wider at ff_hot (Results). There the transistors lose lock at the low edge in an envelope oscillation that the common-mode node takes part in, and the model has no common-mode node. Four attempts on this design are recorded in doc/design_notes.rst, and the row stays open in signoff/pending with its figure.
+The model's single-sided locking range agrees with the transistors' within the specification's 10 % at every corner, and is narrower at each: 8.74 % at tt, 2.48 % at ss_cold, 5.35 % at ss_hot and 7.43 % at ff_hot (Results). The low edges agree within about 10 MHz, and the model's high edges sit 7.5 to 37 MHz below the transistors'. Three attempts on this design are recorded in doc/design_notes.rst.
 
 ## Datasheet
 
@@ -179,7 +181,7 @@ Three planted faults come with the parts they test. tests/faults/pfet_line_to_vs
 
 ## Crossings
 
-Before the corners counted as closed, each block's shortest bench ran once at the crossings of the ranges: slow and cold at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors at both temperature ends. `make crossings` runs them outside CI from crossings/sasilo.toml, and doc/crossings.rst records every result with the run that made it. On 4479e2c all nine benches met every row at all nine crossings, the power and the drive bench's rows included. The largest device voltage over a wake-up was 1.934 V (follower n turning on at ss_cold_hv), and in lock 1.717 V (ss_lowrc_cold_hv).
+Before the corners counted as closed, each block's shortest bench ran once at the crossings of the ranges: slow and cold at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors at both temperature ends. `make crossings` runs them outside CI from crossings/sasilo.toml, and doc/crossings.rst records every result with the run that made it. On 10adb41, the circuit of the release, all nine benches met every row at all nine crossings, the power and the drive bench's rows included, and every code held its amplitude within 1 dB over the last 200 ns of a 500 ns free run. The largest device voltage over a wake-up was 1.930 V (ss_cold_hv, not M1), and in lock 1.716 V (ss_lowrc_cold_hv).
 
 The specification gives the inductors a Q of 8, where the models carry the top metal's temperature coefficient. models/inductors.spice takes the coefficient from the parameter inductor_tc1, which a corner's params may set to 0 to hold Q at 8 at every temperature. `make flat-q` runs every bench of signoff/sasilo.toml with the same runner at four corners of crossings/flat_q.toml, the sign-off corners with that parameter (about 64 CPU-minutes, estimated from the bench times below). doc/crossings.rst describes the run and will hold its record. It has not been run on the final design.
 
