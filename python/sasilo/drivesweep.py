@@ -118,17 +118,20 @@ def run(config, corner, bench, logs, made):
     """One signoff sim run, with its output in logs and a record of its times, exit status and CPU time."""
     folder = logs / corner
     folder.mkdir(parents=True, exist_ok=True)
-    record = folder / f"{bench}.run"
+    return timed(command(config, corner, bench), folder / f"{bench}.log", folder / f"{bench}.run", made)
+
+
+def timed(arguments, log, record, made):
+    """Runs a command from the project's root with its output in log; its times, exit status and CPU time go to record."""
     record.unlink(missing_ok=True)
     started, clock = now(), datetime.datetime.now(datetime.timezone.utc)
-    with open(folder / f"{bench}.log", "w") as stream:
-        process = subprocess.Popen(command(config, corner, bench), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         # wait4 rather than wait, because its usage counts every process of the run that was waited for
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    fields = dict(started=started, finished=now(), exit=process.returncode, commit=made,
+    fields = dict(started=started, finished=now(), exit=os.waitstatus_to_exitcode(status), commit=made,
                   wall_s=f"{(datetime.datetime.now(datetime.timezone.utc) - clock).total_seconds():.1f}",
-                  cpu_s=f"{usage.ru_utime + usage.ru_stime:.1f}", command=shlex.join(command(config, corner, bench)))
+                  cpu_s=f"{usage.ru_utime + usage.ru_stime:.1f}", command=shlex.join(arguments))
     record.write_text("".join(f"{key}: {value}\n" for key, value in fields.items()))
     return fields
 

@@ -1,6 +1,4 @@
 import argparse
-import datetime
-import os
 import re
 import shlex
 import subprocess
@@ -13,7 +11,7 @@ import numpy as np
 
 from . import measure, results
 from .bench import LOCK_RESOLUTION, LOCK_STOP, ROOT, SEARCH_STEP, guarded, show, simulate
-from .drivesweep import SweepError, corners, library_cells
+from .drivesweep import SweepError, corners, library_cells, now, timed
 
 CONFIG = "sweeps/edges.toml"
 BENCH = "beyond"
@@ -112,10 +110,6 @@ def command(corner, edge, code, f_out):
             "-D", f"code={code}", "-D", f"f_out={f_out:.0f}", "--out", str(out_folder(corner, edge).relative_to(ROOT))]
 
 
-def now():
-    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
-
-
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "models", "python", "signoff",
@@ -127,18 +121,7 @@ def run(corner, edge, code, f_out, made):
     """One signoff sim run with its output and a record of its times, exit status and CPU time in LOGS."""
     logs = ROOT / LOGS
     logs.mkdir(parents=True, exist_ok=True)
-    record = logs / f"{corner}_{edge}.run"
-    record.unlink(missing_ok=True)
-    started, clock = now(), datetime.datetime.now(datetime.timezone.utc)
-    with open(logs / f"{corner}_{edge}.log", "w") as stream:
-        process = subprocess.Popen(command(corner, edge, code, f_out), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
-        # wait4 rather than wait, because its usage counts every process of the run that was waited for
-        _, status, usage = os.wait4(process.pid, 0)
-    fields = dict(started=started, finished=now(), exit=os.waitstatus_to_exitcode(status), commit=made,
-                  wall_s=f"{(datetime.datetime.now(datetime.timezone.utc) - clock).total_seconds():.1f}",
-                  cpu_s=f"{usage.ru_utime + usage.ru_stime:.1f}", command=shlex.join(command(corner, edge, code, f_out)))
-    record.write_text("".join(f"{key}: {value}\n" for key, value in fields.items()))
-    return fields
+    return timed(command(corner, edge, code, f_out), logs / f"{corner}_{edge}.log", logs / f"{corner}_{edge}.run", made)
 
 
 def recorded(corner, edge):
