@@ -392,8 +392,133 @@ From the bench times of the CI run of 2bc0da6 (README), the nine benches at four
 Results of the flat-Q corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The run below was ``make flat-q`` on 318e022, the circuit and model of the release, with two runs at a time from 00:55 to 01:24 UTC on 2026-12-22 while other runs of ours shared the machine. Its command benches took 49.7 CPU-minutes by their own count (the idle and bias decks print none). Every run finished.
+
+- Every row of the specification is met at the four flat-Q corners but one. The model's single-sided range at ff_hot_flatq is 5.62 % against the transistors' 6.33 %, an error of 11.1 % against the specification's 10 % (note 5). At tt_flatq, ss_cold_flatq and ss_hot_flatq it is within 8.7, 2.2 and 8.1 %. The miss stands in signoff/pending, and the design notes (Model) give the attempts.
+- The power and the two stretch rows are set at tt alone, and their misses at other corners (notes 1 to 3) do not count. The status column marks such a run fail all the same.
+- With Q held at 8 the hot corners lock over a narrower band and the cold one over a wider band than with the temperature coefficient (lock bench): 2.295 to 2.606 GHz at ff_hot_flatq (2.270 to 2.633 GHz with it), 2.305 to 2.575 GHz at ss_hot_flatq and 2.263 to 2.619 GHz at ss_cold_flatq. The band of 2.38 to 2.50 GHz holds at every corner, and with 3 dB less drive every corner still locked at all three channels, the swing falling by at most 0.79 dB (ff_hot_flatq).
+- The smallest locked swing is 381 mV (ss_cold_flatq). The largest device voltage is 1.63 V in lock and 1.81 V over the wake-up (ff_hot_flatq), and M1's own at most 1.46 V over the wake-up.
+
 .. flat_q results begin
 
-No run of the whole configuration has been made yet.
+Figures of ``signoff sim crossings/flat_q.toml BENCH --corner CORNER --samples 0``, started 2026-12-22 00:55:49 UTC, last run finished 2026-12-22 01:24:27 UTC. Runs made on 318e022 with local changes.
+Written by python/sasilo/crossings.py from build/flat_q/results.csv, so it is not edited by hand.
+
+locked
+~~~~~~
+
+=============  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
+corner         status  band_code  locked  swing_mv  imbalance_db  phase_error_deg  spur_dbc  power_mw  terminal_max_v  i_inj_ma  i_osc_ma  inj_ratio  m1_vgd_v  m1_vgd_119_v  m1_vgd_122_v  m1_vgd_125_v  notes
+=============  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
+tt_flatq       pass    2          1       410.961   -0.442501     -3.04142         -62.9735  13.876    1.51561         0.877226  1.58312   0.554111   1.334     1.334         1.301         1.146
+ss_cold_flatq  pass    1          1       380.808   -0.460866     -2.4845          -62.3348  10.3414   1.46873         0.997525  1.35784   0.734641   1.347     1.337         1.347         1.194
+ss_hot_flatq   pass    1          1       399.636   -0.522037     -2.83761         -63.1599  12.1001   1.43823         0.86379   1.47674   0.584929   1.368     1.368         1.359         1.181
+ff_hot_flatq   fail    3          1       420.175   -0.374199     -2.89975         -63.1357  18.0706   1.62901         0.699491  1.8139    0.385629   1.232     1.232         1.215         1.091         [1]
+=============  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
+
+freerun
+~~~~~~~
+
+=============  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
+corner         status  f_code0_ghz  f_code1_ghz  f_code2_ghz  f_code3_ghz  started  swing_mv  chosen_swing_mv  band_code  notes
+=============  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
+tt_flatq       pass    2.70301      2.54663      2.4298       2.31077      1        317.107   355.049          2
+ss_cold_flatq  pass    2.60252      2.43785      2.32144      2.2009       1        259.97    328.525          1
+ss_hot_flatq   pass    2.59262      2.43423      2.31781      2.1984       1        282.592   363.321          1
+ff_hot_flatq   pass    2.8114       2.66327      2.5489       2.43278      1        342.453   342.453          3
+=============  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
+
+lock
+~~~~
+
+=============  ======  =========  =======  ========  ================  =======
+corner         status  band_code  low_ghz  high_ghz  single_sided_pct  notes
+=============  ======  =========  =======  ========  ================  =======
+tt_flatq       pass    2          2.27889  2.6001    6.58354
+ss_cold_flatq  pass    1          2.26338  2.61883   7.28046
+ss_hot_flatq   pass    1          2.30547  2.57506   5.52374           [2] [3]
+ff_hot_flatq   pass    3          2.29457  2.60599   6.35487
+=============  ======  =========  =======  ========  ================  =======
+
+wake
+~~~~
+
+=============  ======  =========  =======  ==============  ==============  =================  =====
+corner         status  band_code  time_ns  gate_settle_ns  terminal_max_v  m1_terminal_max_v  notes
+=============  ======  =========  =======  ==============  ==============  =================  =====
+tt_flatq       pass    2          44.0089  70.14           1.70374         1.42948
+ss_cold_flatq  pass    1          60.1928  88.485          1.61774         1.44112
+ss_hot_flatq   pass    1          60.3609  88.465          1.57577         1.46249
+ff_hot_flatq   pass    3          32.8621  57.72           1.80802         1.41083
+=============  ======  =========  =======  ==============  ==============  =================  =====
+
+drive
+~~~~~
+
+=============  ======  =========  ======  ========  ============  =============  =====
+corner         status  band_code  locked  swing_mv  swing_low_mv  swing_fall_db  notes
+=============  ======  =========  ======  ========  ============  =============  =====
+tt_flatq       pass    2          1       451.608   424.144       0.544971
+ss_cold_flatq  pass    1          1       413.104   393.52        0.421857
+ss_hot_flatq   pass    1          1       440.517   417.361       0.46902
+ff_hot_flatq   pass    3          1       465.632   425.066       0.791734
+=============  ======  =========  ======  ========  ============  =============  =====
+
+idle
+~~~~
+
+=============  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
+corner         status  off_ua        choke_ua      active_ma     followerp     followern     replica       feedback      followers_ua  feeds_ua     rest_ua       notes
+=============  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
+tt_flatq       pass    1.182363e-01  1.193999e-01  7.705955e+00  1.284425e-11  1.284425e-11  3.747004e-16  4.882833e-17  2.56885e-05   4.23529e-10  -1.18926e-03
+ss_cold_flatq  pass    1.253894e-01  1.267710e-01  6.246793e+00  2.188483e-14  2.188486e-14  2.546273e-21  3.589769e-22  4.37697e-08   2.90525e-15  -1.38173e-03  [4]
+ss_hot_flatq   pass    1.866856e-01  1.869447e-01  7.348483e+00  4.948724e-10  4.948729e-10  1.400444e-13  2.165952e-14  9.89745e-04   1.61704e-07  -1.24902e-03
+ff_hot_flatq   pass    2.742171e-01  1.289285e-01  9.128481e+00  4.166651e-10  4.166653e-10  3.514668e-13  4.145976e-14  8.33330e-04   3.92927e-07  1.44455e-01
+=============  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
+
+bias
+~~~~
+
+=============  ======  ===========  ========  =======  =======  =======  =========  =========  =====
+corner         status  start_ratio  i_s1_ma   i_s2_ma  i_tp_ma  i_tn_ma  i_irep_ma  i_ifb_ma   notes
+=============  ======  ===========  ========  =======  =======  =======  =========  =========  =====
+tt_flatq       pass    1            1.03266   1.96291  1.46823  1.46823  0.48609    0.047212
+ss_cold_flatq  pass    1            0.866506  1.6197   1.23172  1.23172  0.377126   0.0379703
+ss_hot_flatq   pass    1            1.00098   1.93746  1.4233   1.4233   0.462479   0.04564
+ff_hot_flatq   pass    1            1.20825   2.32767  1.71794  1.71794  0.601519   0.0566802
+=============  ======  ===========  ========  =======  =======  =======  =========  =========  =====
+
+stability
+~~~~~~~~~
+
+=============  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
+corner         status  reference_ua  follower_offset_mv  reference_pm_deg  reference_unity_mhz  reference_dc_gain_db  follower_bias_pm_deg  follower_bias_unity_mhz  follower_bias_dc_gain_db  nbias_line_pm_deg  nbias_line_unity_mhz  nbias_line_dc_gain_db  nbias_low_line_pm_deg  nbias_low_line_unity_mhz  nbias_low_line_dc_gain_db  pbias_rep_line_pm_deg  pbias_rep_line_unity_mhz  pbias_rep_line_dc_gain_db  pbias_fb_line_pm_deg  pbias_fb_line_unity_mhz  pbias_fb_line_dc_gain_db  pair_replica_pm_deg  pair_replica_unity_mhz  pair_replica_dc_gain_db  phase_margin_deg  notes
+=============  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
+tt_flatq       pass    48.7892       17.5053             78.4153           24.6523              27.4932               68.5882               88.5854                  43.4931                   91.1397            52.0687               32.3466                88.2843                47.8132                   34.0969                    87.2905                109.974                   32.691                     70.4584               45.989                   39.9924                   144.785              26.5262                 9.97614                  68.5882
+ss_cold_flatq  pass    41.0649       22.9613             83.5038           23.5915              30.1408               84.1705               73.2527                  26.7922                   90.9972            55.3689               33.795                 87.7292                47.6808                   36.0812                    86.9725                109.008                   31.6353                    69.5866               45.7667                  39.4843                   148.765              23.4881                 8.7172                   69.5866
+ss_hot_flatq   pass    47.2479       9.7416              82.5121           19.9382              29.237                74.0804               47.2828                  34.4792                   91.7559            46.0316               30.8436                88.341                 40.7067                   31.5229                    87.3318                96.7635                   30.2143                    70.8874               38.1934                  36.619                    143.91               15.818                  7.69804                  70.8874
+ff_hot_flatq   pass    56.9678       14.3833             74.4349           26.2524              23.8755               64.8022               79.9186                  56.2072                   91.2151            50.9073               31.0211                89.071                 46.9198                   31.4572                    88.0063                112.36                    31.6867                    71.7865               46.5981                  38.4386                   140.571              28.8003                 10.512                   64.8022
+=============  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
+
+model
+~~~~~
+
+=============  ======  =========  ==============  ================  ===================  ============  =============  ============  ===============  ==========  ============  ============  ===========  ===========  ============  ===================  ===========  ==============  =======  ============  ==============  ===============  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ===========  ========  =============  ========  =========  ========  ==============  =============  ==============  ======================  =======  ========  ================  ==============  =====
+corner         status  band_code  model_q_loaded  model_q_injected  model_passive_ratio  model_r_tank  model_g_start  model_a_free  model_stiffness  model_knee  model_i_tail  model_v_knee  model_c_in   model_g_in   model_t_wake  model_follower_gain  model_v_out  model_i_supply  f0_ghz   gain_at_rest  limiter_misfit  stiffness_at_a0  shunted0_amplitude_v  shunted0_i_in_ma  shunted1_amplitude_v  shunted1_i_in_ma  shunted2_amplitude_v  shunted2_i_in_ma  shunted3_amplitude_v  shunted3_i_in_ma  shunted4_amplitude_v  shunted4_i_in_ma  amplitude_v  i_osc_ma  i_osc_tank_ma  i_inj_ma  inj_ratio  held_pct  expression_pct  model_low_ghz  model_high_ghz  model_single_sided_pct  low_ghz  high_ghz  single_sided_pct  lock_error_pct  notes
+=============  ======  =========  ==============  ================  ===================  ============  =============  ============  ===============  ==========  ============  ============  ===========  ===========  ============  ===================  ===========  ==============  =======  ============  ==============  ===============  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ===========  ========  =============  ========  =========  ========  ==============  =============  ==============  ======================  =======  ========  ================  ==============  =====
+tt_flatq       pass    2          5.44207         4.55424           1.00042              421.724       0.00574582     0.91109       1.10119          2           0.00200023    0.16422       2.41034e-13  0.000749278  3.27869e-08   0.79853              0.722146     0.00761847      2.42949  2.42315       0.000678772     0.880522         0.91109               1.68104           0.797746              1.65121           0.699714              1.60609           0.591496              1.53533           0.514775              1.46472           0.91109      1.73317   2.16039        1.0219    0.473013   5.19311   5.89419         2.27949        2.57199         6.02908                 2.27949  2.60199   6.60659           8.74148
+ss_cold_flatq  pass    1          6.18624         5.35667           1.00765              498.009       0.00607601     0.88617       0.955542         2           0.0016063     0.134785      2.43739e-13  0.000689536  4.91803e-08   0.761295             0.614744     0.00623877      2.4386   3.02591       0.000215351     0.861398         0.88617               1.46574           0.782683              1.43928           0.694355              1.40871           0.597343              1.36504           0.530462              1.32583           0.88617      1.49354   1.77943        1.05402   0.592336   5.52896   6.86239         2.2686         2.6211          7.20902                 2.2611   2.6211    7.37372           2.23352
+ss_hot_flatq   pass    1          6.34123         5.51249           1.00808              510.489       0.00450866     0.97913       1.42903          2           0.00197922    0.174209      2.41345e-13  0.000659856  4.01639e-08   0.761342             0.692567     0.00736637      2.43277  2.30162       0.00164161      0.984032         0.97913               1.61532           0.879051              1.61101           0.784818              1.58371           0.675471              1.53118           0.597612              1.47888           0.97913      1.64491   1.91802        0.938532  0.489323   4.43831   5.08921         2.31277        2.56277         5.12765                 2.30527  2.57777   5.58055           8.11575
+ff_hot_flatq   fail    3          4.56741         3.66275           0.990985             339.742       0.00558058     0.856183      1.40619          2           0.00242372    0.19265       2.39178e-13  0.000831139  2.37705e-08   0.822243             0.828558     0.00907848      2.43278  1.89596       0.000772937     0.840089         0.856183              1.82206           0.73194               1.76095           0.622844              1.67102           0.492282              1.50227           0.382892              1.28605           0.856183     1.91318   2.5201         0.984071  0.390489   5.33054   5.79024         2.28778        2.56028         5.62081                 2.29528  2.60528   6.32581           11.1449         [5]
+=============  ======  =========  ==============  ================  ===================  ============  =============  ============  ===============  ==========  ============  ============  ===========  ===========  ============  ===================  ===========  ==============  =======  ============  ==============  ===============  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ====================  ================  ===========  ========  =============  ========  =========  ========  ==============  =============  ==============  ======================  =======  ========  ================  ==============  =====
+
+Notes
+~~~~~
+
+1. locked at ff\_hot\_flatq: power, missed on the schematic: 18.0706 mW (at most 18) at ff\_hot\_flatq (the row is set at tt only)
+2. lock at ss\_hot\_flatq: lock\_wide\_low, missed on the schematic: 2.30547 GHz (at most 2.3) at ss\_hot\_flatq (the row is set at tt only)
+3. lock at ss\_hot\_flatq: lock\_wide\_high, missed on the schematic: 2.57506 GHz (at least 2.6) at ss\_hot\_flatq (the row is set at tt only)
+4. idle at ss\_cold\_flatq: Warning: Dynamic gmin stepping failed
+5. model at ff\_hot\_flatq: model\_agreement, missed on the schematic: 11.1449 % (at most 10) at ff\_hot\_flatq
 
 .. flat_q results end

@@ -140,10 +140,10 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - DR31
      - At ff_hot the low lock edge came with what read as a slow envelope oscillation with s1 moving, and the model, with no such state, was 10.8 % wider there. 1.7 pF on s1 is about 40 ohm at 2.3 GHz against M1's 1/gm of about 83 ohm, and M1's self-bias loop had been sized only against squegging (10 pF at 90 MHz, 3.4 pF at 110 MHz with M1 at 0.35 mA), never designed as a loop.
      - high
-     - M1's source node is argued as a loop in the design notes. A step out of s1 shows its envelope mode at 60 to 230 MHz, whose damping falls with the bypass, and free runs squegged from start-up once it fell to about 0.3. The bypass stays at 1.7 pF, with a damping of 0.67 to about 1 at every code and corner, because a larger one stiffens the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with it acts at the carrier and damps the locked state near the edges (0.22 to 0.69 at ff_hot, 7 MHz inside the old low edge), and every corner's range widened. The slow oscillation was the own tone's 157 MHz beat, aliased by means over blocks of input periods, and every edge ends in the own tone returning. The model sums the network's responses to M1 and to the pair, and agrees within 8.7 % at every corner.
+     - M1's source node is argued as a loop in the design notes. A step out of s1 shows its envelope mode at 60 to 230 MHz, whose damping falls with the bypass, and free runs squegged from start-up with 8.5 pF, where it falls below 0.26, while 5.1 pF (0.33) stayed steady. The bypass stays at 1.7 pF, with a damping of 0.67 to about 1 at every code and corner, because a larger one stiffens the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with it acts at the carrier and damps the locked state near the edges (0.22 to 0.69 at ff_hot, 7 MHz inside the old low edge), and every corner's range widened. The slow oscillation was the own tone's 157 MHz beat, aliased by means over blocks of input periods, and every edge ends in the own tone returning. The model sums the network's responses to M1 and to the pair, and agrees within 8.7 % at every corner.
      - 500 ns free runs of every code at the four corners (freerun bench) and the nine crossings (crossings record); ``make envelope``; the model row at every corner; the datasheet's table of what ends each edge (``make edges``)
    * - DR32
      - The specification gives the inductors a Q of 8, and ours carry the top metal's coefficient (Q 10.5 at -40 C and 6.6 at 85 C), which widens the range at the hot corners and raises the swing at the cold ones against a flat 8. No run of the project showed every row with the specification's inductors.
      - medium
-     - models/inductors.spice takes the series resistors' tc1 from the parameter inductor_tc1, whose default is the sign-off's 3.5e-3/K. crossings/flat_q.toml sets it to 0 at four corners with the sign-off corners' conditions.
+     - models/inductors.spice takes the series resistors' tc1 from the parameter inductor_tc1, whose default is the sign-off's 3.5e-3/K. crossings/flat_q.toml sets it to 0 at four corners with the sign-off corners' conditions. With Q held at 8 every row is met at the four corners but the model's agreement at ff_hot (11.1 %, the model narrower), which stands in signoff/pending.
      - ``make flat-q``, every sign-off bench at the four corners with a flat Q of 8 (crossings record, outside CI)

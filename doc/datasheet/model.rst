@@ -66,7 +66,7 @@ Agreement with the transistors
 
 The model bench follows the model's locked band outwards from the chosen code's frequency in 20 MHz steps and bisects each edge to 2.5 MHz, because far from the band a strong forced tone can quench the model's own tone, which would also read as locked. It searches the transistors' edges with the lock bench's measure (250 ns runs, the last 100 ns judged), each to 2.5 MHz. The low edge is tried first at the model's low edge, and steps of 10 MHz that double walk outwards while it locks and inwards while it does not until they bracket the edge. The high edge is searched the same way from the mirror image of the transistors' low edge about the free-running frequency. lock_error_pct is the difference of the two single-sided ranges as a percentage of the transistors'.
 
-The model meets the specification's 10 % at every corner, and is narrower than the transistors at each. M1's loop turns its phase faster with frequency than the pair's response (a Q of 4.3 against 3.3 at ff_hot and 5.4 against 4.6 at tt), and with one resonator for both at the pair's Q the model was 13 % wider than the transistors at ff_hot, with the whole miss at the low edge. With the two responses the low edges agree within about 10 MHz, and the model's high edges sit below the transistors'. The model still takes the loop's magnitude as that of a resonator, where the transistors' loop is stronger below f0 and weaker above it. At every corner the shunted runs show M1's current nearly flat in the amplitude, so the amplitude is soft, and the transistors' range lies above equation (4.7). The attempts and the runs that showed this are in the design notes.
+The model meets the specification's 10 % at every sign-off corner, and is narrower than the transistors at each. With the inductors' Q held at 8, as the specification gives it, it misses at ff_hot by 11.1 % (the flat-Q run in doc/crossings.rst), with the high edge 45 MHz below the transistors'. M1's loop turns its phase faster with frequency than the pair's response (a Q of 4.3 against 3.3 at ff_hot and 5.4 against 4.6 at tt), and with one resonator for both at the pair's Q the model was 13 % wider than the transistors at ff_hot, with the whole miss at the low edge. With the two responses the low edges agree within about 10 MHz, and the model's high edges sit below the transistors'. The model still takes the loop's magnitude as that of a resonator, where the transistors' loop is stronger below f0 and weaker above it. At every corner the shunted runs show M1's current nearly flat in the amplitude, so the amplitude is soft, and the transistors' range lies above equation (4.7). The attempts and the runs that showed this are in the design notes.
 
 .. model records begin
 
