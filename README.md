@@ -22,7 +22,7 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 |---|---|---|
 | sasilo_core | cells/sasilo_core.spice, drawn by layout/core.py | M1, C1, C2, C_CM, 2-bit band bank on v1, v2 and ct, push-push pair with cascode |
 | sasilo_inbias | cells/sasilo_inbias.spice | input coupling MIMs, gate bias resistors, replica stack for the pair's gate bias |
-| sasilo_bias | cells/sasilo_bias.spice | self-biased reference with start-up, mirrors and tails, bypass MIMs, power-down switches, enable and band-code buffers |
+| sasilo_bias | cells/sasilo_bias.spice | self-biased reference with start-up, mirrors and tails, bypass MIMs (M1's behind a 10 ohm poly resistor), power-down switches, enable and band-code buffers |
 | sasilo_buf | cells/sasilo_buf.spice | coupling MIMs, gate bias replica and its buffer, two nfet source followers |
 | sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
 | model | model/sasilo.va | behavioural model with the macro's pins, compiled by OpenVAF |
@@ -115,11 +115,11 @@ The code frequencies, the code used and the free-running swing of that code are 
 
 Every bench chose the same code at a corner. The band plan is centred on the whole macro with the extracted core, and each chosen code free-runs 0.14 to 0.42 % below 2.44 GHz, while the lock ranges' middles sit at 2.438 to 2.452 GHz. Two code steps of about 4.7 % cover the 9.5 % between ss_cold and ff_hot. With 3 dB less drive the lock reaches 2.7 to 4.6 % from the trimmed frequency, and the three channels hold with 12.6 MHz to spare at the narrowest edge, tt's upper one, and 14.2 MHz at the narrowest lower edge, ss_cold's (`make drive-sweep` at the four corners on 318e022, not in CI).
 
-Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. Every row of the specification is met, and every part of it is built, so both configurations sign off with SIGNOFF PASS. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench), and is at most 8.74 % (tt). The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing. signoff/pending holds one find of the project's own, the follower's deep n-well that a layout of the buffer must draw.
+Every figure comes from the extracted core (the project's merge of Magic's extraction) with the other blocks as schematics, junction areas and estimated routing. Every row of the specification is met at the sign-off corners, and every part of it is built, so both configurations sign off with SIGNOFF PASS. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench), and is at most 8.74 % (tt). The stretch row for the spur is missed under mismatch (-34.05 dBc at 3 sigma against -35 dBc) and gates nothing. signoff/pending holds two rows of the project's own: the followers' deep n-well, which a layout of the buffer must draw, and the model's agreement with the specification's flat Q of 8 at ff_hot, 11.1 % against 10 % (Crossings).
 
 ## Release
 
-We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 318e022 (2026-12-22), the final circuit and model. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It ended SIGNOFF PASS, with every row met (model_agreement at 8.74 %, at tt) and both planted circuit faults caught. It took 12.1 minutes on 8 cores and 4598 s of user plus system time. `signoff run signoff/sasilo_core.toml --release` on the same commit also ended SIGNOFF PASS (DRC, LVS, extraction, core_function at the four corners and the planted layout fault) in 18 s. The commits after 318e022 change documents, generated tables and plots, and the scripts outside the sign-off (make envelope, with its pytest cases). They change no circuit, sign-off bench, model or limit.
+We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 318e022 (2026-12-22), the final circuit and model. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It ended SIGNOFF PASS, with every row met (model_agreement at 8.74 %, at tt) and both planted circuit faults caught. It took 12.1 minutes on 8 cores and 4598 s of user plus system time. `signoff run signoff/sasilo_core.toml --release` on the same commit also ended SIGNOFF PASS (DRC, LVS, extraction, core_function at the four corners and the planted layout fault) in 18 s. The commits after 318e022 change documents, generated tables and plots, signoff/pending, and the scripts outside the sign-off (make envelope, with its pytest cases, and one timed run shared by the edge and drive sweeps). They change no circuit, sign-off bench, model or limit.
 
 ## Layout
 
