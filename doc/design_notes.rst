@@ -31,7 +31,7 @@ M1's source s1 sits on its tail (21 units, 1.05 mA at tt) and a bypass to ground
 - **Squegging.** A linearised two-state loop keeps a positive damping far beyond these capacitors, but the start-up transient is a large step. The 500 ns free runs stayed steady with 5.1 pF (damping 0.33) and squegged from start-up with 8.5 pF, where the damping is below the 0.26 measured with 6.8 pF. With 8.5 pF codes 10 and 11 at ss_cold held 1.3 and 7.7 dB of envelope ripple over the last 300 ns, and with 13.6 pF codes 01 and 10 at ss_hot held 2.5 and 5.8 dB, while 5.1 pF was steady everywhere (same scratch runs). We hold the mode's damping at 0.5 or more at every code and corner. With the final bypass and its series resistor it is 0.67 (ss_cold, code 11) to about 1, and the mode rings at 60 to 226 MHz where it rings at all (``make envelope`` on the circuit of 318e022, with the script of 89684b1), and every code holds within 1 dB over the last 200 ns of a 500 ns free run at the four corners and the nine crossings (freerun bench in the sign-off run and the crossings record).
 - **The carrier on s1.** 1.7 pF is about 40 ohm at 2.3 GHz against M1's 1/gm of about 83 ohm, so s1 carries the carrier and degenerates M1. This makes the amplitude soft, and the soft amplitude is where the range comes from. A larger bypass holds s1 at the carrier and stiffens the amplitude. With 5.1 pF the single-sided range fell from 6.34 to 4.91 % at tt, from 5.76 to 4.32 % at ss_cold and from 6.46 to 4.92 % at ss_hot, and cutting M1's tail to 16 or 18 units won back only 0.3 points (lock bench at the four corners, scratch runs on 62ac752). Only ff_hot's low edge moved out, from 2.283 to 2.258 GHz.
 - **At the lock edges.** Near the low edge the injection pulls the locked amplitude down, and the locked state's own mode loses its damping. At ff_hot, code 11, locked at 2.290 GHz out (7 MHz inside the edge) with 1.7 pF alone, v1 - v2 was 528 mV against 1,130 mV at 2.44 GHz, and a 10 uA step out of s1 rang at 135 MHz with a damping of 0.22, against 0.86 at 2.300 GHz and 0.81 at 2.44 GHz. A 50 uA step knocked it out of lock. Beyond the edge the oscillator's own tone returns about 157 MHz above the carrier while the carrier's phase holds, and s1 carries the beat at 12 mV. There is no slower envelope oscillation (Benches, the alias of that beat). The same holds at every edge of the final design (datasheet, what ends each lock edge).
-- **The fix.** A resistor in series with the bypass acts at the carrier and leaves the envelope loop alone, because at 200 MHz the 1.7 pF is about 470 ohm. With 10 ohm the same run at 2.290 GHz locks at 627 mV, its mode rings at 85 MHz with a damping of 0.69, and ff_hot's low edge moves to 2.270 GHz. At ss_cold the envelope mode's damping stays at 0.63 to 0.64 for codes 10 and 11 with 20 ohm (step runs on 62ac752). 20 ohm widened every corner more (5.93 % at ss_cold to 7.68 % at ff_hot) but took the swing's fall at ff_hot for 3 dB less drive to 1.03 dB against the 1 dB of swing_drive, where 10 ohm gives 0.97 dB (lock and drive benches at the four corners, scratch runs on 62ac752 with an ideal resistor). xr_s1 is a 20 by 4.2 um poly resistor of about 10 ohm.
+- **The fix.** A resistor in series with the bypass acts at the carrier and leaves the envelope loop alone, because at 200 MHz the 1.7 pF is about 470 ohm. With 10 ohm the same run at 2.290 GHz locks at 627 mV, its mode rings at 85 MHz with a damping of 0.69, and ff_hot's low edge moves to 2.270 GHz. At ss_cold the envelope mode's damping stays at 0.63 to 0.64 for codes 10 and 11 with 20 ohm (step runs on 62ac752). 20 ohm widened every corner more (5.93 % at ss_cold to 7.68 % at ff_hot) but took the swing's fall at ff_hot for 3 dB less drive to 1.03 dB against the 1 dB of swing_drive, where 10 ohm gives 0.97 dB (lock and drive benches at the four corners, scratch runs on 62ac752 with an ideal resistor). With 20 ohm the model bench also stopped at ff_hot, because its heaviest shunt (4.5 times r_tank) left code 11 still growing at the end of its 100 ns free run. xr_s1 is a 20 by 4.2 um poly resistor of about 10 ohm.
 - **The band plan.** The resistor lowers every code's free-running frequency by 0.1 to 0.3 %, so the chosen codes now free-run 0.14 to 0.42 % below 2.44 GHz. We did not re-centre. The lock ranges widened more at their low edges, and their middles sit at 2.438 to 2.452 GHz, so raising the codes would move the ranges up and take margin from 2.38 GHz at 3 dB less drive.
 
 Bias
@@ -93,6 +93,9 @@ Benches
 - **The pi-network bench's own pole fit of Z at v1 found a common-mode resonance at some codes.** It fitted the pole at the largest value of Z at v1, which the common-mode poles reach as well. With C_CM it read 3.27 to 3.51 GHz at ss_cold with codes 00 and 01, ss_hot with 00, tt with 01 and ff_hot with 10, and without C_CM at ff_hot with code 00 Z peaked at the 1.5 GHz edge of the AC band and the bench failed (pi-network runs of every code at the four corners on e320851). The differential response now places the pole, and Z at v1 gives only its residue there. The same runs on 48299e1 read the differential resonance at every code and corner, from 2.190 GHz (ss_cold, 11) to 2.845 GHz (ff_hot, 00), within 0.03 % with and without C_CM.
 - **A corner's params did not reach the inductor models in the command benches.** The header that signoff writes gives them before its include files, so a default in models/inductors.spice won over them, while signoff's own decks give them again at their end. The benches' decks now give the header's corner parameters again before their .end (python/sasilo/bench.py), with spare parameters after them, because ngspice otherwise forgets one of the last parameters of a deck for each that is defined twice. A scratch command bench at ss_hot_flatq read the tank's series resistance as 13.83 ohm before and 11.50 ohm after (doc/crossings.rst).
 
+- **The planted fault on the replica feed's pfet line no longer matched its lines exactly.** The series resistor and its comments added lines above its hunk in cells/sasilo_bias.spice. patch still applied it with an offset, but the patch was written again from a patched copy so that it applies at its own lines (tests/faults/pfet_line_to_vss.patch).
+- **A .ci/run in a clone made again at the same path failed with SIGNOFF ERROR, "build/signoff/sasilo holds files that signoff did not write".** The first run in that path had been stopped by killing the processes that named the clone, but the bench scripts and ngspice runs under its sign-off named only relative paths, ran on, and wrote their decks into the new clone through their absolute run folders. The next run used a new path, with no process of the first left, and ended SIGNOFF PASS.
+
 Model
 -----
 
@@ -129,6 +132,8 @@ Model
   3. The resonator voltage as the sum of the network's two responses: M1's current into a resonator with the loop's Q at the code's frequency, and the pair's current into one with the Q, passive resonance and peak impedance of its own response. Every parameter comes from the same AC runs. tt 8.7 %, ss_cold 2.5 %, ss_hot 5.4 % and ff_hot 7.4 %, the model narrower at every corner. The low edges agree within 10 MHz, and the model's high edges sit 7.5 to 37 MHz below the transistors'. This is the model as built.
 
   4. Attempt 3 with the loop's magnitude as well as its phase: M1's response a resonator below f0, driven by M1's current turned by an angle whose tangent is the ratio of the loop's log-magnitude slope to its phase slope at f0 (0.30 at ff_hot, 0.15 at tt, 0.05 at ss_hot and -0.02 at ss_cold), with its Q raised so that the phase slope at f0 stays the loop's. The high edges then met the transistors' (2.637 against 2.633 GHz at ff_hot, 2.602 against 2.602 GHz at tt), but the low edges rose by 40 to 50 MHz: tt 11.5 %, ss_cold 3.2 %, ss_hot 5.0 % and ff_hot 13.4 %, the model narrower (scratch model bench runs on the circuit of 318e022, against the release run's transistor edges). It was not adopted.
+
+  Read as waveforms, the model and the transistors also end their lock differently. 2.5 to 10 MHz beyond the model's low edge at tt its output slips phase through whole cycles with its own tone at -0.1 to +1.8 dBc, where the transistors keep the forced carrier's phase within 40 degrees with their own tone at -9 to -13 dBc (model bench runs of the release run on 318e022, read again per input period).
 
   A run with one resonator at the geometric mean of the two Qs was started and stopped before it gave a figure. The loop of the transistors is stronger below f0 and weaker above it than a resonator, and attempt 4 shows that its magnitude alone moves both edges up. What holds the transistors' low edge down while their high edge follows that magnitude is not in the model.
 

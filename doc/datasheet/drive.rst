@@ -39,7 +39,7 @@ Results
 
 Written by python/sasilo/drivesweep.py from build/sweeps/drive.csv, so it is not edited by hand.
 
-The sweep made 28 runs of ``signoff sim``. Each lock and locked bench ran as ``signoff sim sweeps/drive.toml BENCH --corner CORNER --samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH``, and the pi network of the band code that the trim chose at each corner as ``signoff sim sweeps/tank.toml pi_network_CODE --corner CORNER --samples 0 -j 1 --out build/signoff/tank/pi_network_CODE_CORNER``. Each exited 0. The runs were made on 318e022 with local changes from 2026-12-22 00:57:07 UTC to 2026-12-22 01:13:44 UTC (16.6 minutes) and took 46.3 CPU-minutes of user and system time. Signoff reports sasilo_core extracted and sasilo_inbias, sasilo_bias, sasilo_buf as schematics in every run. Tabulated by ``python3 -m sasilo.drivesweep --jobs 3`` on 2026-12-22 01:13:54 UTC.
+The sweep made 28 runs of ``signoff sim``. Each lock and locked bench ran as ``signoff sim sweeps/drive.toml BENCH --corner CORNER --samples 0 -j 1 --out build/signoff/drive/CORNER/BENCH``, and the pi network of the band code that the trim chose at each corner as ``signoff sim sweeps/tank.toml pi_network_CODE --corner CORNER --samples 0 -j 1 --out build/signoff/tank/pi_network_CODE_CORNER``. Each exited 0. The runs were made on 318e022 with local changes from 2026-12-22 00:57:07 UTC to 2026-12-22 01:13:44 UTC (16.6 minutes) and took 46.3 CPU-minutes of user and system time. Signoff reports sasilo_core extracted and sasilo_inbias, sasilo_bias, sasilo_buf as schematics in every run. Tabulated by ``python3 -m sasilo.drivesweep --collect`` on 2026-12-22 01:58:06 UTC.
 
 The loaded Q is the pole of (v1 - v2) / i(v1) with C_CM in place and M1 taken out on four nodes, from the pi-network bench of the band code that the trim chose at that corner:
 

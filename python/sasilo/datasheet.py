@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -16,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure  # noqa: E402
+from . import drivesweep  # noqa: E402
 from . import results  # noqa: E402
 from .results import limit, margin  # noqa: E402
 
@@ -244,14 +244,7 @@ def new_plot(width=6.0, height=3.4):
 
 
 def save(chart, path, source):
-    chart.text(0.01, 0.01, "\n".join(textwrap.wrap(f"{SCRIPT} from {source}", 140)), fontsize=6, color="0.35",
-               va="bottom")
-    chart.tight_layout(rect=(0, 0.05, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    chart.savefig(path, dpi=100)
-    plt.close(chart)
-    if path.stat().st_size > MOST_BYTES:
-        raise DatasheetError(f"{path} is {path.stat().st_size} bytes, more than {MOST_BYTES}")
+    drivesweep.saved(chart, path, f"{SCRIPT} from {source}", MOST_BYTES, DatasheetError)
 
 
 def plot_lock_range(corners, bands, locks, path, source):

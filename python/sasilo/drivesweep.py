@@ -7,6 +7,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -715,14 +716,21 @@ def plot(rows, records, path, config=CONFIG):
         axes.grid(color="0.85", linewidth=0.5)
         axes.tick_params(labelsize=8)
     commits, started, _, _ = provenance(records)
-    figure.text(0.01, 0.01, f"signoff sim {config} and {TANK_CONFIG} at each corner, core extracted, "
-                            f"{', '.join(commits)}, {started[:10]}", fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    saved(figure, path, f"signoff sim {config} and {TANK_CONFIG} at each corner, core extracted, "
+                        f"{', '.join(commits)}, {started[:10]}", PLOT_LIMIT, SweepError, bottom=0.03, width=200)
+
+
+def saved(figure, path, footer, most_bytes, error, bottom=0.05, width=140, size=6):
+    """Writes the figure to path with footer wrapped at its foot, and fails with error where the file is over most_bytes."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(footer, width)), fontsize=size, color="0.35", va="bottom")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     plt.close(figure)
-    if path.stat().st_size > PLOT_LIMIT:
-        raise SweepError(f"{path} is larger than {PLOT_LIMIT // 1000} kB")
+    if path.stat().st_size > most_bytes:
+        raise error(f"{path} is {path.stat().st_size} bytes, more than {most_bytes}")
 
 
 # MAIN

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import measure, results
 from .bench import LOCK_RESOLUTION, LOCK_STOP, ROOT, SEARCH_STEP, guarded, show, simulate
-from .drivesweep import SweepError, corners, library_cells, now, timed
+from .drivesweep import SweepError, corners, library_cells, now, saved, timed
 
 CONFIG = "sweeps/edges.toml"
 BENCH = "beyond"
@@ -312,15 +312,8 @@ def plot(row, path):
     axes.set_title(f"{row['corner']}, {row['f_out'] / 1e9:.4f} GHz out, beyond the {row['edge']} edge: {row['kind']}",
                    fontsize=9)
     axes.grid(True, color="0.9")
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(f"{SCRIPT} from {row['record']['command']} on "
-                                                    f"{row['record']['commit']}", 130)), fontsize=5.5, color="0.35",
-                va="bottom")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    if path.stat().st_size > PLOT_LIMIT:
-        raise EdgeError(f"{path} is larger than {PLOT_LIMIT // 1000} kB")
+    saved(figure, path, f"{SCRIPT} from {row['record']['command']} on {row['record']['commit']}", PLOT_LIMIT, EdgeError,
+          bottom=0.06, width=130, size=5.5)
 
 
 def netlist_note(found):
