@@ -111,3 +111,9 @@ def test_reference_without_slips():
     text = edges.reference_lines(found)[0]
     assert "No edge of this run ends in a phase slip" in text
     assert "tt's low edge and tt's high edge" in text
+
+
+def test_section_refuses_a_run_without_its_cpu_time(tmp_path):
+    found = [dict(corner="tt", edge="low", record=dict(commit="abc1234", started="s", finished="f"))]
+    with pytest.raises(edges.EdgeError, match="no CPU time"):
+        edges.write_doc(found, tmp_path / "edges.rst", None, "a lock run", "python3 -m sasilo.edges", "")
