@@ -1,16 +1,29 @@
-PYTHON ?= python3
+# The Python packages live in a virtual environment under build/, because a distribution's own python3
+# may refuse pip installs. Its bin folder goes first on PATH, so the benches' python3 is the environment's.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Every layout/NAME.py but the shared modules draws the leaf sasilo_NAME.
+SHARED_LAYOUT := layout/devices.py layout/plot.py layout/estimates.py
+DRAWN := $(patsubst layout/%.py,sasilo_%,$(filter-out $(SHARED_LAYOUT),$(wildcard layout/*.py)))
+
 .PHONY: all deps tables layout extract model layout-plot main test pytest signoff readme clean
+.SECONDARY:
 
 all: deps tables layout extract model
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
 
-build/deps.stamp: requirements.txt
+# The environment's python is a link, whose time is its target's, so its pyvenv.cfg stands for it.
+$(VENV)/pyvenv.cfg:
 	mkdir -p build
+	python3 -m venv $(VENV)
+
+build/deps.stamp: requirements.txt $(VENV)/pyvenv.cfg
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -20,21 +33,21 @@ tables: build/gmid/nfet_01v8_tt_l0.15.csv
 build/gmid/nfet_01v8_tt_l0.15.csv: python/sasilo/gmid.py
 	$(PYTHON) -m sasilo.gmid --out build/gmid --jobs 4
 
-# CORE LAYOUT
-layout: build/layout/sasilo_core.gds
+# LAYOUT OF THE DRAWN LEAVES
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/sasilo_core.gds: layout/core.py cells/sasilo_core.spice build/deps.stamp
-	$(PYTHON) layout/core.py --netlist cells/sasilo_core.spice --out $@
+build/layout/sasilo_%.gds: layout/%.py layout/devices.py cells/sasilo_%.spice build/deps.stamp
+	$(PYTHON) $< --netlist cells/sasilo_$*.spice --out $@
 
-# EXTRACTED CORE
+# EXTRACTED LEAVES
 # Magic writes one transistor a finger, which made each transient about 15 times slower, so the
 # fingers of each device are merged back into one multi-finger transistor with every parasitic kept.
-extract: build/extracted/sasilo_core.merged.spice
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/sasilo_core.spice: build/layout/sasilo_core.gds
-	signoff extract layout/extract.toml sasilo_core
+build/extracted/sasilo_%.spice: build/layout/sasilo_%.gds layout/extract.toml
+	signoff extract layout/extract.toml sasilo_$*
 
-build/extracted/sasilo_core.merged.spice: build/extracted/sasilo_core.spice python/sasilo/merge.py
+build/extracted/%.merged.spice: build/extracted/%.spice python/sasilo/merge.py build/deps.stamp
 	$(PYTHON) -m sasilo.merge $< $@
 
 layout-plot: doc/sasilo_core_layout.png
