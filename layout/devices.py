@@ -10,6 +10,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
     "m4": (71, 20), "capm": (89, 44),
+    "nwell": (64, 20), "dnwell": (64, 18), "polyres": (66, 13), "rpm": (86, 20),
 }
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -34,6 +35,17 @@ MIM_EDGE = 0.20     # bottom plate beyond capm
 MIM_VIA = (0.20, 0.40, 0.20)    # via3 size, space, capm enclosure
 PLATE_GAP = 1.40    # bottom plate to any other met3, covers capm.2b and Magic's 1.34 um from capm
 TRACK = 0.50        # met3 track width
+WELL_EDGE = 0.18    # n-well beyond p+ diffusion and n+ tap
+IMPLANT = {"n": "nsdm", "p": "psdm"}
+
+# POLY RESISTORS
+# A res_high_po body is the polyres marker, whose length Magic extracts as l. Its heads are p+ poly
+# under rpm, contacted by 0.19 x 2.0 um licon slots.
+HEAD = 2.16         # poly beyond the body at each end
+SLOT = (0.19, 2.0, 0.52)        # licon slot width, length, space
+SLOT_START = 0.08   # body end to the slots
+HIGH_PO_GROW = {"psdm": (0.11, 0.06 + 2.21), "npc": (0.095, 0.06 + 2.195), "rpm": (0.29, 0.06 + 2.3)}
+GENERIC_GAP = 0.30  # res_generic_po body end to its first licon pad
 
 
 def snap(value):
@@ -96,8 +108,11 @@ class Drawing:
             if not self.cuts(CUT_ABOVE[level], x0, y0, x1, y1, size, space, margin):
                 raise ValueError(f"no room for {CUT_ABOVE[level]} in {x0, y0, x1, y1}")
 
-    def rings(self, x0, y0, x1, y1, sides="lrbt"):
-        """Substrate tap ring (p+ tap on vss) whose inner edge is the box; sides chooses the segments drawn."""
+    def rings(self, x0, y0, x1, y1, sides="lrbt", kind="p"):
+        """Tap ring whose inner edge is the box; sides chooses the segments drawn.
+
+        kind "p" is a p+ substrate tap on vss; kind "n" an n+ tap in an n-well that covers the ring and
+        everything inside it."""
         outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
         segments = {
             "b": (outer[0], outer[1], outer[2], y0),
@@ -109,7 +124,7 @@ class Drawing:
             sx0, sy0, sx1, sy1 = segments[side]
             for layer in ("tap", "li", "m1"):
                 self.box(layer, sx0, sy0, sx1, sy1)
-            self.box("psdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+            self.box("psdm" if kind == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
 
             # Cuts keep 0.5 um off the corners, so that rings which share a side draw the same ones.
             if side in "bt":
@@ -118,12 +133,16 @@ class Drawing:
                 box = (sx0, sy0 + 0.5, sx1, sy1 - 0.5)
             self.cuts("licon", *box, 0.17, 0.19, (0.12, 0.12))
             self.cuts("mcon", *box, 0.17, 0.19, (0.12, 0.12))
+        if kind == "n":
+            self.box("nwell", outer[0] - WELL_EDGE, outer[1] - WELL_EDGE, outer[2] + WELL_EDGE, outer[3] + WELL_EDGE)
         return outer
 
 
 # DEVICES
-def mosfet(d, x, y, width, length, gates, bands):
-    """nfet row with its lower left diffusion corner at (x, y).
+def mosfet(d, x, y, width, length, gates, bands, kind="n"):
+    """nfet row, or pfet row with kind "p", with its lower left diffusion corner at (x, y).
+
+    A pfet needs an n-well round it, which rings(..., kind="n") draws.
 
     gates holds one entry per finger: "top", "bottom" or "both", the comb that contacts it.
     bands holds (parity, y0, y1): a met2 strap over the row, tied to the even (0) or odd (1) strips.
@@ -132,7 +151,7 @@ def mosfet(d, x, y, width, length, gates, bands):
     pitch = STRIP + length
     right = x + fingers * pitch + STRIP
     out = {"diff": d.box("diff", x, y, right, y + width)}
-    d.box("nsdm", x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+    d.box(IMPLANT[kind], x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
 
     # STRIPS
     rows = int((width - 0.12 + 0.19) / 0.36)
@@ -191,9 +210,9 @@ def mosfet(d, x, y, width, length, gates, bands):
     return out
 
 
-def dummy(d, x, y, width, length):
+def dummy(d, x, y, width, length, kind="n"):
     """Dummy finger on its own diffusion, gate, source and drain all on its m1 bar."""
-    out = mosfet(d, x, y, width, length, ["none"], [])
+    out = mosfet(d, x, y, width, length, ["none"], [], kind)
     gx = x + STRIP + length / 2
     cy0 = y + width + GATE_GAP
     d.box("poly", gx - length / 2, y + width, gx + length / 2, cy0 + COMB)
@@ -262,3 +281,47 @@ def bands_for(width, depth=1.0):
 
 def row_width(fingers, length):
     return fingers * (STRIP + length) + STRIP
+
+
+def high_po(d, x, y, width, length):
+    """res_high_po running up from its body's lower left corner at (x, y).
+
+    Returns the body and the m1 pad of each head ("bottom", "top")."""
+    body = d.box("polyres", x, y, x + width, y + length)
+    d.box("poly", x, y - HEAD, x + width, y + length + HEAD)
+    for layer, (side, end) in HIGH_PO_GROW.items():
+        d.box(layer, x - side, y - end, x + width + side, y + length + end)
+    out = {"body": body}
+    slot_width, slot_length, space = SLOT
+    count = max(int((width + 0.1) / (slot_width + space)), 1)
+    first = x + width / 2 - ((count - 1) * (slot_width + space) + slot_width) / 2
+    for name, start, sign in (("bottom", y - SLOT_START, -1), ("top", y + length + SLOT_START, 1)):
+        far = start + sign * slot_length
+        for k in range(count):
+            sx = first + k * (slot_width + space)
+            d.box("licon", sx, start, sx + slot_width, far)
+        near = start - sign * SLOT_START
+        d.box("li", x, near, x + width, far + sign * 0.08)
+        pad = d.box("m1", x + 0.05, near + sign * 0.025, x + width - 0.05, far + sign * 0.06)
+        d.cuts("mcon", *pad, 0.17, 0.19, (0.06, 0.06))
+        out[name] = pad
+    return out
+
+
+def generic_po(d, x, y, width, length, rows=1):
+    """res_generic_po running up from its body's lower left corner at (x, y), with rows of licons in each head.
+
+    Returns the body and the m1 pad of each head ("bottom", "top")."""
+    pad_length = rows * 0.36 - 0.03
+    head = GENERIC_GAP + pad_length
+    body = d.box("polyres", x, y, x + width, y + length)
+    d.box("poly", x, y - head, x + width, y + length + head)
+    out = {"body": body}
+    for name, near, sign in (("bottom", y, -1), ("top", y + length, 1)):
+        start, far = near + sign * GENERIC_GAP, near + sign * head
+        pad = d.box("li", x, start, x + width, far)
+        d.box("npc", pad[0] - 0.1, pad[1] - 0.1, pad[2] + 0.1, pad[3] + 0.1)
+        d.cuts("licon", *pad, 0.17, 0.19, (0.08, 0.08))
+        out[name] = d.box("m1", *pad)
+        d.cuts("mcon", *pad, 0.17, 0.19, (0.06, 0.06))
+    return out
