@@ -15,14 +15,8 @@ sasilo supply current in power-down, after an active spell
 .meas tran active_ma avg par('-1e3 * i(vsupply)') from=60n to=100n
 
 * BRANCHES
-* The followers' drains, the replica feed and the follower bias feed are the paths that a
-* power-down switch on the wrong rail would leave on.
-.save all @m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xrep.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xfb.msky130_fd_pr__pfet_01v8[id]
-.meas tran followerp avg @m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id] from=500n to=600n
-.meas tran followern avg @m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id] from=500n to=600n
-.meas tran replica avg @m.xdut.xbias.xrep.msky130_fd_pr__pfet_01v8[id] from=500n to=600n
-.meas tran feedback avg @m.xdut.xbias.xfb.msky130_fd_pr__pfet_01v8[id] from=500n to=600n
-.meas tran followers_ua param='1e6 * (followerp + followern)'
-.meas tran feeds_ua param='1e6 * (replica + feedback)'
-.meas tran rest_ua param='off_ua - choke_ua - followers_ua - feeds_ua'
+* The extracted leaves name their devices afresh, so the branches are read at nets. With the tails off,
+* whatever a follower that a wrong-rail switch left on conducts flows into its 2 kohm load.
+.meas tran outputs_ua avg par('1e6 * (v(outp) + v(outn)) / 2k') from=500n to=600n
+.meas tran rest_ua param='off_ua - choke_ua - outputs_ua'
 .end

@@ -38,6 +38,32 @@ TRACK = 0.50        # met3 track width
 WELL_EDGE = 0.18    # n-well beyond p+ diffusion and n+ tap
 IMPLANT = {"n": "nsdm", "p": "psdm"}
 
+# SERIES RESISTANCE THAT THE CAPACITANCE-ONLY EXTRACTION LEAVES OUT
+# Magic's values for sky130A: ohm per square, and ohm per cut.
+SHEET = {"poly": 48.2, "li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+CONTACT = {"licon_poly": 152.0, "licon_ndiff": 185.0, "licon_pdiff": 585.0, "mcon": 9.3,
+           "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+
+def sheet(layer, length, width):
+    """Resistance of a straight track, length along the current."""
+    if length < 0 or width <= 0:
+        raise ValueError(f"a {layer} track of {length} by {width} um")
+    return SHEET[layer] * length / width
+
+
+def contacts(kind, count):
+    """Resistance of count cuts in parallel."""
+    if count < 1:
+        raise ValueError(f"{count} {kind} cuts")
+    return CONTACT[kind] / count
+
+
+def cut_count(size, space, span, margin):
+    """Cuts of one size and space along a span, less a margin at each end, as Drawing.cuts places them."""
+    return max(int((span - 2 * margin + space) / (size + space) + 1e-6), 0)
+
+
 # POLY RESISTORS
 # A res_high_po body is the polyres marker, whose length Magic extracts as l. Its heads are p+ poly
 # under rpm, contacted by 0.19 x 2.0 um licon slots.

@@ -499,3 +499,16 @@ def test_inductor_resistance_in_ngspice_follows_the_corner(tmp_path, temperature
     scale = 1 + coefficient * (temperature - 27)
     assert values[0] == pytest.approx(R_HALF * scale, rel=1e-5)  # ngspice prints 7 digits
     assert values[1] == pytest.approx(R_CHOKE * scale, rel=1e-5)
+
+
+def test_stress_probes_find_every_device_by_its_nets_in_extracted_leaves():
+    probes = bench.stress_probes(CASES / "leaves_extracted.spice")
+    assert probes["M1"] == [("@m.xdut.xcore.xm8.msky130_fd_pr__nfet_01v8[id]", -1)]
+    assert probes["M2'"] == [("@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]", -1)]
+    assert probes["follower p"] == [("@m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]", 1)]
+    assert probes["follower n"] == [("@m.xdut.xbuf.xm9.msky130_fd_pr__nfet_01v8[id]", -1)]
+
+
+def test_stress_probes_without_the_buffer_fail():
+    with pytest.raises(bench.BenchError):
+        bench.stress_probes(CASES / "core_extracted.spice")

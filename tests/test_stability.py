@@ -362,3 +362,39 @@ def test_ngspice_error_fails(tmp_path):
     deck.write_text("* broken\nr1 a 0 1k\n.control\nac dec 10 1 10\nwrdata out.txt v(nowhere)\n.endc\n.end\n")
     with pytest.raises(BenchError):
         stability.simulate(deck)
+
+
+# TRANSISTORS FOUND BY THEIR NETS
+# An extracted leaf names its devices afresh and may hold a device with drain and source swapped.
+
+EXTRACTED = """.subckt amp vdd vss in out
+XM4 vss in mid vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=2
+XM7 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2
+.ends
+"""
+
+
+def test_probe_cuts_the_gate_of_a_transistor_found_by_its_nets():
+    loop = stability.Loop("first", "amp", ("in", ("mid", "vss")), 1)
+    text, driving, driven = stability.insert_probe(EXTRACTED, loop)
+    assert "XM4 vss loop_first_cut mid vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=2" in text.splitlines()
+    assert (driving, driven) == ("in", "loop_first_cut")
+
+
+def test_probe_cuts_the_drain_of_a_transistor_drawn_the_other_way_round():
+    loop = stability.Loop("second", "amp", ("in", ("mid", "vss")), 0, drives=True)
+    text, driving, driven = stability.insert_probe(EXTRACTED, loop)
+    assert "XM4 vss in loop_second_cut vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=2" in text.splitlines()
+    assert (driving, driven) == ("loop_second_cut", "mid")
+
+
+@pytest.mark.parametrize("device", [("in", ("mid", "vdd")), ("mid", ("mid", "vss")), ("out", ("mid", "vdd"))])
+def test_transistor_not_found_by_its_nets_fails(device):
+    with pytest.raises(BenchError):
+        stability.insert_probe(EXTRACTED, stability.Loop("gone", "amp", device, 1))
+
+
+def test_two_transistors_on_the_same_nets_fail():
+    twice = EXTRACTED.replace(".ends", "XM9 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=2\n.ends")
+    with pytest.raises(BenchError):
+        stability.insert_probe(twice, stability.Loop("x", "amp", ("in", ("mid", "vss")), 1))

@@ -75,15 +75,17 @@ STRESS_NODES = sorted({f"v({node})" for terminals in STRESSED.values() for node 
 # follower turning on into its grounded load has nearly the whole supply from drain to source.
 ON_CURRENT = 0.1
 SETTLED_WINDOW = 10e-9
-# Drain current of each gated device of STRESSED: a channel of the core found by its nets, or a buffer device.
+# Drain current of each gated device of STRESSED: a channel found by its gate and channel nets in its cell.
 STRESS_CURRENTS = {
     "M1": ("v1", ("v2", "s1")),
     "cascode": ("vdd", ("v1", "pd")),
     "M2": ("gp", ("pd", "s2")),
     "M2'": ("gn", ("pd", "s2")),
-    "follower p": "@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id]",
-    "follower n": "@m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id]",
+    "follower p": ("gatep", ("vdd", "outp"), "sasilo_buf"),
+    "follower n": ("gaten", ("vdd", "outn"), "sasilo_buf"),
 }
+# Where the macro places each leaf, for probes of its devices.
+INSTANCES = {"sasilo_core": "xcore", "sasilo_buf": "xbuf", "sasilo_inbias": "xinbias", "sasilo_bias": "xbias"}
 
 # M1's channel (the oscillator's current) and the cascode's (the injected current), by their nets in the core.
 OSCILLATOR = ("v1", ("v2", "s1"))
@@ -210,8 +212,8 @@ def simulate(name, stop, params, probes, save_from=0.0, step=FIGURE_STEP, fixtur
 def core_devices(netlist, gate, channel, cell="sasilo_core"):
     """Transistors of the cell with this gate and this channel, each with +1 where its drain is channel[0].
 
-    The extracted core holds one device a finger under names of its own, so the devices are found
-    by their nets, and a finger drawn with drain and source the other way round counts negative.
+    An extracted leaf holds its devices under names of its own, so they are found by their nets, and
+    a finger drawn with drain and source the other way round counts negative.
     """
     text = Path(netlist).read_text().replace("\n+", " ")
     found, inside = [], False
@@ -232,8 +234,8 @@ def core_devices(netlist, gate, channel, cell="sasilo_core"):
     return found
 
 
-def current_probes(devices):
-    return [f"@m.xdut.xcore.{name}.m{model}[id]" for name, _, model in devices]
+def current_probes(devices, cell="sasilo_core"):
+    return [f"@m.xdut.{INSTANCES[cell]}.{name}.m{model}[id]" for name, _, model in devices]
 
 
 def channel_current(waves, devices):
@@ -346,12 +348,10 @@ def wake_stress(waves, start, currents, fraction=ON_CURRENT, window=SETTLED_WIND
 def stress_probes(netlist):
     """The current probes of each gated device of STRESSED, each with its sign, for drain_currents."""
     found = {}
-    for device, where in STRESS_CURRENTS.items():
-        if isinstance(where, str):
-            found[device] = [(where, 1)]
-        else:
-            devices = core_devices(netlist, where[0], where[1])
-            found[device] = [(probe, sign) for (_, sign, _), probe in zip(devices, current_probes(devices))]
+    for device, (gate, channel, *cell) in STRESS_CURRENTS.items():
+        cell = cell[0] if cell else "sasilo_core"
+        devices = core_devices(netlist, gate, channel, cell)
+        found[device] = [(probe, sign) for (_, sign, _), probe in zip(devices, current_probes(devices, cell))]
     return found
 
 

@@ -21,8 +21,8 @@ INJECTION_TOLERANCE = 1e-6
 class Loop:
     name: str
     cell: str
-    device: str
-    terminal: int  # which of the device's nodes is cut, 0 for the first
+    device: object  # a device's name, or a transistor's gate and channel nets, (gate, (drain, source))
+    terminal: int  # which of the device's nodes is cut, 0 for the first (for a transistor, the drain)
     drives: bool = False  # the cut terminal drives its net (a drain) rather than being driven (a gate)
 
 
@@ -30,19 +30,20 @@ class Loop:
 # Each cut sits where every path of its loop passes. The reference is cut at the gate of xm5, which
 # carries the main loop through xm2 and ref, the positive loop through xm4 and the start-up path.
 # Cut at the drain of xm2 instead, the xm4 loop would stay closed, and it is unstable on its own.
+# Extracted leaves name their devices afresh, so every transistor is found by its nets.
 LOOPS = (
-    Loop("reference", "sasilo_bias", "xm5", 1),
-    Loop("follower_bias", "sasilo_buf", "xm2", 1),  # flipped voltage follower onto vfb
-    Loop("nbias_line", "sasilo_bias", "xm9", 1),  # gate-line diodes behind their poly drops
-    Loop("nbias_low_line", "sasilo_bias", "xm12", 1),
-    Loop("pbias_rep_line", "sasilo_bias", "xm13", 1),
-    Loop("pbias_fb_line", "sasilo_bias", "xm14", 1),
-    Loop("pair_replica", "sasilo_inbias", "xmtail", 1),  # xmrep over its triode tail, gated from irep
+    Loop("reference", "sasilo_bias", ("sense", ("pbias", "vss")), 1),  # xm5
+    Loop("follower_bias", "sasilo_buf", ("x", ("pull", "vdd")), 1),  # xm2, flipped voltage follower onto vfb
+    Loop("nbias_line", "sasilo_bias", ("nbias", ("tail_drain", "vss")), 1),  # xm9, gate-line diodes behind their poly drops
+    Loop("nbias_low_line", "sasilo_bias", ("nbias_low", ("low_drain", "vss")), 1),  # xm12
+    Loop("pbias_rep_line", "sasilo_bias", ("pbias_rep", ("rep_drain", "vdd")), 1),  # xm13
+    Loop("pbias_fb_line", "sasilo_bias", ("pbias_fb", ("fb_drain", "vdd")), 1),  # xm14
+    Loop("pair_replica", "sasilo_inbias", ("irep", ("tail", "vss")), 1),  # xmtail, xmrep over its triode tail
 )
 
 # The reference current is read through a 0 V source in series with the drain of xm1, which carries one unit
 # (the resistor xr1 carries only the reference's Vgs/R part).
-REFERENCE_SENSE = Loop("reference_current", "sasilo_bias", "xm1", 0)
+REFERENCE_SENSE = Loop("reference_current", "sasilo_bias", ("ref", ("sense", "vss")), 0)
 
 
 # NETLIST SURGERY
@@ -79,19 +80,37 @@ def ports(lines, cell):
     return [name for name in lines[start].split()[2:] if "=" not in name]
 
 
+def transistor_field(fields, device, terminal):
+    """The field of a transistor's line that holds its drain (0), gate (1) or source (2), or None if not this device."""
+    gate, channel = device
+    if len(fields) < 6 or "fet" not in fields[5].lower() or fields[2] != gate or {fields[1], fields[3]} != set(channel):
+        return None
+    if terminal == 1:
+        return 2
+    if terminal in (0, 2):
+        return 1 if fields[1] == channel[terminal // 2] else 3
+    raise BenchError(f"a transistor has no terminal {terminal} to cut")
+
+
 def split_node(text, loop, new_node):
     """Move one node of one device onto new_node; returns the new text and the node it left."""
     lines = logical_lines(text)
     start, end = subcircuit_span(lines, loop.cell)
-    found = [number for number in range(start + 1, end) if first(lines[number]) == loop.device.lower()]
+    if isinstance(loop.device, str):
+        found = [(number, 1 + loop.terminal) for number in range(start + 1, end)
+                 if first(lines[number]) == loop.device.lower()]
+    else:
+        found = [(number, field) for number in range(start + 1, end)
+                 for field in [transistor_field(lines[number].split(), loop.device, loop.terminal)] if field]
     if len(found) != 1:
-        raise BenchError(f"{loop.cell} holds {len(found)} devices named {loop.device}, expected one")
-    fields = lines[found[0]].split()
-    if len(fields) < loop.terminal + 3 or "=" in fields[1 + loop.terminal]:
-        raise BenchError(f"{loop.device} in {loop.cell} has no node {loop.terminal}: {lines[found[0]]}")
-    old_node = fields[1 + loop.terminal]
-    fields[1 + loop.terminal] = new_node
-    lines[found[0]] = " ".join(fields)
+        raise BenchError(f"{loop.cell} holds {len(found)} devices {loop.device}, expected one")
+    number, field = found[0]
+    fields = lines[number].split()
+    if len(fields) < field + 2 or "=" in fields[field]:
+        raise BenchError(f"{loop.device} in {loop.cell} has no node {loop.terminal}: {lines[number]}")
+    old_node = fields[field]
+    fields[field] = new_node
+    lines[number] = " ".join(fields)
     return "\n".join(lines) + "\n", old_node
 
 
