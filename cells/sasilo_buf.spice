@@ -23,11 +23,17 @@ xmfn vdd gaten outn outn sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=2
 
 * REPLICA
 xmrep ifb ifb rep rep sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 9 uA/um, close to the followers
-xrrep rep vss vss sky130_fd_pr__res_high_po w=1 l=33
+* Long resistors are drawn as straight segments in series; each segment has its own head, so the
+* segments are 0.3 um shorter than an equal split and the sum stays within 0.1 % of one long body.
+xrrep1 rep rep_mid vss sky130_fd_pr__res_high_po w=1 l=15.9 ; with xrrep2, 10.86 kohm as one 33 um body
+xrrep2 rep_mid vss vss sky130_fd_pr__res_high_po w=1 l=15.9
 * A share of the replica current comes from vdd, so the gate bias falls with the supply.
 * This holds ifb below vdd - 0.15 V at 1.62 V, where its source runs out of headroom.
 xmtop top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtop top ifb vss sky130_fd_pr__res_high_po w=1 l=60
+xrtop1 top top_a vss sky130_fd_pr__res_high_po w=1 l=14.1 ; with xrtop2 to xrtop4, 19.43 kohm as one 60 um body
+xrtop2 top_a top_b vss sky130_fd_pr__res_high_po w=1 l=14.1
+xrtop3 top_b top_c vss sky130_fd_pr__res_high_po w=1 l=14.1
+xrtop4 top_c ifb vss sky130_fd_pr__res_high_po w=1 l=14.1
 
 * BIAS BUFFER
 * A flipped voltage follower copies the replica onto vfb, so the coupling MIMs charge through xm2

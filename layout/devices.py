@@ -351,3 +351,41 @@ def generic_po(d, x, y, width, length, rows=1):
         out[name] = d.box("m1", *pad)
         d.cuts("mcon", *pad, 0.17, 0.19, (0.06, 0.06))
     return out
+
+
+# DEEP N-WELL
+DNWELL_INSIDE = 1.50    # n-well ring inside the deep n-well's edge, at least 1.03
+DNWELL_OUTSIDE = 0.50   # n-well ring beyond the deep n-well's edge, at least 0.40
+PWELL_GAP = 0.40        # n-well ring to the p+ tap ring in the p-well
+
+
+def deep_nwell(d, x0, y0, x1, y1):
+    """Isolated p-well whose edge is the box, over deep n-well, with an n-well ring over the deep n-well's edge.
+
+    The n-well ring carries an n+ tap ring on its middle line. The p-well is the area inside the n-well
+    ring, which a p+ tap ring from rings() ties to its net. Returns the deep n-well, the n-well's outer
+    box and the n+ tap ring's outer box."""
+    dnwell = d.box("dnwell", x0 - DNWELL_INSIDE, y0 - DNWELL_INSIDE, x1 + DNWELL_INSIDE, y1 + DNWELL_INSIDE)
+    grow = DNWELL_INSIDE + DNWELL_OUTSIDE
+    outer = (x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    for box in ((outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)):
+        d.box("nwell", *box)
+
+    inset = (grow - RING) / 2
+    tap = (outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset)
+    inner = (tap[0] + RING, tap[1] + RING, tap[2] - RING, tap[3] - RING)
+    segments = {
+        "b": (tap[0], tap[1], tap[2], inner[1]),
+        "t": (tap[0], inner[3], tap[2], tap[3]),
+        "l": (tap[0], tap[1], inner[0], tap[3]),
+        "r": (inner[2], tap[1], tap[2], tap[3]),
+    }
+    for side, (sx0, sy0, sx1, sy1) in segments.items():
+        for layer in ("tap", "li", "m1"):
+            d.box(layer, sx0, sy0, sx1, sy1)
+        d.box("nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        box = (sx0 + 0.5, sy0, sx1 - 0.5, sy1) if side in "bt" else (sx0, sy0 + 0.5, sx1, sy1 - 0.5)
+        d.cuts("licon", *box, 0.17, 0.19, (0.12, 0.12))
+        d.cuts("mcon", *box, 0.17, 0.19, (0.12, 0.12))
+    return {"dnwell": dnwell, "nwell": outer, "tap": tap}
