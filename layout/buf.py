@@ -66,6 +66,10 @@ class Router:
         for index, (net, *box) in enumerate(self.stubs):
             for other, *near in self.stubs[index + 1:]:
                 if net == other:
+                    # pads of one net on one bus either coincide or keep apart, since two via3 that
+                    # overlap in part make a cut longer than the rules allow
+                    if 0.001 < abs(near[0] - box[0]) < STUB + 0.3 and near[1] < box[3] and box[1] < near[3]:
+                        clashes.append(f"{net} at x = {box[0] + STUB / 2:.2f} and x = {near[0] + STUB / 2:.2f}")
                     continue
                 apart = max(near[0] - box[2], box[0] - near[2], near[1] - box[3], box[1] - near[3])
                 if apart < 0.3:
@@ -307,6 +311,7 @@ def bias_row(d, sizes, router, bus_y, y_bottom, y_top):
     x0 = x + RING + RING_GAP
     pitch = width + GATE_GAP + COMB + 0.13 + 0.6
     y_upper = y_top - RING - RING_GAP - COMB - GATE_GAP - width
+    x_gate = x0 + row / 2 - 1.5
     rows = []
     for index, (drain_net, x_drain) in enumerate((("x", x0 + row - 2.5), ("vin", x0 + row - 1.0))):
         y0 = y_upper - index * pitch
@@ -315,11 +320,14 @@ def bias_row(d, sizes, router, bus_y, y_bottom, y_top):
         drain_band, source_band = device["bands"]
         band_land(d, drain_band, x_drain)
         router.stub(drain_net, x_drain, (drain_band[1] + drain_band[3]) / 2, bus_y[drain_net])
-        comb_land(d, x0 + row / 2, y0 + width + GATE_GAP + COMB / 2)
+        # the gate land sits beside the comb's contact, clear of the pfets' stubs above
+        comb_y = y0 + width + GATE_GAP + COMB / 2
+        d.box("m1", x_gate - 0.3, comb_y - COMB / 2 + 0.02, x0 + row / 2 + 0.145, comb_y + COMB / 2 - 0.02)
+        comb_land(d, x_gate, comb_y)
         d.box("m2", x0 - RING_GAP - RING, source_band[1], source_band[2], source_band[3])
         d.cuts("via1", x0 - RING_GAP - RING, source_band[1], x0 - RING_GAP, source_band[3], 0.15, 0.17, (0.085, 0.085))
     lower = rows[-1]
-    router.stub("ifb", x0 + row / 2, lower["box"][3] - COMB / 2, bus_y["ifb"])
+    router.stub("ifb", x_gate, lower["box"][3] - COMB / 2, bus_y["ifb"])
     ring = d.rings(x0 - RING_GAP, lower["box"][1] - RING_GAP, x0 + row + RING_GAP, rows[0]["box"][3] + RING_GAP)
     stub_on_ring(d, router, "vss", x0 + 2.0, ring[3] - RING, ring[3], bus_y)
     x = ring[2] + 1.2
