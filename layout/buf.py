@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import re
 from pathlib import Path
@@ -8,8 +7,8 @@ from pathlib import Path
 import gdstk
 
 from devices import (
-    COMB, DNWELL_INSIDE, DNWELL_OUTSIDE, GATE_GAP, MIM_EDGE, PLATE_GAP, PWELL_GAP, RING, RING_GAP, TRACK, Drawing, bands_for, deep_nwell, high_po,
-    STRIP, mim, mosfet, plate, read_sizes, row_width, snap, via_m2_m3,
+    COMB, DNWELL_INSIDE, DNWELL_OUTSIDE, GATE_GAP, HIGH_PO_GROW, MIM_EDGE, PLATE_GAP, PWELL_GAP, RING, RING_GAP, STRIP,
+    TRACK, Drawing, bands_for, deep_nwell, high_po, mim, mosfet, plate, read_sizes, row_width, snap, via_m2_m3,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +24,7 @@ BUS_PITCH = 1.2
 DEVICE_GAP = 2.6    # between pfets, which leaves a gate stub and a drain stub between each pair
 RES_PITCH = 2.5     # between poly resistor stripes
 LAND = 0.8          # device edge to the stub beside it
+HEAD_ROOM = 2.6     # resistor body end to the row's top, room for the head
 # Device box to the outer edge of the substrate ring: p+ ring, p-well, the n-well ring of the deep
 # n-well (2 um, its n+ tap on its middle line) and the substrate ring
 WELL_MARGIN = RING_GAP + RING + PWELL_GAP + DNWELL_INSIDE + DNWELL_OUTSIDE + SUB_GAP + RING
@@ -32,6 +32,7 @@ WELL_MARGIN = RING_GAP + RING + PWELL_GAP + DNWELL_INSIDE + DNWELL_OUTSIDE + SUB
 # Channel of met4 buses between the bias row and the follower row, bottom to top
 BUSES = ["rep", "top", "ifb", "vss", "x", "vin", "enb", "vdd", "pull", "vfb"]
 PORTS = ["vdd", "vss", "ifb", "enb"]
+RESISTOR_BANK = ["xrrep1", "xrrep2", "xrtop1", "xrtop2", "xrtop3", "xrtop4"]
 
 # JUNCTION OF EACH FOLLOWER'S P-WELL (sky130_fd_pr__model__parasitic__diode_pw2dn)
 PW2DN = "libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn.model.spice"
@@ -98,7 +99,6 @@ def follower(d, size, x_right, y_bottom):
     fingers = int(size["nf"])
     width, length = size["w"] / fingers, size["l"]
     row = row_width(fingers, length)
-    height = width + 2 * (GATE_GAP + COMB)
     x0 = x_right - WELL_MARGIN - row
     y0 = y_bottom + WELL_MARGIN + GATE_GAP + COMB
     device = mosfet(d, x0, y0, width, length, ["both"] * fingers, bands_for(width))
@@ -109,7 +109,7 @@ def follower(d, size, x_right, y_bottom):
     substrate = d.rings(*grown(deep["nwell"], SUB_GAP))
     if abs(substrate[2] - x_right) > 0.01 or abs(substrate[1] - y_bottom) > 0.01:
         raise ValueError(f"follower ring at {substrate}, expected its corner at ({x_right}, {y_bottom})")
-    return {"device": device, "ring": ring, "well": well, "deep": deep, "substrate": substrate, "height": height}
+    return {"device": device, "ring": ring, "well": well, "deep": deep, "substrate": substrate}
 
 
 def draw(netlist, name="sasilo_buf"):
@@ -118,11 +118,6 @@ def draw(netlist, name="sasilo_buf"):
     half = Drawing(name + "_half")
     router = Router(d)
     labels = []
-
-    def fet(instance):
-        size = sizes[instance]
-        fingers = int(size.get("nf", 1))
-        return size["w"] / fingers, size["l"], fingers
 
     def square(instance):
         size = sizes[instance]
@@ -135,8 +130,12 @@ def draw(netlist, name="sasilo_buf"):
             raise ValueError(f"{left} and {right} must be equal, so that the halves mirror")
 
     # VERTICAL PLAN
+    # The bias row is as tall as its longest resistor stripe, whose body hangs HEAD_ROOM below the row's
+    # top, or as the replica's wells.
     y_row_b = 0.5
-    y_bias_top = y_row_b + 21.5
+    stripe = HEAD_ROOM + max(sizes[name]["l"] for name in RESISTOR_BANK) + HIGH_PO_GROW["rpm"][1] + 0.25
+    replica = 2 * WELL_MARGIN + fet_size(sizes, "xmrep")[0] + GATE_GAP + COMB + 0.13
+    y_bias_top = y_row_b + max(stripe, replica)
     bus_y = {net: y_bias_top + 1.3 + index * BUS_PITCH for index, net in enumerate(BUSES)}
     y_row_f = bus_y[BUSES[-1]] + 1.4
 
@@ -179,7 +178,7 @@ def draw(netlist, name="sasilo_buf"):
     # BIAS RESISTOR BESIDE THE FOLLOWER: vfb below, gate above
     width_b, length_b = sizes["xrbp"]["w"], sizes["xrbp"]["l"]
     x_rb = x_sub + 1.5
-    y_rb = y_row_f + 2.6
+    y_rb = y_row_f + HEAD_ROOM
     resistor = high_po(half, x_rb, y_rb, width_b, length_b)
     head = resistor["top"]
     half.box("m2", x_gate, top_comb[1], head[2], top_comb[3])
@@ -283,8 +282,8 @@ def bias_row(d, sizes, router, bus_y, y_bottom, y_top):
     x = substrate[2] + 1.5
 
     # resistor bank, every stripe hanging from the same top; segments join bottom to bottom, then top to top
-    chains = [("rep", ["xrrep1", "xrrep2"], "vss"), ("top", ["xrtop1", "xrtop2", "xrtop3", "xrtop4"], "ifb")]
-    y_body_top = y_top - 2.6
+    chains = [("rep", RESISTOR_BANK[:2], "vss"), ("top", RESISTOR_BANK[2:], "ifb")]
+    y_body_top = y_top - HEAD_ROOM
     stripes = []
     for first_net, names, last_net in chains:
         if len(names) % 2:
@@ -402,7 +401,8 @@ def pfets(d, sizes, router, bus_y, y_bottom):
 
         # gate: a single finger's comb has no via1, so its land starts on met1
         if fingers == 1:
-            d.box("m1", x - LAND - 0.3, comb - COMB / 2 + 0.02, x + strip_centre(length) + 0.145, comb + COMB / 2 - 0.02)
+            d.box("m1", x - LAND - 0.3, comb - COMB / 2 + 0.02, x + strip_centre(length) + 0.145,
+                  comb + COMB / 2 - 0.02)
             comb_land(d, x - LAND, comb)
         else:
             bar = device["bottom"]
