@@ -39,7 +39,7 @@ PW2DN = "libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2d
 PW2DN_CORNER = "libs.tech/ngspice/corners/tt/nonfet.spice"
 MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 VDD_TT = 1.8
-OUTPUT_DC = 0.75
+OUTPUT_DC = 0.70     # the outputs' DC at tt in the load bench
 
 
 class Router:

@@ -172,3 +172,41 @@ def test_extraction_short_of_the_well_overlap_fails(layout):
 
 def area(box):
     return (box[2] - box[0]) * (box[3] - box[1])
+
+
+# DRAWING
+
+LOWER = [(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (64, 20), (64, 18)]
+
+
+def shapes_under_plates(cell):
+    plates = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (89, 44)]
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) not in LOWER:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        for (px0, py0), (px1, py1) in plates:
+            if x0 < px1 + 0.2 and px0 - 0.2 < x1 and y0 < py1 + 0.2 and py0 - 0.2 < y1:
+                found.append((polygon.layer, polygon.datatype, x0, y0))
+    return plates, found
+
+
+def test_nothing_below_met3_under_the_coupling_mims(layout):
+    plates, found = shapes_under_plates(layout.draw(Path(buf.ROOT) / "cells" / "sasilo_buf.spice").cell)
+    assert len(plates) == 2
+    assert found == []
+
+
+def test_a_strap_under_a_plate_is_found(layout):
+    drawing = layout.draw(Path(buf.ROOT) / "cells" / "sasilo_buf.spice")
+    (x0, y0), (x1, y1) = next(polygon.bounding_box() for polygon in drawing.cell.polygons
+                              if (polygon.layer, polygon.datatype) == (89, 44))
+    drawing.box("m2", x0 + 2, y0 + 2, x0 + 4, y0 + 10)
+    assert len(shapes_under_plates(drawing.cell)[1]) == 1
+
+
+def test_halves_mirror_about_the_axis(layout):
+    wells = layout.draw(Path(buf.ROOT) / "cells" / "sasilo_buf.spice").wells
+    left, right = wells["cj_outp"], wells["cj_outn"]
+    assert (left[0], left[1], left[2], left[3]) == pytest.approx((-right[2], right[1], -right[0], right[3]))
