@@ -210,12 +210,15 @@ def dummy(d, x, y, width, length):
     return out
 
 
-def mim(d, x, y, length):
-    """Square cap_mim_m3_1 with its lower left capm corner at (x, y); top plate on met4."""
+def mim(d, x, y, length, height=None):
+    """cap_mim_m3_1 with its lower left capm corner at (x, y), square unless height is given; top plate on met4.
+
+    Magic reads a rectangle's w across and its l upwards, so a netlist's w is drawn along x."""
     size, space, edge = MIM_VIA
-    d.box("capm", x, y, x + length, y + length)
-    d.cuts("via3", x, y, x + length, y + length, size, space, (edge, edge))
-    return d.box("m4", x, y, x + length, y + length)
+    height = length if height is None else height
+    d.box("capm", x, y, x + length, y + height)
+    d.cuts("via3", x, y, x + length, y + height, size, space, (edge, edge))
+    return d.box("m4", x, y, x + length, y + height)
 
 
 def plate(d, capm, grow=MIM_EDGE, **extra):

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from devices import (
+    Drawing, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, join_plates, mim, mosfet, plate, read_sizes, row_width, track, via_m2_m3,
+)
+
+# The core's gp and gn ports sit this far either side of its axis, so the ports here line up under them.
+PORT_X = 1.5
+STRAP = 1.2         # met4 from the top plates to the gate hub
+CAP_GAP = 1.2       # capm to capm within a column
+
+
+# INPUT BIAS
+def draw(netlist, name="sasilo_inbias"):
+    sizes = read_sizes(netlist)
+    d = Drawing(name)
+
+    def fet(instance):
+        size = sizes[instance]
+        fingers = int(size.get("nf", 1))
+        return size["w"] / fingers, size["l"], fingers
+
+    def equal(instances):
+        found = {(sizes[instance]["w"], sizes[instance]["l"]) for instance in instances}
+        if len(found) != 1:
+            raise ValueError(f"{', '.join(instances)} must be equal, not {sorted(found)}")
+        return found.pop()
+
+    # REPLICA STACK ON THE AXIS, xmrep AT THE TOP EDGE OVER xmtail, THEN xmoff
+    # The three rings are equally wide, so that each shares its lower side with the next.
+    rows = {name: fet(name) for name in ("xmrep", "xmtail", "xmoff")}
+    half = max(row_width(fingers, length) for _, length, fingers in rows.values()) / 2 + RING_GAP
+    y_ring = -1.0
+    devices, rings = {}, {}
+    for number, (instance, comb) in enumerate((("xmrep", "top"), ("xmtail", "bottom"), ("xmoff", "bottom"))):
+        width, length, fingers = rows[instance]
+        size = row_width(fingers, length)
+        inner_top = y_ring - RING if number == 0 else y_ring
+        if comb == "top":
+            y = inner_top - RING_GAP - 0.69 - width
+        else:
+            y = inner_top - RING_GAP - 0.13 - width
+        device = mosfet(d, -size / 2, y, width, length, [comb] * fingers, bands_for(width))
+        ring = d.rings(-half, device["box"][1] - RING_GAP, half, inner_top, sides="lrb" + ("t" if number == 0 else ""))
+        devices[instance], rings[instance] = device, ring
+        y_ring = ring[1]
+    stack_bottom = rings["xmoff"][1]
+
+    # tail: xmrep source strap down to xmtail drain strap
+    upper = devices["xmrep"]["bands"][1]
+    lower = devices["xmtail"]["bands"][0]
+    d.box("m2", -0.3, lower[1], 0.3, upper[3])
+    d.box("m2", min(upper[0], -0.3), upper[1], max(upper[2], 0.3), upper[3])
+    d.box("m2", min(lower[0], -0.3), lower[1], max(lower[2], 0.3), lower[3])
+
+    # vss: xmtail and xmoff sources onto their rings
+    for instance in ("xmtail", "xmoff"):
+        band = devices[instance]["bands"][1]
+        for rx in (-half - RING, half):
+            d.box("m2", min(rx, band[0]), band[1], max(rx + RING, band[2]), band[3])
+            d.cuts("via1", rx, band[1], rx + RING, band[3], 0.15, 0.17, (0.085, 0.085))
+
+    # irep: xmrep's comb to its drain strap, and a met3 spine past xmtail's comb and xmoff's drain
+    x_irep = -1.0
+    comb = devices["xmrep"]["top"]
+    drain = devices["xmrep"]["bands"][0]
+    d.box("m2", drain[0], drain[1], drain[2], comb[3])
+    via_m2_m3(d, x_irep, (comb[1] + comb[3]) / 2)
+    comb = devices["xmtail"]["bottom"]
+    d.box("m2", x_irep - 0.3, comb[1] - 0.155, comb[2], comb[3] + 0.155)
+    via_m2_m3(d, x_irep, (comb[1] + comb[3]) / 2)
+    drain = devices["xmoff"]["bands"][0]
+    d.box("m2", x_irep - 0.3, drain[1], drain[2], drain[3])
+    via_m2_m3(d, x_irep, (drain[1] + drain[3]) / 2, height=drain[3] - drain[1])
+
+    # enb: xmoff's comb to a met3 track beside the spine
+    x_enb = 1.0
+    comb = devices["xmoff"]["bottom"]
+    d.box("m2", comb[0], comb[1] - 0.155, x_enb + 0.3, comb[3] + 0.155)
+    via_m2_m3(d, x_enb, (comb[1] + comb[3]) / 2)
+
+    # COUPLING MIMS, THREE A SIDE IN A COLUMN, gp ON THE LEFT AND gn MIRRORED ON THE RIGHT
+    names = {"gp": ("xccp1", "xccp2", "xccp3"), "gn": ("xccn1", "xccn2", "xccn3")}
+    across, upward = equal(names["gp"] + names["gn"])
+    x_hub = half + RING + 2.0
+    x_plate = x_hub + 0.4 + PLATE_GAP
+    y_cap = -0.6 - MIM_EDGE
+    tops, plates = {}, {}
+    for net, side in (("gp", -1), ("gn", 1)):
+        x0 = side * (x_plate + MIM_EDGE)
+        tops[net] = []
+        for number in range(len(names[net])):
+            y0 = y_cap - (number + 1) * upward - number * CAP_GAP
+            tops[net].append(mim(d, min(x0, x0 + side * across), y0, across, upward))
+        whole = (min(box[0] for box in tops[net]), tops[net][-1][1], max(box[2] for box in tops[net]), tops[net][0][3])
+        plates[net] = plate(d, whole)
+        for higher, lower in zip(tops[net], tops[net][1:]):
+            join_plates(d, lower, higher, STRAP)
+    column_bottom = plates["gp"][1]
+
+    # GATE HUBS: top plates, gate resistor head and the port track meet on a met1 to met4 stack
+    for net, side in (("gp", -1), ("gn", 1)):
+        top = tops[net][0]
+        y_hub = top[3] - STRAP / 2
+        d.box("m4", min(side * x_hub, side * (x_plate + MIM_EDGE)), y_hub - STRAP / 2,
+              max(side * x_hub, side * (x_plate + MIM_EDGE)), y_hub + STRAP / 2)
+        d.stack(side * x_hub - 0.4, y_hub - 0.4, side * x_hub + 0.4, y_hub + 0.4, "m3", "m4")
+        d.box("m3", min(side * x_hub, side * PORT_X) - 0.4, -TRACK, max(side * x_hub, side * PORT_X) + 0.4, 0)
+        d.box("m3", side * x_hub - 0.4, y_hub, side * x_hub + 0.4, 0)
+        d.label("m3", net, side * PORT_X, -TRACK / 2)
+
+    # PORTS AT THE FAR EDGE
+    bottom = min(column_bottom, stack_bottom) - 1.0
+    for net, side in (("inp", -1), ("inn", 1)):
+        edge = plates["gp" if side < 0 else "gn"]
+        x_inner = edge[2] if side < 0 else edge[0]
+        d.box("m3", x_inner + side * 4.0, bottom, x_inner, edge[1] + 0.5)
+        d.label("m3", net, x_inner + side * 2.0, bottom + 0.3)
+    track(d, x_irep, bottom, devices["xmrep"]["top"][3])
+    track(d, x_enb, bottom, devices["xmoff"]["bottom"][3] + 0.155)
+    d.label("m3", "irep", x_irep, bottom + 0.3)
+    d.label("m3", "enb", x_enb, bottom + 0.3)
+    d.box("m1", -half - RING, bottom, -half, stack_bottom)
+    d.label("m1", "vss", -half - RING / 2, bottom + 0.3)
+    return d
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default="cells/sasilo_inbias.spice")
+    parser.add_argument("--out", default="build/layout/sasilo_inbias.gds")
+    arguments = parser.parse_args()
+    d = draw(arguments.netlist)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.out)
+
+
+if __name__ == "__main__":
+    main()
