@@ -50,6 +50,12 @@ build/extracted/sasilo_%.spice: build/layout/sasilo_%.gds layout/extract.toml
 build/extracted/%.merged.spice: build/extracted/%.spice python/sasilo/merge.py build/deps.stamp
 	$(PYTHON) -m sasilo.merge $< $@
 
+# ESTIMATES OF WHAT THE EXTRACTION CANNOT SEE
+# Series resistance and well junctions, computed by the leaves' scripts and written into cells/sasilo.spice.
+.PHONY: estimates
+estimates: build/deps.stamp
+	$(PYTHON) layout/estimates.py
+
 layout-plot: doc/sasilo_core_layout.png
 
 doc/sasilo_core_layout.png: layout/plot.py build/layout/sasilo_core.gds

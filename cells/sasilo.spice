@@ -8,7 +8,7 @@ xchoke vdd ct sasilo_choke lchoke=10n
 xcore vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0 sasilo_core
 xinbias vss inp inn gp gn irep enb sasilo_inbias
 xbuf vdd vss v1 v2 ifb enb outp outn sasilo_buf
-xbias vdd vss en band1 band0 enb bit1 bit0 s1 s2 outp outn irep ifb sasilo_bias
+xbias vdd vss en band1 band0 enb bit1 bit0 s1_bias s2_bias outp outn irep ifb sasilo_bias
 
 * ESTIMATED ROUTING OUTSIDE THE CORE
 * The core's own wiring comes from its extraction. These are the routes from the core's edge to the
@@ -23,6 +23,19 @@ cw_outp outp vss 30f
 cw_outn outn vss 30f
 cw_s1 s1 vss 10f
 cw_s2 s2 vss 10f
+
+* The source routes from the core's edge to the bias block's bypasses, about 10 um of met3 as wide as
+* the core's tracks (2.0 and 1.7 um, 0.24 and 0.28 ohm) with a via array at each end, from the floorplan.
+rs1_route s1_edge s1_bias 0.5 tc1=3.424e-3
+rs2_route s2_edge s2_bias 0.5 tc1=3.424e-3
+
+* ESTIMATES FROM THE DRAWN LEAVES
+* Written by layout/estimates.py (make estimates) from each leaf's layout script; not edited by hand.
+* M1's source strap to the s1 track, the via2 array and the met3 track to the core's edge (layout/core.py)
+rs1_core s1 s1_edge 1.318 tc1=0.003424
+* the pair's source strap to the s2 track, the via2 array and the met3 track to the core's edge (layout/core.py)
+rs2_core s2 s2_edge 0.6725 tc1=0.003424
+* END OF ESTIMATES
 
 * ESTIMATED WELL JUNCTIONS
 * Each follower's p-well (13 x 14.2 um, on its source) meets the deep n-well on vdd.

@@ -5,8 +5,35 @@ from pathlib import Path
 import gdstk
 
 from devices import (
-    Drawing, GATE_GAP, COMB, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, dummy, join_plates, mim, mosfet, plate, read_sizes, row_width, track, via_m2_m3,
+    Drawing, GATE_GAP, COMB, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, dummy, join_plates,
+    mim, mosfet, plate, read_sizes, row_width, sheet, track, via_m2_m3,
 )
+
+
+S1_WIDTH = 2.0      # s1 track, 0.35 um from the v1 riser and from the pd via pads
+S2_WIDTH = 1.7      # s2 track, 0.35 um from the gp and gn via pads
+X_VDD = 4.5         # cascode gate track
+
+
+def source_path(band, x, width, edge):
+    """Series resistance from a row's source strap (met2) to the core's edge along a met3 track at x.
+
+    The strips feed the strap evenly along the row, so the row's own length counts a third."""
+    strap_height = band[3] - band[1]
+    if x < band[0] or x > band[2]:
+        gap = max(band[0] - x, x - band[2]) - width / 2
+        strap = sheet("m2", max(gap, 0) + (band[2] - band[0]) / 3, strap_height)
+    else:
+        halves = [sheet("m2", length / 3, strap_height) for length in (x - band[0], band[2] - x)]
+        strap = 1 / sum(1 / half for half in halves if half > 0)
+    vias = contacts("via2", cut_count(0.2, 0.2, width, 0.085) * cut_count(0.2, 0.2, strap_height, 0.085))
+    rail = sheet("m3", (band[1] + band[3]) / 2 - edge, width)
+    return strap + vias + rail
+
+
+def estimates(netlist):
+    """Series resistance of the core's source paths that its capacitance-only extraction leaves out, in ohm."""
+    return draw(netlist).estimates
 
 
 # CORE
@@ -62,20 +89,24 @@ def draw(netlist, name="sasilo_core"):
 
     # CENTRE TRACKS ON MET3
     bottom_edge = pair_ring[1]
-    x_s1, x_pd, x_gp, x_s2 = -4.5, -3.0, -1.5, 0.0
+    x_s1, x_pd, x_gp, x_s2 = -4.65, -3.0, -1.5, 0.0
 
     # s1: M1 lower strap to the bottom edge
+    # M1's source carries the oscillator's RF current into its bypass, so its track is as wide as the
+    # space between the v1 riser and the pd track allows.
     band = osc["bands"][1]
-    d.box("m2", x_s1 - 0.3, band[1], band[2], band[3])
-    via_m2_m3(d, x_s1, (band[1] + band[3]) / 2, height=band[3] - band[1])
-    track(d, x_s1, bottom_edge, band[3])
+    d.box("m2", x_s1 - S1_WIDTH / 2, band[1], band[2], band[3])
+    via_m2_m3(d, x_s1, (band[1] + band[3]) / 2, width=S1_WIDTH, height=band[3] - band[1])
+    track(d, x_s1, bottom_edge, band[3], width=S1_WIDTH)
+    d.estimates["rs1_core"] = (source_path(osc["bands"][1], x_s1, S1_WIDTH, bottom_edge),
+                               "M1's source strap to the s1 track, the via2 array and the met3 track to the core's edge")
 
     # vdd: cascode gate comb to the bottom edge
     comb = cascode["bottom"]
-    d.box("m2", comb[0], comb[1], -x_s1 + 0.3, comb[3])
-    d.box("m2", -x_s1 - 0.3, comb[1] - 0.155, -x_s1 + 0.3, comb[3] + 0.155)
-    via_m2_m3(d, -x_s1, (comb[1] + comb[3]) / 2)
-    track(d, -x_s1, bottom_edge, comb[3] + 0.155)
+    d.box("m2", comb[0], comb[1], X_VDD + 0.3, comb[3])
+    d.box("m2", X_VDD - 0.3, comb[1] - 0.155, X_VDD + 0.3, comb[3] + 0.155)
+    via_m2_m3(d, X_VDD, (comb[1] + comb[3]) / 2)
+    track(d, X_VDD, bottom_edge, comb[3] + 0.155)
 
     # pd: cascode lower strap down to the pair upper strap, both sides
     band = cascode["bands"][1]
@@ -96,8 +127,10 @@ def draw(netlist, name="sasilo_core"):
     d.box("m2", -x_gp - 0.3, comb[1] - 0.155, -x_gp + 0.3, comb[3] + 0.155)
     track(d, -x_gp, bottom_edge, comb[3] + 0.155)
     band = pair["bands"][1]
-    via_m2_m3(d, x_s2, (band[1] + band[3]) / 2, height=band[3] - band[1])
-    track(d, x_s2, bottom_edge, band[3])
+    via_m2_m3(d, x_s2, (band[1] + band[3]) / 2, width=S2_WIDTH, height=band[3] - band[1])
+    track(d, x_s2, bottom_edge, band[3], width=S2_WIDTH)
+    d.estimates["rs2_core"] = (source_path(band, x_s2, S2_WIDTH, bottom_edge),
+                               "the pair's source strap to the s2 track, the via2 array and the met3 track to the core's edge")
 
     # SIDE COLUMNS: C1, BANK v1 ON THE LEFT, MIRRORED ON THE RIGHT
     c1 = square("xc1")
@@ -299,7 +332,7 @@ def draw(netlist, name="sasilo_core"):
         d.stack(ring_x, capm[1], ring_x + RING, capm[1] + 4.0, "m1", "m3")
 
     # PORTS AT THE BOTTOM EDGE
-    for net, x in (("s1", x_s1), ("gp", x_gp), ("s2", x_s2), ("gn", -x_gp), ("vdd", -x_s1)):
+    for net, x in (("s1", x_s1), ("gp", x_gp), ("s2", x_s2), ("gn", -x_gp), ("vdd", X_VDD)):
         d.label("m3", net, x, bottom_edge + 0.3)
     d.label("m1", "vss", -span / 2, bottom_edge + RING / 2)
     return d

@@ -94,6 +94,7 @@ def read_sizes(netlist):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.estimates = {}  # name -> (value, what it holds), for what the extraction cannot see
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
