@@ -5,13 +5,24 @@ from pathlib import Path
 import gdstk
 
 from devices import (
-    Drawing, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, join_plates, mim, mosfet, plate, read_sizes, row_width, track, via_m2_m3,
+    Drawing, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, high_po, join_plates, mim, mosfet, plate, read_sizes, row_width,
+    track, via_m2_m3,
 )
 
 # The core's gp and gn ports sit this far either side of its axis, so the ports here line up under them.
 PORT_X = 1.5
 STRAP = 1.2         # met4 from the top plates to the gate hub
 CAP_GAP = 1.2       # capm to capm within a column
+
+
+def comb_to_track(d, comb, x):
+    """A one-finger comb, whose bar is too short for a via1, out to a stack up to a met3 track at x.
+
+    Its met2 bar goes along on met2, so that it does not float."""
+    y = (comb[1] + comb[3]) / 2
+    for layer in ("m1", "m2"):
+        d.box(layer, min(comb[0], x - 0.3), comb[1], max(comb[2], x + 0.3), comb[3])
+    d.stack(x - 0.3, y - 0.3, x + 0.3, y + 0.3, "m1", "m3")
 
 
 # INPUT BIAS
@@ -70,24 +81,36 @@ def draw(netlist, name="sasilo_inbias"):
     drain = devices["xmrep"]["bands"][0]
     d.box("m2", drain[0], drain[1], drain[2], comb[3])
     via_m2_m3(d, x_irep, (comb[1] + comb[3]) / 2)
-    comb = devices["xmtail"]["bottom"]
-    d.box("m2", x_irep - 0.3, comb[1] - 0.155, comb[2], comb[3] + 0.155)
-    via_m2_m3(d, x_irep, (comb[1] + comb[3]) / 2)
+    comb_to_track(d, devices["xmtail"]["bottom"], x_irep)
     drain = devices["xmoff"]["bands"][0]
     d.box("m2", x_irep - 0.3, drain[1], drain[2], drain[3])
     via_m2_m3(d, x_irep, (drain[1] + drain[3]) / 2, height=drain[3] - drain[1])
 
     # enb: xmoff's comb to a met3 track beside the spine
     x_enb = 1.0
-    comb = devices["xmoff"]["bottom"]
-    d.box("m2", comb[0], comb[1] - 0.155, x_enb + 0.3, comb[3] + 0.155)
-    via_m2_m3(d, x_enb, (comb[1] + comb[3]) / 2)
+    comb_to_track(d, devices["xmoff"]["bottom"], x_enb)
+
+    # GATE RESISTORS BESIDE xmrep, gp HEAD UP UNDER ITS HUB, irep HEAD DOWN
+    # Each keeps its top head in place, so a longer body reaches further down.
+    x_hub = half + RING + 2.0
+    heads = {}
+    for net, side, resistor in (("gp", -1, "xrgp"), ("gn", 1, "xrgn")):
+        width, length = sizes[resistor]["w"], sizes[resistor]["l"]
+        body_top = -HEAD - 0.44
+        heads[net] = high_po(d, side * x_hub - width / 2, body_top - length, width, length)
+
+    # irep: each lower head across to the spine
+    for net, side in (("gp", -1), ("gn", 1)):
+        pad = heads[net]["bottom"]
+        d.stack(*pad, "m1", "m3")
+        y = (pad[1] + pad[3]) / 2
+        d.box("m3", min(side * x_hub, x_irep), y - TRACK / 2, max(side * x_hub, x_irep), y + TRACK / 2)
 
     # COUPLING MIMS, THREE A SIDE IN A COLUMN, gp ON THE LEFT AND gn MIRRORED ON THE RIGHT
     names = {"gp": ("xccp1", "xccp2", "xccp3"), "gn": ("xccn1", "xccn2", "xccn3")}
     across, upward = equal(names["gp"] + names["gn"])
-    x_hub = half + RING + 2.0
-    x_plate = x_hub + 0.4 + PLATE_GAP
+    hub_half = max(heads["gp"]["top"][2] - heads["gp"]["top"][0], heads["gn"]["top"][2] - heads["gn"]["top"][0]) / 2
+    x_plate = x_hub + hub_half + PLATE_GAP
     y_cap = -0.6 - MIM_EDGE
     tops, plates = {}, {}
     for net, side in (("gp", -1), ("gn", 1)):
@@ -102,15 +125,15 @@ def draw(netlist, name="sasilo_inbias"):
             join_plates(d, lower, higher, STRAP)
     column_bottom = plates["gp"][1]
 
-    # GATE HUBS: top plates, gate resistor head and the port track meet on a met1 to met4 stack
+    # GATE HUBS: the upper head stacked to met4, the top plates' strap and the port track meet there
     for net, side in (("gp", -1), ("gn", 1)):
-        top = tops[net][0]
-        y_hub = top[3] - STRAP / 2
-        d.box("m4", min(side * x_hub, side * (x_plate + MIM_EDGE)), y_hub - STRAP / 2,
-              max(side * x_hub, side * (x_plate + MIM_EDGE)), y_hub + STRAP / 2)
-        d.stack(side * x_hub - 0.4, y_hub - 0.4, side * x_hub + 0.4, y_hub + 0.4, "m3", "m4")
-        d.box("m3", min(side * x_hub, side * PORT_X) - 0.4, -TRACK, max(side * x_hub, side * PORT_X) + 0.4, 0)
-        d.box("m3", side * x_hub - 0.4, y_hub, side * x_hub + 0.4, 0)
+        pad = heads[net]["top"]
+        d.stack(*pad, "m1", "m4")
+        y_hub = (pad[1] + pad[3]) / 2
+        d.box("m4", min(pad[0], side * (x_plate + MIM_EDGE)), y_hub - STRAP / 2,
+              max(pad[2], side * (x_plate + MIM_EDGE)), y_hub + STRAP / 2)
+        d.box("m3", min(pad[0], side * PORT_X - TRACK / 2), -TRACK, max(pad[2], side * PORT_X + TRACK / 2), 0)
+        d.box("m3", pad[0], pad[1], pad[2], 0)
         d.label("m3", net, side * PORT_X, -TRACK / 2)
 
     # PORTS AT THE FAR EDGE
