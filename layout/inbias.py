@@ -5,8 +5,8 @@ from pathlib import Path
 import gdstk
 
 from devices import (
-    Drawing, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, high_po, join_plates, mim, mosfet, plate, read_sizes, row_width,
-    track, via_m2_m3,
+    Drawing, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, high_po, join_plates, mim, mosfet,
+    plate, read_sizes, row_width, sheet, track, via_m2_m3,
 )
 
 # The core's gp and gn ports sit this far either side of its axis, so the ports here line up under them.
@@ -23,6 +23,11 @@ def comb_to_track(d, comb, x):
     for layer in ("m1", "m2"):
         d.box(layer, min(comb[0], x - 0.3), comb[1], max(comb[2], x + 0.3), comb[3])
     d.stack(x - 0.3, y - 0.3, x + 0.3, y + 0.3, "m1", "m3")
+
+
+def estimates(netlist):
+    """Series resistance from each gate port to its coupling MIMs that the capacitance-only extraction leaves out, in ohm."""
+    return draw(netlist).estimates
 
 
 # INPUT BIAS
@@ -135,6 +140,18 @@ def draw(netlist, name="sasilo_inbias"):
         d.box("m3", min(pad[0], side * PORT_X - TRACK / 2), -TRACK, max(pad[2], side * PORT_X + TRACK / 2), 0)
         d.box("m3", pad[0], pad[1], pad[2], 0)
         d.label("m3", net, side * PORT_X, -TRACK / 2)
+
+        # Each join down the column carries the units below it, weighted by the square of their share.
+        count = len(tops[net])
+        joins = sum(sheet("m4", CAP_GAP + 2 * STRAP, STRAP) * ((count - 1 - k) / count) ** 2 for k in range(count - 1))
+        across_hub, along_hub = pad[2] - pad[0], pad[3] - pad[1]
+        cuts = {via: cut_count(0.2, 0.2, across_hub, margin) * cut_count(0.2, 0.2, along_hub, margin)
+                for via, margin in (("via2", 0.085), ("via3", 0.09))}
+        path = (sheet("m3", x_hub - PORT_X, TRACK) + sheet("m3", -y_hub - TRACK / 2, across_hub)
+                + contacts("via2", cuts["via2"]) + contacts("via3", cuts["via3"])
+                + sheet("m4", x_plate + MIM_EDGE - x_hub, STRAP) + joins)
+        d.estimates[f"r{net}_inbias"] = (path, f"{net} port to its coupling MIMs' top plates: the met3 track, the hub's "
+                                                f"via2 and via3, the met4 strap and the joins down the column")
 
     # PORTS AT THE FAR EDGE
     bottom = min(column_bottom, stack_bottom) - 1.0
