@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 from devices import (
-    Drawing, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, high_po, join_plates, mim, mosfet,
+    Drawing, COMB, GATE_GAP, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, high_po, join_plates, mim, mosfet,
     plate, read_sizes, row_width, sheet, track, via_m2_m3,
 )
 
@@ -48,7 +48,7 @@ def draw(netlist, name="sasilo_inbias"):
 
     # REPLICA STACK ON THE AXIS, xmrep AT THE TOP EDGE OVER xmtail, THEN xmoff
     # The three rings are equally wide, so that each shares its lower side with the next.
-    rows = {name: fet(name) for name in ("xmrep", "xmtail", "xmoff")}
+    rows = {instance: fet(instance) for instance in ("xmrep", "xmtail", "xmoff")}
     half = max(row_width(fingers, length) for _, length, fingers in rows.values()) / 2 + RING_GAP
     y_ring = -1.0
     devices, rings = {}, {}
@@ -56,10 +56,9 @@ def draw(netlist, name="sasilo_inbias"):
         width, length, fingers = rows[instance]
         size = row_width(fingers, length)
         inner_top = y_ring - RING if number == 0 else y_ring
-        if comb == "top":
-            y = inner_top - RING_GAP - 0.69 - width
-        else:
-            y = inner_top - RING_GAP - 0.13 - width
+        # a row reaches its comb above, or its 0.13 um end caps
+        reach = GATE_GAP + COMB if comb == "top" else 0.13
+        y = inner_top - RING_GAP - reach - width
         device = mosfet(d, -size / 2, y, width, length, [comb] * fingers, bands_for(width))
         ring = d.rings(-half, device["box"][1] - RING_GAP, half, inner_top, sides="lrb" + ("t" if number == 0 else ""))
         devices[instance], rings[instance] = device, ring
@@ -70,8 +69,6 @@ def draw(netlist, name="sasilo_inbias"):
     upper = devices["xmrep"]["bands"][1]
     lower = devices["xmtail"]["bands"][0]
     d.box("m2", -0.3, lower[1], 0.3, upper[3])
-    d.box("m2", min(upper[0], -0.3), upper[1], max(upper[2], 0.3), upper[3])
-    d.box("m2", min(lower[0], -0.3), lower[1], max(lower[2], 0.3), lower[3])
 
     # vss: xmtail and xmoff sources onto their rings
     for instance in ("xmtail", "xmoff"):

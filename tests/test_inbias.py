@@ -1,5 +1,6 @@
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,8 @@ import pytest
 from sasilo import bench, inbias, measure
 
 F_IN = inbias.F_IN
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "cells/sasilo_inbias.spice"
 START, STOP = 5e-9, 250e-9
 
 
@@ -94,3 +97,48 @@ def test_failed_simulation_exits_non_zero(monkeypatch):
     monkeypatch.setattr(bench, "simulate", failed)
     monkeypatch.setattr(sys, "argv", ["inbias"])
     assert inbias.main() == 1
+
+
+# DRAWING
+sys.path.insert(0, str(ROOT / "layout"))
+
+import inbias as drawing  # noqa: E402
+
+
+def variant(tmp_path, old, new):
+    text = NETLIST.read_text()
+    assert old in text
+    path = tmp_path / "sasilo_inbias.spice"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def resistor_lengths(d):
+    bodies = [polygon.bounding_box() for polygon in d.cell.polygons if (polygon.layer, polygon.datatype) == (66, 13)]
+    return {("gp" if low[0] < 0 else "gn"): round(high[1] - low[1], 4) for low, high in bodies}
+
+
+def test_gate_paths_are_equal_and_near_the_hand_figure():
+    found = drawing.estimates(str(NETLIST))
+    assert sorted(found) == ["rgn_inbias", "rgp_inbias"]
+    assert found["rgp_inbias"][0] == pytest.approx(found["rgn_inbias"][0], rel=1e-12)
+    assert found["rgp_inbias"][0] == pytest.approx(1.2, abs=0.05)
+
+
+def test_each_gate_resistor_is_drawn_from_its_own_line(tmp_path):
+    assert resistor_lengths(drawing.draw(str(NETLIST))) == {"gp": 2.5, "gn": 2.5}
+    longer = variant(tmp_path, "xrgp irep gp vss sky130_fd_pr__res_high_po w=1 l=2.5", "xrgp irep gp vss sky130_fd_pr__res_high_po w=1 l=5")
+    assert resistor_lengths(drawing.draw(longer)) == {"gp": 5.0, "gn": 2.5}
+
+
+def test_unequal_coupling_mims_fail(tmp_path):
+    unequal = variant(tmp_path, "xccn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=24", "xccn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=20")
+    with pytest.raises(ValueError):
+        drawing.draw(unequal)
+
+
+def test_netlist_with_no_devices_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt sasilo_inbias vss inp inn gp gn irep enb\n.ends\n")
+    with pytest.raises(ValueError):
+        drawing.draw(str(empty))
