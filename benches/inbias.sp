@@ -26,9 +26,9 @@ xrep irep pbias_rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.
 xdut 0 inp inn gp gn irep enb sasilo_inbias
 
 * THE CORE'S PAIR
-* xm2a and xm2b of the core as drawn there, drains on the cascode's source held at 0.75 V, sources on
-* s2 with the bias block's 2 mA tail (40 units of xs2 from a diode of two) and its 10 pF bypass.
-* The core's gate routing (cw_gp, cw_gn) comes with them.
+* xm2a and xm2b at the core's sizes stand in for the core, drains on the cascode's source held at 0.75 V,
+* sources on s2 with the bias block's 2 mA tail (40 units of xs2 from a diode of two) and its 10 pF
+* bypass. The macro's estimated gate routing (cw_gp, cw_gn) comes with them.
 xpairp pd gp s2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
 xpairn pd gn s2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
 vpd pd 0 0.75
