@@ -6,7 +6,7 @@ xchoke vdd ct sasilo_choke lchoke=10n
 
 * BLOCKS
 xcore vdd vss v1 v2 ct gp gn s1 s2 bit1 bit0 sasilo_core
-xinbias vss inp inn gp gn irep enb sasilo_inbias
+xinbias vss inp inn gp_inbias gn_inbias irep enb sasilo_inbias
 xbuf vdd vss v1 v2 ifb enb outp outn sasilo_buf
 xbias vdd vss en band1 band0 enb bit1 bit0 s1_bias s2_bias outp outn irep ifb sasilo_bias
 
@@ -35,6 +35,10 @@ rs2_route s2_edge s2_bias 0.5 tc1=3.424e-3
 rs1_core s1 s1_edge 1.318 tc1=0.003424
 * the pair's source strap to the s2 track, the via2 array and the met3 track to the core's edge (layout/core.py)
 rs2_core s2 s2_edge 0.6725 tc1=0.003424
+* gp port to its coupling MIMs' top plates: the met3 track, the hub's via2 and via3, the met4 strap and the joins down the column (layout/inbias.py)
+rgp_inbias gp gp_inbias 1.2 tc1=0.003424
+* gn port to its coupling MIMs' top plates: the met3 track, the hub's via2 and via3, the met4 strap and the joins down the column (layout/inbias.py)
+rgn_inbias gn gn_inbias 1.2 tc1=0.003424
 * END OF ESTIMATES
 
 * ESTIMATED WELL JUNCTIONS
