@@ -29,23 +29,24 @@ cw_s2 s2 vss 10f
 rs1_route s1_edge s1_bias 0.5 tc1=3.424e-3
 rs2_route s2_edge s2_bias 0.5 tc1=3.424e-3
 
+* Each follower's p-well meets the deep n-well on vdd, a junction that the extraction holds only as an
+* overlap. The kit's pw2dn diode has a level-3 model whose near-zero series resistance triples ngspice's
+* Newton iterations, so a capacitance at the junction's bias stands in for it.
+
 * ESTIMATES FROM THE DRAWN LEAVES
 * Written by layout/estimates.py (make estimates) from each leaf's layout script; not edited by hand.
 * M1's source strap to the s1 track, the via2 array and the met3 track to the core's edge (layout/core.py)
 rs1_core s1 s1_edge 1.318 tc1=0.003424
 * the pair's source strap to the s2 track, the via2 array and the met3 track to the core's edge (layout/core.py)
 rs2_core s2 s2_edge 0.6725 tc1=0.003424
+* outp p-well (9.55 x 13.60 um) to deep n-well on vdd, pw2dn at tt and 1.10 V reverse (47.6 fF), less the 15.6 fF overlap that the extraction holds (layout/buf.py)
+cj_outp outp vdd 31.98f
+* outn p-well (9.55 x 13.60 um) to deep n-well on vdd, pw2dn at tt and 1.10 V reverse (47.6 fF), less the 15.6 fF overlap that the extraction holds (layout/buf.py)
+cj_outn outn vdd 31.98f
 * gp port to its coupling MIMs' top plates: the met3 track, the hub's via2 and via3, the met4 strap and the joins down the column (layout/inbias.py)
 rgp_inbias gp gp_inbias 1.2 tc1=0.003424
 * gn port to its coupling MIMs' top plates: the met3 track, the hub's via2 and via3, the met4 strap and the joins down the column (layout/inbias.py)
 rgn_inbias gn gn_inbias 1.2 tc1=0.003424
 * END OF ESTIMATES
-
-* ESTIMATED WELL JUNCTIONS
-* Each follower's p-well (13 x 14.2 um, on its source) meets the deep n-well on vdd.
-* The kit's pw2dn diode gives 67 fF there at 1 V reverse bias. Its level-3 model, with a
-* series resistance near zero, triples ngspice's Newton iterations, so the capacitance stands in.
-cj_outp outp vdd 67f
-cj_outn outn vdd 67f
 
 .ends sasilo

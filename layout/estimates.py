@@ -18,6 +18,10 @@ ELEMENTS = {
         "rs1_core": ("r", "s1", "s1_edge"),
         "rs2_core": ("r", "s2", "s2_edge"),
     },
+    "buf": {
+        "cj_outp": ("c", "outp", "vdd"),
+        "cj_outn": ("c", "outn", "vdd"),
+    },
     "inbias": {
         "rgp_inbias": ("r", "gp", "gp_inbias"),
         "rgn_inbias": ("r", "gn", "gn_inbias"),
