@@ -56,10 +56,10 @@ build/extracted/%.merged.spice: build/extracted/%.spice python/sasilo/merge.py b
 estimates: build/deps.stamp
 	$(PYTHON) layout/estimates.py
 
-layout-plot: doc/sasilo_core_layout.png
+layout-plot: $(DRAWN:%=doc/%_layout.png)
 
-doc/sasilo_core_layout.png: layout/plot.py build/layout/sasilo_core.gds
-	$(PYTHON) layout/plot.py build/layout/sasilo_core.gds $@
+doc/%_layout.png: layout/plot.py build/layout/%.gds
+	$(PYTHON) layout/plot.py build/layout/$*.gds $@
 
 # BEHAVIOURAL MODEL
 model: build/model/sasilo.osdi
