@@ -6,17 +6,17 @@
 vsupply vdd 0 {vdd}
 
 * RESONATOR AND ITS LOADS
-* Each resonator node also carries the output buffer's input (coupling MIM into the follower gate)
-* and the routing to the inductors outside the core.
+* Each resonator node also carries the output buffer's input and the routing to the inductors outside
+* the core. The buffer's load is its own bench's figures on the extracted buffer at tt (buf_load): 89 fF
+* a node and 6.07 kohm across the tank, its shunt, gate resistors and followers together.
 xtank v1 ct v2 sasilo_tank lhalf=6n
 xchoke vdd ct sasilo_choke lchoke=10n
-cbuffer1 v1 0 60f
-cbuffer2 v2 0 60f
+cbuffer1 v1 0 89f
+cbuffer2 v2 0 89f
 croute1 v1 0 25f
 croute2 v2 0 25f
 croute_ct ct 0 20f
-* The buffer block's shunt across the tank
-rshunt v1 v2 3.2k
+rshunt v1 v2 6.07k
 
 * TAIL CURRENTS WITH THE BIAS BLOCK'S BYPASS
 itail_osc s1 0 {itail_osc}
