@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import math
 from collections import Counter
 from pathlib import Path
 
 import gdstk
 
 from devices import (
-    COMB, GATE_GAP, MIM_EDGE, PLATE_GAP, RING, RING_GAP, STRIP, Drawing, dummy, generic_po, high_po, mim, mosfet, plate,
+    COMB, GATE_GAP, MIM_EDGE, MIM_VIA, PLATE_GAP, RING, RING_GAP, STRIP, Drawing, dummy, generic_po, high_po, mim, mosfet, plate,
     read_sizes, row_width,
 )
 
@@ -33,6 +34,7 @@ class Layout(Drawing):
         super().__init__(name)
         self.count = Counter()
         self.shapes = []
+        self.keeps = []
 
     def cuts(self, layer, *args, **kwargs):
         number = super().cuts(layer, *args, **kwargs)
@@ -43,6 +45,10 @@ class Layout(Drawing):
         box = self.box(layer, x0, y0, x1, y1)
         self.shapes.append((net, layer, box))
         return box
+
+    def keep(self, net, layer, box, margin):
+        """Records a box grown by margin as the net's own, without drawing it, to hold other nets' metal off."""
+        self.keeps.append((net, layer, (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)))
 
     def stack(self, x0, y0, x1, y1, low, high, net=None):
         super().stack(x0, y0, x1, y1, low, high)
@@ -59,9 +65,10 @@ class Layout(Drawing):
 
     def clashes(self):
         found = []
-        for index, (net, layer, box) in enumerate(self.shapes):
+        shapes = self.keeps + self.shapes
+        for index, (net, layer, box) in enumerate(shapes):
             gap = SPACE[layer] - 1e-6
-            for other, other_layer, other_box in self.shapes[index + 1:]:
+            for other, other_layer, other_box in shapes[max(index + 1, len(self.keeps)):]:
                 if other == net or other_layer != layer:
                     continue
                 if (box[0] - gap < other_box[2] and other_box[0] - gap < box[2]
@@ -70,10 +77,28 @@ class Layout(Drawing):
         return found
 
 
+def mim_cuts(capm):
+    """via3 cuts that mim() draws on a capm box, counted as Drawing.cuts counts them."""
+    size, space, edge = MIM_VIA
+    count = 1
+    for low, high in ((capm[0], capm[2]), (capm[1], capm[3])):
+        count *= max(int((high - low - 2 * edge + space) / (size + space) + 1e-6), 0)
+    return count
+
+
+def estimates(netlist):
+    """Resistances of the drawn s1 and s2 paths that extraction leaves out: {name: (ohm, description)}."""
+    return draw(netlist)[1]
+
+
 # PINS AND ROUTES
 def gate_pin(d, net, x, comb):
     """Met1 to met3 pad on a gate comb at x, joined to the comb's met1 bar."""
     y = (comb[1] + comb[3]) / 2
+    if comb[2] - comb[0] >= 0.32 and comb[0] <= x <= comb[2]:
+        d.stack(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, "m2", "m3", net)
+        return (net, x, y)
+    # a single finger's bar is too short for via1, so the pin lands on met1 beside it
     d.box("m1", min(x, comb[0]), comb[1], max(x, comb[2]), comb[3])
     d.stack(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, "m1", "m3", net)
     return (net, x, y)
@@ -116,16 +141,19 @@ def route(d, net, pins, trunks=(), riser=None, reach=None):
         side = pin[3] if len(pin) > 3 else None
         ahead = [level for level in trunks if side is None or (level > y if side == "up" else level < y)]
         trunk = min(ahead or trunks, key=lambda level: abs(level - y))
-        ends[trunk].append(x)
         d.net(net, "m3", x - WIRE / 2, min(y, trunk), x + WIRE / 2, max(y, trunk))
-        d.stack(x - PAD / 2, trunk - PAD / 2, x + PAD / 2, trunk + PAD / 2, "m3", "m4", net)
+        # a stub that lands within half a pad of another one shares its via
+        if all(abs(x - other) > 0.45 for other in ends[trunk]):
+            d.stack(x - PAD / 2, trunk - PAD / 2, x + PAD / 2, trunk + PAD / 2, "m3", "m4", net)
+        ends[trunk].append(x)
     if len(trunks) > 1:
         if riser is None:
             raise ValueError(f"{net} has {len(trunks)} trunks and no riser")
         d.net(net, "m3", riser - WIRE / 2, min(trunks), riser + WIRE / 2, max(trunks))
         for trunk in trunks:
+            if all(abs(riser - other) > 0.45 for other in ends[trunk]):
+                d.stack(riser - PAD / 2, trunk - PAD / 2, riser + PAD / 2, trunk + PAD / 2, "m3", "m4", net)
             ends[trunk].append(riser)
-            d.stack(riser - PAD / 2, trunk - PAD / 2, riser + PAD / 2, trunk + PAD / 2, "m3", "m4", net)
     for trunk, xs in ends.items():
         if reach is not None:
             xs.append(reach + PAD / 2)
@@ -225,12 +253,12 @@ def resistor_bank(d, x, y, bars, pitch):
 # FLOORPLAN: upper left corner of each tile's ring
 S1 = -111.0
 TILES = {
-    "replica": (-50.0, S1), "mirror": (-27.9, S1), "switches_p": (-13.19, S1),
+    "replica": (-50.0, S1), "mirror": (-28.21, S1), "switches_p": (-14.32, S1),
     "singles_p": (-50.0, S1 - 26.0), "singles_n": (-35.2, S1 - 26.0), "switches_n": (-35.2, S1 - 31.5),
-    "kick": (-21.2, S1 - 26.0), "start": (-15.9, S1 - 26.0),
+    "kick": (-21.2, S1 - 26.0), "start": (-16.51, S1 - 26.0),
     "feedback": (-50.0, S1 - 47.0),
     "tail2": (-1.4, S1), "ptat": (37.4, S1),
-    "m1": (37.4, S1 - 26.0), "m5": (43.5, S1 - 26.0), "feeds": (50.1, S1 - 26.0),
+    "m1": (37.4, S1 - 26.0), "m5": (42.87, S1 - 26.0), "feeds": (48.86, S1 - 26.0),
     "followers": (-50.0, S1 - 70.5), "tail1": (4.5, S1 - 70.5),
 }
 # direction of each tile's stubs: up to the channel above it, or down
@@ -267,6 +295,13 @@ def draw(netlist, name="sasilo_bias"):
         if abs(size["w"] - size["l"]) > 1e-9:
             raise ValueError(f"{instance} must be square, not {size['w']} x {size['l']}")
         return size["w"]
+
+    def cuts(layer, count):
+        return CUT_OHM[layer] / count
+
+    def spread(sheet, length, width):
+        """A sheet fed along one edge and drawn off evenly over its length."""
+        return sheet * length / width / 3
 
     # s1 AND s2 PORTS ON THE TOP EDGE, UNDER THE CORE'S s1 AND s2 TRACKS
     x_s1, x_s2, port = -4.5, 0.0, 3.4
@@ -318,11 +353,38 @@ def draw(netlist, name="sasilo_bias"):
     d.net("s2", "m4", bank[0], bank[1], bank[2], bank[3])
     vss_sheet = d.net("vss", "m3", bank[0] - MIM_EDGE, bank[1] - MIM_EDGE, bank[2] + MIM_EDGE, bank[3] + MIM_EDGE)
     d.net("vss", "m3", plate_s1[2], plate_s1[1], vss_sheet[0], plate_s1[3])
+    d.keep("vss", "m3", vss_sheet, PLATE_GAP - SPACE["m3"])
+    d.keep("vss", "m3", plate_s1, PLATE_GAP - SPACE["m3"])
     d.net("s2", "m4", x_s2 - port / 2, bank[3] - 1.0, x_s2 + port / 2, 0.0)
     d.stack(x_s2 - port / 2, -1.4, x_s2 + port / 2, 0.0, "m3", "m4", "s2")
     d.label("m3", "s2", x_s2, -0.3)
+    pad_drop = SHEET["m4"] * (-bank[3]) / port
+    fan = SHEET["m4"] / 3.14159 * math.log((bank[2] - bank[0]) / port)
+    sheet_s2 = spread(SHEET["m4"], bank[3] - bank[1], bank[2] - bank[0]) + spread(SHEET["m3"], bank[3] - bank[1], bank[2] - bank[0])
+    plates_s2 = cuts("via3", units * mim_cuts(capms[0]))
+    r_s2 = pad_drop + fan + sheet_s2 + plates_s2
+    estimates["r_s2_bias"] = (r_s2, (
+        f"s2 port to the pair's bypass in the bias block: met4 pad {pad_drop:.3f}, fan-out into the top-plate sheet {fan:.3f}, "
+        f"spread over both plate sheets {sheet_s2:.3f}, via3 arrays {plates_s2:.4f} ohm, "
+        f"from the drawn geometry with Magic's sheet and contact values"))
     if bank[0] > x_s2 or plate_s1[2] + PLATE_GAP > vss_sheet[0] + 1e-6:
         raise ValueError("the s2 column must start under the s2 port")
+
+    # PATH RESISTANCE OUTSIDE THE RESISTOR BODY AND THE PLATES' MODEL
+    both = SHEET["m3"] * SHEET["m4"] / (SHEET["m3"] + SHEET["m4"])
+    sheet_height = -top_pad[1]
+    feed = both * sheet_height / port + spread(both, resistor["w"], sheet_height)
+    head_poly = SHEET["poly"] * (0.30 + 0.08) / resistor["w"]
+    contacts = cuts("licon", licons) + cuts("mcon", mcons)
+    stacks = sum(cuts(layer, heads[end][layer]) for end in heads for layer in ("via1", "via2", "via3"))
+    drop = SHEET["m4"] * (bottom_pad[3] - capm_s1[3]) / resistor["w"]
+    plates_s1 = (cuts("via3", mim_cuts(capm_s1)) + spread(SHEET["m4"], c_s1, resistor["w"]) + spread(SHEET["m3"], c_s1, c_s1))
+    r_s1 = feed + 2 * (head_poly + contacts) + stacks + drop + plates_s1
+    estimates["r_s1_bias"] = (r_s1, (
+        f"s1 port to M1's bypass in the bias block, outside xr_s1's body: met3 and met4 feed {feed:.3f}, "
+        f"poly from body to contacts {2 * head_poly:.3f}, {licons:.0f} licons and {mcons:.0f} mcons a head {2 * contacts:.3f}, "
+        f"via stacks on both heads {stacks:.3f}, met4 to the cap {drop:.3f}, via3 array and plate spread {plates_s1:.3f} ohm, "
+        f"from the drawn geometry with Magic's sheet and contact values"))
 
     # TILES
     pins = []
@@ -382,8 +444,9 @@ def draw(netlist, name="sasilo_bias"):
     for line in range(2):
         names = {"A": "tp", "B": "tn"} if line == 0 else {"A": "tn", "B": "tp"}
         strips = fingers(lambda k: names[pattern[k]], units, "vss")
-        ring = place("followers", ["xtp", "xtn"], strips, "nbias", "n", pin=44.0, y=y, order=["tp", "tn"], rail_right=True)
-        y = ring[1] - 0.6 - fet("xtp")[0] - GATE_GAP - COMB - RING_GAP - RING
+        ring = place("followers", ["xtp", "xtn"], strips, "nbias", "n", pin=44.0, y=y, order=["tp", "tn"], rail_right=True,
+                     sides="lrb" if line else "lrbt")
+        y = ring[1] - fet("xtp")[0] - GATE_GAP - COMB - RING_GAP
     place("feeds", ["xm10", "xm11"], fingers(lambda k: ("pbias_rep", "pbias_fb")[k], 2, "vss"), "nbias", "n", pin=1.0)
 
     # reference nfets
@@ -396,7 +459,7 @@ def draw(netlist, name="sasilo_bias"):
     mirror = ["nbias_low", "pbias", "ref", "sense", "nbias", "nbias_low"]
     if fet("xm8")[2] != 4 or any(fet(name)[2] != 2 for name in ("xm2", "xm4", "xm6", "xm7")):
         raise ValueError("the pbias mirror is drawn as six two-finger units, two of them xm8")
-    place("mirror", ["xm2", "xm4", "xm6", "xm7", "xm8"], fingers(lambda k: mirror[k], 6, "vdd"), "pbias", "p", pin=3.8)
+    place("mirror", ["xm2", "xm4", "xm6", "xm7", "xm8"], fingers(lambda k: mirror[k], 6, "vdd"), "pbias", "p", pin=4.11)
     units = fet("xrep")[2] // 2 + 1
     if fet("xm13")[2] != 2 or units % 2 == 0:
         raise ValueError("xm13 must be one two-finger unit in the middle of xrep")
@@ -460,7 +523,7 @@ def draw(netlist, name="sasilo_bias"):
     capm_comp = mim(d, -3.0 - c_comp, plate_s1[1] - PLATE_GAP - MIM_EDGE - c_comp, c_comp)
     plate_comp = plate(d, capm_comp)
     d.net("sense", "m4", *capm_comp)
-    d.net("comp", "m3", *(plate_comp[0] - 1.1, plate_comp[1] - 1.1, plate_comp[2] + 1.1, plate_comp[3] + 1.1))
+    d.keep("comp", "m3", plate_comp, PLATE_GAP - SPACE["m3"])
 
     # START-UP HOLD, started on its top plate
     c_hold = square("xstart_hold")
@@ -468,7 +531,7 @@ def draw(netlist, name="sasilo_bias"):
     capm_hold = mim(d, left, top - c_hold, c_hold)
     plate_hold = plate(d, capm_hold)
     d.net("started", "m4", *capm_hold)
-    d.net("vss", "m3", *(plate_hold[0] - 1.1, plate_hold[1] - 1.1, plate_hold[2] + 1.1, plate_hold[3] + 1.1))
+    d.keep("vss", "m3", plate_hold, PLATE_GAP - SPACE["m3"])
 
     # POLY RESISTORS IN TWO BANKS: every resistor of an even segment count, joined along the top, ends at the foot
     def resistors(corner, names, ends):
