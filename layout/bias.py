@@ -93,7 +93,7 @@ def estimates(netlist):
 
 # PINS AND ROUTES
 def gate_pin(d, net, x, comb):
-    """Met1 to met3 pad on a gate comb at x, joined to the comb's met1 bar."""
+    """Pad up to met3 on a gate comb at x."""
     y = (comb[1] + comb[3]) / 2
     if comb[2] - comb[0] >= 0.32 and comb[0] <= x <= comb[2]:
         d.stack(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, "m2", "m3", net)
@@ -208,17 +208,17 @@ def row(d, x, y, width, length, strips, gate, kind, pin_x, dummies=True, sides="
     return pins, ring, box
 
 
-def singles(d, x, y, devices, kind, length, drains_left=False):
+def singles(d, x, y, devices, kind, length):
     """Single-finger devices of one length side by side in one ring: (gate, drain, width) each, source on the rail."""
     pins = []
     left = x
     rail = RAIL[kind]
     boxes = []
     for gate, drain, width in devices:
-        strips = [drain, rail] if drains_left else [rail, drain]
+        strips = [rail, drain]
         device = mosfet(d, x, y, width, length, ["top"], [], kind)
         comb = device["top"]
-        gate_x = x + STRIP + length / 2 + (0.75 if drains_left else -0.75)
+        gate_x = x + STRIP + length / 2 - 0.75
         pins.append(gate_pin(d, gate, gate_x, comb))
         boxes.append(device)
         for strip, name in zip(device["strips"], strips):
@@ -234,11 +234,9 @@ def singles(d, x, y, devices, kind, length, drains_left=False):
     right = x - SINGLE_GAP
     high = max(device["box"][3] for device in boxes)
     ring = d.rings(left - 1.1, y - 0.13 - RING_GAP, right + 1.1, high + RING_GAP, "lrbt", RING_KIND[kind])
-    for device, (gate, drain, width) in zip(boxes, devices):
-        strips = [drain, rail] if drains_left else [rail, drain]
-        for strip, name in zip(device["strips"], strips):
-            if name == rail:
-                d.box("m1", strip[0], y - 0.13 - RING_GAP - 0.05, strip[2], strip[3])
+    for device in boxes:
+        strip = device["strips"][0]
+        d.box("m1", strip[0], y - 0.13 - RING_GAP - 0.05, strip[2], strip[3])
     return pins, ring
 
 
@@ -259,7 +257,7 @@ TILES = {
     "feedback": (-50.0, S1 - 47.0),
     "tail2": (-1.4, S1), "ptat": (37.4, S1),
     "m1": (37.4, S1 - 26.0), "m5": (42.87, S1 - 26.0), "feeds": (48.86, S1 - 26.0),
-    "followers": (-50.0, S1 - 70.5), "tail1": (4.5, S1 - 70.5),
+    "followers": (-12.5, S1 - 54.5), "tail1": (4.5, S1 - 63.3),
 }
 # direction of each tile's stubs: up to the channel above it, or down
 DOWN = {"switches_n"}
@@ -283,7 +281,7 @@ def origin(tile, width, length, kind="row"):
 def draw(netlist, name="sasilo_bias"):
     sizes = read_sizes(netlist)
     d = Layout(name)
-    estimates = {}
+    paths = {}
 
     def fet(instance):
         size = sizes[instance]
@@ -363,7 +361,7 @@ def draw(netlist, name="sasilo_bias"):
     sheet_s2 = spread(SHEET["m4"], bank[3] - bank[1], bank[2] - bank[0]) + spread(SHEET["m3"], bank[3] - bank[1], bank[2] - bank[0])
     plates_s2 = cuts("via3", units * mim_cuts(capms[0]))
     r_s2 = pad_drop + fan + sheet_s2 + plates_s2
-    estimates["r_s2_bias"] = (r_s2, (
+    paths["r_s2_bias"] = (r_s2, (
         f"s2 port to the pair's bypass in the bias block: met4 pad {pad_drop:.3f}, fan-out into the top-plate sheet {fan:.3f}, "
         f"spread over both plate sheets {sheet_s2:.3f}, via3 arrays {plates_s2:.4f} ohm, "
         f"from the drawn geometry with Magic's sheet and contact values"))
@@ -380,7 +378,7 @@ def draw(netlist, name="sasilo_bias"):
     drop = SHEET["m4"] * (bottom_pad[3] - capm_s1[3]) / resistor["w"]
     plates_s1 = (cuts("via3", mim_cuts(capm_s1)) + spread(SHEET["m4"], c_s1, resistor["w"]) + spread(SHEET["m3"], c_s1, c_s1))
     r_s1 = feed + 2 * (head_poly + contacts) + stacks + drop + plates_s1
-    estimates["r_s1_bias"] = (r_s1, (
+    paths["r_s1_bias"] = (r_s1, (
         f"s1 port to M1's bypass in the bias block, outside xr_s1's body: met3 and met4 feed {feed:.3f}, "
         f"poly from body to contacts {2 * head_poly:.3f}, {licons:.0f} licons and {mcons:.0f} mcons a head {2 * contacts:.3f}, "
         f"via stacks on both heads {stacks:.3f}, met4 to the cap {drop:.3f}, via3 array and plate spread {plates_s1:.3f} ohm, "
@@ -388,7 +386,6 @@ def draw(netlist, name="sasilo_bias"):
 
     # TILES
     pins = []
-    tiles = {}
 
     def place(name, instances, strips, gate, kind, pin=2.0, sides="lrbt", y=None, order=None, rail_right=False):
         width, length, _ = fet(instances[0])
@@ -398,12 +395,11 @@ def draw(netlist, name="sasilo_bias"):
         for instance in instances:
             if fet(instance)[:2] != (width, length):
                 raise ValueError(f"{instance} must have the finger of {instances[0]}")
-        found, ring, box = row(d, x, y, width, length, strips, gate, kind, pin_x, sides=sides, order=order)
+        found, ring, _ = row(d, x, y, width, length, strips, gate, kind, pin_x, sides=sides, order=order)
         if "t" in sides:
             found.append(ring_pin(d, RAIL[kind], ring[2] - 0.7 if rail_right else ring[0] + 0.7,
                                   (ring[0], ring[3] - RING, ring[2], ring[3])))
         pins.extend((*pin, "down" if name in DOWN else "up") for pin in found)
-        tiles.setdefault(name, []).append(ring)
         return ring
 
     def fingers(net_of_unit, units, rail, drains_even=False):
@@ -485,8 +481,6 @@ def draw(netlist, name="sasilo_bias"):
         else:
             found.append(ring_pin(d, RAIL[kind], ring[2] - 0.7, (ring[0], ring[3] - RING, ring[2], ring[3])))
         pins.extend((*pin, "down" if tile in DOWN else "up") for pin in found)
-        tiles[tile] = [ring]
-        return ring
 
     buffers = [("en", "enb"), ("enb", "enable"), ("band0", "band0_bar"), ("band0_bar", "bit0"), ("band1", "band1_bar"),
                ("band1_bar", "bit1")]
@@ -506,7 +500,6 @@ def draw(netlist, name="sasilo_bias"):
     kick = mosfet(d, x, y, width, length, ["top", "bottom"], [], "p")
     box = kick["box"]
     ring = d.rings(box[0] - 1.0, box[1] - RING_GAP, box[2] + 1.0, box[3] + RING_GAP, "lrbt", "n")
-    tiles["kick"] = [ring]
     middle = (ring[0] + ring[2]) / 2
     pins.append((*ring_pin(d, "vdd", middle, (ring[0], ring[1], ring[2], ring[1] + RING)), "down"))
     strip = kick["strips"][0]
@@ -556,7 +549,6 @@ def draw(netlist, name="sasilo_bias"):
     names = [name + part for name in drops for part in "ab"]
     resistors(DROP_BANK, names, {name + part: net for name, nets in drops.items() for part, net in zip("ab", nets)})
 
-
     # ROUTES: trunks in the channels between tile rows, risers through the pair's tail, where no pin lies
     def c0(k):
         return -95.7 - k
@@ -580,8 +572,9 @@ def draw(netlist, name="sasilo_bias"):
         by_net.setdefault(pin[0], []).append(pin)
     by_net["s1"].append(("s1", x_s1_feed, y_s1_trunk))
 
-    # s2 from the pair's tail up to the bypass bank's top plates
-    x_s2_tail = by_net["s2"][0][1]
+    # s2 from the pair's tail up to the bypass bank's top plates; the tail's gate pins line up beside it
+    x_nbias_low = origin("tail2", *fet("xs2")[:2])[0] + 2.0
+    x_s2_tail = x_nbias_low + 1.0
     y_s2 = c0(0) - 0.05
     d.stack(x_s2_tail - PAD / 2, y_s2 - PAD / 2, x_s2_tail + PAD / 2, y_s2 + PAD / 2, "m3", "m4", "s2")
     d.net("s2", "m4", x_s2_tail - PAD / 2, y_s2 - PAD / 2, x_s2_tail + PAD / 2, bank[1] + 1.0)
@@ -598,10 +591,13 @@ def draw(netlist, name="sasilo_bias"):
     by_net["vss"].append(("vss", 19.0, vss_sheet[1] + 0.2, "down"))
     by_net["comp"].append(("comp", by_net["comp"][0][1], plate_comp[1] + 0.5))
 
+    # Trunk heights by net, and the x of the riser that joins a net's trunks. Where a stub coming down from the
+    # resistor bank and one coming up from the first row share an x, the bank's net takes the higher trunk, so
+    # the two stubs never overlap; the mirror's pin offset is chosen for the same reason.
     table = {
         "sense": ([c0(0), c1(2), cl(3)], -3.15), "tail_drain": ([c0(1)], None), "irep": ([c0(1)], None),
         "rep_drain": ([c0(2)], None), "ptat": ([c0(3)], None), "ref": ([c0(4), c1(3), cl(2)], 6.0),
-        "nbias_low": ([c0(5), cl(5)], x_s2_tail - 1.0), "nbias": ([c0(6), c1(4), cl(4), c4(0)], 13.0),
+        "nbias_low": ([c0(5), cl(5)], x_nbias_low), "nbias": ([c0(6), c1(4), cl(4), c4(0)], 13.0),
         "low_drain": ([c0(7)], None), "fb_drain": ([c0(8), cl(7)], 17.0), "pbias_rep": ([c0(9), c1(5)], 14.0),
         "pbias_fb": ([c0(10), c1(6), cl(6)], 15.0), "pbias": ([c0(11), c1(0)], 16.0),
         "vdd": ([c0(12), c1(7), cl(8)], 18.0), "vss": ([c0(13), c1(8), cl(9), c4(1)], 19.0),
@@ -619,8 +615,7 @@ def draw(netlist, name="sasilo_bias"):
         route(d, net, by_net[net], trunks, riser, reach=edge if net in ports else None)
     for net in ports:
         d.label("m4", net, edge + 0.3, table[net][0][0])
-    d.pins, d.tiles = pins, tiles
-    return d, estimates
+    return d, paths
 
 
 def main():

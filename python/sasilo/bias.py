@@ -36,7 +36,6 @@ def path_resistance(netlist=SCHEMATIC):
 def deck(name, netlist, r_path):
     """The block with en high and code 10, its outputs held, an op and an AC run into s1 through r_path."""
     header, _, _ = bench.environment()
-    held = HELD
     return [
         f"* sasilo bias block tails and s1 impedance, {name}",
         f'.include "{header}"',
@@ -52,12 +51,12 @@ def deck(name, netlist, r_path):
         "cbit1 bit1 0 150f",
         "cbit0 bit0 0 80f",
         "xdut vdd 0 en band1 band0 enb bit1 bit0 s1 s2 tp tn irep ifb sasilo_bias",
-        f"vs1 s1_source 0 dc {held['s1']} ac 1",
+        f"vs1 s1_source 0 dc {HELD['s1']} ac 1",
         f"rs1_path s1_source s1 {r_path:.6g}",
-        f"vs2 s2 0 {held['s2']}",
-        f"vtp tp 0 {held['tp']}",
-        f"vtn tn 0 {held['tn']}",
-        f"virep irep 0 {held['irep']}",
+        f"vs2 s2 0 {HELD['s2']}",
+        f"vtp tp 0 {HELD['tp']}",
+        f"vtn tn 0 {HELD['tn']}",
+        f"virep irep 0 {HELD['irep']}",
         f"vifb vdd ifb {IFB_BELOW_VDD}",
         ".control",
         "set num_threads=1",
