@@ -197,6 +197,8 @@ def row(d, x, y, width, length, strips, gate, kind, pin_x, dummies=True, sides="
         if y0 < inner + 0.14:
             raise ValueError(f"no room for the strap of {net} in a row {width} um wide")
         chosen = [strip for strip, name in zip(device["strips"], strips) if name == net]
+        if not chosen:
+            continue
         for strip in chosen:
             d.box("m1", strip[0], min(strip[1], y0 - 0.01), strip[2], max(strip[3], y1 + 0.01))
             d.cuts("via1", strip[0], y0, strip[2], y1, 0.15, 0.17, (0.055, 0.085))
@@ -431,17 +433,14 @@ def draw(netlist, name="sasilo_bias"):
         ring = place("tail2", ["xs2", "xm12"], strips, "nbias_low", "n", sides="lrb" if line else "lrbt", y=y)
         y = ring[1] - fet("xs2")[0] - GATE_GAP - COMB - RING_GAP
 
-    # follower tails, interdigitated ABBA over two rows, and the two gate-line feeds
+    # follower tails, one row each: interdigitated, each drain strap would cross the other output's strips
     units = fet("xtp")[2] // 2
-    if fet("xtn")[2] // 2 != units or units % 2:
-        raise ValueError("xtp and xtn must be equal, with an even unit count")
-    pattern = ("ABBA" * units)[:units]
+    if fet("xtn")[2] // 2 != units:
+        raise ValueError("xtp and xtn must be equal")
     y = None
-    for line in range(2):
-        names = {"A": "tp", "B": "tn"} if line == 0 else {"A": "tn", "B": "tp"}
-        strips = fingers(lambda k: names[pattern[k]], units, "vss")
-        ring = place("followers", ["xtp", "xtn"], strips, "nbias", "n", pin=44.0, y=y, order=["tp", "tn"], rail_right=True,
-                     sides="lrb" if line else "lrbt")
+    for line, net in enumerate(("tp", "tn")):
+        ring = place("followers", ["xtp", "xtn"], fingers(lambda k: net, units, "vss"), "nbias", "n", pin=44.0, y=y,
+                     order=["tp", "tn"], rail_right=True, sides="lrb" if line else "lrbt")
         y = ring[1] - fet("xtp")[0] - GATE_GAP - COMB - RING_GAP
     place("feeds", ["xm10", "xm11"], fingers(lambda k: ("pbias_rep", "pbias_fb")[k], 2, "vss"), "nbias", "n", pin=1.0)
 
@@ -591,6 +590,12 @@ def draw(netlist, name="sasilo_bias"):
     by_net["vss"].append(("vss", 19.0, vss_sheet[1] + 0.2, "down"))
     by_net["comp"].append(("comp", by_net["comp"][0][1], plate_comp[1] + 0.5))
 
+    # the follower tails leave straight down to the bottom edge, to keep the outputs' load small
+    bottom = d.cell.bounding_box()[0][1]
+    for net in ("tp", "tn"):
+        by_net[net].append((net, by_net[net][0][1], bottom))
+        d.label("m3", net, by_net[net][0][1], bottom + 0.3)
+
     # Trunk heights by net, and the x of the riser that joins a net's trunks. Where a stub coming down from the
     # resistor bank and one coming up from the first row share an x, the bank's net takes the higher trunk, so
     # the two stubs never overlap; the mirror's pin offset is chosen for the same reason.
@@ -605,9 +610,9 @@ def draw(netlist, name="sasilo_bias"):
         "band1": ([c1(6)], None), "enb": ([c1(9), cl(1)], 20.0), "band1_bar": ([c1(10)], None),
         "bit0": ([c1(11)], None), "bit1": ([c1(12)], None),
         "started": ([cl(0)], None), "ifb": ([cl(10)], None),
-        "tp": ([c4(2)], None), "tn": ([c4(3)], None), "s1": ([c4(4)], None), "s2": ([], None), "comp": ([], None),
+        "tp": ([], None), "tn": ([], None), "s1": ([c4(4)], None), "s2": ([], None), "comp": ([], None),
     }
-    ports = ["vdd", "vss", "en", "band1", "band0", "enb", "bit1", "bit0", "tp", "tn", "irep", "ifb"]
+    ports = ["vdd", "vss", "en", "band1", "band0", "enb", "bit1", "bit0", "irep", "ifb"]
     missing = set(by_net) - set(table)
     if missing:
         raise ValueError(f"no route for {sorted(missing)}")
