@@ -26,8 +26,8 @@ cw_s2 s2 vss 10f
 
 * The source routes from the core's edge to the bias block's bypasses, about 10 um of met3 as wide as
 * the core's tracks (2.0 and 1.7 um, 0.24 and 0.28 ohm) with a via array at each end, from the floorplan.
-rs1_route s1_edge s1_bias 0.5 tc1=3.424e-3
-rs2_route s2_edge s2_bias 0.5 tc1=3.424e-3
+rs1_route s1_edge s1_route 0.5 tc1=3.424e-3
+rs2_route s2_edge s2_route 0.5 tc1=3.424e-3
 
 * Each follower's p-well meets the deep n-well on vdd, a junction that the extraction holds only as an
 * overlap. The kit's pw2dn diode has a level-3 model whose near-zero series resistance triples ngspice's
@@ -39,6 +39,10 @@ rs2_route s2_edge s2_bias 0.5 tc1=3.424e-3
 rs1_core s1 s1_edge 1.318 tc1=0.003424
 * the pair's source strap to the s2 track, the via2 array and the met3 track to the core's edge (layout/core.py)
 rs2_core s2 s2_edge 0.6725 tc1=0.003424
+* s1 port to M1's bypass in the bias block, outside xr_s1's body: met3 and met4 feed 0.092, poly from body to contacts 1.832, 220 licons and 220 mcons a head 1.466, via stacks on both heads 0.127, met4 to the cap 0.007, via3 array and plate spread 0.040 ohm, from the drawn geometry with Magic's sheet and contact values (layout/bias.py)
+r_s1_bias s1_route s1_bias 3.564 tc1=0.003424
+* s2 port to the pair's bypass in the bias block: met4 pad 0.041, fan-out into the top-plate sheet 0.043, spread over both plate sheets 0.047, via3 arrays 0.0002 ohm, from the drawn geometry with Magic's sheet and contact values (layout/bias.py)
+r_s2_bias s2_route s2_bias 0.1321 tc1=0.003424
 * outp p-well (9.55 x 13.60 um) to deep n-well on vdd, pw2dn at tt and 1.10 V reverse (47.6 fF), less the 15.6 fF overlap that the extraction holds (layout/buf.py)
 cj_outp outp vdd 31.98f
 * outn p-well (9.55 x 13.60 um) to deep n-well on vdd, pw2dn at tt and 1.10 V reverse (47.6 fF), less the 15.6 fF overlap that the extraction holds (layout/buf.py)

@@ -85,7 +85,7 @@ xfb ifb pbias_fb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6
 * 1.7 pF keeps its damping near 0.6 at ss_cold, where 8.5 pF squegged. The series resistor acts at the
 * carrier only and damps the locked state near the lock edges.
 xc_s1 s1_bypass vss sky130_fd_pr__cap_mim_m3_1 w=28.98 l=28.98 m=1 ; 1.7 pF, 40 ohm at 2.3 GHz; square, the area of 30 x 28 um, because Magic need not keep a rectangle's w and l
-xr_s1 s1 s1_bypass sky130_fd_pr__res_generic_po w=20 l=4.2 ; about 10 ohm, 8.7 to 11.5 over the corners; 20 ohm took the swing's fall at ff_hot past 1 dB
+xr_s1 s1 s1_bypass sky130_fd_pr__res_generic_po w=20 l=2.05 ; 4.6 ohm at tt, so that with the drawn path's 5.4 ohm (cells/sasilo.spice) M1's source sees about 10 ohm; 20 ohm took the swing's fall at ff_hot past 1 dB
 xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=28.98 l=28.98 m=6 ; 10 pF; squares as xc_s1
 
 * POWER-DOWN SWITCHES

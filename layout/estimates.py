@@ -18,6 +18,10 @@ ELEMENTS = {
         "rs1_core": ("r", "s1", "s1_edge"),
         "rs2_core": ("r", "s2", "s2_edge"),
     },
+    "bias": {
+        "r_s1_bias": ("r", "s1_route", "s1_bias"),
+        "r_s2_bias": ("r", "s2_route", "s2_bias"),
+    },
     "buf": {
         "cj_outp": ("c", "outp", "vdd"),
         "cj_outn": ("c", "outn", "vdd"),
