@@ -49,3 +49,25 @@ def test_other_lines_are_kept():
 def test_fingers_that_cannot_add_up_fail(name):
     with pytest.raises(MergeError):
         merge((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("text, value", [("3.33348k", 3333.48), ("2.5", 2.5), ("1e-3", 1e-3), ("4u", 4e-6),
+                                         ("1.5meg", 1.5e6), ("2M", 2e-3), ("-0.5f", -0.5e-15)])
+def test_numbers_with_spice_suffixes(text, value):
+    from sasilo.merge import number
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["3.3x", "k", "", "1.2.3", "nan"])
+def test_garbled_numbers_fail(text):
+    from sasilo.merge import number
+    with pytest.raises(MergeError):
+        number(text)
+
+
+def test_a_dummy_with_a_suffixed_perimeter_merges():
+    text = (".subckt cell vss\nX0 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1 as=1 pd=5 ps=3.33348k\n"
+            "X1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1 as=1 pd=5 ps=5\n.ends\n")
+    dummy = devices(merge(text))[("vss", "vss", "vss")]
+    assert dummy["ps"] == pytest.approx(3338.48)
+    assert dummy["nf"] == 2

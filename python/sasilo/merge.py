@@ -20,11 +20,17 @@ def parameters(fields):
     return values
 
 
+# SPICE scale suffixes that Magic writes, such as the perimeter of a dummy tied to its ring (3.33348k)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
 def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise MergeError(f"'{text}' is no plain number") from None
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise MergeError(f"'{text}' is no number")
+    value, suffix = found.groups()
+    return float(value) * SUFFIXES[suffix.lower()] if suffix else float(value)
 
 
 def merge(text):
