@@ -171,16 +171,19 @@ def row(d, x, y, width, length, strips, gate, kind, pin_x, dummies=True, sides="
     fingers = len(strips) - 1
     device = mosfet(d, x, y, width, length, ["top"] * fingers, [], kind)
     box = list(device["box"])
-    # The dummies float. Tied to the ring, one of them is handed the whole rail's tap perimeter, over 1 mm,
-    # which Magic writes with a k suffix that the finger merge cannot read.
+    # Each dummy's gate, source and drain are tied to the ring, so that none floats. Magic then hands one of
+    # them the whole rail's tap perimeter, a junction shorted on the rail.
+    bars = []
     if dummies:
         size = row_width(1, length)
         for dx in (x - ROW_GAP - size, box[2] + ROW_GAP):
-            dummy(d, dx, y, width, length, kind)
+            bars.append(dummy(d, dx, y, width, length, kind)["bar"])
         box[0], box[2] = x - ROW_GAP - size, box[2] + ROW_GAP + size
         implant = "nsdm" if kind == "n" else "psdm"
         d.box(implant, box[0] - 0.125, y - 0.125, box[2] + 0.125, y + width + 0.125)
     ring = d.rings(box[0] - RING_GAP, box[1] - RING_GAP, box[2] + RING_GAP, box[3] + RING_GAP, sides, RING_KIND[kind])
+    for bar, edge in zip(bars, (ring[0], ring[2])):
+        d.box("m1", min(bar[0], edge), bar[1], max(bar[2], edge), bar[3])
     inner = box[1] - RING_GAP
 
     # rails to the ring, nets on straps from the top of the strips down
