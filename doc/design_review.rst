@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. A reading of the drawn core added DR15 to DR18, DR24 and DR25, a reading of a proposed amplitude loop added DR19 to DR23, which led us to set the loop aside, and a reading of the oscillator step and the model added DR31 and DR32. Every fix below is in the circuits or the benches, and no limit was eased.
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases by hand, at the worst corner and with real loads, and reported only faults that they could show. A second reading of the plan added the wake-up case DR10. A reading of the drawn core added DR15 to DR18, DR24 and DR25, a reading of a proposed amplitude loop added DR19 to DR23, which led us to set the loop aside, a reading of the oscillator step and the model added DR31 and DR32, and a reading of the plan for the whole macro drawn added DR33, DR34 and DR37. Every fix below is in the circuits or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,18 @@ The plan was read against the specification by reviewers who had no part in it. 
      - medium
      - models/inductors.spice takes the series resistors' tc1 from the parameter inductor_tc1, whose default is the sign-off's 3.5e-3/K. crossings/flat_q.toml sets it to 0 at four corners with the sign-off corners' conditions. With Q held at 8 every row is met at the four corners but the model's agreement at ff_hot (11.1 %, the model narrower), which stands in signoff/pending.
      - ``make flat-q``, every sign-off bench at the four corners with a flat Q of 8 (crossings record, outside CI)
+   * - DR33
+     - Drawing the buffer moves the band. Its coupling MIMs put their met3 bottom plates on v1 and v2, which the MIM model leaves out, about 16 fF a node over field and more over lower metal, about 1.1 % of frequency, where tt's 2.50 GHz channel at 3 dB less drive had 12.6 MHz to spare. Magic extracts the followers' p-well over deep n-well only as an overlap.
+     - high
+     - Nothing below met3 lies under the coupling MIMs (a pytest case of layout/buf.py). The drawn buffer adds 31.6 fF a node, and the band was re-centred in the same change that gave the buffer its layout key. The followers' pw2dn junction is computed by layout/buf.py from the drawn well, less Magic's overlap, and written into cells/sasilo.spice by layout/estimates.py.
+     - the freerun, lock and drive rows with every leaf extracted (sign-off run); the buffer's balance row with its planted met2 under v1's MIM; the estimates' pytest case that cells/sasilo.spice holds what the scripts give
+   * - DR34
+     - The wiring in series with M1's source bypass is seen by no bench: extraction is capacitance only, so the core's s1 track, the via stacks, xr_s1's contact heads and the route would add about as much again as the 10 ohm that M1's source node was designed with, and 20 ohm had taken swing_drive past 1 dB.
+     - high
+     - The s1 and s2 paths are drawn wide with via arrays, and xr_s1 has four licon rows a head. layout/core.py and layout/bias.py compute the resistance outside the resistor body from the drawn geometry and Magic's sheet and contact values, and cells/sasilo.spice carries it as named estimated resistors with the metal's temperature coefficient, with 0.5 ohm of floorplan estimate for the route. xr_s1's body was cut from 4.2 to 2.05 um, so that the whole stays near 10 ohm.
+     - the bias block's series row (impedance into s1 at 2.3 GHz through the drawn block and its estimate) with its planted two-row heads; swing_drive at every corner (sign-off run)
+   * - DR37
+     - The leaves' own rows could not fail for a leaf that passes LVS: a DC row sees no bypass, a gain row with an ideal source hides the tank shunt, and a resistor drawn at the wrong length was taken to pass LVS.
+     - medium
+     - Each leaf's row measures what its drawing sets: the buffer from 250 ohm a node (capacitance on v1 and v2 and their balance, resistance across the tank, gain into the load with the junction), the input bias at 1.22 GHz from 50 ohm a side (amplitude, balance, settling after enable), the bias block (tail currents against the schematic, impedance into s1 at 2.3 GHz). signoff's netgen match does compare resistor lengths, to 1 %, so each resistor-length fault is planted as an LVS fault, and the buffer and bias block each also carry a slip that LVS misses, which their rows catch. The input bias block has none that moves its rows by a realistic amount, because its figures are set by device sizes and 4.3 pF of coupling a side.
+     - each leaf's configuration (signoff/sasilo_buf.toml, signoff/sasilo_inbias.toml, signoff/sasilo_bias.toml) with its planted faults

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sasilo import datasheet
+from sasilo import datasheet, results
 from sasilo.datasheet import DatasheetError
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -240,3 +240,19 @@ def test_replace_block_without_markers_fails():
 def test_empty_table_cell_fails():
     with pytest.raises(DatasheetError):
         datasheet.list_table(["row", "worst"], [["swing", ""]])
+
+
+def test_netlist_label_names_what_stays_schematic():
+    assert results.netlist_label("schematic", ["sasilo_core"], ["sasilo_buf"]) == "schematic, sasilo_core extracted"
+    assert results.netlist_label("schematic", ["sasilo_core", "sasilo_buf"], []) == "every leaf extracted"
+    assert results.netlist_label("schematic", ["sasilo_core"]) == "schematic, sasilo_core extracted"
+    assert results.netlist_label("schematic", [], []) == "schematic"
+    assert results.netlist_label("extracted", ["sasilo_core"], []) == "extracted"
+
+
+def test_schematic_cells_of_a_run(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    for name in ("sasilo_core.spice", "sasilo_buf.schematic.spice"):
+        (tmp_path / "netlists" / name).write_text("")
+    assert datasheet.schematic_cells(tmp_path) == ["sasilo_buf"]
+    assert datasheet.extracted_cells(tmp_path) == ["sasilo_core"]

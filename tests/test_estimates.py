@@ -20,11 +20,14 @@ def test_every_estimate_is_placed_once():
     assert sorted(names) == sorted(name for wanted in estimates.ELEMENTS.values() for name in wanted)
 
 
-def test_resistance_of_the_core_source_paths_is_a_few_ohm():
+def test_estimates_are_of_their_expected_size():
     found = estimates.collect()
-    values = {line.split()[0]: float(line.split()[3]) for line in found if not line.startswith("*")}
-    assert 0.3 < values["rs1_core"] < 3
-    assert 0.3 < values["rs2_core"] < 3
+    values = {line.split()[0]: line.split()[3] for line in found if not line.startswith("*")}
+    assert 0.3 < float(values["rs1_core"]) < 3
+    assert 0.3 < float(values["rs2_core"]) < 3
+    assert 1 < float(values["r_s1_bias"]) < 6
+    assert values["cj_outp"] == values["cj_outn"]
+    assert 10 < float(values["cj_outp"].removesuffix("f")) < 100
 
 
 def test_unplaced_estimate_fails():

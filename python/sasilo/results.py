@@ -38,6 +38,15 @@ def margin(row, number):
     return min(number - row.get("min", -math.inf), row.get("max", math.inf) - number)
 
 
+def netlist_label(kind, extracted, schematic=None):
+    """What a figure was simulated on; schematic lists the cells left as schematics, where it is known."""
+    if kind == "schematic" and extracted:
+        if schematic is not None and not schematic:
+            return "every leaf extracted"
+        return f"schematic, {' and '.join(extracted)} extracted"
+    return kind
+
+
 def extracted_cells(paths):
     """Cells that the configuration simulates from an extracted netlist."""
     return [cell["name"] for path in paths for cell in tomllib.loads(Path(path).read_text()).get("cell", [])
@@ -47,6 +56,7 @@ def extracted_cells(paths):
 def table(values_path, limits_paths, run):
     rows = {row["name"]: row for path in limits_paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
     drawn = extracted_cells(limits_paths)
+    cells = [cell for path in limits_paths for cell in tomllib.loads(Path(path).read_text()).get("library", {}).get("cells", [])]
     with open(values_path, newline="") as handle:
         values = list(csv.DictReader(handle))
     if not values:
@@ -64,7 +74,7 @@ def table(values_path, limits_paths, run):
         number = float(worst["value"])
         status = ("met" if margin(row, number) >= 0 else "missed") + (" (stretch)" if row.get("stretch") else "")
         places = sorted({value["where"] for value in group}, key=[value["where"] for value in group].index)
-        netlist = worst["netlist"] + (f", {' and '.join(drawn)} extracted" if drawn and worst["netlist"] == "schematic" else "")
+        netlist = netlist_label(worst["netlist"], drawn, [cell for cell in cells if cell not in drawn] if cells else None)
         lines.append(f"| {name} | {limit(row)} | {number:.4g} | {worst['unit']} | {worst['where']}"
                      f"{f' (of {len(places)} corners)' if len(places) > 1 else ''} | {netlist} | {status} |")
     missing = [name for name in rows if name not in found]

@@ -21,13 +21,13 @@ sasilo is an injection-locked frequency doubler for 2.4 GHz transceivers on SKY1
 | block | file | contents |
 |---|---|---|
 | sasilo_core | cells/sasilo_core.spice, drawn by layout/core.py | M1, C1, C2, C_CM, 2-bit band bank on v1, v2 and ct, push-push pair with cascode |
-| sasilo_inbias | cells/sasilo_inbias.spice | input coupling MIMs, gate bias resistors, replica stack for the pair's gate bias |
-| sasilo_bias | cells/sasilo_bias.spice | self-biased reference with start-up, mirrors and tails, bypass MIMs (M1's behind a 10 ohm poly resistor), power-down switches, enable and band-code buffers |
-| sasilo_buf | cells/sasilo_buf.spice | coupling MIMs, gate bias replica and its buffer, two nfet source followers |
-| sasilo | cells/sasilo.spice | top level, estimated routing outside the core, estimated follower well junctions |
+| sasilo_inbias | cells/sasilo_inbias.spice, drawn by layout/inbias.py | input coupling MIMs, gate bias resistors, replica stack for the pair's gate bias |
+| sasilo_bias | cells/sasilo_bias.spice, drawn by layout/bias.py | self-biased reference with start-up, mirrors and tails, bypass MIMs (M1's behind a poly resistor), power-down switches, enable and band-code buffers |
+| sasilo_buf | cells/sasilo_buf.spice, drawn by layout/buf.py | coupling MIMs, gate bias replica and its buffer, tank shunt, two nfet source followers |
+| sasilo | cells/sasilo.spice | top level: the four leaves, the inductors, the routing between the leaves as a floorplan estimate, and what the leaves' scripts estimate from their own geometry (series resistance of the source and gate paths, the followers' well junctions) |
 | model | model/sasilo.va | behavioural model with the macro's pins, compiled by OpenVAF |
 
-The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models in models/inductors.spice with a Q of 8 at 27 C, which carry the top metal's temperature coefficient (Q about 10.5 at -40 C and 6.6 at 85 C), and sit outside the drawn core. A corner's parameter inductor_tc1 = 0 holds their Q at 8 at every temperature, as the specification gives it (crossings/flat_q.toml).
+The subcircuit is `sasilo vdd vss inp inn en band1 band0 outp outn`. The inductors are lumped models in models/inductors.spice with a Q of 8 at 27 C, which carry the top metal's temperature coefficient (Q about 10.5 at -40 C and 6.6 at 85 C), and sit outside the drawn leaves. A corner's parameter inductor_tc1 = 0 holds their Q at 8 at every temperature, as the specification gives it (crossings/flat_q.toml).
 
 The macro has no logic. Enable and band code are pins driven from outside, so there is no logic bench, OpenROAD flow or logic fault.
 
@@ -46,11 +46,11 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 
 | item | value |
 |---|---|
-| M1 | 70 um, 1.0 mA tail at tt, source bypass 1.7 pF behind a 10 ohm poly resistor |
+| M1 | 70 um, 1.0 mA tail at tt, source bypass 1.7 pF behind about 10 ohm (a 4.6 ohm poly resistor and 5.4 ohm of drawn path) |
 | pair M2, M2' | 200 um each, 2 mA tail at tt, source bypass 10 pF |
 | cascode | 100 um, gate at vdd |
 | followers | 160 um each, AC-coupled, each in its own p-well over deep n-well |
-| C1, C2, C_CM | MIM squares of 10.73, 12.53 and two of 19.85 um |
+| C1, C2, C_CM | MIM squares of 9.95, 11.83 and two of 19.4 um |
 | band bank | MIM squares of 7.09 (bit 0) and 9.73 um (bit 1) on v1 and v2, 10.04 and 13.74 um on ct |
 | tank shunt | poly resistor of about 3.2 kohm across v1 and v2, in the buffer block |
 | reference | 50 uA unit at tt, rising by 6 to 15 % from -40 to 85 C at each process corner |
