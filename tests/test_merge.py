@@ -71,3 +71,21 @@ def test_a_dummy_with_a_suffixed_perimeter_merges():
     dummy = devices(merge(text))[("vss", "vss", "vss")]
     assert dummy["ps"] == pytest.approx(3338.48)
     assert dummy["nf"] == 2
+
+
+def test_small_couplings_move_to_ground_and_keep_each_nets_capacitance():
+    from sasilo.merge import lump_couplings
+    text = (".subckt cell a b c vss\nC0 a b 5e-17\nC1 a c 3e-17\nC2 b c 2e-15\nC3 a vss 1e-15\nC4 vss c 4e-17\n.ends\n")
+    lines = lump_couplings(text).splitlines()
+    assert "C2 b c 2e-15" in lines and "C3 a vss 1e-15" in lines and "C4 vss c 4e-17" in lines
+    assert not any(line.startswith(("C0 ", "C1 ")) for line in lines)
+    lumped = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Clump_")}
+    assert lumped == pytest.approx({"a": 8e-17, "b": 5e-17, "c": 3e-17})
+    assert lines.index(".ends") > max(index for index, line in enumerate(lines) if line.startswith("Clump_"))
+
+
+def test_negative_or_garbled_capacitor_fails():
+    from sasilo.merge import lump_couplings
+    for bad in ("C0 a b -5e-17", "C0 a b 5x"):
+        with pytest.raises(MergeError):
+            lump_couplings(f".subckt cell a b vss\n{bad}\n.ends\n")

@@ -82,13 +82,45 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+# SMALL COUPLING CAPACITORS
+# Couplings below 0.1 fF, about 40 % of the bias block's capacitors, doubled each transient's time while
+# they moved the locked swing at tt by 0.07 % (locked run at tt with all of them against none). Each is
+# moved to ground at both of its nets, so every net keeps its whole capacitance.
+SMALL_COUPLING = 1e-16
+
+
+def lump_couplings(text, ground="vss", below=SMALL_COUPLING):
+    """The netlist with every coupling capacitor under below moved to ground, one capacitor a net and subcircuit."""
+    out, lumped, inside = [], {}, False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside, lumped = True, {}
+        elif fields and fields[0].lower() == ".ends":
+            out += [f"Clump_{net} {net} {ground} {value:.6g}" for net, value in lumped.items()]
+            inside = False
+        elif inside and len(fields) == 4 and fields[0][0] in "cC" and ground not in fields[1:3]:
+            value = number(fields[3])
+            if value < 0:
+                raise MergeError(f"a negative capacitor: {line}")
+            if value < below:
+                for net in fields[1:3]:
+                    lumped[net] = lumped.get(net, 0.0) + value
+                continue
+        out.append(line)
+    if inside:
+        raise MergeError("a subcircuit has no .ends")
+    return "\n".join(out) + "\n"
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Merges the fingers of an extracted netlist into multi-finger transistors.")
+    parser = argparse.ArgumentParser(description="Merges the fingers of an extracted netlist into multi-finger transistors "
+                                                 "and moves its smallest couplings to ground.")
     parser.add_argument("netlist")
     parser.add_argument("out")
     arguments = parser.parse_args()
     text = Path(arguments.netlist).read_text()
-    Path(arguments.out).write_text(merge(text))
+    Path(arguments.out).write_text(lump_couplings(merge(text)))
 
 
 if __name__ == "__main__":
