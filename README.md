@@ -123,13 +123,32 @@ We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 318e022 
 
 ## Layout
 
-The core is drawn by layout/core.py, a gdstk script that reads every size from cells/sasilo_core.spice, so a resized schematic is drawn again by `make layout`. M1 and the cascode sit on the axis between the mirrored v1 and v2 halves, over the pair, whose two devices are interdigitated ABBA in common centroid with a dummy at each end. C1 faces C2 across the axis with the v1 and v2 sections of the band bank beside them, the ct sections and both C_CM halves sit on the axis at the top, and every device has its own tap ring. The cell is 57 by 72 um. Ports are labelled on metal at its edges, and the inductors attach outside at v1, v2 and ct.
+Every leaf is drawn by a short gdstk script that reads each size from its netlist, so a resized schematic is drawn again by `make layout`. The scripts share one device module, layout/devices.py (MOS rows with gate combs and straps, tap rings, MIMs, poly resistors, deep n-well, via stacks, and Magic's sheet and contact resistances), and write every path themselves, with no router. Ports are labelled on metal at each cell's edge, and the inductors attach outside at v1, v2 and ct.
+
+| leaf | script | size (um) | how it is drawn |
+|---|---|---|---|
+| sasilo_core | layout/core.py | 57 by 72 | M1 and the cascode on the axis between the mirrored v1 and v2 halves, over the pair, whose two devices are interdigitated ABBA in common centroid with a dummy at each end; C1 facing C2 across the axis with the bank's v1 and v2 sections beside them, the ct sections and both C_CM halves on the axis at the top; M1's and the pair's source tracks 2.0 and 1.7 um wide with via arrays |
+| sasilo_buf | layout/buf.py | 66.2 by 86.6 | the followers mirrored about the axis, each in its own p-well over deep n-well with its body on its source, an n-well ring on vdd and a substrate ring on vss; the coupling MIMs at the top with the tank shunt between them and nothing below met3 under their plates; the bias buffer between the followers, the replica in its own deep n-well beside the resistor bank |
+| sasilo_inbias | layout/inbias.py | 73.7 by 76.4 | the six coupling MIMs in two mirrored columns with their bottom plates on inp and inn, the gate resistors mirrored beside the replica stack, which sits on the axis at the edge that faces the pair |
+| sasilo_bias | layout/bias.py | 109.0 by 180.4 | rows of tiles on their tap rings, with met3 stubs and met4 trunks between them; M1's tail and its diode in one common-centroid row, the pair's tail in four rows with one diode unit in the middle of each, the reference's pfet mirror and the feeds interdigitated, dummies at every row's ends tied to its ring; xr_s1 and the bypass MIMs under the s1 and s2 ports, which face the core |
 
 ![core layout](doc/sasilo_core_layout.png)
+![buffer layout](doc/sasilo_buf_layout.png)
+![input bias layout](doc/sasilo_inbias_layout.png)
+![bias block layout](doc/sasilo_bias_layout.png)
 
-The layout is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen, through `signoff run signoff/sasilo_core.toml`. Antenna and density rules were not run. Magic writes one transistor a finger, which made each transient about 15 times slower, so `make extract` merges the fingers of each transistor back into one multi-finger device and keeps every extracted capacitor (python/sasilo/merge.py). The sign-off simulates that netlist wherever the core appears. Magic also puts about 4 % of each MIM's capacitance again between its plates, from the met4 over the top plate, which the capm plate screens in silicon. We kept it, so the extracted resonator is slightly pessimistic, and the band plan was re-centred on it.
+Each leaf is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen, through its own configuration (Sign-off benches). Antenna and density rules were not run. Magic writes one transistor a finger, which made each transient about 15 times slower, so `make extract` merges the fingers of each transistor back into one multi-finger device (python/sasilo/merge.py). The merge also moves every coupling capacitor under 0.1 fF to ground at both of its nets, which halved each transient of the whole macro and moved the locked swing at tt by 0.005 % in a run with and without it, and keeps every other extracted capacitor. The sign-off simulates these netlists wherever a leaf appears. Magic puts about 4 % of each MIM's capacitance again between its plates, from the met4 over the top plate, which the capm plate screens in silicon. We kept it, so the extracted resonator and input coupling are slightly pessimistic, and the band plan is centred on them.
 
-The rest of the macro is simulated as schematic, with estimated routing from the core's edge to the inductors and the other blocks (cells/sasilo.spice).
+signoff's netgen match compares the drawn length and width of every resistor with its netlist to 1 %, so a resistor drawn at the wrong length fails LVS. The extraction is capacitance only, so the scripts compute what it cannot see from their own geometry with Magic's sheet and contact values and the kit's junction values, and layout/estimates.py (`make estimates`) writes them into cells/sasilo.spice as named elements, with a pytest case that the netlist holds what the scripts give:
+
+| element | value | what it holds |
+|---|---|---|
+| rs1_core, rs2_core | 1.32, 0.67 ohm | M1's and the pair's source straps and tracks to the core's edge (layout/core.py) |
+| r_s1_bias, r_s2_bias | 3.56, 0.13 ohm | the bias block's paths from its s1 and s2 ports to the bypasses, outside xr_s1's body: feeds, head poly and licons, via stacks and plates (layout/bias.py) |
+| rgp_inbias, rgn_inbias | 1.2 ohm each | the gate ports to the coupling MIMs' top plates (layout/inbias.py) |
+| cj_outp, cj_outn | 31.98 fF each | each follower's p-well to deep n-well junction at tt and 1.10 V reverse bias, the kit's pw2dn values on the drawn well less the overlap that Magic extracts (layout/buf.py) |
+
+The series resistors carry the metal's temperature coefficient. The routing between the leaves is not drawn yet. cells/sasilo.spice holds it as a floorplan estimate, a capacitor on each net and 0.5 ohm on each source route.
 
 ## Behavioural model
 
@@ -154,7 +173,16 @@ doc/datasheet.rst holds the pins, the operating conditions, every row with its w
 
 ## Sign-off benches
 
-Two configurations are signed off. signoff/sasilo.toml (kind models) holds every row of the specification on the whole macro, with the core extracted and the other blocks as schematics. signoff/sasilo_core.toml (kind analog) holds the drawn core's rules, LVS and its one row, core_function, on the core alone.
+Five configurations are signed off. signoff/sasilo.toml (kind models) holds every row of the specification on the whole macro, with every leaf extracted. Each leaf also has a configuration of its own (kind analog), which holds its rules, its LVS and the rows on that leaf alone that its drawing can fail, at tt. The lock holds no limits file for a leaf, so the four leaf configurations carry their own corners (those of the sign-off) and their own limits, which signoff notes.
+
+| configuration | rows | planted faults |
+|---|---|---|
+| signoff/sasilo_core.toml | core_function: the core alone with its lumped tank and the extracted buffer's load, locked at the three channels (locked limits file) | pair_source_via_missing (LVS) |
+| signoff/sasilo_buf.toml | buf_balance: the capacitance the buffer adds on v1 less that on v2, within 1 fF; buf_shunt: the resistance across v1 and v2, 3.6 to 6.7 kohm; buf_gain: at least 0.8 into the load with the junction estimate; all driven from 250 ohm a node at 2.44 GHz | buf_plate_underlay (met2 under v1's MIM, buf_balance), buf_shunt_half_length (LVS) |
+| signoff/sasilo_inbias.toml | inbias_settle: the gates' bias within 1 % by 57 ns after enable; inbias_balance: gp over gn within 0.05 dB; inbias_amplitude: at least 130 mV; driven at 1.22 GHz from 50 ohm a side into the pair's gates | inbias_gate_resistor_long (LVS) |
+| signoff/sasilo_bias.toml | bias_tails: M1's and the pair's tails within 5 % of the schematic's; bias_s1_series: the real part into s1 at 2.3 GHz through the drawn block and its estimate, 7.4 to 9.0 ohm | bias_head_two_rows (two licon rows in xr_s1's heads, bias_s1_series), bias_resistor_twice (LVS) |
+
+A fault whose slip LVS refuses is planted as an LVS fault, because a build that extracts it again fails and signoff counts that as no catch. The input bias block has no drawing slip that LVS misses and that moves its rows by a realistic amount (design notes, Drawn leaves).
 
 | bench | configuration | what it runs | figures |
 |---|---|---|---|
@@ -167,17 +195,20 @@ Two configurations are signed off. signoff/sasilo.toml (kind models) holds every
 | bias | sasilo | the bias block twice, after a slow supply ramp and after an enable edge | start_ratio and each output current |
 | stability | sasilo | every feedback loop broken in AC by Tian's probe at the enabled operating point of the whole macro | phase_margin_deg (the worst loop), each loop's margin and crossing |
 | model | sasilo | band trim, a free run of the chosen code and four more with 20, 10, 6 and 4.5 times r_tank from v1 to v2, AC runs at the operating point into v1, v2, ct and M1's source (the pair's response and M1's loop), the pair into a resonator held at vdd, then the model's locked band followed outwards from its centre, and the transistors' low edge searched from the model's and their high edge from the low edge's mirror image, each to 2.5 MHz | lock_error_pct, the single-sided range of the model and of the transistors, equation (4.7) and r/(2Q) at the bench's ratio and Q, the shunted runs' amplitudes and currents, and every model parameter |
-| core | sasilo_core | the core alone with its lumped tank, bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
+| core | sasilo_core | the core alone with its lumped tank and the extracted buffer's load (89 fF a node, 6.07 kohm across the tank), bench tail currents, a replica gate bias and the drive behind 50 ohm; band trim on its own free run, then 1.19, 1.22 and 1.25 GHz in | locked, band_code |
+| buf | sasilo_buf | AC runs at the operating point, v1 and v2 driven in antiphase from 250 ohm a node at 2.44 GHz, ifb fed with one 50 uA unit, each output into 200 fF, 2 kohm, a 30-unit tail and its junction estimate | c_v1_ff, c_v2_ff, c_v1_v2_ff, r_v1_v2_kohm, gain_p, gain_n, gain, out_dc_v |
+| inbias_gate | sasilo_inbias | a transient from the enable edge, 1.22 GHz in at 150 mV peak a side behind 50 ohm, irep from a 10-unit pfet source, the pair's devices on the gates with their drains held and their sources on a bypassed 2 mA tail | gp_mv, gn_mv, amplitude_mv, balance_db, settle_gp_ns, settle_gn_ns, settle_ns, bias_v |
+| tails | sasilo_bias | the extracted block and its schematic at the macro's operating voltages, en high and code 10, then an AC run into s1 at 2.3 GHz with r_s1_bias in series | i_s1_ma, i_s2_ma and their schematic values, tail_error_pct, s1_series_ohm, r_s1_bias_ohm |
 
 A trim free-runs a code for 100 ns from the operating point with en high and a 100 ps current kick on v1. The oscillator is steady within 10 ns of the kick. A code whose cycle amplitudes are not within 1 dB over the last 50 ns cannot be chosen, and of the rest the code nearest 2.44 GHz is kept. Each code adds bank capacitance, so the frequency falls from code to code, and the trim runs code 10 first and walks towards 2.44 GHz until it has passed it, which takes two runs at every corner. A code that is not steady, or frequencies out of that order, send the trim through all four codes, and the model bench always runs all four because its model takes every code's frequency. Trims, lock searches, free runs and wake-ups run at an 8 ps step, and the locked, swing and model block runs at 4 ps. The drive is two 150 mV peak sines in antiphase behind 50 ohm each (the lock and locked benches take another peak with `--drive`), en and the band code have 100 ps edges behind 100 ohm, and each output carries 200 fF and 2 kohm to vss.
 
 Locked means that the zero crossings of outp - outn count twice the input frequency within 0.2 %, that its phase against the input's second harmonic moves less than 5 degrees over four sub-windows, and that no tone other than a harmonic of the input comes within 40 dB of the carrier, all over the last 100 ns of the run. The tone test reads a Hann-windowed spectrum over whole input periods, so every harmonic of the input falls on a bin. Near the lower lock edge the oscillator can keep its own tone beside a strong forced carrier, which the crossings and the phase alone do not show. The measurements (python/sasilo/measure.py) read the waveforms that ngspice writes and have their own pytest cases in tests/, among them the signals that passed the earlier crossing-and-phase test.
 
-The stability bench cuts the bias reference at xm5's gate, the follower bias buffer at xm2's gate, the four gate-line diodes behind their poly drops and the pair's replica at its tail gate. A loop's margin is 180 degrees less the magnitude of its phase, unwrapped from 10 Hz, at its worst unity crossing, and a loop with no crossing, or with positive feedback at 10 Hz, fails the run.
+The stability bench finds every transistor that it cuts by its gate and channel nets, because Magic names the extracted devices afresh. It cuts the bias reference at xm5's gate, the follower bias buffer at xm2's gate, the four gate-line diodes behind their poly drops and the pair's replica at its tail gate. A loop's margin is 180 degrees less the magnitude of its phase, unwrapped from 10 Hz, at its worst unity crossing, and a loop with no crossing, or with positive feedback at 10 Hz, fails the run.
 
 The project adds six rows of its own, each at every corner. terminal_voltage holds the magnitude of gate-source, gate-drain and drain-source voltage of M1, the cascode, the pair and the followers, and the drain junction of each bank switch, to 1.95 V, the range of the kit's nfet_01v8 model, over the locked runs from 20 ns to their end at 130 ns. terminal_voltage_wake holds the same devices to 1.95 V over the wake-up, worst channel. Each device is read from the first instant after the enable edge at which its drain current reaches 10 % of its settled value (its mean over the last 10 ns) to the end of the run, so a later trough that turns it off again still counts. Before that a device holds its power-down state or is still being biased up, with its terminals at the rails or on its own bias ramp. At 1.98 V an off device has the whole supply across it, as every switch and buffer of the macro has, and so has a follower that starts to conduct into its grounded load, 1.93 to 1.95 V at the slow cold crossing at 1.98 V while it carries about 2 % of its current. The bank switches' junctions count throughout. gate_settle holds the pair's gate bias within 1 % of its final value by 100 ns after enable. inj_ratio holds the 2f_in current of the cascode to at most 0.9 of M1's, locked at 1.22 GHz in (locked bench). swing_drive holds the fall of the smaller side's swing at 1.22 GHz in, from the nominal drive to 3 dB less, to 1 dB, and lock_drive needs lock at all three channel frequencies with 3 dB less drive (drive bench). The drive bench runs at the corners only, with no row under mismatch.
 
-Three planted faults come with the parts they test. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down and must fail off_current. tests/faults/pair_source_via_missing.patch leaves out the via stack on the pair's common source in the layout script and must fail LVS. tests/faults/pair_tail_ratio.patch gives the pair's tail mirror 4 units instead of 40 and must fail function_tt, the locked bench at tt. It moves the model's injected current: the model bench's block run of the pair gave 0.104 mA against 1.05 mA into the held resonator at tt, with the tail at 0.214 mA against 2.08 mA (scratch runs of that block on the patched and unpatched netlist). On the transistors the locked bench at tt lost lock, with i_inj_ma 0.112 and a swing of 47 mV (signoff sim of the locked bench on a patched copy).
+Two planted circuit faults of signoff/sasilo.toml come with the parts they test, each a patch to the bias block's netlist that its layout script draws, extracted again by the fault's build. tests/faults/pfet_line_to_vss.patch pulls a pfet gate line to the wrong rail in power-down, drawn as an nfet switch among the others, and must fail off_current. tests/faults/pair_tail_ratio.patch gives the pair's tail mirror 4 units instead of 40 and must fail function_tt, the locked bench at tt. It moves the model's injected current: the model bench's block run of the pair gave 0.104 mA against 1.05 mA into the held resonator at tt, with the tail at 0.214 mA against 2.08 mA (scratch runs of that block on the patched and unpatched schematic, before the bias block was drawn). The leaves' layout faults are in the table above.
 
 ## Crossings
 
