@@ -65,7 +65,7 @@ The run below was made on 10adb41, the design with a 10 ohm resistor in series w
 
 .. crossings results begin
 
-Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-22 00:23:33 UTC, last run finished 2026-12-22 00:40:19 UTC. Runs made on 10adb41.
+Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-22 06:23:58 UTC, last run finished 2026-12-22 06:45:23 UTC. Runs made on 9166601.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
 
 locked
@@ -74,15 +74,15 @@ locked
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 crossing          status  band_code  locked  swing_mv  imbalance_db  phase_error_deg  spur_dbc  power_mw  terminal_max_v  i_inj_ma  i_osc_ma  inj_ratio  m1_vgd_v  m1_vgd_119_v  m1_vgd_122_v  m1_vgd_125_v  notes
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
-ss_cold_lv        pass    2          1       416.011   -0.402506     -3.10986         -62.5509  11.7487   1.59828         1.09612   1.45987   0.750832   1.598     1.598         1.472         1.251
-ss_cold_hv        pass    2          1       446.427   -0.398434     -2.77665         -62.5812  15.0192   1.66443         1.10541   1.48761   0.743077   1.664     1.664         1.545         1.321
-ff_hot_lv         pass    2          1       339.916   -0.594291     -3.5165          -63.2844  12.0645   1.34488         0.639844  1.58136   0.404617   1.038     1.033         1.038         0.9287
-ff_cold_hv        pass    2          1       457.524   -0.384886     -1.54719         -61.9558  14.6894   1.64378         1.09636   1.36595   0.802636   1.613     1.613         1.5           1.32
-ss_lowrc_cold     pass    3          1       459.812   -0.300487     -2.51644         -62.7358  13.6726   1.6302          1.20881   1.69003   0.715261   1.63      1.63          1.509         1.312
-ss_lowrc_cold_hv  pass    3          1       492.545   -0.306967     -2.21209         -62.684   17.4794   1.71565         1.22578   1.72177   0.711929   1.703     1.703         1.585         1.384
-ss_lowrc_hot      pass    3          1       430.935   -0.403489     -2.85948         -63.8333  15.7311   1.41722         0.922346  2.02665   0.455108   1.25      1.25          1.247         1.138
-ff_highrc_cold    pass    1          1       437.153   -0.434602     -0.977429        -61.7544  13.1117   1.59051         0.991894  1.2361    0.802438   1.585     1.585         1.528         1.353
-ff_highrc_hot     pass    1          1       364.965   -0.519044     -4.58855         -62.8294  13.6536   1.55574         0.655535  1.43191   0.457806   1.091     1.018         1.091         1.004
+ss_cold_lv        pass    2          1       398.397   -0.357147     -2.72163         -62.345   11.8595   1.62326         1.06208   1.46908   0.722956   1.623     1.623         1.496         1.271
+ss_cold_hv        pass    2          1       426.949   -0.355774     -2.41534         -62.3252  15.154    1.69144         1.07022   1.4974    0.714718   1.691     1.691         1.571         1.344
+ff_hot_lv         pass    2          1       331.28    -0.515686     -3.23146         -63.0975  12.0613   1.31696         0.610978  1.56989   0.389185   1.053     1.038         1.053         0.9423
+ff_cold_hv        pass    2          1       430.49    -0.347396     -1.35881         -61.5661  14.59     1.62257         1.05511   1.36068   0.775428   1.623     1.623         1.509         1.327
+ss_lowrc_cold     pass    3          1       435.012   -0.289441     -2.33172         -62.7884  13.7515   1.64243         1.16881   1.7149    0.681561   1.642     1.642         1.507         1.301
+ss_lowrc_cold_hv  pass    3          1       465.299   -0.29611      -2.06856         -62.7015  17.562    1.71768         1.18336   1.74824   0.676884   1.718     1.718         1.583         1.37
+ss_lowrc_hot      pass    3          1       413.47    -0.411118     -2.33591         -63.9675  15.8783   1.42419         0.87879   2.04501   0.429724   1.272     1.272         1.256         1.132
+ff_highrc_cold    pass    1          1       414.278   -0.383432     1.0177           -61.0191  13.0499   1.58217         0.960194  1.25715   0.76379    1.582     1.582         1.56          1.391
+ff_highrc_hot     pass    1          1       354.528   -0.420974     -4.75293         -62.293   13.6676   1.52301         0.646527  1.4208    0.455043   1.112     0.9848        1.112         1.045
 ================  ======  =========  ======  ========  ============  ===============  ========  ========  ==============  ========  ========  =========  ========  ============  ============  ============  =====
 
 freerun
@@ -91,15 +91,15 @@ freerun
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
 crossing          status  f_code0_ghz  f_code1_ghz  f_code2_ghz  f_code3_ghz  started  swing_mv  chosen_swing_mv  band_code  notes
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
-ss_cold_lv        pass    2.68071      2.53207      2.42059      2.30547      1        373.506   394.14           2
-ss_cold_hv        pass    2.69067      2.53997      2.42734      2.31074      1        398.597   419.456          2
-ff_hot_lv         pass    2.70844      2.54451      2.42532      2.30679      1        217.815   259.226          2
-ff_cold_hv        pass    2.71687      2.5588       2.44056      2.31877      1        377.107   400.917          2
-ss_lowrc_cold     pass    2.77732      2.64109      2.53602      2.42721      1        421.158   421.158          3
-ss_lowrc_cold_hv  pass    2.78807      2.64969      2.54342      2.43335      1        447.981   447.981          3
-ss_lowrc_hot      pass    2.7921       2.65419      2.54646      2.43577      1        354.125   354.125          3
-ff_highrc_cold    pass    2.62535      2.45528      2.33232      2.20675      1        330.053   384.482          1
-ff_highrc_hot     pass    2.62031      2.4429       2.31941      2.19677      1        178.094   265.486          1
+ss_cold_lv        pass    2.68278      2.53454      2.42331      2.30811      1        368.565   382.595          2
+ss_cold_hv        pass    2.6924       2.54214      2.42991      2.31355      1        393.359   407.209          2
+ff_hot_lv         pass    2.71328      2.55067      2.43108      2.31121      1        221.881   261.93           2
+ff_cold_hv        pass    2.71946      2.5619       2.44419      2.32269      1        368.617   385.482          2
+ss_lowrc_cold     pass    2.76896      2.63402      2.53006      2.42242      1        410.676   410.676          3
+ss_lowrc_cold_hv  pass    2.77916      2.64214      2.53712      2.42845      1        436.858   436.858          3
+ss_lowrc_hot      pass    2.78398      2.64852      2.54238      2.43248      1        356.816   356.816          3
+ff_highrc_cold    pass    2.63748      2.4666       2.3429       2.21679      1        327.593   367.152          1
+ff_highrc_hot     pass    2.63565      2.45818      2.33273      2.20736      1        185.984   270.872          1
 ================  ======  ===========  ===========  ===========  ===========  =======  ========  ===============  =========  =====
 
 wake
@@ -108,15 +108,15 @@ wake
 ================  ======  =========  =======  ==============  ==============  =================  =====
 crossing          status  band_code  time_ns  gate_settle_ns  terminal_max_v  m1_terminal_max_v  notes
 ================  ======  =========  =======  ==============  ==============  =================  =====
-ss_cold_lv        pass    2          46.9204  74.81           1.66813         1.66813
-ss_cold_hv        pass    2          33.77    64.755          1.92981         1.71407
-ff_hot_lv         pass    2          51.127   76.575          1.50765         1.22156
-ff_cold_hv        pass    2          32.44    65.615          1.87197         1.69123
-ss_lowrc_cold     pass    3          40.655   62.4            1.69565         1.69565
-ss_lowrc_cold_hv  pass    3          32.225   53.24           1.91683         1.76965
-ss_lowrc_hot      pass    3          48.7889  61.335          1.5598          1.44709
-ff_highrc_cold    pass    1          37.835   78.24           1.89927         1.64845
-ff_highrc_hot     pass    1          47.5235  84.785          1.82629         1.32859
+ss_cold_lv        pass    2          51.48    81.535          1.67446         1.67446
+ss_cold_hv        pass    2          42.521   69.615          1.91493         1.74465
+ff_hot_lv         pass    2          56.8463  81.81           1.47861         1.22473
+ff_cold_hv        pass    2          38.3697  70.44           1.85197         1.69273
+ss_lowrc_cold     pass    3          47.1761  68.63           1.69841         1.69841
+ss_lowrc_cold_hv  pass    3          33.275   57.99           1.90641         1.76522
+ss_lowrc_hot      fail    3          33.5492  44.085          1.97607         1.49289            [1]
+ff_highrc_cold    pass    1          52.437   83.45           1.87893         1.67301
+ff_highrc_hot     pass    1          54.2561  89.9            1.83475         1.36001
 ================  ======  =========  =======  ==============  ==============  =================  =====
 
 drive
@@ -125,33 +125,33 @@ drive
 ================  ======  =========  ======  ========  ============  =============  =====
 crossing          status  band_code  locked  swing_mv  swing_low_mv  swing_fall_db  notes
 ================  ======  =========  ======  ========  ============  =============  =====
-ss_cold_lv        pass    2          1       457.192   437.614       0.380155
-ss_cold_hv        pass    2          1       488.873   468.481       0.370079
-ff_hot_lv         pass    2          1       381.953   343.351       0.925419
-ff_cold_hv        pass    2          1       494.724   473.762       0.376058
-ss_lowrc_cold     pass    3          1       499.698   476.154       0.419204
-ss_lowrc_cold_hv  pass    3          1       534.327   509.554       0.412342
-ss_lowrc_hot      pass    3          1       469.274   433.071       0.697343
-ff_highrc_cold    pass    1          1       471.924   453.473       0.346409
-ff_highrc_hot     pass    1          1       395.598   359.489       0.831359
+ss_cold_lv        pass    2          1       435.632   418.516       0.348139
+ss_cold_hv        pass    2          1       465.246   447.468       0.338426
+ff_hot_lv         pass    2          1       367.268   335.632       0.782379
+ff_cold_hv        pass    2          1       463.491   445.277       0.348221
+ss_lowrc_cold     pass    3          1       473.04    452.278       0.389848
+ss_lowrc_cold_hv  pass    3          1       504.775   483.249       0.378524
+ss_lowrc_hot      pass    3          1       451.717   420.986       0.611973
+ff_highrc_cold    fail    1          0       444.231   427.241       0.338721       [2]
+ff_highrc_hot     pass    1          1       378.891   348.195       0.733854
 ================  ======  =========  ======  ========  ============  =============  =====
 
 idle
 ~~~~
 
-================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
-crossing          status  off_ua        choke_ua      active_ma     followerp     followern     replica       feedback      followers_ua  feeds_ua     rest_ua       notes
-================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
-ss_cold_lv        pass    3.456812e-02  3.592298e-02  7.240613e+00  2.188478e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37696e-08   2.90525e-15  -1.35490e-03
-ss_cold_hv        pass    2.298688e-02  2.422716e-02  7.574443e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.24035e-03
-ff_hot_lv         pass    2.161976e-01  1.465004e-01  7.449859e+00  3.117030e-10  3.117033e-10  3.354160e-13  4.102168e-14  6.23406e-04   3.76438e-07  6.90735e-02
-ff_cold_hv        pass    4.107813e-02  4.196323e-02  7.411839e+00  1.205274e-14  1.205274e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -8.85130e-04
-ss_lowrc_cold     pass    2.995321e-02  3.128913e-02  8.516285e+00  2.188477e-14  2.188477e-14  2.546273e-21  3.589769e-22  4.37695e-08   2.90525e-15  -1.33596e-03
-ss_lowrc_cold_hv  pass    2.237690e-02  2.359779e-02  8.893615e+00  3.458657e-14  3.458657e-14  2.702324e-21  3.637393e-22  6.91731e-08   3.06606e-15  -1.22096e-03
-ss_lowrc_hot      pass    1.519118e-01  1.521040e-01  9.720981e+00  4.948717e-10  4.948720e-10  1.400444e-13  2.165952e-14  9.89744e-04   1.61704e-07  -1.18207e-03
-ff_highrc_cold    pass    8.352262e-02  8.442980e-02  6.489944e+00  1.205276e-14  1.205276e-14  9.533628e-21  9.593459e-22  2.41055e-08   1.04930e-14  -9.07212e-04
-ff_highrc_hot     pass    3.066642e-01  1.616855e-01  6.843195e+00  4.166661e-10  4.166667e-10  3.514668e-13  4.145976e-14  8.33333e-04   3.92927e-07  1.44145e-01
-================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ============  =====
+================  ======  ============  ============  ============  ============  ============  =====
+crossing          status  off_ua        choke_ua      active_ma     outputs_ua    rest_ua       notes
+================  ======  ============  ============  ============  ============  ============  =====
+ss_cold_lv        pass    4.353998e-02  4.508014e-02  7.306910e+00  9.399274e-06  -1.54956e-03  [3]
+ss_cold_hv        pass    2.563130e-02  2.700643e-02  7.640568e+00  5.889128e-06  -1.38102e-03
+ff_hot_lv         pass    2.269946e-01  1.577817e-01  7.446382e+00  6.995686e-04  6.85133e-02
+ff_cold_hv        pass    4.809335e-02  4.917354e-02  7.360462e+00  1.232385e-05  -1.09252e-03
+ss_lowrc_cold     pass    3.521277e-02  3.671471e-02  8.572769e+00  7.839828e-06  -1.50979e-03
+ss_lowrc_cold_hv  pass    2.503451e-02  2.639375e-02  8.947020e+00  5.993883e-06  -1.36523e-03
+ss_lowrc_hot      pass    1.641046e-01  1.648439e-01  9.813129e+00  1.069826e-03  -1.80915e-03
+ff_highrc_cold    pass    9.017403e-02  9.137603e-02  6.449345e+00  2.091152e-05  -1.22290e-03
+ff_highrc_hot     pass    3.173567e-01  1.728621e-01  6.838292e+00  9.122095e-04  1.43582e-01
+================  ======  ============  ============  ============  ============  ============  =====
 
 bias
 ~~~~
@@ -159,15 +159,15 @@ bias
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
 crossing          status  start_ratio  i_s1_ma   i_s2_ma  i_tp_ma  i_tn_ma  i_irep_ma  i_ifb_ma   notes
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
-ss_cold_lv        pass    1            0.997362  1.86763  1.41788  1.41788  0.432903   0.0436434
-ss_cold_hv        pass    1            1.00287   1.87363  1.42571  1.42571  0.476723   0.045862
-ff_hot_lv         pass    1            1.00737   1.9418   1.43224  1.43224  0.466718   0.0459077
-ff_cold_hv        pass    1            0.969201  1.81322  1.37751  1.37751  0.464181   0.0444571
-ss_lowrc_cold     pass    1            1.18475   2.22369  1.68446  1.68446  0.511982   0.0517305
-ss_lowrc_cold_hv  pass    1            1.192     2.23134  1.69478  1.69478  0.565198   0.0544094
-ss_lowrc_hot      pass    1            1.35296   2.62789  1.92386  1.92386  0.618973   0.0611893
-ff_highrc_cold    pass    1            0.846774  1.58238  1.20336  1.20336  0.406472   0.0388997
-ff_highrc_hot     pass    1            0.882145  1.69391  1.25412  1.25412  0.442213   0.041676
+ss_cold_lv        pass    1            1.00825   1.86667  1.43365  1.43365  0.43235    0.0435117
+ss_cold_hv        pass    1            1.01376   1.87266  1.4415   1.4415   0.476072   0.0457227
+ff_hot_lv         pass    1            1.00016   1.94559  1.42174  1.42174  0.46792    0.0460874
+ff_cold_hv        pass    1            0.952117  1.8027   1.35292  1.35292  0.461898   0.0443165
+ss_lowrc_cold     pass    1            1.19275   2.21544  1.69617  1.69617  0.50975    0.0514195
+ss_lowrc_cold_hv  pass    1            1.19997   2.22304  1.70644  1.70644  0.562635   0.0540795
+ss_lowrc_hot      pass    1            1.36651   2.63531  1.94338  1.94338  0.620293   0.0612469
+ff_highrc_cold    pass    1            0.832138  1.57511  1.18226  1.18226  0.404962   0.0388271
+ff_highrc_hot     pass    1            0.876377  1.69947  1.2457   1.2457   0.443964   0.0418982
 ================  ======  ===========  ========  =======  =======  =======  =========  =========  =====
 
 stability
@@ -176,15 +176,15 @@ stability
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 crossing          status  reference_ua  follower_offset_mv  reference_pm_deg  reference_unity_mhz  reference_dc_gain_db  follower_bias_pm_deg  follower_bias_unity_mhz  follower_bias_dc_gain_db  nbias_line_pm_deg  nbias_line_unity_mhz  nbias_line_dc_gain_db  nbias_low_line_pm_deg  nbias_low_line_unity_mhz  nbias_low_line_dc_gain_db  pbias_rep_line_pm_deg  pbias_rep_line_unity_mhz  pbias_rep_line_dc_gain_db  pbias_fb_line_pm_deg  pbias_fb_line_unity_mhz  pbias_fb_line_dc_gain_db  pair_replica_pm_deg  pair_replica_unity_mhz  pair_replica_dc_gain_db  phase_margin_deg  notes
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
-ss_cold_lv        pass    47.3514       21.5726             82.1604           28.7094              29.7468               83.7315               67.7809                  26.3778                   91.0641            59.5078               33.3662                87.7054                53.4136                   36.0274                    87.4401                117.493                   30.7611                    70.0457               51.0527                  39.1451                   146.717              27.1191                 8.76965                  70.0457
-ss_cold_hv        pass    47.5659       23.4307             81.8959           29.662               30.1167               64.1716               178.78                   47.6064                   90.5054            59.2737               34.1979                87.6469                53.7233                   36.3107                    86.7222                120.691                   34.8202                    68.7565               52.5157                  42.6703                   148.011              29.6742                 9.0637                   64.1716
-ff_hot_lv         pass    47.4205       12.7475             75.4458           20.4504              24.0916               69.0174               49.9132                  40.1624                   91.8769            47.4342               30.8786                89.1264                40.8122                   31.4436                    87.918                 100.587                   30.622                     72.4116               40.2709                  37.278                    142.227              22.9728                 10.1183                  69.0174
-ff_cold_hv        pass    45.7436       25.6511             83.8424           29.8236              28.3478               62.8256               197.798                  51.559                    90.529             59.9505               33.9794                88.1357                51.8891                   35.5993                    86.9436                120.523                   34.5822                    69.9357               51.5402                  42.3962                   156.075              55.8755                 12.745                   62.8256
-ss_lowrc_cold     pass    56.3779       19.9779             80.6752           35.6387              29.2281               81.65                 62.1577                  25.9108                   91.1567            64.5044               32.7919                87.7173                61.1872                   35.9317                    88.0912                128.29                    29.4741                    70.6625               58.1724                  38.6248                   144.324              32.0723                 8.88279                  70.6625
-ss_lowrc_cold_hv  pass    56.6557       22.2418             80.2537           37.0623              29.6686               65.1007               168.211                  46.2496                   90.4093            64.1467               33.7219                87.6583                61.4985                   36.2505                    87.1738                131.951                   34.2886                    69.2189               59.8092                  42.5354                   145.468              35.1458                 9.28406                  65.1007
-ss_lowrc_hot      pass    64.2432       8.42321             80.0563           29.6805              28.3084               67.9495               41.7825                  32.7715                   92.0964            51.9074               29.5488                88.5017                51.4255                   31.2164                    88.5704                112.749                   28.5021                    72.615                47.8408                  36.0124                   140.462              21.6788                 7.52332                  67.9495
-ff_highrc_cold    pass    39.8912       26.5547             84.7837           24.2717              28.5884               61.5487               207.367                  52.3503                   90.5855            56.0918               34.2872                88.116                 46.5871                   35.6062                    86.5597                111.933                   34.886                     69.5976               46.3763                  42.405                    161.021              61.3406                 12.7342                  61.5487
-ff_highrc_hot     pass    41.3773       15.8014             75.8543           17.1434              24.7001               67.4809               87.0865                  57.7439                   91.2447            44.4669               32.0539                89.0398                36.6884                   31.7744                    87.2125                94.8                      32.4987                    70.9651               36.779                   38.637                    145.62               21.7189                 10.4978                  67.4809
+ss_cold_lv        pass    47.2079       21.6799             79.6357           27.4945              29.7632               83.7809               56.5705                  26.4096                   89.9794            50.5459               33.3765                85.7922                49.4753                   36.0254                    84.3007                103.657                   30.7836                    68.0356               45.5739                  39.1558                   145.777              25.4305                 8.76899                  68.0356
+ss_cold_hv        pass    47.4214       23.499              79.2831           28.4146              30.1321               68.964                137.437                  47.6814                   89.2353            50.1941               34.2067                85.7127                49.7384                   36.3078                    83.5079                106.396                   34.8322                    66.933                46.6103                  42.6762                   146.946              27.7421                 9.06223                  66.933
+ff_hot_lv         pass    47.6061       12.6965             73.2204           19.6117              24.0738               70.2481               37.111                   40.0771                   91.1207            40.4065               30.8621                87.6749                37.8345                   31.4439                    85.1981                88.4923                   30.5972                    70.9357               36.4111                  37.2519                   141.281              21.5743                 10.1162                  70.2481
+ff_cold_hv        pass    45.5993       25.7268             81.1386           28.5616              28.3558               68.0406               150.742                  51.6277                   89.2267            50.9181               33.9882                86.1991                48.0677                   35.6085                    83.6312                106.26                    34.5937                    67.8243               45.772                   42.4016                   153.671              49.3079                 12.7438                  67.8243
+ss_lowrc_cold     pass    56.0366       20.1725             78.02             33.8724              29.2598               81.2018               52.2453                  25.9673                   90.1181            54.7231               32.8147                85.8513                56.5291                   35.9343                    85.1886                113.233                   29.5286                    68.6236               51.9959                  38.6505                   143.336              29.8301                 8.87924                  68.6236
+ss_lowrc_cold_hv  pass    56.3116       22.3688             77.4944           35.2333              29.6976               69.288                129.21                   46.3991                   89.1236            54.2406               33.7412                85.7672                56.7902                   36.2516                    84.2044                116.356                   34.3153                    67.4369               53.1178                  42.5498                   144.346              32.5792                 9.27717                  67.4369
+ss_lowrc_hot      pass    64.3037       8.41861             77.6093           28.2381              28.3062               67.0873               32.5299                  32.7658                   91.3099            44.1338               29.5435                87.0289                47.5994                   31.196                     86.0974                99.4732                   28.4929                    71.1783               43.3344                  36.0021                   139.79               20.3427                 7.52053                  67.0873
+ff_highrc_cold    pass    39.817        26.6033             82.2555           23.379               28.5915               67.111                158.277                  52.391                    89.2829            47.6939               34.2922                86.1378                43.2104                   35.6139                    83.0404                98.6116                   34.8923                    67.4616               41.1486                  42.4078                   158.157              51.8581                 12.7345                  67.111
+ff_highrc_hot     pass    41.5965       15.7338             73.7146           16.5438              24.679                71.9007               63.6888                  57.6798                   90.3576            37.7517               32.0346                87.5448                34.0496                   31.7715                    84.2903                83.2536                   32.4705                    69.6977               33.0326                  38.5946                   144.576              20.4647                 10.4964                  69.6977
 ================  ======  ============  ==================  ================  ===================  ====================  ====================  =======================  ========================  =================  ====================  =====================  =====================  ========================  =========================  =====================  ========================  =========================  ====================  =======================  ========================  ===================  ======================  =======================  ================  =====
 
 enable
@@ -193,39 +193,58 @@ enable
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 crossing          status  enb_fall      enb_rise      enable_rise   enable_fall   wake_delay    sleep_delay   active_ma     off_ua        current_down  enable_off   enb_fall_ns  enb_rise_ns  enable_rise_ns  enable_fall_ns  wake_delay_ns  sleep_delay_ns  power_down_ns  notes
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
-ss_cold_lv        pass    2.326743e-10  5.556993e-10  1.746212e-10  1.594064e-10  1.660694e-10  3.462610e-10  7.253184e+00  5.051305e-02  4.56359e-07   4.20050e-07  2.32674e-01  5.55699e-01  1.74621e-01     1.59406e-01     1.66069e-01    3.46261e-01     3.63085e+01
-ss_cold_hv        pass    1.960777e-10  3.455816e-10  1.238996e-10  1.197220e-10  1.324632e-10  2.147018e-10  7.586285e+00  3.873991e-02  4.56203e-07   4.20051e-07  1.96078e-01  3.45582e-01  1.23900e-01     1.19722e-01     1.32463e-01    2.14702e-01     3.61529e+01
-ff_hot_lv         pass    2.390789e-10  4.265932e-10  1.543619e-10  1.538334e-10  1.507733e-10  2.491225e-10  7.449394e+00  3.346468e-01  4.59565e-07   4.20051e-07  2.39079e-01  4.26593e-01  1.54362e-01     1.53833e-01     1.50773e-01    2.49123e-01     3.95144e+01
-ff_cold_hv        pass    1.602269e-10  3.018096e-10  1.026182e-10  1.007469e-10  1.076654e-10  1.847135e-10  7.419691e+00  5.887882e-02  4.55501e-07   4.20051e-07  1.60227e-01  3.01810e-01  1.02618e-01     1.00747e-01     1.07665e-01    1.84714e-01     3.54501e+01
-ss_lowrc_cold     pass    2.327013e-10  5.559721e-10  1.744558e-10  1.591098e-10  1.660629e-10  3.476949e-10  8.501858e+00  4.809128e-02  4.49884e-07   4.20050e-07  2.32701e-01  5.55972e-01  1.74456e-01     1.59110e-01     1.66063e-01    3.47695e-01     2.98334e+01
-ss_lowrc_cold_hv  pass    1.959206e-10  3.463124e-10  1.237747e-10  1.197181e-10  1.324574e-10  2.153750e-10  8.873939e+00  3.879637e-02  4.49609e-07   4.20051e-07  1.95921e-01  3.46312e-01  1.23775e-01     1.19718e-01     1.32457e-01    2.15375e-01     2.95580e+01
-ss_lowrc_hot      pass    3.159763e-10  5.074293e-10  1.929434e-10  1.917918e-10  1.971773e-10  3.062002e-10  9.697124e+00  2.758847e-01  4.54680e-07   4.20051e-07  3.15976e-01  5.07429e-01  1.92943e-01     1.91792e-01     1.97177e-01    3.06200e-01     3.46293e+01
-ff_highrc_cold    pass    1.602913e-10  3.015095e-10  1.026741e-10  1.007582e-10  1.076756e-10  1.844387e-10  6.506460e+00  1.044191e-01  4.62824e-07   4.20051e-07  1.60291e-01  3.01510e-01  1.02674e-01     1.00758e-01     1.07676e-01    1.84439e-01     4.27733e+01
-ff_highrc_hot     pass    2.078173e-10  3.202893e-10  1.289394e-10  1.269396e-10  1.278513e-10  1.826139e-10  6.846827e+00  4.391938e-01  4.67041e-07   4.20051e-07  2.07817e-01  3.20289e-01  1.28939e-01     1.26940e-01     1.27851e-01    1.82614e-01     4.69904e+01
+ss_cold_lv        pass    5.033771e-10  1.287742e-09  5.329216e-10  4.515346e-10  3.220188e-10  7.069681e-10  7.321667e+00  5.955887e-02  4.59390e-07   4.20051e-07  5.03377e-01  1.28774e+00  5.32922e-01     4.51535e-01     3.22019e-01    7.06968e-01     3.93391e+01
+ss_cold_hv        pass    4.074704e-10  7.714539e-10  3.434166e-10  3.240623e-10  2.528987e-10  4.136015e-10  7.654531e+00  4.138539e-02  4.57987e-07   4.20051e-07  4.07470e-01  7.71454e-01  3.43417e-01     3.24062e-01     2.52899e-01    4.13602e-01     3.79361e+01
+ff_hot_lv         pass    4.925694e-10  9.258313e-10  4.193198e-10  3.943216e-10  2.862090e-10  4.754106e-10  7.447328e+00  3.552707e-01  4.61958e-07   4.20051e-07  4.92569e-01  9.25831e-01  4.19320e-01     3.94322e-01     2.86209e-01    4.75411e-01     4.19063e+01
+ff_cold_hv        pass    3.262444e-10  6.642862e-10  2.833442e-10  2.628300e-10  2.019086e-10  3.504120e-10  7.369598e+00  6.933235e-02  4.57647e-07   4.20051e-07  3.26244e-01  6.64286e-01  2.83344e-01     2.62830e-01     2.01909e-01    3.50412e-01     3.75960e+01
+ss_lowrc_cold     pass    5.032575e-10  1.288586e-09  5.328637e-10  4.514925e-10  3.220117e-10  7.090221e-10  8.561858e+00  5.651860e-02  4.52863e-07   4.20051e-07  5.03258e-01  1.28859e+00  5.32864e-01     4.51493e-01     3.22012e-01    7.09022e-01     3.28117e+01
+ss_lowrc_cold_hv  pass    4.073215e-10  7.729037e-10  3.433012e-10  3.241120e-10  2.528951e-10  4.141694e-10  8.931380e+00  4.213048e-02  4.51409e-07   4.20051e-07  4.07322e-01  7.72904e-01  3.43301e-01     3.24112e-01     2.52895e-01    4.14169e-01     3.13574e+01
+ss_lowrc_hot      pass    6.553187e-10  1.115682e-09  5.128748e-10  5.079476e-10  3.798295e-10  5.898482e-10  9.767022e+00  2.993704e-01  4.57722e-07   4.20051e-07  6.55319e-01  1.11568e+00  5.12875e-01     5.07948e-01     3.79830e-01    5.89848e-01     3.76703e+01
+ff_highrc_cold    pass    3.262969e-10  6.625450e-10  2.834246e-10  2.629049e-10  2.019155e-10  3.498482e-10  6.469000e+00  1.101236e-01  4.64530e-07   4.20051e-07  3.26297e-01  6.62545e-01  2.83425e-01     2.62905e-01     2.01915e-01    3.49848e-01     4.44782e+01
+ff_highrc_hot     pass    4.164815e-10  6.821019e-10  3.279103e-10  3.137898e-10  2.387277e-10  3.412851e-10  6.844727e+00  4.593168e-01  4.69354e-07   4.20051e-07  4.16482e-01  6.82102e-01  3.27910e-01     3.13790e-01     2.38728e-01    3.41285e-01     4.93024e+01
 ================  ======  ============  ============  ============  ============  ============  ============  ============  ============  ============  ===========  ===========  ===========  ==============  ==============  =============  ==============  =============  =====
 
 replica
 ~~~~~~~
 
-================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
-crossing          status  i_ref_ua  i_fb_ua  fb_ratio  v_xfb     vdsat_xfb  xfb_margin_mv  v_xm14    xm14_margin_mv  i_top_ua  i_shift_ua  i_sink_ua  i_replica_ua  v_ifb    v_rep     vfb_offset_mv  v_outp    output_offset_mv  i_follower_ma  i_tail_ma  tail_margin_mv  notes
-================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
-ss_cold_lv        pass    47.7335   44.4668  0.931564  0.263947  0.0723221  191.625        0.643519  571.18          13.0832   -5.538      9.43352    52.012        1.35605  0.555175  21.5666        0.567373  12.1982           1.67303        1.38934    418.384
-ss_cold_hv        pass    47.8572   47.4784  0.992086  0.488371  0.073627   414.744        0.619684  546.051         24.5248   -8.42401    14.0881    63.5792       1.49163  0.678643  23.4268        0.708965  30.3223           1.77445        1.41999    559.386
-ff_hot_lv         pass    48.0473   47.2594  0.983601  0.307543  0.0977092  209.834        0.34364   245.929         14.227    -5.718      7.02966    55.7683       1.31246  0.646266  12.7452        0.654447  8.18136           1.74534        1.41811    439.859
-ff_cold_hv        pass    46.1675   46.165   0.999946  0.538119  0.0721353  465.984        0.598521  526.382         26.6252   -8.08475    14.4919    64.7054       1.44188  0.705985  25.6474        0.745764  39.779            1.74997        1.37711    603.638
-ss_lowrc_cold     pass    56.8516   52.6846  0.926704  0.251542  0.0769123  174.63         0.646095  569.164         14.4886   -5.9099     9.6595     61.2633       1.36846  0.557756  19.9719        0.568209  10.4532           1.93531        1.6512     408.385         [1]
-ss_lowrc_cold_hv  pass    57.0143   56.3358  0.988098  0.473188  0.0783722  394.816        0.621537  543.157         27.6718   -8.95199    14.5348    75.0556       1.50681  0.683324  22.2379        0.712988  29.664            2.0453         1.68882    552.509
-ss_lowrc_hot      pass    64.9317   62.544   0.963228  0.21497   0.108771   106.199        0.322164  213.388         11.6971   -6.4556     7.39493    67.7855       1.40503  0.655433  8.42079        0.644618  -10.815           2.22521        1.9029     392.468
-ff_highrc_cold    pass    40.26     40.3927  1.0033    0.548171  0.0688406  479.33         0.594424  525.581         23.9274   -7.7233     14.1786    56.5968       1.43183  0.702785  26.551         0.742448  39.6629           1.57376        1.20257    607.852         [2]
-ff_highrc_hot     pass    41.8155   43.4979  1.04023   0.540982  0.0946846  446.297        0.318625  223.951         22.223    -7.37502    9.23823    58.3459       1.43902  0.769517  15.7995        0.8012    31.6834           1.6611         1.26051    597.623
-================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
+================  ======  =========
+crossing          status  notes
+================  ======  =========
+ss_cold_lv        error   [4] [5]
+ss_cold_hv        error   [6] [7]
+ff_hot_lv         error   [8] [9]
+ff_cold_hv        error   [10] [11]
+ss_lowrc_cold     error   [12] [13]
+ss_lowrc_cold_hv  error   [14] [15]
+ss_lowrc_hot      error   [16] [17]
+ff_highrc_cold    error   [18] [19]
+ff_highrc_hot     error   [20] [21]
+================  ======  =========
 
 Notes
 ~~~~~
 
-1. replica at ss\_lowrc\_cold: Warning: Dynamic gmin stepping failed
-2. replica at ff\_highrc\_cold: Warning: Dynamic gmin stepping failed
+1. wake at ss\_lowrc\_hot: terminal\_voltage\_wake, missed: 1.97607 V (at most 1.95) at ss\_lowrc\_hot
+2. drive at ff\_highrc\_cold: lock\_drive, missed: 0 1 = locked (at least 1) at ff\_highrc\_cold
+3. idle at ss\_cold\_lv: Warning: Dynamic gmin stepping failed
+4. replica at ss\_cold\_lv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/replica.log
+5. replica at ss\_cold\_lv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/replica.log; see build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/command.log
+6. replica at ss\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/replica.log
+7. replica at ss\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/replica.log; see build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/command.log
+8. replica at ff\_hot\_lv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/replica.log
+9. replica at ff\_hot\_lv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/replica.log; see build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/command.log
+10. replica at ff\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/replica.log
+11. replica at ff\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/replica.log; see build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/command.log
+12. replica at ss\_lowrc\_cold: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/replica.log
+13. replica at ss\_lowrc\_cold: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/command.log
+14. replica at ss\_lowrc\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/replica.log
+15. replica at ss\_lowrc\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/command.log
+16. replica at ss\_lowrc\_hot: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/replica.log
+17. replica at ss\_lowrc\_hot: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/command.log
+18. replica at ff\_highrc\_cold: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/replica.log
+19. replica at ff\_highrc\_cold: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/replica.log; see build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/command.log
+20. replica at ff\_highrc\_hot: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/replica.log
+21. replica at ff\_highrc\_hot: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/replica.log; see build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/command.log
 
 .. crossings results end
 

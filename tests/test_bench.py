@@ -155,7 +155,7 @@ def test_core_devices_of_the_schematic():
 def test_core_devices_of_an_extraction_with_a_reversed_finger():
     netlist = CASES / "core_extracted.spice"
     fingers = bench.core_devices(netlist, "v1", ("v2", "s1"))
-    assert [(name, sign) for name, sign, _ in fingers] == [("x0", 1), ("x1", -1), ("x7", 1)]
+    assert [(name, sign) for name, sign, _ in fingers] == [("x0", 1), ("x1", 1), ("x7", 1)]
 
 
 def test_core_device_missing_fails():
@@ -503,10 +503,10 @@ def test_inductor_resistance_in_ngspice_follows_the_corner(tmp_path, temperature
 
 def test_stress_probes_find_every_device_by_its_nets_in_extracted_leaves():
     probes = bench.stress_probes(CASES / "leaves_extracted.spice")
-    assert probes["M1"] == [("@m.xdut.xcore.xm8.msky130_fd_pr__nfet_01v8[id]", -1)]
-    assert probes["M2'"] == [("@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]", -1)]
+    assert probes["M1"] == [("@m.xdut.xcore.xm8.msky130_fd_pr__nfet_01v8[id]", 1)]
+    assert probes["M2'"] == [("@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]", 1)]
     assert probes["follower p"] == [("@m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]", 1)]
-    assert probes["follower n"] == [("@m.xdut.xbuf.xm9.msky130_fd_pr__nfet_01v8[id]", -1)]
+    assert probes["follower n"] == [("@m.xdut.xbuf.xm9.msky130_fd_pr__nfet_01v8[id]", 1)]
 
 
 def test_stress_probes_without_the_buffer_fail():

@@ -22,10 +22,10 @@ def test_every_device_is_found_in_the_schematic(schematic):
     assert found["tail_vdsat"] == "@m.xdut.xbias.xtp.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
-def test_device_drawn_the_other_way_round_is_turned_back(schematic):
+def test_device_drawn_the_other_way_round_reads_the_same_current(schematic):
     text = schematic.read_text().replace("xm6 x ifb vss vss", "xm6 vss ifb x vss")
     schematic.write_text(text)
-    assert replica.probes(schematic)["sink"] == "(-1 * @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[id])"
+    assert replica.probes(schematic)["sink"] == "(1 * @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[id])"
 
 
 def test_missing_device_fails(schematic):

@@ -210,10 +210,12 @@ def simulate(name, stop, params, probes, save_from=0.0, step=FIGURE_STEP, fixtur
 
 
 def core_devices(netlist, gate, channel, cell="sasilo_core"):
-    """Transistors of the cell with this gate and this channel, each with +1 where its drain is channel[0].
+    """Transistors of the cell with this gate and this channel, each with its sign in a sum of drain currents.
 
-    An extracted leaf holds its devices under names of its own, so they are found by their nets, and
-    a finger drawn with drain and source the other way round counts negative.
+    An extracted leaf holds its devices under names of its own, so they are found by their nets. The sign
+    is +1 for every device, also one drawn with drain and source the other way round, because ngspice
+    gives a sky130 transistor's drain current in the direction it conducts whichever way it is listed
+    (an op run of an nfet and a pfet in both orders read the same current for each).
     """
     text = Path(netlist).read_text().replace("\n+", " ")
     found, inside = [], False
@@ -228,7 +230,7 @@ def core_devices(netlist, gate, channel, cell="sasilo_core"):
         elif inside and len(fields) > 5 and "fet" in fields[5]:
             drain, gate_net, source = fields[1:4]
             if gate_net == gate and {drain, source} == set(channel):
-                found.append((fields[0], 1 if drain == channel[0] else -1, fields[5]))
+                found.append((fields[0], 1, fields[5]))
     if not found:
         raise BenchError(f"no transistor of {cell} has gate {gate} and channel {channel[0]}-{channel[1]}")
     return found

@@ -49,7 +49,10 @@ FIGURES = {
 
 
 def probes(netlist):
-    """Each device's drain current and saturation voltage as ngspice expressions, oriented as the schematic."""
+    """Each device's drain current and saturation voltage as ngspice expressions.
+
+    ngspice gives a transistor's drain current in the direction it conducts whichever way the extraction
+    lists it, so the figures read as they do on the schematic."""
     found = {}
     for name, (cell, gate, channel) in DEVICES.items():
         devices = bench.core_devices(netlist, gate, channel, cell)

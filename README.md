@@ -218,16 +218,18 @@ The specification gives the inductors a Q of 8, where the models carry the top m
 
 ## Tools and set-up
 
-The project needs ngspice 45, OpenVAF, Magic and netgen, Python 3.11 with pip, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which extracts the drawn core, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, OpenVAF, Magic and netgen, Python 3.11 or newer with its venv module, GNU make and the sky130A kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this design flow, which checks and extracts the drawn leaves, runs the benches at the corners and under mismatch, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The Makefile installs the Python packages of requirements.txt into a virtual environment under build/venv and puts its bin folder first on PATH for every command it runs, so the benches' `python3` is the environment's. This works where the machine's python3 is a distribution's externally managed interpreter, which refuses pip installs: `make main` in a clean clone of db199b0 with PATH=/usr/local/bin:/usr/bin:/bin (Python 3.13) and an empty HOME built everything and locked the macro at tt. To run signoff by hand, put build/venv/bin first on PATH.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make main     # Python packages, gm/ID tables, the core's layout and extraction, then the macro locked at 1.22 GHz in at typical
+make main     # Python packages, gm/ID tables, every leaf's layout and extraction, the model, then the macro locked at 1.22 GHz in at typical
 make test     # pytest on the measurement and bench code, then signoff run on each configuration in signoff/
 ```
 
-`make layout-plot` draws doc/sasilo_core_layout.png from the GDS, and `make crossings` runs the crossings. `make drive-sweep` runs the lock and locked benches at three drive levels at the four corners and compares the locking range with equation (4.7) of the reference design and with r/(2Q), at the loaded Q of a pi-network run at each corner and its trimmed band code (doc/datasheet/drive.rst).
+`make layout-plot` draws each leaf's doc/sasilo_NAME_layout.png from its GDS, `make estimates` writes the leaves' estimates into cells/sasilo.spice, and `make crossings` runs the crossings. `make drive-sweep` runs the lock and locked benches at three drive levels at the four corners and compares the locking range with equation (4.7) of the reference design and with r/(2Q), at the loaded Q of a pi-network run at each corner and its trimmed band code (doc/datasheet/drive.rst).
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its own CPU time last. On a clean clone of aa66b49 with 8 cores, an empty HOME, CI=true and a read-only copy of the shared folder beside it, .ci/run took 11.5 minutes (690 s from its first make to its last) and 1.24 CPU-hours, 4451 s of user plus system time of the whole run under `/usr/bin/time -v`, with nothing else of ours running. pytest passed 619 cases, and signoff/sasilo.toml and signoff/sasilo_core.toml both ended SIGNOFF PASS, with every planted fault caught. Every row figure of that run equals the release run's on 318e022 (their values.csv files are equal). Earlier clean-clone runs of 33abcf6 (4536 s) and of 81a4581 (5000 s, with up to three scratch model runs of ours beside it) gave the same figures. We did not run it held to two cores. On two cores it would take about 37 minutes, its CPU time over two, an estimate that leaves out the parts that run on one core and the host's load, and its CPU time is within CI's budget of 2.5 CPU-hours. Before the searches and runs were cut, `signoff run signoff/sasilo.toml` alone took 3.9 CPU-hours (14057 s) on the same machine on ca8890b.
 
