@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The four sign-off corners pair each process corner with one supply, one temperature and one passive corner (slow with low supply and high passives, fast with high supply, hot and low passives). A block can fail where the ranges cross the other way, for example a slow device at high supply and cold, where the tank swings furthest, or a fast device against high passives. Before the corners are taken as closed, each block's shortest bench runs once at each crossing below, with the drawn core extracted, the other blocks as schematics, and without mismatch.
+The four sign-off corners pair each process corner with one supply, one temperature and one passive corner (slow with low supply and high passives, fast with high supply, hot and low passives). A block can fail where the ranges cross the other way, for example a slow device at high supply and cold, where the tank swings furthest, or a fast device against high passives. Before the corners are taken as closed, each block's shortest bench runs once at each crossing below, with every drawn leaf extracted and without mismatch.
 
 These runs are not part of CI. The crossings live in crossings/sasilo.toml, which includes signoff/sasilo.toml and adds its own ``[[corner]]`` entries, so the benches, cells and rows are exactly those of the sign-off. CI runs only signoff/\*.toml and never reads this file. The crossing names must differ from the sign-off corners (tt, ss_cold, ss_hot, ff_hot). Note that ``signoff validate`` accepts two corners of the same name, so the crossings script refuses such a configuration itself.
 
@@ -57,15 +57,20 @@ Results
 
 Status pass means every row of the bench was met at that crossing, fail means a row was missed, and error means a run crashed or printed no figure. The notes list every missed row and error with its text, and the operating points that needed source stepping after gmin stepping failed.
 
-The run below was made on 10adb41, the design with a 10 ohm resistor in series with M1's source bypass and 500 ns free runs, with the drawn core extracted and all nine benches at all nine crossings (81 runs, ``make crossings`` with ``--jobs 4``). Every run finished and every row was met at every crossing, the power included (17.5 mW at most, at ss_lowrc_cold_hv, against the 18 mW that the specification sets at typical only).
+The run below was made on 9166601, the design with every leaf drawn and extracted and the band re-centred on it, with all nine benches at all nine crossings (81 runs, ``python3 -m sasilo.crossings crossings/sasilo.toml --jobs 4`` from 06:24 to 06:45 UTC on 2026-12-22, while a model trial of ours ran beside it). The replica runs failed there, because the bench then applied a sign to a pfet's drain current that ngspice does not need, and were made again on 0565340, which changes that bench alone. Every run finished. Every row was met at every crossing but two, which stand in signoff/pending:
 
-- I_inj/I_osc is 0.40 (ff_hot_lv) to 0.80 (ff_cold_hv). With 3 dB less drive every crossing locked at all three channels, and the swing fell by at most 0.93 dB (ff_hot_lv).
-- The largest device voltage in lock is 1.716 V (ss_lowrc_cold_hv), with M1's gate to drain at 1.703 V there. Over the wake-up the largest is 1.930 V at ss_cold_hv, where M1's own is 1.714 V, so it is set by another device turning on at 1.98 V, as on the earlier design (a follower). M1's own largest over the wake-up is 1.770 V (ss_lowrc_cold_hv).
-- The smallest locked swing is 340 mV (ff_hot_lv), and the chosen code's free-running output is at least 259 mV there. Every code started and held its amplitude within 1 dB over the last 200 ns of a 500 ns free run, so no code squegs at any crossing. The smallest phase margin is 61.5 degrees (ff_highrc_cold).
+- **wake at ss_lowrc_hot, terminal_voltage_wake 1.976 V.** Follower n's gate to drain reached 1.976 V 11.6 ns after the enable edge with 1.22 GHz in (wake bench read again with its verbose output). The follower conducts by then, while its gate, AC-coupled to v2, swings below ground before its gate bias has settled. On the design with only the core drawn the same crossing read 1.560 V.
+- **drive at ff_highrc_cold, lock_drive.** With 3 dB less drive, 1.19 GHz in (2.38 GHz out) did not lock. The trim chose code 01, which free-runs at 2.466 GHz there, 1.06 % above 2.44 GHz, so the lower channel needs 3.5 % of pull. The other two channels locked, and at the nominal drive every channel locks there (locked bench).
+
+The other figures:
+
+- I_inj/I_osc is 0.39 (ff_hot_lv) to 0.78 (ff_cold_hv), and with 3 dB less drive the swing fell by at most 0.78 dB (ff_hot_lv).
+- The largest device voltage in lock is 1.718 V (ss_lowrc_cold_hv). Over the wake-up M1's own largest is 1.765 V (ss_lowrc_cold_hv).
+- The smallest locked swing is 331 mV (ff_hot_lv), and the chosen code's free-running output is at least 262 mV. Every code started and held its amplitude within 1 dB over the last 200 ns of a 500 ns free run. The smallest phase margin is 66.9 degrees (ss_cold_hv), the largest gate settling 89.9 ns (ff_highrc_hot), the largest power 17.6 mW (ss_lowrc_cold_hv, against the 18 mW that the specification sets at typical only) and the largest off current 0.32 uA (ff_highrc_hot).
 
 .. crossings results begin
 
-Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-22 06:23:58 UTC, last run finished 2026-12-22 06:45:23 UTC. Runs made on 9166601.
+Figures of ``signoff sim crossings/sasilo.toml BENCH --corner CROSSING --samples 0``, started 2026-12-22 06:23:58 UTC, last run finished 2026-12-22 06:48:42 UTC. Runs made on 0565340, 9166601.
 Written by python/sasilo/crossings.py from build/crossings/results.csv, so it is not edited by hand.
 
 locked
@@ -207,19 +212,19 @@ ff_highrc_hot     pass    4.164815e-10  6.821019e-10  3.279103e-10  3.137898e-10
 replica
 ~~~~~~~
 
-================  ======  =========
-crossing          status  notes
-================  ======  =========
-ss_cold_lv        error   [4] [5]
-ss_cold_hv        error   [6] [7]
-ff_hot_lv         error   [8] [9]
-ff_cold_hv        error   [10] [11]
-ss_lowrc_cold     error   [12] [13]
-ss_lowrc_cold_hv  error   [14] [15]
-ss_lowrc_hot      error   [16] [17]
-ff_highrc_cold    error   [18] [19]
-ff_highrc_hot     error   [20] [21]
-================  ======  =========
+================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
+crossing          status  i_ref_ua  i_fb_ua  fb_ratio  v_xfb     vdsat_xfb  xfb_margin_mv  v_xm14    xm14_margin_mv  i_top_ua  i_shift_ua  i_sink_ua  i_replica_ua  v_ifb    v_rep     vfb_offset_mv  v_outp    output_offset_mv  i_follower_ma  i_tail_ma  tail_margin_mv  notes
+================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
+ss_cold_lv        pass    47.5804   44.3279  0.931642  0.264806  0.0722399  192.566        0.644635  572.378         13.1274   -5.5125     9.41778    51.9428       1.35519  0.554394  21.6799        0.566103  11.7094           1.68741        1.40436    416.449
+ss_cold_hv        pass    47.7034   47.3275  0.99212   0.489264  0.0735419  415.722        0.62087   547.322         24.5727   -8.3932     14.0619    63.507        1.49074  0.67782   23.499         0.707635  29.8153           1.78908        1.43528    557.394
+ff_hot_lv         pass    48.2297   47.4365  0.983554  0.306641  0.0978313  208.81         0.342216  244.383         14.2271   -5.73351    7.04295    55.93         1.31336  0.646956  12.6965        0.655681  8.72492           1.73557        1.40773    441.755
+ff_cold_hv        pass    46.0148   46.0133  0.999968  0.539022  0.0720503  466.972        0.599786  527.732         26.6767   -8.05211    14.4637    64.6379       1.44098  0.705136  25.7268        0.745716  40.5802           1.72513        1.35231    604.639
+ss_lowrc_cold     pass    56.497    52.3659  0.926879  0.253135  0.0767371  176.398        0.648288  571.532         14.5651   -5.86176    9.63061    61.0692       1.36687  0.556357  20.1725        0.566522  10.1645           1.94531        1.66205    406.257
+ss_lowrc_cold_hv  pass    56.6579   55.9875  0.988168  0.474903  0.0781905  396.713        0.623879  545.681         27.7426   -8.89195    14.4842    74.8382       1.5051   0.681797  22.3688        0.711123  29.3266           2.05538        1.69983    550.208
+ss_lowrc_hot      pass    64.9849   62.5952  0.963228  0.214928  0.108803   106.125        0.3218    212.993         11.7143   -6.45631    7.39548    67.8531       1.40507  0.655398  8.41861        0.64394   -11.4582          2.24377        1.9218     390.745
+ff_highrc_cold    pass    40.1789   40.3118  1.00331   0.548738  0.0687925  479.946        0.595216  526.421         23.9711   -7.70304    14.161     56.5799       1.43126  0.702233  26.6033        0.742644  40.4105           1.55262        1.18133    609.02
+ff_highrc_hot     pass    42.032    43.7233  1.04024   0.539528  0.0948431  444.685        0.316584  221.752         22.2405   -7.40313    9.26384    58.5606       1.44047  0.7707    15.7338        0.80286   32.1595           1.6535         1.25209    599.855
+================  ======  ========  =======  ========  ========  =========  =============  ========  ==============  ========  ==========  =========  ============  =======  ========  =============  ========  ================  =============  =========  ==============  =====
 
 Notes
 ~~~~~
@@ -227,24 +232,6 @@ Notes
 1. wake at ss\_lowrc\_hot: terminal\_voltage\_wake, missed: 1.97607 V (at most 1.95) at ss\_lowrc\_hot
 2. drive at ff\_highrc\_cold: lock\_drive, missed: 0 1 = locked (at least 1) at ff\_highrc\_cold
 3. idle at ss\_cold\_lv: Warning: Dynamic gmin stepping failed
-4. replica at ss\_cold\_lv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/replica.log
-5. replica at ss\_cold\_lv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/replica.log; see build/signoff/crossings/replica.ss\_cold\_lv/spec/replica/ss\_cold\_lv/command.log
-6. replica at ss\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/replica.log
-7. replica at ss\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/replica.log; see build/signoff/crossings/replica.ss\_cold\_hv/spec/replica/ss\_cold\_hv/command.log
-8. replica at ff\_hot\_lv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/replica.log
-9. replica at ff\_hot\_lv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/replica.log; see build/signoff/crossings/replica.ff\_hot\_lv/spec/replica/ff\_hot\_lv/command.log
-10. replica at ff\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/replica.log
-11. replica at ff\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/replica.log; see build/signoff/crossings/replica.ff\_cold\_hv/spec/replica/ff\_cold\_hv/command.log
-12. replica at ss\_lowrc\_cold: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/replica.log
-13. replica at ss\_lowrc\_cold: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_cold/spec/replica/ss\_lowrc\_cold/command.log
-14. replica at ss\_lowrc\_cold\_hv: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/replica.log
-15. replica at ss\_lowrc\_cold\_hv: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_cold\_hv/spec/replica/ss\_lowrc\_cold\_hv/command.log
-16. replica at ss\_lowrc\_hot: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/replica.log
-17. replica at ss\_lowrc\_hot: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/replica.log; see build/signoff/crossings/replica.ss\_lowrc\_hot/spec/replica/ss\_lowrc\_hot/command.log
-18. replica at ff\_highrc\_cold: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/replica.log
-19. replica at ff\_highrc\_cold: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/replica.log; see build/signoff/crossings/replica.ff\_highrc\_cold/spec/replica/ff\_highrc\_cold/command.log
-20. replica at ff\_highrc\_hot: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/replica.log
-21. replica at ff\_highrc\_hot: the command of bench replica exited with 1: error: ngspice failed in replica (exit 1, 'ERROR'); see /work/main/build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/replica.log; see build/signoff/crossings/replica.ff\_highrc\_hot/spec/replica/ff\_highrc\_hot/command.log
 
 .. crossings results end
 
