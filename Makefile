@@ -89,13 +89,13 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# RUN and CORE_RUN are the two sign-off runs' folders, and README_RUN names them in the README.
-# The corner table reads the bench logs of RUN at the corners of signoff/sasilo.toml.
-CORE_RUN ?= build/signoff/sasilo_core
+# RUNS holds the sign-off runs' folders, one for each configuration, and README_RUN names them in the README.
+# The row and corner tables read the run of signoff/sasilo.toml, RUN.
+RUNS ?= build/signoff
 README_RUN ?= make test in build/signoff
 readme: deps
-	$(PYTHON) -m sasilo.results $(RUN)/spec/values.csv README.md --cpu $(RUN) $(CORE_RUN) --corners $(RUN) \
-		--run "$(README_RUN)"
+	$(PYTHON) -m sasilo.results $(RUN)/spec/values.csv README.md \
+		--cpu $(addprefix $(RUNS)/,$(notdir $(basename $(CONFIGS)))) --corners $(RUN) --run "$(README_RUN)"
 
 clean:
 	rm -rf build spec

@@ -119,7 +119,7 @@ Every figure comes from the extracted core (the project's merge of Magic's extra
 
 ## Release
 
-We ran `signoff run signoff/sasilo.toml --release` once, outside CI, on 318e022 (2026-12-22), the final circuit and model. It judged every check of signoff/sasilo.toml at the four corners and under mismatch: lock, the 24 rows of spec and the 2 planted faults. It ended SIGNOFF PASS, with every row met (model_agreement at 8.74 %, at tt) and both planted circuit faults caught. It took 12.1 minutes on 8 cores and 4598 s of user plus system time. `signoff run signoff/sasilo_core.toml --release` on the same commit also ended SIGNOFF PASS (DRC, LVS, extraction, core_function at the four corners and the planted layout fault) in 18 s. The commits after 318e022 change documents, generated tables and plots, signoff/pending, and the scripts outside the sign-off (make envelope, with its pytest cases, and one timed run shared by the edge and drive sweeps). They change no circuit, sign-off bench, model or limit.
+The last release run, `signoff run signoff/sasilo.toml --release` on 318e022 (2026-12-22), judged the design with only the core drawn and ended SIGNOFF PASS, with every row met and both planted circuit faults caught (12.1 minutes on 8 cores, 4598 s of user plus system time), and `signoff run signoff/sasilo_core.toml --release` on the same commit also ended SIGNOFF PASS. The design with every leaf drawn has had no release run. It comes with the drawn top, which holds the routing between the leaves that is still an estimate here.
 
 ## Layout
 
