@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import math
 from collections import Counter
-from pathlib import Path
-
-import gdstk
 
 from devices import (
-    COMB, GATE_GAP, MIM_EDGE, MIM_VIA, PLATE_GAP, RING, RING_GAP, STRIP, Drawing, dummy, generic_po, high_po, mim, mosfet, plate,
+    arguments, write, COMB, GATE_GAP, MIM_EDGE, MIM_VIA, PLATE_GAP, RING, RING_GAP, STRIP, Drawing, dummy, generic_po, high_po, mim, mosfet, plate,
     read_sizes, row_width,
 )
 
@@ -627,17 +623,10 @@ def draw(netlist, name="sasilo_bias"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default="cells/sasilo_bias.spice")
-    parser.add_argument("--out", default="build/layout/sasilo_bias.gds")
-    args = parser.parse_args()
+    args = arguments("sasilo_bias")
     d, _ = draw(args.netlist)
     d.check()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-
+    write(d.cell, args.out)
 
 if __name__ == "__main__":
     main()

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import re
 from pathlib import Path
 
-import gdstk
-
 from devices import (
-    COMB, DNWELL_INSIDE, DNWELL_OUTSIDE, GATE_GAP, HIGH_PO_GROW, MIM_EDGE, PLATE_GAP, PWELL_GAP, RING, RING_GAP, STRIP,
+    arguments, write, COMB, DNWELL_INSIDE, DNWELL_OUTSIDE, GATE_GAP, HIGH_PO_GROW, MIM_EDGE, PLATE_GAP, PWELL_GAP, RING, RING_GAP, STRIP,
     TRACK, Drawing, bands_for, deep_nwell, high_po, mim, mosfet, plate, read_sizes, row_width, snap, via_m2_m3,
 )
 
@@ -528,16 +525,8 @@ def estimates(netlist, extracted=ROOT / "build" / "extracted" / "sasilo_buf.merg
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default="cells/sasilo_buf.spice")
-    parser.add_argument("--out", default="build/layout/sasilo_buf.gds")
-    args = parser.parse_args()
-    d = draw(args.netlist)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-
+    args = arguments("sasilo_buf")
+    write(draw(args.netlist).cell, args.out)
 
 if __name__ == "__main__":
     main()

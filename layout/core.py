@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-from pathlib import Path
-
-import gdstk
-
 from devices import (
-    Drawing, GATE_GAP, COMB, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, dummy, join_plates,
+    arguments, fingers_of, write, Drawing, GATE_GAP, COMB, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, dummy, join_plates,
     mim, mosfet, plate, read_sizes, row_width, sheet, track, via_m2_m3,
 )
 
@@ -42,9 +37,7 @@ def draw(netlist, name="sasilo_core"):
     d = Drawing(name)
 
     def fet(instance):
-        size = sizes[instance]
-        fingers = int(size.get("nf", 1))
-        return size["w"] / fingers, size["l"], fingers
+        return fingers_of(sizes[instance])
 
     # Magic's w and l of a rectangular MIM need not follow the netlist's, so every MIM is square.
     def square(instance):
@@ -339,16 +332,8 @@ def draw(netlist, name="sasilo_core"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default="cells/sasilo_core.spice")
-    parser.add_argument("--out", default="build/layout/sasilo_core.gds")
-    args = parser.parse_args()
-    d = draw(args.netlist)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-
+    args = arguments("sasilo_core")
+    write(draw(args.netlist).cell, args.out)
 
 if __name__ == "__main__":
     main()

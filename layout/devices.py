@@ -1,3 +1,4 @@
+import argparse
 import re
 from pathlib import Path
 
@@ -89,6 +90,12 @@ def read_sizes(netlist):
     if not sizes:
         raise ValueError(f"no devices in {netlist}")
     return sizes
+
+
+def fingers_of(size):
+    """Finger width, length and finger count of a transistor's netlist sizes."""
+    fingers = int(size.get("nf", 1))
+    return size["w"] / fingers, size["l"], fingers
 
 
 class Drawing:
@@ -393,3 +400,18 @@ def deep_nwell(d, x0, y0, x1, y1):
         d.cuts("licon", *box, 0.17, 0.19, (0.12, 0.12))
         d.cuts("mcon", *box, 0.17, 0.19, (0.12, 0.12))
     return {"dnwell": dnwell, "nwell": outer, "tap": tap}
+
+
+# COMMAND LINE
+def arguments(cell):
+    parser = argparse.ArgumentParser(description=f"Draws {cell} from the sizes in its netlist.")
+    parser.add_argument("--netlist", default=f"cells/{cell}.spice")
+    parser.add_argument("--out", default=f"build/layout/{cell}.gds")
+    return parser.parse_args()
+
+
+def write(cell, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)

@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-from pathlib import Path
-
-import gdstk
-
 from devices import (
-    Drawing, COMB, GATE_GAP, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, high_po, join_plates, mim, mosfet,
+    arguments, fingers_of, write, Drawing, COMB, GATE_GAP, HEAD, MIM_EDGE, PLATE_GAP, RING, RING_GAP, TRACK, bands_for, contacts, cut_count, high_po, join_plates, mim, mosfet,
     plate, read_sizes, row_width, sheet, track, via_m2_m3,
 )
 
@@ -36,9 +31,7 @@ def draw(netlist, name="sasilo_inbias"):
     d = Drawing(name)
 
     def fet(instance):
-        size = sizes[instance]
-        fingers = int(size.get("nf", 1))
-        return size["w"] / fingers, size["l"], fingers
+        return fingers_of(sizes[instance])
 
     def equal(instances):
         found = {(sizes[instance]["w"], sizes[instance]["l"]) for instance in instances}
@@ -167,16 +160,8 @@ def draw(netlist, name="sasilo_inbias"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default="cells/sasilo_inbias.spice")
-    parser.add_argument("--out", default="build/layout/sasilo_inbias.gds")
-    arguments = parser.parse_args()
-    d = draw(arguments.netlist)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(arguments.out)
-
+    args = arguments("sasilo_inbias")
+    write(draw(args.netlist).cell, args.out)
 
 if __name__ == "__main__":
     main()
