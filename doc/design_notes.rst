@@ -84,6 +84,7 @@ Drawn leaves
 - **The buffer's drawing first shorted vdd to vss.** A follower's vss stack on its substrate ring was 2 um wide and overlapped the vdd met3 track. Every ring stack is now one pad wide, and the script refuses same-net pads that partly overlap, which also cleared a via3 that two stubs had merged (KLayout via3.1_b).
 - **Benches that named devices stopped working on the extracted leaves.** Magic names every device afresh, so the stability bench cut its loops at the wrong devices (its reference read 1,460 uA) and the idle and replica decks read currents of devices that no longer exist. The stability bench and the wake bench's follower currents now find each transistor by its gate and channel nets, the idle bench reads its branches at nets, and the replica deck of the crossings became a command bench that does the same, each with pytest cases.
 - **M1's source carries about 60 fF in the bias block.** Its feed from the port to xr_s1 is long, against the 10 fF that cells/sasilo.spice had estimated for the route. A shorter feed between the bypass columns gave 62.7 fF and broke met4 spacing, so the feed was kept. The extraction holds it.
+- **With every leaf drawn the model row missed at tt.** The model bench on 9166601 gave 10.52 % at tt (model 2.3036 to 2.5636 GHz, transistors 2.3036 to 2.5961 GHz) and 9.54 % at ff_hot. The low edges agree, and the model's high edge sits 32.5 MHz below the transistors', the shortfall of DR38, which the drawn leaves made larger than the 8.74 % of the design with only the core drawn. Circuit trials at tt moved the figure by more than the drawn leaves had, each way, with no trend: the tank shunt at 8.4 um (2.9 kohm, restoring the schematic buffer's damping) 10.93 %, at 10.4 um 13.54 %, C_CM halves of 19.85 um 11.51 %, of 18.7 um 11.95 % and of 18.1 um 11.66 % (model bench at tt, scratch runs on 9166601). The bench finds every edge to 2.5 MHz, about 1.8 % of a single-sided range of 140 MHz, so these figures scatter by about that much. None was adopted. The smaller C_CM halves, nearer the value that balances the pi network, moved tt's output phase error from -3.03 to -2.12 and -1.53 degrees (locked bench at tt), which is where to look if the phase row tightens.
 
 Benches
 -------
