@@ -265,6 +265,119 @@ def test_injected_difference():
     assert tank.injected(z)[0] == pytest.approx(750.0)
 
 
+
+# GATE RESPONSES
+
+def four_port():
+    """Z of v1, v2, ct and s1 for a passive network with M1's stamp added, and the passive network's own Z."""
+    omega = 2 * np.pi * 2.44e9
+    capacitance = np.array([[0.70, -0.05, -0.10, -0.20], [-0.05, 0.72, -0.12, -0.02],
+                            [-0.10, -0.12, 1.90, 0.00], [-0.20, -0.02, 0.00, 1.70]]) * 1e-12
+    conductance = np.diag([1.1e-3, 1.3e-3, 0.4e-3, 12e-3])
+    passive = conductance + 1j * omega * capacitance
+    active = passive.copy()
+    gm = 12.5e-3  # drain current gm (v1 - s1), from v2 into s1
+    gate, drain, source = 0, 1, 3
+    active[drain, gate] += gm
+    active[drain, source] -= gm
+    active[source, gate] -= gm
+    active[source, source] += gm
+    return np.linalg.inv(active)[None], np.linalg.inv(passive)
+
+
+def test_gate_responses_of_a_known_network():
+    z4, z = four_port()
+    loop, pair, swing = model.gate_responses(z4)
+    assert pair[0] == pytest.approx(z[0, 0] - z[3, 0], rel=1e-9)
+    assert swing[0] == pytest.approx(-z[0, 1] + z[0, 3] + z[1, 1] - z[1, 3], rel=1e-9)
+    assert loop[0] == pytest.approx(-z[0, 1] + z[0, 3] + z[3, 1] - z[3, 3], rel=1e-9)
+
+
+def test_referred_drive_scales_by_the_swing_over_the_loop_at_f0():
+    frequency = np.linspace(2.0e9, 2.9e9, 91)
+    pair = (300 + 40j) * second_order(frequency, 2.45e9, 4.2)
+    loop = (0.45 + 0.04j) * second_order(frequency, 2.44e9, 5.5)
+    swing = (1.0 - 0.02j) * second_order(frequency, 2.44e9, 4.7)
+    drive = model.referred(frequency, pair, loop, swing, 2.44e9)
+    scale = abs(swing[44] / loop[44])  # 2.44 GHz is the 45th point
+    assert np.allclose(drive, scale * pair, rtol=1e-12)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "outside", "zero", "open"])
+def test_referred_drive_refuses_garbled_input(broken):
+    frequency = np.linspace(2.0e9, 2.9e9, 91)
+    pair, loop, swing, f0 = (300 * second_order(frequency, 2.45e9, 4.2), 0.45 * second_order(frequency, 2.44e9, 5.5),
+                             second_order(frequency, 2.44e9, 4.7), 2.44e9)
+    if broken == "nan":
+        pair = pair.copy()
+        pair[10] = np.nan
+    elif broken == "short":
+        swing = swing[:-1]
+    elif broken == "outside":
+        f0 = 3.0e9
+    elif broken == "zero":
+        swing = 0 * swing
+    else:
+        loop = 0 * loop
+    with pytest.raises(BenchError):
+        model.referred(frequency, pair, loop, swing, f0)
+
+
+# LOOP SECTIONS
+
+SECTION_BAND = np.linspace(1.5e9, 3.5e9, 401)
+
+
+def two_sections(frequency, f0):
+    poles = np.array([complex(-2 * np.pi * 2.45e9 / 10, 2 * np.pi * 2.45e9),
+                      complex(-2 * np.pi * 3.1e9 / 3, 2 * np.pi * 3.1e9)])
+    return (0.5 - 0.2j) * model.sections(frequency, poles, np.array([1.3 - 0.1j, -0.25 + 0.3j]))
+
+
+def test_loop_sections_give_back_two_known_sections():
+    f0 = 2.44e9
+    found, misfit = model.loop_sections(SECTION_BAND, two_sections(SECTION_BAND, f0), f0)
+    assert misfit < 2e-3
+    omega0 = 2 * np.pi * f0
+    poles = np.array([complex(-one["ratio"] * omega0 / (2 * one["q"]), one["ratio"] * omega0) for one in found])
+    weights = np.array([one["weight"] for one in found])
+    assert model.sections(np.array([f0]), poles, weights)[0] == pytest.approx(1.0, abs=1e-12)
+    inside = np.abs(SECTION_BAND / f0 - 1) <= model.LOOP_BAND
+    expected = two_sections(SECTION_BAND, f0) / model.value_at(SECTION_BAND, two_sections(SECTION_BAND, f0), f0)
+    assert np.max(np.abs(model.sections(SECTION_BAND[inside], poles, weights) - expected[inside])) < 2e-3
+    assert sorted(round(one["ratio"], 2) for one in found) == [1.0, 1.27]
+    for one in found:
+        assert model.SECTION_RESONANCE[0] <= one["ratio"] <= model.SECTION_RESONANCE[1]
+        assert model.SECTION_Q[0] <= one["q"] <= model.SECTION_Q[1]
+
+
+def test_loop_sections_of_one_resonator():
+    f0 = 2.44e9
+    response = 0.4 * second_order(SECTION_BAND, f0, 5.5)
+    found, misfit = model.loop_sections(SECTION_BAND, response, f0)
+    assert misfit < 0.01
+    assert any(abs(one["ratio"] - 1) < 0.01 and one["q"] == pytest.approx(5.5, rel=0.05) for one in found)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "outside", "backwards", "zero"])
+def test_loop_sections_refuse_garbled_input(broken):
+    frequency, f0 = SECTION_BAND, 2.44e9
+    response = two_sections(frequency, f0)
+    if broken == "nan":
+        response = response.copy()
+        response[200] = np.nan
+    elif broken == "short":
+        response = response[:-1]
+    elif broken == "outside":
+        f0 = 3.2e9
+    elif broken == "backwards":
+        frequency = frequency[::-1]
+    else:
+        response = 0 * response
+    with pytest.raises(BenchError):
+        model.loop_sections(frequency, response, f0)
+
+
 # MODEL'S BAND
 
 def test_contiguous_edges_ignore_a_quenched_region_far_out():

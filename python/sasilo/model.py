@@ -33,6 +33,17 @@ RESOLUTION = 2.5e6
 MODEL_SEARCH = (1.90e9, 3.10e9)
 # The loop's phase slope is read over +-1 % of f0, about one AC step of the band on each side of it.
 LOOP_SPAN = 0.01
+# M1's loop is fitted over f0 +- 20 %, which holds every lock edge so far (within 8 % of f0) and the image
+# of the own tone about the carrier at each edge (within 16 %).
+LOOP_BAND = 0.2
+# Bounds of the two sections, in resonance over f0 and in Q. The second stands for the network's other
+# poles and sits on its bounds at every corner, where it is a broad background over the band.
+SECTION_RESONANCE = (0.7, 1.6)
+SECTION_Q = (0.7, 30.0)
+SECTION_START = ((0.99, 5.5), (1.15, 2.0))
+# Largest error of the two sections against the loop over the band, as a fraction of its value at f0; the
+# runs so far leave 0.06 to 0.09
+LOOP_FIT = 0.12
 
 
 # BLOCK RUNS
@@ -90,14 +101,125 @@ def describing_function(code, f0, free, r_tank):
 def resonator(code, f0):
     """The pi network with M1's drain current stamp taken out, as the pair and as M1's own loop see it.
 
-    The pair's current into v1 gives the loaded Q, the passive resonance and the peak of (v1 - v2) / i(v1).
-    M1's loop, from its drain current back to its gate, gives loop_q at the free-running frequency f0.
+    The pair's current into v1 gives the loaded Q, the passive resonance and the peak of (v1 - v2) / i(v1),
+    which the model's output uses. M1 follows its gate, so the model's oscillator is written at the gate:
+    M1's loop, from its drain current back to its gate, in two sections over the band, and the pair's current
+    at the same gate, as one resonator. Both are scaled to volts of v1 - v2 as M1's own current gives them
+    at f0, where the limiter was fitted.
     """
     frequency, z = tank.impedance_matrix("tank", dict(code=code, ain=0), nodes=pinet.NODES)
     y3, _, _ = pinet.passive(z)
     found = tank.resonator(frequency, tank.injected(pinet.impedance(y3)))
-    found["loop_q"] = loop_q(frequency, pinet.loop(z), f0)
+    loop, gate, swing = gate_responses(z)
+    found["loop_q"] = loop_q(frequency, loop, f0)
+    found["sections"], found["loop_misfit"] = loop_sections(frequency, loop, f0)
+    found["drive"] = tank.resonator(frequency, referred(frequency, gate, loop, swing, f0))
     return found
+
+
+def gate_responses(z4):
+    """M1's loop, the pair's drive of M1's gate, and v1 - v2 for M1's drain current, with M1 made passive.
+
+    M1's gate-source voltage is v1 - s1 and its drain current flows from v2 into s1; the pair's current
+    enters v1.
+    """
+    z = np.linalg.inv(pinet.without_m1(z4)[0])
+    gate, drain, source = 0, 1, 3
+    loop = pinet.loop(z4)
+    pair = z[:, gate, gate] - z[:, source, gate]
+    swing = -z[:, gate, drain] + z[:, gate, source] + z[:, drain, drain] - z[:, drain, source]
+    return loop, pair, swing
+
+
+def value_at(frequency, response, f0):
+    return complex(np.interp(f0, frequency, response.real) + 1j * np.interp(f0, frequency, response.imag))
+
+
+def referred(frequency, pair, loop, swing, f0):
+    """The pair's drive of M1's gate in volts of v1 - v2 as M1's own current gives them at f0."""
+    frequency, pair = np.asarray(frequency, dtype=float), np.asarray(pair, dtype=complex)
+    loop, swing = np.asarray(loop, dtype=complex), np.asarray(swing, dtype=complex)
+    if not (pair.shape == loop.shape == swing.shape == frequency.shape and np.all(np.isfinite(pair * loop * swing))):
+        raise BenchError("the gate responses must be finite and as long as their frequencies")
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise BenchError(f"the gate responses do not reach {f0 / 1e9:.3f} GHz")
+    at_loop, at_swing = value_at(frequency, loop, f0), value_at(frequency, swing, f0)
+    if not (abs(at_loop) > 0 and abs(at_swing) > 0):
+        raise BenchError("M1's loop or its swing is zero at f0")
+    scale = at_swing / at_loop
+    return abs(scale) * pair
+
+
+def sections(frequency, poles, weights):
+    """Sum of w a / (a + j (omega - omega_k)) over sections with poles -a + j omega_k and weights w."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)[:, None]
+    decay = -np.asarray(poles).real
+    return (decay * np.asarray(weights) / (1j * omega - np.asarray(poles))).sum(axis=1)
+
+
+def loop_sections(frequency, response, f0, span=LOOP_BAND, steps=3000):
+    """Two sections fitted to a loop's response over f0 (1 +- span), scaled to one at f0.
+
+    Each section is a resonance (ratio to f0), a Q and a complex weight. The poles are searched inside
+    SECTION_RESONANCE and SECTION_Q, and the weights follow from them by least squares. Returns the sections
+    and the largest error against the scaled response over the band.
+    """
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or response.shape != frequency.shape or len(frequency) < 8:
+        raise BenchError("the loop's sections need a response as long as its frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response)) and np.all(np.diff(frequency) > 0)):
+        raise BenchError("the loop's response must be finite over increasing frequencies")
+    low, high = f0 * (1 - span), f0 * (1 + span)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise BenchError(f"the loop's response does not cover {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 8:
+        raise BenchError("fewer than 8 points of the loop's response inside its band")
+    centre = value_at(frequency, response, f0)
+    if not abs(centre) > 0:
+        raise BenchError("the loop's response is zero at f0")
+    target, band = response[inside] / centre, frequency[inside]
+    omega0 = 2 * np.pi * f0
+
+    def bounded(value, bounds, logarithmic=False):
+        share = 1 / (1 + math.exp(-value))
+        if logarithmic:
+            return bounds[0] * (bounds[1] / bounds[0]) ** share
+        return bounds[0] + (bounds[1] - bounds[0]) * share
+
+    def unbounded(value, bounds, logarithmic=False):
+        share = math.log(value / bounds[0]) / math.log(bounds[1] / bounds[0]) if logarithmic else \
+            (value - bounds[0]) / (bounds[1] - bounds[0])
+        return math.log(share / (1 - share))
+
+    def poles(point):
+        found = []
+        for k in range(2):
+            ratio = bounded(point[2 * k], SECTION_RESONANCE)
+            q = bounded(point[2 * k + 1], SECTION_Q, logarithmic=True)
+            found.append(complex(-ratio * omega0 / (2 * q), ratio * omega0))
+        return np.array(found)
+
+    def solve(point):
+        p = poles(point)
+        basis = -p.real[None, :] / (2j * np.pi * band[:, None] - p[None, :])
+        weights, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        return p, weights, basis @ weights
+
+    def cost(point):
+        value = float(np.mean(np.abs(solve(point)[2] - target) ** 2))
+        return value if math.isfinite(value) else math.inf
+
+    start = []
+    for ratio, q in SECTION_START:
+        start += [unbounded(ratio, SECTION_RESONANCE), unbounded(q, SECTION_Q, logarithmic=True)]
+    point, _ = simplex(cost, start, size=0.5, steps=steps)
+    p, weights, _ = solve(point)
+    weights = weights / sections(np.array([f0]), p, weights)[0]
+    misfit = float(np.max(np.abs(sections(band, p, weights) - target)))
+    found = [dict(ratio=pole.imag / omega0, q=pole.imag / (-2 * pole.real), weight=complex(weight))
+             for pole, weight in zip(p, weights)]
+    return found, misfit
 
 
 def loop_q(frequency, response, f0, span=LOOP_SPAN):
@@ -249,9 +371,13 @@ def local_stiffness(gain, stiffness, knee=KNEE, step=1e-4):
 
 def parameters(frequencies, free, loaded, pair, f0):
     f_code = [frequencies[code] for code in range(4)]
+    main, wide = loaded["sections"]
     return dict(
         f_code0=f_code[0], f_code1=f_code[1], f_code2=f_code[2], f_code3=f_code[3],
-        q_loaded=loaded["loop_q"], q_injected=loaded["q"], passive_ratio=loaded["f_hz"] / f0, r_tank=loaded["r_ohm"],
+        q_loaded=main["q"], tank_ratio=main["ratio"], tank_re=main["weight"].real, tank_im=main["weight"].imag,
+        q_wide=wide["q"], wide_ratio=wide["ratio"], wide_re=wide["weight"].real, wide_im=wide["weight"].imag,
+        q_drive=loaded["drive"]["q"], drive_ratio=loaded["drive"]["f_hz"] / f0, r_drive=loaded["drive"]["r_ohm"],
+        q_injected=loaded["q"], passive_ratio=loaded["f_hz"] / f0, r_tank=loaded["r_ohm"],
         i_tail=pair["i_tail"], v_knee=knee(pair["v_pin"], pair["i_inj"], pair["i_tail"]),
         c_in=max(pair["c_in"], 0.0), g_in=max(pair["g_in"], 0.0), t_wake=pair["t_wake"],
         follower_gain=free["follower_gain"], v_out=free["v_out"], i_supply=free["i_supply"])
@@ -316,6 +442,9 @@ def run(arguments):
     free = free_running(code, f0)
     loaded = resonator(code, f0)
     pair = injection(code)
+    if loaded["loop_misfit"] > LOOP_FIT:
+        raise BenchError(f"M1's loop leaves {loaded['loop_misfit']:.3f} of its value at f0 unfitted by two sections, "
+                         f"above {LOOP_FIT}")
     values = parameters(frequencies, free, loaded, pair, f0)
     amplitudes, currents = describing_function(code, f0, free, loaded["r_ohm"])
     gain, values["stiffness"], misfit = fit_limiter(amplitudes, currents)
@@ -325,10 +454,14 @@ def run(arguments):
     values["g_start"], values["a_free"] = gain / loaded["r_ohm"], free["amplitude"]
     _, _, folder = bench.environment()
 
-    for key in ("q_loaded", "q_injected", "passive_ratio", "r_tank", "g_start", "a_free", "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in",
+    for key in ("q_loaded", "tank_ratio", "tank_re", "tank_im", "q_wide", "wide_ratio", "wide_re", "wide_im",
+                "q_drive", "drive_ratio", "r_drive", "q_injected", "passive_ratio", "r_tank", "g_start", "a_free",
+                "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in",
                 "t_wake", "follower_gain", "v_out", "i_supply"):
         show(f"model_{key}", values[key])
     show("f0_ghz", f0 / 1e9)
+    show("loop_q", loaded["loop_q"])
+    show("loop_misfit", loaded["loop_misfit"])
     show("gain_at_rest", gain)
     show("limiter_misfit", misfit)
     show("stiffness_at_a0", local_stiffness(gain, values["stiffness"]))
