@@ -16,8 +16,10 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 OUTPUTS = np.round(np.arange(2.10e9, 2.86e9, 10e6), -6)
 DRIVES = (0.02, 0.035, 0.05, 0.075, 0.106, 0.15, 0.212, 0.3)
 BEGIN, END = ".. model records begin", ".. model records end"
-MODEL_KEYS = ("f_code0", "f_code1", "f_code2", "f_code3", "q_loaded", "q_injected", "passive_ratio", "r_tank", "g_start", "a_free", "stiffness", "knee",
-              "i_tail", "v_knee", "c_in", "g_in", "t_wake", "follower_gain", "v_out", "i_supply")
+MODEL_KEYS = ("f_code0", "f_code1", "f_code2", "f_code3", "q_loaded", "tank_ratio", "tank_re", "tank_im", "q_wide",
+              "wide_ratio", "wide_re", "wide_im", "q_drive", "drive_ratio", "r_drive", "q_injected", "passive_ratio",
+              "r_tank", "g_start", "a_free", "stiffness", "knee", "i_tail", "v_knee", "c_in", "g_in", "t_wake",
+              "follower_gain", "v_out", "i_supply")
 
 
 # RUN FILES
@@ -182,7 +184,7 @@ def table(records, printed, frequency, drive, run):
     rows = [("f0 of the chosen code", "GHz", lambda r, f: f"{r['f0'] / 1e9:.3f}"),
             ("code", "", lambda r, f: f"{r['code']:02b}"),
             ("loaded Q seen by the pair", "", lambda r, f: f"{r['q_injected']:.2f}"),
-            ("loaded Q of M1's loop, from its phase slope", "", lambda r, f: f"{r['q_loaded']:.2f}"),
+            ("Q of the main section of M1's loop, fitted over f0 +- 20 %", "", lambda r, f: f"{r['q_loaded']:.2f}"),
             ("passive resonance over f0", "", lambda r, f: f"{r['passive_ratio']:.4f}"),
             ("peak impedance (v1 - v2) / i(v1)", "ohm", lambda r, f: f"{r['r_tank']:.0f}"),
             ("free-running amplitude, v1 - v2", "V", lambda r, f: f"{r['amplitude']:.3f}"),

@@ -60,7 +60,7 @@ The internal enable line enb, loaded by every power-down switch, switches within
 
 The oscillator leads its injection. With M1's tail at 1.0 mA and the pair's at 2 mA, I_inj/I_osc is 0.39 to 0.79 over the corners, and the chosen code free-runs at 294 to 371 mV at the output against 385 to 411 mV locked (corner table below). With 3 dB less drive the locked swing at 1.22 GHz in falls by 0.34 to 0.97 dB, and all three channels stay locked. At the cold corners the amplitude meets a voltage limit just above its free-running value, because the trough of v2 stops near M1's source, one effective gate-source voltage below the resonator's DC. Below that value M1's current stays nearly flat at every corner, so the amplitude is soft where the lock edges lie (model bench, stiffness 0.76 to 1.07). At the hot corners the injection adds to the amplitude in proportion to the ratio, which is why the swing's fall is largest at ff_hot. The reference's unit rises with temperature, so M1 runs harder where the inductors' Q is lowest without more stress where it is highest. A 3.2 kohm shunt across the tank lowers the loaded Q, so that the lock range holds with less drive.
 
-M1's source node closes a loop around the amplitude with the tank's envelope, a mode at 60 to 230 MHz whose damping falls as the bypass grows (`make envelope`). The free runs stayed steady with 5.1 pF (damping 0.33) and squegged from start-up with 8.5 pF at ss_cold. The bypass stays at 1.7 pF, which with its series resistor keeps the damping at 0.67 to about 1 at every code and corner, and its carrier ripple on s1 keeps the amplitude soft. A larger bypass stiffened the amplitude and narrowed the range at three corners. A 10 ohm resistor in series with the bypass acts at the carrier only. It damps the locked state near the lock edges and widened the range at every corner, most at ff_hot's low edge (2.283 to 2.270 GHz). Every edge ends with the oscillator's own tone returning 160 to 204 MHz from the carrier while the carrier's phase holds, and none with a phase slip or a slow envelope oscillation (datasheet, what ends each lock edge). The design notes give the argument and the runs.
+M1's source node closes a loop around the amplitude with the tank's envelope, a mode at 60 to 230 MHz whose damping falls as the bypass grows (`make envelope`). The free runs stayed steady with 5.1 pF (damping 0.33) and squegged from start-up with 8.5 pF at ss_cold. The bypass stays at 1.7 pF, which with its series resistor keeps the damping at 0.67 to about 1 at every code and corner, and its carrier ripple on s1 keeps the amplitude soft. A larger bypass stiffened the amplitude and narrowed the range at three corners. About 10 ohm in series with the bypass, a 4.6 ohm poly resistor and 5.4 ohm of drawn path, acts at the carrier only. It damps the locked state near the lock edges and widened the range at every corner, most at ff_hot's low edge (2.283 to 2.270 GHz). Every edge ends with the oscillator's own tone returning 160 to 204 MHz from the carrier while the carrier's phase holds, and none with a phase slip or a slow envelope oscillation (datasheet, what ends each lock edge). The design notes give the argument and the runs.
 
 ## Results
 
@@ -152,9 +152,9 @@ The series resistors carry the metal's temperature coefficient. The routing betw
 
 ## Behavioural model
 
-model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. The differential resonator voltage is the sum of the network's response to M1's current and its response to the pair's, each an in-phase and quadrature pair with the Q and resonance that the network shows that source. M1 is a conductance of the whole voltage's envelope, so the amplitude follows a Stuart-Landau equation and the phase Adler's. M1's loop, from its drain current back to its gate, turns its phase faster with frequency than the pair's response does (a Q of 4.3 against 3.3 at ff_hot), and one resonator for both had made the model 13 % wider than the transistors there. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner. M1's limiting, and with it how stiff the amplitude is, is fitted to M1's fundamental in the free run and in four runs with a resistor from v1 to v2 that pull the amplitude down to about half. The datasheet gives the equations, the parameters and the records made with the model.
+model/sasilo.va is a Verilog-A model with the macro's pins, which `make` compiles with OpenVAF into build/model/sasilo.osdi. M1 is a conductance of the envelope of its own gate drive, so the amplitude follows a Stuart-Landau equation and the phase Adler's. The gate drive, in volts of v1 - v2 as M1's own current gives them at f0, is the sum of M1's loop, two resonant sections fitted over f0 +- 20 % to the network's response from M1's drain current back to its gate, and the pair's drive of the gate, a resonator fitted to that response. The output is v1 - v2, M1's sections and the network's response to the pair. The injection is the AC part of the pair's summed current, cosh of the differential input over its mean, and enable and the band code act through a wake-up time constant and the four code frequencies. Every parameter comes from block runs that the model bench makes at the same corner (AC runs into v1, v2, ct and M1's source, a free run and four shunted runs for M1's limiting, the pair into a held resonator), none from the lock edges.
 
-The model's single-sided locking range agrees with the transistors' within the specification's 10 % at every corner, and is narrower at each: 8.74 % at tt, 2.48 % at ss_cold, 5.35 % at ss_hot and 7.43 % at ff_hot (Results). The low edges agree within about 10 MHz, and the model's high edges sit 7.5 to 37 MHz below the transistors'. With the specification's flat Q of 8 at ff_hot that gap grows to 45 MHz, and the model is 11.1 % narrower there (flat-Q run, Crossings). Four attempts on this design are recorded in doc/design_notes.rst.
+The model was written at M1's gate once every leaf was drawn, because the model that summed two responses at v1 - v2 missed the row at tt (10.52 %, its high edge 32.5 MHz low, model bench on 9166601). The runs show that the pair drives M1's gate 8 to 24 % harder at f0 than its share of v1 - v2 says, and more above f0, and that M1 follows its gate. On 91c5308 the model agreed within 1.41 % at tt, 5.14 % at ss_cold, 7.38 % at ss_hot and 5.13 % at ff_hot (model bench at the four corners). Its high edges sit within 10 MHz of the transistors' at three corners and 22.5 MHz low at ss_cold, and its low edges 5 to 32.5 MHz below theirs, so the model is now the wider at the low edge. The sign-off's figures are in Results. The model was not run at the crossings or at the flat-Q corners, and `make model-records` was not rerun, so the datasheet's model records are of the earlier model.
 
 ## Datasheet
 
