@@ -17,8 +17,8 @@ xm3 v1 vdd pd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=
 * RESONATOR CAPACITORS
 * C2 carries the MIM that balances M1's gate and the cascode drain, which sit on v1 only
 * Sized on the whole macro with the core, buffer and input bias extracted, so that each sign-off corner's code free-runs within 0.5 % of 2.44 GHz (ss on 01, tt on 10, ff on 11)
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83 ; the buffer's bottom plates and gate wiring add about 32 fF a node, and the drawn bias block lowers every code by about 0.45 %
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11.72 l=11.72 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88 ; the buffer's bottom plates and gate wiring add about 32 fF a node, and the drawn bias block lowers every code by about 0.45 %
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77 ; about 85 fF more than C1, for M1's gate and the cascode drain on v1; square, so it mirrors C1
 
 * COMMON-MODE CAPACITOR
 * 2C plus 1/(w0^2 Lck) for the choke in parallel; with the ct bank and wiring about 15 % above the balancing value
