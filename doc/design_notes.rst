@@ -74,7 +74,7 @@ Layout
 Drawn leaves
 ------------
 
-- **Drawing the buffer moved the band by 2.2 %.** Its coupling MIMs' bottom plates and its gate wiring add 31.6 fF on each of v1 and v2 at tt (about 17.1 fF from the plates to vss, 10.3 fF of gate wiring to vss and vdd, and part of 9.3 fF from gate to output, which the follower tracks), where the schematic's MIM model adds none (buffer bench, buf_load, on the extracted buffer). With the buffer extracted in the macro, tt's code 10 free-ran at 2.381 GHz against 2.430 GHz, and every trim took the code above its plan (freerun bench at the four corners, run on 1ed8556). C1 went from 10.73 to 9.95 um, C2 from 12.53 to 11.83 um and each C_CM half from 19.85 to 19.4 um, so that C_CM keeps its share of 2C. The chosen codes now free-run within 0.5 % of 2.44 GHz at the four corners (README, corner table).
+- **Drawing the buffer moved the band by 2.2 %.** Its coupling MIMs' bottom plates and its gate wiring add 31.6 fF on each of v1 and v2 at tt (about 17.1 fF from the plates to vss, 10.3 fF of gate wiring to vss and vdd, and part of 9.3 fF from gate to output, which the follower tracks), where the schematic's MIM model adds none (buffer bench, buf_load, on the extracted buffer). With the buffer extracted in the macro, tt's code 10 free-ran at 2.381 GHz against 2.430 GHz, and every trim took the code above its plan (freerun bench at the four corners, run on 1ed8556). C1 went from 10.73 to 9.88 um, C2 from 12.53 to 11.77 um and each C_CM half from 19.85 to 19.3 um, so that C_CM keeps its share of 2C, over three steps that also took up the drawn bias block (about -0.45 %). With the codes centred (-0.25 to +0.36 %, freerun bench on 9166601) ss_hot lost its 2.38 GHz channel with 3 dB less drive (CI run of 1fbf66c), so the plan was moved down by 0.2 %: the chosen codes free-run at -0.38 (tt), -0.09 (ss_cold), +0.20 (ss_hot) and -0.35 % (ff_hot) from 2.44 GHz, and all three channels lock with 3 dB less drive at every corner (freerun and drive benches at the four corners).
 - **The drawn buffer damps the tank less than its schematic.** The resistance across v1 and v2 at 2.44 GHz is 6.07 kohm at tt against 5.18 kohm, and 17 to 36 % higher over the corners, because the extracted gate-source and output capacitances make the followers' input conductance more negative (buffer bench on both netlists). With the band re-centred the single-sided ranges came out 0.4 to 0.5 points narrower than on the schematic buffer, tt's upper edge fell to 2.598 GHz below the stretch row's 2.60 GHz, and all three channels still locked with 3 dB less drive at every corner (lock and drive benches at the four corners, runs on the circuit of 31bbfd7, the bias block still a schematic). We kept the 3.2 kohm shunt, because the specification's band holds with margin.
 - **The wiring in series with M1's source bypass came to about 5 ohm.** The core's s1 track was 0.5 um of met3, about 1.9 ohm from M1's source strap to the core's edge. It is now 2.0 um wide with a via2 array, 1.32 ohm (layout/core.py), and the pair's s2 track 1.7 um, 0.67 ohm. The route to the bias block is 0.5 ohm of floorplan estimate, and the bias block's path from its port through xr_s1's heads to the bypass is 3.56 ohm, of which 1.83 ohm is the head poly between the body and the licons and 1.47 ohm the 220 licons of each head (layout/bias.py). xr_s1's body was cut from 4.2 to 2.05 um, so the whole series resistance stays near the 10 ohm that M1's source node was designed with (bias block's series row, 8.39 ohm for the block's own part at tt).
 - **signoff's netgen match compares resistor lengths.** The planned faults that LVS would miss, the tank shunt at half its length, a gate resistor twice as long and xr_s1 twice as long, were all refused by the match, which holds a resistor's w and l to 1 % (for example "xshunt is res_high_po W=1 L=9.2 in the schematic and W=1 L=4.6 in the layout"), although ``signoff help drawn`` says that resistor bodies are not compared. A fault whose build extracts again then fails to build, which signoff counts as no catch. These stay planted as LVS faults. Each leaf's own row catches a slip that LVS cannot see instead: a met2 strap under v1's coupling MIM (buffer balance row, 8.9 fF against 1 fF) and xr_s1's heads with two licon rows instead of four (bias block's series row, 10.1 ohm against at most 9.0). In the input bias block no drawing slip that LVS misses moves its rows by a realistic amount, because its figures are set by device sizes that LVS holds and by 4.3 pF of coupling a side, against which wiring is small (about 25 fF on one gate breaks the 0.05 dB balance row), so its only planted fault is the LVS one.

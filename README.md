@@ -50,7 +50,7 @@ The macro has no logic. Enable and band code are pins driven from outside, so th
 | pair M2, M2' | 200 um each, 2 mA tail at tt, source bypass 10 pF |
 | cascode | 100 um, gate at vdd |
 | followers | 160 um each, AC-coupled, each in its own p-well over deep n-well |
-| C1, C2, C_CM | MIM squares of 9.95, 11.83 and two of 19.4 um |
+| C1, C2, C_CM | MIM squares of 9.88, 11.77 and two of 19.3 um |
 | band bank | MIM squares of 7.09 (bit 0) and 9.73 um (bit 1) on v1 and v2, 10.04 and 13.74 um on ct |
 | tank shunt | poly resistor of about 3.2 kohm across v1 and v2, in the buffer block |
 | reference | 50 uA unit at tt, rising by 6 to 15 % from -40 to 85 C at each process corner |
