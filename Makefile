@@ -115,16 +115,18 @@ flat-q: all
 
 # DATASHEET TABLES AND CURVES
 # RUN is the sign-off run's folder and SWING the swing sweep's; RUN_NAME and SWING_NAME name them in the datasheet.
+# SWING_KEPT, where set, names the swing curve that stands, which is kept, and no swing sweep is read.
 .PHONY: plots swing-sweep
 RUN ?= build/signoff/sasilo
 RUN_NAME ?= signoff run signoff/sasilo.toml in $(RUN)
 SWING ?= build/signoff/swing
 SWING_NAME ?= make swing-sweep in $(SWING)
+SWING_KEPT ?=
 SWING_CORNERS := tt ss_cold ss_hot ff_hot
 
 plots: deps layout-plot
 	$(PYTHON) -m sasilo.datasheet $(RUN) --run "$(RUN_NAME)" \
-		--swing $(SWING) --swing-corners $(SWING_CORNERS) --swing-run "$(SWING_NAME)"
+		$(if $(SWING_KEPT),--swing-kept "$(SWING_KEPT)",--swing $(SWING) --swing-corners $(SWING_CORNERS) --swing-run "$(SWING_NAME)")
 
 # OUTPUT SWING ACROSS THE BAND, NOT RUN IN CI
 # About 6 minutes a corner on one thread, two corners at a time.

@@ -232,6 +232,23 @@ def test_replace_block_keeps_the_rest():
     assert replaced == f"Title\n\n{begin}\n\nnew table\n\n{end}\n\nAfter.\n"
 
 
+def test_kept_swing_block_names_its_sweep_and_says_it_does_not_hold(tmp_path):
+    (tmp_path / "swing.png").write_bytes(b"")
+    block = datasheet.kept_swing_block("make swing-sweep on a1", "signoff run on b2", [SWING], tmp_path, Path("plots"))
+    assert ".. figure:: plots/swing.png" in block
+    assert "From ``make swing-sweep on a1``" in block
+    assert "does not hold" in block and "``signoff run on b2``" in block
+    assert "250 mV" in block
+
+
+def test_kept_swing_block_without_a_curve_or_a_swing_row_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.kept_swing_block("sweep", "run", [SWING], tmp_path, Path("plots"))
+    (tmp_path / "swing.png").write_bytes(b"")
+    with pytest.raises(DatasheetError):
+        datasheet.kept_swing_block("sweep", "run", [], tmp_path, Path("plots"))
+
+
 def test_replace_block_without_markers_fails():
     with pytest.raises(DatasheetError):
         datasheet.replace_block("Title\n", "rows", "new table", "doc")
