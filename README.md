@@ -113,7 +113,7 @@ Figures of each corner from the bench logs of `signoff run of every configuratio
 The code frequencies, the code used and the free-running swing of that code are from the freerun bench, and a bench whose own band trim chose another code is named beside it. The lock range is from the lock bench. The locked swing (smaller side, worst channel) and the currents are from the locked bench; I_inj and I_osc are the 2f_in components of the cascode's and M1's drain currents, locked at 1.22 GHz in. The swing's fall from the nominal drive to 3 dB less at 1.22 GHz in, and the lock of all three channels at 3 dB less, are from the drive bench. The wake-up terminal max is the wake bench's terminal_max_v.
 <!-- end of corners -->
 
-Every bench chose the same code at a corner. The band plan is centred on the whole macro with every leaf extracted, and each chosen code free-runs within 0.39 % below and 0.20 % above 2.44 GHz (2.4306 GHz at tt, 2.4379 at ss_cold, 2.4449 at ss_hot and 2.4315 at ff_hot), while the lock ranges' middles sit at 2.448 to 2.455 GHz. Two code steps of about 4.7 % cover the 9.2 to 9.7 % by which one code moves between ss_cold and ff_hot. The narrowest edges are both ss_cold's, the lower one at 2.330 GHz, 50 MHz outside the band, and the upper one at 2.580 GHz, 80 MHz outside it. With 3 dB less drive all three channels lock at the four corners (drive bench, lock_drive). How far the lock reaches with less drive was last swept on 318e022, with only the core drawn (`make drive-sweep`, not in CI), and that sweep does not hold for the shipped macro.
+Every bench chose the same code at a corner. The band plan is centred on the whole macro with every leaf extracted, and each chosen code free-runs within 0.39 % below and 0.20 % above 2.44 GHz (2.4306 GHz at tt, 2.4379 at ss_cold, 2.4449 at ss_hot and 2.4315 at ff_hot), while the lock ranges' middles sit at 2.448 to 2.455 GHz. Two code steps at ff_hot, of 4.5 and 4.8 %, cover the 9.2 % by which code 01 moves between ss_cold and ff_hot. The narrowest edges are both ss_cold's, the lower one at 2.330 GHz, 50 MHz outside the band, and the upper one at 2.580 GHz, 80 MHz outside it. With 3 dB less drive all three channels lock at the four corners (drive bench, lock_drive). How far the lock reaches with less drive was last swept on 318e022, with only the core drawn (`make drive-sweep`, not in CI), and that sweep does not hold for the shipped macro.
 
 The sign-off's figures come from the shipped macro: every leaf extracted (the project's merge of Magic's extraction), the estimates that the leaves' scripts compute from their geometry, and the routing between the leaves as a floorplan estimate. The netlist column prints what signoff writes in its values.csv, `configured`, which means the netlists that signoff/sasilo.toml names. The sign-off run's netlists folder holds the extracted netlist of each of the four leaves and no schematic. Every row of the specification is met at the sign-off corners, and every part of it is built, so all five configurations sign off with SIGNOFF PASS. model_agreement compares the behavioural model's single-sided locking range with the transistors' (model bench), and is at most 6.48 % (ss_hot).
 
