@@ -86,6 +86,7 @@ Drawn leaves
 - **M1's source carries about 60 fF in the bias block.** Its feed from the port to xr_s1 is long, against the 10 fF that cells/sasilo.spice had estimated for the route. A shorter feed between the bypass columns gave 62.7 fF and broke met4 spacing, so the feed was kept. The extraction holds it.
 - **With every leaf drawn the model row missed at tt.** The model bench on 9166601 gave 10.52 % at tt (model 2.3036 to 2.5636 GHz, transistors 2.3036 to 2.5961 GHz) and 9.54 % at ff_hot. The low edges agree, and the model's high edge sits 32.5 MHz below the transistors', the shortfall of DR38, which the drawn leaves made larger than the 8.74 % of the design with only the core drawn. Circuit trials at tt moved the figure by more than the drawn leaves had, each way, with no trend: the tank shunt at 8.4 um (2.9 kohm, restoring the schematic buffer's damping) 10.93 %, at 10.4 um 13.54 %, C_CM halves of 19.85 um 11.51 %, of 18.7 um 11.95 % and of 18.1 um 11.66 % (model bench at tt, scratch runs on 9166601). The bench finds every edge to 2.5 MHz, about 1.8 % of a single-sided range of 140 MHz, so these figures scatter by about that much. None was adopted. The smaller C_CM halves, nearer the value that balances the pi network, moved tt's output phase error from -3.03 to -2.12 and -1.53 degrees (locked bench at tt), which is where to look if the phase row tightens.
 - **The model rewritten at M1's gate meets the row again.** Read from the model bench's own AC runs, the pair's drive of M1's gate, against M1's own loop, is 1.08 to 1.24 times what the model assumed at f0 and 1.09 to 1.38 times at the high edges, while at the low edges the two agree within about 6 %, and free runs shunted from v1 or v2 to vdd moved M1's current by 0.2 % for 2 % of drain swing at the same gate amplitude, so M1 follows its gate. A one-Q fit of M1's loop is also poor away from f0 (0.86 of its f0 value at 2.2 GHz at tt, where a resonator gives 0.69). The model's limiter now acts on M1's gate drive: M1's loop in two sections fitted over f0 +- 20 % and the pair's drive as its own resonator. Model bench at the four corners on 91c5308: 1.41 % (tt), 5.14 % (ss_cold), 7.38 % (ss_hot), 5.13 % (ff_hot), against 10.52, 1.25, 5.84 and 9.54 % before. The high edges moved onto the transistors' (within 10 MHz at tt, ss_hot and ff_hot, 22.5 MHz low at ss_cold), but the low edges fell 5 to 32.5 MHz below theirs, of which about 5 % comes from the pair's single-pole drive being too strong there. Loop tilt alone, the gate drive with the old loop, and the two together gave 10.5 to 28 % at some corner (scratch runs with the parameters of the run before), and a hand-picked mix of the two drives was set aside because its weight came from no block run.
+- **With every leaf drawn both stretch edges at tt are missed.** The shipped macro locks from 2.3007 to 2.5947 GHz at tt (lock bench, CI run of dfa7c90), against the stretch rows' 2.30 and 2.60 GHz, where the design with only the core drawn locked from 2.279 to 2.600 GHz (release run of 318e022). The cause is the one above: the drawn buffer damps the tank less, so every single-sided range is narrower, by 0.48 to 0.75 points over the corners between those two runs. The lower edge sits 0.7 MHz above its row, inside the lock bench's 5 MHz resolution. Neither is mended, because a stretch row gates nothing and the band holds with 50 MHz or more at every edge. Read as waveforms (a scratch script over the lock runs of that CI run), the first run beyond each edge keeps the span of the carrier's phase within 1.1 to 10.2 degrees and carries the oscillator's own tone at -7 to -28 dBc, and runs further out end in an envelope oscillation or phase slips. The last locked run at each upper edge still carries a dying own tone: at ff_hot, 2.6184 GHz, it falls from -37.9 to -48.6 dBc between the first and last third of the 110 ns that the bench keeps, and at tt from -43.8 to -57.4 dBc. Each upper edge is therefore a lock that is still pulling in at 250 ns. The last locked runs at the lower edges carry no tone above -103 dBc, read over the same window.
 
 Benches
 -------

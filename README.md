@@ -233,7 +233,7 @@ make test     # pytest on the measurement and bench code, then signoff run on ea
 
 `make layout-plot` draws each leaf's doc/sasilo_NAME_layout.png from its GDS, `make estimates` writes the leaves' estimates into cells/sasilo.spice, and `make crossings` runs the crossings. `make drive-sweep` runs the lock and locked benches at three drive levels at the four corners and compares the locking range with equation (4.7) of the reference design and with r/(2Q), at the loaded Q of a pi-network run at each corner and its trimmed band code (doc/datasheet/drive.rst).
 
-CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its own CPU time last. On a clean clone of dfa7c90 with 8 cores, an empty HOME, CI=true and a copy of the shared folder beside it, .ci/run took 17.3 minutes (1039 s from its first make to its last) and 1.65 CPU-hours, 5924 s of user plus system time of the whole run under `/usr/bin/time -v`, with nothing else of ours running. pytest passed 733 cases, and all five configurations ended SIGNOFF PASS, with every planted fault caught. We did not run it held to two cores. On two cores it would take about 49 minutes, its CPU time over two, an estimate that leaves out the parts that run on one core and the host's load, and its CPU time is within CI's budget of 2.5 CPU-hours. Before the searches and runs were cut, `signoff run signoff/sasilo.toml` alone took 3.9 CPU-hours (14057 s) on the same machine on ca8890b.
+CI runs `.ci/run`, which installs what it uses, calls `make test` and prints its own CPU time last. On a clean clone of bf3884b with 8 cores, an empty HOME, CI=true and a copy of the shared folder beside it, .ci/run took 17.8 minutes (1067 s from its first make to its last) and 1.69 CPU-hours, 6068 s of user plus system time of the whole run under `/usr/bin/time -v`, with nothing else of ours running. pytest passed 733 cases, and all five configurations ended SIGNOFF PASS, with every planted fault caught. Its values.csv equals that of the run of dfa7c90 that the tables above come from (1039 s, 5924 s of user plus system time), which differs from bf3884b only in documents and in the reason text of signoff/pending. We did not run it held to two cores or on another CPU. On two cores it would take about 51 minutes, its CPU time over two, an estimate that leaves out the parts that run on one core and the host's load. Its CPU time is 68 % of CI's budget of 2.5 CPU-hours, so a host whose cores are up to about 1.4 times slower per core stays within it. Before the searches and runs were cut, `signoff run signoff/sasilo.toml` alone took 3.9 CPU-hours (14057 s) on the same machine on ca8890b.
 
 Each search now stops at the resolution that its row needs, and each run is as long as the window that it reads plus the settling before it. The constants and their reasons stand at the top of python/sasilo/bench.py and python/sasilo/model.py. Corners, mismatch samples, rows and faults are unchanged, and every bench still runs its own trim. Against our run of ca8890b on the same machine, every row kept its figure within its resolution. The lock edges moved by 2.2 MHz at most, inside the lock bench's 5 MHz. The wake-up times came out up to 1.5 ns shorter, because the final amplitude and phase are now read at 300 ns instead of 500 ns and the output's phase still creeps by a degree or two in between. The model's agreement figures came out 0.3 to 1.1 points lower, because its edges are now found to 2.5 MHz instead of 0.6 MHz and the transistors' high edge from the mirror of their low one. The free-running code frequencies read about 0.1 % lower at the 8 ps step.
 
